@@ -167,7 +167,7 @@ set num_threads=1
 * halve the time again, with reads judged against 12 mV or more of margin.
 option klu reltol=1e-3
 set xtrtol=7
-save v(vdd) v(busy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rwl7)
+save v(vdd) v(busy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.rwl7)
 tran 20p 660.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 let one_right = 0
@@ -304,9 +304,9 @@ meas tran sample62 find v(q14) at=659.000n
 let zero_right = zero_right + (sample62 lt half)
 meas tran sample63 find v(q15) at=659.000n
 let zero_right = zero_right + (sample63 lt half)
-meas tran one_start when v(xdut.rwl7)=$&half rise=1
+meas tran one_start when v(xdut.xcore.rwl7)=$&half rise=1
 meas tran one_end when v(q0)=$&half rise=1 from=$&one_start
-meas tran zero_start when v(xdut.rwl7)=$&half rise=2
+meas tran zero_start when v(xdut.xcore.rwl7)=$&half rise=2
 meas tran zero_end when v(q0)=$&half fall=1 from=$&zero_start
 let access_one_ns = (one_end - one_start)*1e9
 let access_zero_ns = (zero_end - zero_start)*1e9

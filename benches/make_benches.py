@@ -119,7 +119,7 @@ def offset_and_code_lines(control):
     """Shift the INP device of each latch by its offset before the run, and print each final code."""
     alters = ["* known offset on each latch, so that crossed TRIM slices fail the window check"]
     for column, offset in enumerate(column_offsets_mv()):
-        alters.append(f"alter @n.xdut.xcolumn{column}.xlatch.xinp.nsg13_lv_nmos[delvto] = {offset / 1000:.4f}")
+        alters.append(f"alter @n.xdut.xcore.xcolumn{column}.xlatch.xinp.nsg13_lv_nmos[delvto] = {offset / 1000:.4f}")
     saves = " ".join(f"v(xdut.trim{bit})" for bit in range(5 * BITS))
     run = next(i for i, line in enumerate(control) if line.startswith("tran "))
     codes = []
@@ -129,10 +129,10 @@ def offset_and_code_lines(control):
         codes += [f"let trim_code_{column} = {terms}", f'echo "trim_code_{column} = $&trim_code_{column}"']
     # rise of a zero's bit line at the strobe of the last read, VREF 12 mV over VDD
     strobe_ns = pattern_program().stop_ns() - CYCLE_NS + STROBE_DELAY_NS
-    bit_lines = " ".join(f"v(xdut.xcolumn{column}.rbl)" for column in range(BITS))
+    bit_lines = " ".join(f"v(xdut.xcore.xcolumn{column}.rbl)" for column in range(BITS))
     rise = ["let zero_rise_mv = -1e3"]
     for column in range(BITS):
-        rise += [f"meas tran zero_level{column} find v(xdut.xcolumn{column}.rbl) at={strobe_ns:.3f}n",
+        rise += [f"meas tran zero_level{column} find v(xdut.xcore.xcolumn{column}.rbl) at={strobe_ns:.3f}n",
                  f"meas tran supply{column} find v(vdd) at={strobe_ns:.3f}n",
                  f"if (zero_level{column} - supply{column})*1e3 gt zero_rise_mv",
                  f"  let zero_rise_mv = (zero_level{column} - supply{column})*1e3",
@@ -154,7 +154,7 @@ def pattern_control(program, stop_ns):
 
 
 def access_control(program, stop_ns):
-    word_line = f"v(xdut.rwl{ACCESS_WORD})"
+    word_line = f"v(xdut.xcore.rwl{ACCESS_WORD})"
     output = f"v(q{ACCESS_COLUMN})"
     lines, counts = read_control(program, stop_ns, extra_saves=[word_line])
     return lines + [

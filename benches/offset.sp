@@ -32,7 +32,7 @@ vlow low_source 0 0
 rlow low_source low 100
 xcolumn wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + low low low low low low low low low low low low low low low low
-+ low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column
++ low low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column
 
 * precharge, released at 1 ns in a read and held off through calibration
 vpre pre_in 0 pwl(0 {vdd*mode} 0.9n {vdd*mode} 1n {vdd})

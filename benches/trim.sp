@@ -21,7 +21,7 @@ vlow low_source 0 0
 rlow low_source low 100
 xcolumn low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
-+ low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column
++ low low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column
 
 * precharge, released at 1, 4 and 7 ns
 vpre pre_in 0 pwl(0 0 0.9n 0 1n {vdd} 3.2n {vdd} 3.3n 0 3.9n 0 4n {vdd} 6.2n {vdd} 6.3n 0 6.9n 0 7n {vdd})

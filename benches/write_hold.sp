@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vss vss 0 0
 
-* host: word 0, data one, one write from 2n to 7n
+* host: word 0, data one, one write from 2n to 7n, data falling at the 0.5 ns hold limit
 va3 a3_host 0 0
 va2 a2_host 0 0
 va1 a1_host 0 0
@@ -20,7 +20,7 @@ vcal cal_host 0 0
 vshort short_host 0 0
 vsae_cal sae_cal_host 0 0
 vwe we_host 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
-vd d_host 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vd d_host 0 pwl(0 0 0.5n 0 0.6n {vdd} 7.5n {vdd} 7.6n 0)
 
 * host source impedance
 ra3 a3_host a3 100
@@ -45,7 +45,7 @@ xshift0 in0 wwl0 vdd vddh vss wwl_shifter
 
 * the cell under test and its column
 xcell wwl0 wbl rwl0 rbl vss gc_bitcell
-xdriver d wen wbl vdd vss wbl_driver
+xdriver d we wen wbl vdd vss wbl_driver
 xprecharge rbl pre_n vdd vss rbl_precharge
 
 * word line 0: 15 more write gates w=0.3u l=1u lumped by width, 16 fF of estimated wire
@@ -80,9 +80,11 @@ meas tran t_wen_hold trig v(wwl0) val=0.5 fall=1 targ v(wen) val=$&vhalf fall=1
 let wen_hold_ns = t_wen_hold*1e9
 let sn_after_write_v = sn_after
 let sn_loss_mv = (sn_written - sn_after)*1e3
+let sn_below_vdd_mv = (v(vdd)[0] - sn_after)*1e3
 echo "sn_written_v = $&sn_written"
 echo "sn_after_write_v = $&sn_after_write_v"
 echo "sn_loss_mv = $&sn_loss_mv"
+echo "sn_below_vdd_mv = $&sn_below_vdd_mv"
 echo "wen_hold_ns = $&wen_hold_ns"
 .endc
 .end

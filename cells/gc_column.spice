@@ -3,7 +3,7 @@
 .include wbl_driver.spice
 .include sa_strongarm.spice
 
-.subckt gc_column RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 D WEN PRE_N SAE CAL SHORT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF Q VDD VSS
+.subckt gc_column RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 D WE WEN PRE_N SAE CAL SHORT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF Q VDD VSS
 
 * cells
 xcell0 WWL0 WBL RWL0 RBL VSS gc_bitcell
@@ -25,7 +25,7 @@ xcell15 WWL15 WBL RWL15 RBL VSS gc_bitcell
 
 * bit line ends
 xprecharge RBL PRE_N VDD VSS rbl_precharge
-xdriver D WEN WBL VDD VSS wbl_driver
+xdriver D WE WEN WBL VDD VSS wbl_driver
 xlatch RBL VREF SAE CAL SHORT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q VDD VSS sa_strongarm
 
 * estimated wire loads until the column is drawn
@@ -36,6 +36,7 @@ csae SAE VSS 2f $ column share of the strobe line
 cvref VREF VSS 2f $ column share of the reference line
 cpre PRE_N VSS 1f $ column share of the precharge line
 cwen WEN VSS 1f $ column share of the write enable line
+cwe WE VSS 1f $ column share of the host write enable line
 crwl0 RWL0 VSS 1f $ column share of the word line
 crwl1 RWL1 VSS 1f $ column share of the word line
 crwl2 RWL2 VSS 1f $ column share of the word line

@@ -1,9 +1,23 @@
-.subckt wbl_driver D WEN WBL VDD VSS
+.subckt wbl_driver D WE WEN WBL VDD VSS
+
+* data latch
+* Close the latch on WE itself, not on WEN. WEN stays high until the word line has fallen, about
+* 1.2 ns after WE at the 1.08 V corners, while D may change 0.5 ns after WE falls.
+xwe_bar_n we_bar WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ local, so the latch closes one gate after WE
+xwe_bar_p we_bar WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ local, so the latch closes one gate after WE
+xpass_n held WE D VSS sg13_lv_nmos w=0.5u l=0.13u $ passes a zero, with the pMOS a full level
+xpass_p held we_bar D VDD sg13_lv_pmos w=0.5u l=0.13u $ passes a one
+xstore_n held_bar held VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ forward inverter of the latch
+xstore_p held_bar held VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ forward inverter of the latch
+xkeep_p1 keep_p we_bar VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ feedback, on only while WE is low
+xkeep_p2 held held_bar keep_p VDD sg13_lv_pmos w=0.15u l=0.13u $ feedback, minimum so the pass gate wins
+xkeep_n2 held held_bar keep_n VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, minimum so the pass gate wins
+xkeep_n1 keep_n WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, on only while WE is low
 
 * data gate
-xpd NODE D VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pull-up of the nand
+xpd NODE held VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pull-up of the nand
 xpe NODE WEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pull-up of the nand
-xnd NODE D STACK VSS sg13_lv_nmos w=0.7u l=0.13u $ stacked pair matches one pull-up
+xnd NODE held STACK VSS sg13_lv_nmos w=0.7u l=0.13u $ stacked pair matches one pull-up
 xne STACK WEN VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ stacked pair matches one pull-up
 
 * driver
