@@ -49,7 +49,7 @@ $(RTL_DIR) $(SYNTH_DIR):
 	mkdir -p $@
 
 # benches
-DECKS = benches/pattern.sp benches/access.sp benches/power.sp benches/retention.sp
+DECKS = benches/pattern.sp benches/calibration.sp
 
 benches: $(DECKS) benches/cal_sequencer_cosim.spice
 
