@@ -9,10 +9,10 @@ xpass_n held WE D VSS sg13_lv_nmos w=0.5u l=0.13u $ passes a zero, with the pMOS
 xpass_p held we_bar D VDD sg13_lv_pmos w=0.5u l=0.13u $ passes a one
 xstore_n held_bar held VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ forward inverter of the latch
 xstore_p held_bar held VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ forward inverter of the latch
-xkeep_p1 keep_p we_bar VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ feedback, on only while WE is low
-xkeep_p2 held held_bar keep_p VDD sg13_lv_pmos w=0.15u l=0.13u $ feedback, minimum so the pass gate wins
-xkeep_n2 held held_bar keep_n VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, minimum so the pass gate wins
-xkeep_n1 keep_n WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, on only while WE is low
+xkeep_p1 keep_p WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ feedback, on only while WE is low
+xkeep_p2 held held_bar keep_p VDD sg13_lv_pmos w=0.6u l=0.13u $ holds a one against the pass gate's kick
+xkeep_n2 held held_bar keep_n VSS sg13_lv_nmos w=0.3u l=0.13u $ holds a zero against the pass gate's kick
+xkeep_n1 keep_n we_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ feedback, on only while WE is low
 
 * data gate
 xpd NODE held VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pull-up of the nand
