@@ -1,6 +1,8 @@
-access: far column, worst data background, D toggling at RE
-* typed out by benches/make_benches.py from benches/host.py; edit those, not this deck
-.include $ROOT/cells/gc_macro.spice
+access: one column with its row path, worst data background, D toggling at RE
+* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck
+.include $ROOT/cells/gc_column.spice
+.include $ROOT/cells/gc_decoder.spice
+.include $ROOT/cells/wwl_shifter.spice
 .include $ROOT/benches/cal_sequencer_cosim.spice
 
 * supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling
@@ -15,298 +17,250 @@ cvddh vddh 0 100p
 vvref vref_source 0 pwl(0.000n {vdd-0.0600})
 rvref vref_source vref 500
 
-* sequencer clock and reset
-vclk clk_source 0 pulse(0 {vdd} 5.0n 0.1n 0.1n 4.9n 10.0n)
+* sequencer clock, stopped once BUSY is low, and reset
+vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.000n 0 15.100n {vdd}
++ 20.000n {vdd} 20.100n 0 25.000n 0 25.100n {vdd} 30.000n {vdd} 30.100n 0 35.000n 0 35.100n {vdd}
++ 40.000n {vdd} 40.100n 0 45.000n 0 45.100n {vdd} 50.000n {vdd} 50.100n 0 55.000n 0 55.100n {vdd}
++ 60.000n {vdd} 60.100n 0 65.000n 0 65.100n {vdd} 70.000n {vdd} 70.100n 0 75.000n 0 75.100n {vdd}
++ 80.000n {vdd} 80.100n 0 85.000n 0 85.100n {vdd} 90.000n {vdd} 90.100n 0 95.000n 0 95.100n {vdd}
++ 100.000n {vdd} 100.100n 0 105.000n 0 105.100n {vdd} 110.000n {vdd} 110.100n 0 115.000n 0 115.100n
++ {vdd} 120.000n {vdd} 120.100n 0 125.000n 0 125.100n {vdd} 130.000n {vdd} 130.100n 0 135.000n 0
++ 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
++ 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n {vdd} 170.000n {vdd}
++ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0 185.100n {vdd} 190.000n
++ {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0 205.000n 0 205.100n {vdd}
++ 210.000n {vdd} 210.100n 0 215.000n 0 215.100n {vdd} 220.000n {vdd} 220.100n 0 225.000n 0 225.100n
++ {vdd} 230.000n {vdd} 230.100n 0 235.000n 0 235.100n {vdd} 240.000n {vdd} 240.100n 0)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0.000n 0 460.000n 0 460.100n {vdd} 465.000n {vdd} 465.100n 0 470.000n 0 470.100n
-+ {vdd} 475.000n {vdd} 475.100n 0 640.000n 0 640.100n {vdd} 645.000n {vdd} 645.100n 0 650.000n 0
-+ 650.100n {vdd} 655.000n {vdd} 655.100n 0)
+vre re_source 0 pwl(0.000n 0 260.000n 0 260.100n {vdd} 265.000n {vdd} 265.100n 0 270.000n 0 270.100n
++ {vdd} 275.000n {vdd} 275.100n 0 440.000n 0 440.100n {vdd} 445.000n {vdd} 445.100n 0 450.000n 0
++ 450.100n {vdd} 455.000n {vdd} 455.100n 0)
 rre re_source re 100
-vwe we_source 0 pwl(0.000n 0 300.000n 0 300.100n {vdd} 305.000n {vdd} 305.100n 0 310.000n 0 310.100n
-+ {vdd} 315.000n {vdd} 315.100n 0 320.000n 0 320.100n {vdd} 325.000n {vdd} 325.100n 0 330.000n 0
-+ 330.100n {vdd} 335.000n {vdd} 335.100n 0 340.000n 0 340.100n {vdd} 345.000n {vdd} 345.100n 0
-+ 350.000n 0 350.100n {vdd} 355.000n {vdd} 355.100n 0 360.000n 0 360.100n {vdd} 365.000n {vdd}
-+ 365.100n 0 370.000n 0 370.100n {vdd} 375.000n {vdd} 375.100n 0 380.000n 0 380.100n {vdd} 385.000n
-+ {vdd} 385.100n 0 390.000n 0 390.100n {vdd} 395.000n {vdd} 395.100n 0 400.000n 0 400.100n {vdd}
-+ 405.000n {vdd} 405.100n 0 410.000n 0 410.100n {vdd} 415.000n {vdd} 415.100n 0 420.000n 0 420.100n
-+ {vdd} 425.000n {vdd} 425.100n 0 430.000n 0 430.100n {vdd} 435.000n {vdd} 435.100n 0 440.000n 0
-+ 440.100n {vdd} 445.000n {vdd} 445.100n 0 450.000n 0 450.100n {vdd} 455.000n {vdd} 455.100n 0
-+ 480.000n 0 480.100n {vdd} 485.000n {vdd} 485.100n 0 490.000n 0 490.100n {vdd} 495.000n {vdd}
-+ 495.100n 0 500.000n 0 500.100n {vdd} 505.000n {vdd} 505.100n 0 510.000n 0 510.100n {vdd} 515.000n
-+ {vdd} 515.100n 0 520.000n 0 520.100n {vdd} 525.000n {vdd} 525.100n 0 530.000n 0 530.100n {vdd}
-+ 535.000n {vdd} 535.100n 0 540.000n 0 540.100n {vdd} 545.000n {vdd} 545.100n 0 550.000n 0 550.100n
-+ {vdd} 555.000n {vdd} 555.100n 0 560.000n 0 560.100n {vdd} 565.000n {vdd} 565.100n 0 570.000n 0
-+ 570.100n {vdd} 575.000n {vdd} 575.100n 0 580.000n 0 580.100n {vdd} 585.000n {vdd} 585.100n 0
-+ 590.000n 0 590.100n {vdd} 595.000n {vdd} 595.100n 0 600.000n 0 600.100n {vdd} 605.000n {vdd}
-+ 605.100n 0 610.000n 0 610.100n {vdd} 615.000n {vdd} 615.100n 0 620.000n 0 620.100n {vdd} 625.000n
-+ {vdd} 625.100n 0 630.000n 0 630.100n {vdd} 635.000n {vdd} 635.100n 0)
+vwe we_source 0 pwl(0.000n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0 280.000n 0 280.100n
++ {vdd} 285.000n {vdd} 285.100n 0 290.000n 0 290.100n {vdd} 295.000n {vdd} 295.100n 0 300.000n 0
++ 300.100n {vdd} 305.000n {vdd} 305.100n 0 310.000n 0 310.100n {vdd} 315.000n {vdd} 315.100n 0
++ 320.000n 0 320.100n {vdd} 325.000n {vdd} 325.100n 0 330.000n 0 330.100n {vdd} 335.000n {vdd}
++ 335.100n 0 340.000n 0 340.100n {vdd} 345.000n {vdd} 345.100n 0 350.000n 0 350.100n {vdd} 355.000n
++ {vdd} 355.100n 0 360.000n 0 360.100n {vdd} 365.000n {vdd} 365.100n 0 370.000n 0 370.100n {vdd}
++ 375.000n {vdd} 375.100n 0 380.000n 0 380.100n {vdd} 385.000n {vdd} 385.100n 0 390.000n 0 390.100n
++ {vdd} 395.000n {vdd} 395.100n 0 400.000n 0 400.100n {vdd} 405.000n {vdd} 405.100n 0 410.000n 0
++ 410.100n {vdd} 415.000n {vdd} 415.100n 0 420.000n 0 420.100n {vdd} 425.000n {vdd} 425.100n 0
++ 430.000n 0 430.100n {vdd} 435.000n {vdd} 435.100n 0)
 rwe we_source we 100
-vsae sae_source 0 pwl(0.000n 0 461.200n 0 461.300n {vdd} 465.000n {vdd} 465.100n 0 471.200n 0
-+ 471.300n {vdd} 475.000n {vdd} 475.100n 0 641.200n 0 641.300n {vdd} 645.000n {vdd} 645.100n 0
-+ 651.200n 0 651.300n {vdd} 655.000n {vdd} 655.100n 0)
+vsae sae_source 0 pwl(0.000n 0 261.200n 0 261.300n {vdd} 265.000n {vdd} 265.100n 0 271.200n 0
++ 271.300n {vdd} 275.000n {vdd} 275.100n 0 441.200n 0 441.300n {vdd} 445.000n {vdd} 445.100n 0
++ 451.200n 0 451.300n {vdd} 455.000n {vdd} 455.100n 0)
 rsae sae_source sae 100
-va0 a0_source 0 pwl(0.000n 0 305.500n 0 305.600n {vdd} 319.500n {vdd} 319.600n 0 325.500n 0 325.600n
-+ {vdd} 339.500n {vdd} 339.600n 0 345.500n 0 345.600n {vdd} 359.500n {vdd} 359.600n 0 365.500n 0
-+ 365.600n {vdd} 379.500n {vdd} 379.600n 0 385.500n 0 385.600n {vdd} 399.500n {vdd} 399.600n 0
-+ 405.500n 0 405.600n {vdd} 419.500n {vdd} 419.600n 0 425.500n 0 425.600n {vdd} 439.500n {vdd}
-+ 439.600n 0 445.500n 0 445.600n {vdd} 459.500n {vdd} 459.600n 0 465.500n 0 465.600n {vdd} 479.500n
-+ {vdd} 479.600n 0 485.500n 0 485.600n {vdd} 499.500n {vdd} 499.600n 0 505.500n 0 505.600n {vdd}
-+ 519.500n {vdd} 519.600n 0 525.500n 0 525.600n {vdd} 539.500n {vdd} 539.600n 0 545.500n 0 545.600n
-+ {vdd} 559.500n {vdd} 559.600n 0 565.500n 0 565.600n {vdd} 579.500n {vdd} 579.600n 0 585.500n 0
-+ 585.600n {vdd} 599.500n {vdd} 599.600n 0 605.500n 0 605.600n {vdd} 619.500n {vdd} 619.600n 0
-+ 625.500n 0 625.600n {vdd} 639.500n {vdd} 639.600n 0 645.500n 0 645.600n {vdd})
+va0 a0_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 255.500n {vdd} 255.600n 0 269.500n 0 269.600n
++ {vdd} 275.500n {vdd} 275.600n 0 289.500n 0 289.600n {vdd} 295.500n {vdd} 295.600n 0 309.500n 0
++ 309.600n {vdd} 315.500n {vdd} 315.600n 0 329.500n 0 329.600n {vdd} 335.500n {vdd} 335.600n 0
++ 349.500n 0 349.600n {vdd} 355.500n {vdd} 355.600n 0 369.500n 0 369.600n {vdd} 375.500n {vdd}
++ 375.600n 0 389.500n 0 389.600n {vdd} 395.500n {vdd} 395.600n 0 409.500n 0 409.600n {vdd} 415.500n
++ {vdd} 415.600n 0 429.500n 0 429.600n {vdd} 435.500n {vdd} 435.600n 0 449.500n 0 449.600n {vdd})
 ra0 a0_source a0 100
-va1 a1_source 0 pwl(0.000n 0 319.500n 0 319.600n {vdd} 339.500n {vdd} 339.600n 0 359.500n 0 359.600n
-+ {vdd} 379.500n {vdd} 379.600n 0 399.500n 0 399.600n {vdd} 419.500n {vdd} 419.600n 0 439.500n 0
-+ 439.600n {vdd} 479.500n {vdd} 479.600n 0 499.500n 0 499.600n {vdd} 519.500n {vdd} 519.600n 0
-+ 539.500n 0 539.600n {vdd} 559.500n {vdd} 559.600n 0 579.500n 0 579.600n {vdd} 599.500n {vdd}
-+ 599.600n 0 619.500n 0 619.600n {vdd})
+va1 a1_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 275.500n {vdd} 275.600n 0 295.500n 0 295.600n
++ {vdd} 315.500n {vdd} 315.600n 0 335.500n 0 335.600n {vdd} 355.500n {vdd} 355.600n 0 375.500n 0
++ 375.600n {vdd} 395.500n {vdd} 395.600n 0 415.500n 0 415.600n {vdd})
 ra1 a1_source a1 100
-va2 a2_source 0 pwl(0.000n 0 339.500n 0 339.600n {vdd} 379.500n {vdd} 379.600n 0 419.500n 0 419.600n
-+ {vdd} 479.500n {vdd} 479.600n 0 519.500n 0 519.600n {vdd} 559.500n {vdd} 559.600n 0 599.500n 0
-+ 599.600n {vdd})
+va2 a2_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 275.500n {vdd} 275.600n 0 315.500n 0 315.600n
++ {vdd} 355.500n {vdd} 355.600n 0 395.500n 0 395.600n {vdd})
 ra2 a2_source a2 100
-va3 a3_source 0 pwl(0.000n 0 379.500n 0 379.600n {vdd} 459.500n {vdd} 459.600n 0 559.500n 0 559.600n
-+ {vdd} 639.500n {vdd} 639.600n 0)
+va3 a3_source 0 pwl(0.000n 0 355.500n 0 355.600n {vdd} 435.500n {vdd} 435.600n 0)
 ra3 a3_source a3 100
-vd0 d0_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd0 d0_source d0 100
-vd1 d1_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd1 d1_source d1 100
-vd2 d2_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd2 d2_source d2 100
-vd3 d3_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd3 d3_source d3 100
-vd4 d4_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd4 d4_source d4 100
-vd5 d5_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd5 d5_source d5 100
-vd6 d6_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd6 d6_source d6 100
-vd7 d7_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd7 d7_source d7 100
-vd8 d8_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd8 d8_source d8 100
-vd9 d9_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0 460.100n
-+ {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0 559.500n 0
-+ 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd9 d9_source d9 100
-vd10 d10_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd10 d10_source d10 100
-vd11 d11_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd11 d11_source d11 100
-vd12 d12_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd12 d12_source d12 100
-vd13 d13_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd13 d13_source d13 100
-vd14 d14_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd14 d14_source d14 100
-vd15 d15_source 0 pwl(0.000n 0 365.500n 0 365.600n {vdd} 379.500n {vdd} 379.600n 0 460.000n 0
-+ 460.100n {vdd} 470.000n {vdd} 470.100n 0 479.500n 0 479.600n {vdd} 545.500n {vdd} 545.600n 0
-+ 559.500n 0 559.600n {vdd} 640.000n {vdd} 640.100n 0 650.000n 0 650.100n {vdd})
-rd15 d15_source d15 100
+vd d_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 260.000n {vdd} 260.100n 0 270.000n 0 270.100n
++ {vdd} 349.500n {vdd} 349.600n 0 355.500n 0 355.600n {vdd} 440.000n {vdd} 440.100n 0 450.000n 0
++ 450.100n {vdd})
+rd d_source d 100
 
-* macro
-xdut clk rst_n busy a3 a2 a1 a0 re we sae d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vref vdd vddh 0 gc_macro
+* sequencer, the other fifteen latch outputs held low
+xq_tie q_tied 0 vdd 0 sg13g2_buf_1
+xsequencer vdd 0 clk rst_n q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied
++ q_tied q_tied q_tied q_tied q_tied q0 cal short sae_cal trim79 trim78 trim77 trim76 trim75 trim74
++ trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60
++ trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46
++ trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32
++ trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18
++ trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3
++ trim2 trim1 trim0 busy cal_sequencer
 
-* outputs into one gate each, on a supply of their own
+* row path
+xdecoder a3 a2 a1 a0 re we sae cal short sae_cal wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7
++ wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5
++ rwl4 rwl3 rwl2 rwl1 rwl0 wwl_in15 wwl_in14 wwl_in13 wwl_in12 wwl_in11 wwl_in10 wwl_in9 wwl_in8
++ wwl_in7 wwl_in6 wwl_in5 wwl_in4 wwl_in3 wwl_in2 wwl_in1 wwl_in0 wen pre_n sae_int vdd 0 gc_decoder
+xshifter15 wwl_in15 wwl15 vdd vddh 0 wwl_shifter
+xshifter14 wwl_in14 wwl14 vdd vddh 0 wwl_shifter
+xshifter13 wwl_in13 wwl13 vdd vddh 0 wwl_shifter
+xshifter12 wwl_in12 wwl12 vdd vddh 0 wwl_shifter
+xshifter11 wwl_in11 wwl11 vdd vddh 0 wwl_shifter
+xshifter10 wwl_in10 wwl10 vdd vddh 0 wwl_shifter
+xshifter9 wwl_in9 wwl9 vdd vddh 0 wwl_shifter
+xshifter8 wwl_in8 wwl8 vdd vddh 0 wwl_shifter
+xshifter7 wwl_in7 wwl7 vdd vddh 0 wwl_shifter
+xshifter6 wwl_in6 wwl6 vdd vddh 0 wwl_shifter
+xshifter5 wwl_in5 wwl5 vdd vddh 0 wwl_shifter
+xshifter4 wwl_in4 wwl4 vdd vddh 0 wwl_shifter
+xshifter3 wwl_in3 wwl3 vdd vddh 0 wwl_shifter
+xshifter2 wwl_in2 wwl2 vdd vddh 0 wwl_shifter
+xshifter1 wwl_in1 wwl1 vdd vddh 0 wwl_shifter
+xshifter0 wwl_in0 wwl0 vdd vddh 0 wwl_shifter
+
+* column 0
+xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 wwl15
++ wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 d we wen pre_n
++ sae_int cal short trim4 trim3 trim2 trim1 trim0 vref q0 vdd 0 gc_column
+
+* read word lines: 15 read-select gates w=1u l=0.13u, 1 fF of wire a column
+xrwl_load15 0 rwl15 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire15 rwl15 0 15f
+xrwl_load14 0 rwl14 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire14 rwl14 0 15f
+xrwl_load13 0 rwl13 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire13 rwl13 0 15f
+xrwl_load12 0 rwl12 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire12 rwl12 0 15f
+xrwl_load11 0 rwl11 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire11 rwl11 0 15f
+xrwl_load10 0 rwl10 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire10 rwl10 0 15f
+xrwl_load9 0 rwl9 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire9 rwl9 0 15f
+xrwl_load8 0 rwl8 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire8 rwl8 0 15f
+xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire7 rwl7 0 15f
+xrwl_load6 0 rwl6 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire6 rwl6 0 15f
+xrwl_load5 0 rwl5 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire5 rwl5 0 15f
+xrwl_load4 0 rwl4 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire4 rwl4 0 15f
+xrwl_load3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire3 rwl3 0 15f
+xrwl_load2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire2 rwl2 0 15f
+xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire1 rwl1 0 15f
+xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire0 rwl0 0 15f
+* write word lines: 15 write gates w=0.3u l=1u, 1 fF of wire a column
+xwwl_load15 0 wwl15 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire15 wwl15 0 15f
+xwwl_load14 0 wwl14 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire14 wwl14 0 15f
+xwwl_load13 0 wwl13 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire13 wwl13 0 15f
+xwwl_load12 0 wwl12 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire12 wwl12 0 15f
+xwwl_load11 0 wwl11 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire11 wwl11 0 15f
+xwwl_load10 0 wwl10 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire10 wwl10 0 15f
+xwwl_load9 0 wwl9 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire9 wwl9 0 15f
+xwwl_load8 0 wwl8 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire8 wwl8 0 15f
+xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire7 wwl7 0 15f
+xwwl_load6 0 wwl6 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire6 wwl6 0 15f
+xwwl_load5 0 wwl5 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire5 wwl5 0 15f
+xwwl_load4 0 wwl4 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire4 wwl4 0 15f
+xwwl_load3 0 wwl3 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire3 wwl3 0 15f
+xwwl_load2 0 wwl2 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire2 wwl2 0 15f
+xwwl_load1 0 wwl1 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire1 wwl1 0 15f
+xwwl_load0 0 wwl0 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire0 wwl0 0 15f
+* WE: latch pass gate, inverter and keeper of 15 write drivers (0.95u n, 0.6u p each)
+xwe_load_n 0 we 0 0 sg13_lv_nmos w=14.25u l=0.13u
+xwe_load_p vdd we vdd vdd sg13_lv_pmos w=9u l=0.13u
+cwe_wire we 0 15f
+* WEN: data gates of 15 write drivers (0.7u n, 0.5u p each)
+xwen_load_n 0 wen 0 0 sg13_lv_nmos w=10.5u l=0.13u
+xwen_load_p vdd wen vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+cwen_wire wen 0 15f
+* PRE_N: release inverters of 15 precharges (0.3u p, 0.15u n each); their devices are below
+xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
+cpre_wire pre_n 0 15f
+* SAE_INT: 15 latch tails and strobe feet (22.4u n each), resets and compensators
+xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u l=0.13u
+xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=36u l=0.13u
+xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
+csae_wire sae_int 0 30f
+* CAL: half-step drivers of 15 latches (0.15u n, 0.3u p each), 1 fF of wire a column
+xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+ccal_wire cal 0 15f
+* SHORT: short drivers of 15 latches (0.3u n, 0.6u p each), 1 fF of wire a column
+xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=4.5u l=0.13u
+xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=9u l=0.13u
+xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=4.5u l=0.13u
+xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=9u l=0.13u
+cshort_wire short 0 15f
+* The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,
+* so the reference settles and kicks as in the macro. Their precharges hold them between strobes.
+xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w=4.5u l=0.13u
+xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w=2.25u l=0.13u
+xvref_dummy vref short_dummy_others vref vdd sg13_lv_pmos w=2.25u l=0.13u
+xrbl_precharge rbl_others pre_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+crbl_others rbl_others 0 375f
+* VREF: 15 isolation devices into the local capacitors, INN gates and compensators they carry
+xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w=2.25u l=1u
+xvref_local 0 vref_others 0 0 sg13_lv_nmos w=52.5u l=0.9u
+xvref_input 0 vref_others 0 0 sg13_lv_nmos w=60u l=0.13u
+xvref_comp 0 vref_others 0 0 sg13_lv_nmos w=16.5u l=0.25u
+cvref_wire vref 0 30f
+
+* Q and BUSY into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}
-xload0 load0 q0 vdd_load 0 sg13g2_buf_1
-xload1 load1 q1 vdd_load 0 sg13g2_buf_1
-xload2 load2 q2 vdd_load 0 sg13g2_buf_1
-xload3 load3 q3 vdd_load 0 sg13g2_buf_1
-xload4 load4 q4 vdd_load 0 sg13g2_buf_1
-xload5 load5 q5 vdd_load 0 sg13g2_buf_1
-xload6 load6 q6 vdd_load 0 sg13g2_buf_1
-xload7 load7 q7 vdd_load 0 sg13g2_buf_1
-xload8 load8 q8 vdd_load 0 sg13g2_buf_1
-xload9 load9 q9 vdd_load 0 sg13g2_buf_1
-xload10 load10 q10 vdd_load 0 sg13g2_buf_1
-xload11 load11 q11 vdd_load 0 sg13g2_buf_1
-xload12 load12 q12 vdd_load 0 sg13g2_buf_1
-xload13 load13 q13 vdd_load 0 sg13g2_buf_1
-xload14 load14 q14 vdd_load 0 sg13g2_buf_1
-xload15 load15 q15 vdd_load 0 sg13g2_buf_1
-xloadbusy loadbusy busy vdd_load 0 sg13g2_buf_1
+xload_q q_load q0 vdd_load 0 sg13g2_buf_1
+xload_busy busy_load busy vdd_load 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* KLU runs the macro about five times faster than Sparse. Default reltol and trtol
-* halve the time again, with reads judged against 12 mV or more of margin.
+* Relax reltol to 1e-3, because it halves the run and moves the access time by under 1%.
+* The column form finishes at ss_cold with it.
 option klu reltol=1e-3
 set xtrtol=7
-save v(vdd) v(busy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.rwl7)
-tran 20p 660.0n 0 0.5n
+save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7)
+tran 20p 460.0n 0 0.5n
 let half = vecmax(v(vdd))/2
-let one_right = 0
-let pattern_right = 0
-let zero_right = 0
-meas tran busy_fall when v(busy)=$&half fall=1
+meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
-meas tran sample0 find v(q0) at=469.000n
-let pattern_right = pattern_right + (sample0 lt half)
-meas tran sample1 find v(q1) at=469.000n
-let pattern_right = pattern_right + (sample1 lt half)
-meas tran sample2 find v(q2) at=469.000n
-let pattern_right = pattern_right + (sample2 lt half)
-meas tran sample3 find v(q3) at=469.000n
-let pattern_right = pattern_right + (sample3 lt half)
-meas tran sample4 find v(q4) at=469.000n
-let pattern_right = pattern_right + (sample4 lt half)
-meas tran sample5 find v(q5) at=469.000n
-let pattern_right = pattern_right + (sample5 lt half)
-meas tran sample6 find v(q6) at=469.000n
-let pattern_right = pattern_right + (sample6 lt half)
-meas tran sample7 find v(q7) at=469.000n
-let pattern_right = pattern_right + (sample7 lt half)
-meas tran sample8 find v(q8) at=469.000n
-let pattern_right = pattern_right + (sample8 lt half)
-meas tran sample9 find v(q9) at=469.000n
-let pattern_right = pattern_right + (sample9 lt half)
-meas tran sample10 find v(q10) at=469.000n
-let pattern_right = pattern_right + (sample10 lt half)
-meas tran sample11 find v(q11) at=469.000n
-let pattern_right = pattern_right + (sample11 lt half)
-meas tran sample12 find v(q12) at=469.000n
-let pattern_right = pattern_right + (sample12 lt half)
-meas tran sample13 find v(q13) at=469.000n
-let pattern_right = pattern_right + (sample13 lt half)
-meas tran sample14 find v(q14) at=469.000n
-let pattern_right = pattern_right + (sample14 lt half)
-meas tran sample15 find v(q15) at=469.000n
-let pattern_right = pattern_right + (sample15 lt half)
-meas tran sample16 find v(q0) at=479.000n
-let one_right = one_right + (sample16 gt half)
-meas tran sample17 find v(q1) at=479.000n
-let one_right = one_right + (sample17 gt half)
-meas tran sample18 find v(q2) at=479.000n
-let one_right = one_right + (sample18 gt half)
-meas tran sample19 find v(q3) at=479.000n
-let one_right = one_right + (sample19 gt half)
-meas tran sample20 find v(q4) at=479.000n
-let one_right = one_right + (sample20 gt half)
-meas tran sample21 find v(q5) at=479.000n
-let one_right = one_right + (sample21 gt half)
-meas tran sample22 find v(q6) at=479.000n
-let one_right = one_right + (sample22 gt half)
-meas tran sample23 find v(q7) at=479.000n
-let one_right = one_right + (sample23 gt half)
-meas tran sample24 find v(q8) at=479.000n
-let one_right = one_right + (sample24 gt half)
-meas tran sample25 find v(q9) at=479.000n
-let one_right = one_right + (sample25 gt half)
-meas tran sample26 find v(q10) at=479.000n
-let one_right = one_right + (sample26 gt half)
-meas tran sample27 find v(q11) at=479.000n
-let one_right = one_right + (sample27 gt half)
-meas tran sample28 find v(q12) at=479.000n
-let one_right = one_right + (sample28 gt half)
-meas tran sample29 find v(q13) at=479.000n
-let one_right = one_right + (sample29 gt half)
-meas tran sample30 find v(q14) at=479.000n
-let one_right = one_right + (sample30 gt half)
-meas tran sample31 find v(q15) at=479.000n
-let one_right = one_right + (sample31 gt half)
-meas tran sample32 find v(q0) at=649.000n
-let pattern_right = pattern_right + (sample32 gt half)
-meas tran sample33 find v(q1) at=649.000n
-let pattern_right = pattern_right + (sample33 gt half)
-meas tran sample34 find v(q2) at=649.000n
-let pattern_right = pattern_right + (sample34 gt half)
-meas tran sample35 find v(q3) at=649.000n
-let pattern_right = pattern_right + (sample35 gt half)
-meas tran sample36 find v(q4) at=649.000n
-let pattern_right = pattern_right + (sample36 gt half)
-meas tran sample37 find v(q5) at=649.000n
-let pattern_right = pattern_right + (sample37 gt half)
-meas tran sample38 find v(q6) at=649.000n
-let pattern_right = pattern_right + (sample38 gt half)
-meas tran sample39 find v(q7) at=649.000n
-let pattern_right = pattern_right + (sample39 gt half)
-meas tran sample40 find v(q8) at=649.000n
-let pattern_right = pattern_right + (sample40 gt half)
-meas tran sample41 find v(q9) at=649.000n
-let pattern_right = pattern_right + (sample41 gt half)
-meas tran sample42 find v(q10) at=649.000n
-let pattern_right = pattern_right + (sample42 gt half)
-meas tran sample43 find v(q11) at=649.000n
-let pattern_right = pattern_right + (sample43 gt half)
-meas tran sample44 find v(q12) at=649.000n
-let pattern_right = pattern_right + (sample44 gt half)
-meas tran sample45 find v(q13) at=649.000n
-let pattern_right = pattern_right + (sample45 gt half)
-meas tran sample46 find v(q14) at=649.000n
-let pattern_right = pattern_right + (sample46 gt half)
-meas tran sample47 find v(q15) at=649.000n
-let pattern_right = pattern_right + (sample47 gt half)
-meas tran sample48 find v(q0) at=659.000n
-let zero_right = zero_right + (sample48 lt half)
-meas tran sample49 find v(q1) at=659.000n
-let zero_right = zero_right + (sample49 lt half)
-meas tran sample50 find v(q2) at=659.000n
-let zero_right = zero_right + (sample50 lt half)
-meas tran sample51 find v(q3) at=659.000n
-let zero_right = zero_right + (sample51 lt half)
-meas tran sample52 find v(q4) at=659.000n
-let zero_right = zero_right + (sample52 lt half)
-meas tran sample53 find v(q5) at=659.000n
-let zero_right = zero_right + (sample53 lt half)
-meas tran sample54 find v(q6) at=659.000n
-let zero_right = zero_right + (sample54 lt half)
-meas tran sample55 find v(q7) at=659.000n
-let zero_right = zero_right + (sample55 lt half)
-meas tran sample56 find v(q8) at=659.000n
-let zero_right = zero_right + (sample56 lt half)
-meas tran sample57 find v(q9) at=659.000n
-let zero_right = zero_right + (sample57 lt half)
-meas tran sample58 find v(q10) at=659.000n
-let zero_right = zero_right + (sample58 lt half)
-meas tran sample59 find v(q11) at=659.000n
-let zero_right = zero_right + (sample59 lt half)
-meas tran sample60 find v(q12) at=659.000n
-let zero_right = zero_right + (sample60 lt half)
-meas tran sample61 find v(q13) at=659.000n
-let zero_right = zero_right + (sample61 lt half)
-meas tran sample62 find v(q14) at=659.000n
-let zero_right = zero_right + (sample62 lt half)
-meas tran sample63 find v(q15) at=659.000n
-let zero_right = zero_right + (sample63 lt half)
-meas tran one_start when v(xdut.xcore.rwl7)=$&half rise=1
+let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
+echo "trim_code = $&trim_code"
+let right = 0
+let missing = 0
+let sample0 = -1
+meas tran sample0 find v(q0) at=269.000n
+let missing = missing + (sample0 lt -0.5)
+let right = right + (sample0 lt half)
+let sample1 = -1
+meas tran sample1 find v(q0) at=279.000n
+let missing = missing + (sample1 lt -0.5)
+let right = right + (sample1 gt half)
+let sample2 = -1
+meas tran sample2 find v(q0) at=449.000n
+let missing = missing + (sample2 lt -0.5)
+let right = right + (sample2 gt half)
+let sample3 = -1
+meas tran sample3 find v(q0) at=459.000n
+let missing = missing + (sample3 lt -0.5)
+let right = right + (sample3 lt half)
+meas tran one_start when v(rwl7)=$&half rise=1
 meas tran one_end when v(q0)=$&half rise=1 from=$&one_start
-meas tran zero_start when v(xdut.xcore.rwl7)=$&half rise=2
+meas tran zero_start when v(rwl7)=$&half rise=2
 meas tran zero_end when v(q0)=$&half fall=1 from=$&zero_start
 let access_one_ns = (one_end - one_start)*1e9
 let access_zero_ns = (zero_end - zero_start)*1e9
@@ -316,8 +270,12 @@ if access_zero_ns gt access_one_ns
 end
 echo "access_one_ns = $&access_one_ns"
 echo "access_zero_ns = $&access_zero_ns"
-echo "t_access_ns = $&t_access_ns"
-let read_errors = 64 - pattern_right - one_right - zero_right
+let read_errors = 4 - right
 echo "read_errors = $&read_errors"
+if (read_errors eq 0) and (missing eq 0)
+  echo "t_access_ns = $&t_access_ns"
+else
+  echo "access: $&read_errors reads wrong and $&missing not measured, so no access time"
+end
 .endc
 .end

@@ -154,5 +154,6 @@ echo "trim_code_15 = $&trim_code_15"
 meas tran busy_fall when v(busy)=$&half fall=1
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
+let missing = 0
 .endc
 .end

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stress import devices, logical_lines, subcircuits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-ROW_PATH = [ROOT / "cells" / "gc_decoder.spice", ROOT / "cells" / "wwl_shifter.spice"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "benches" / "cal_sequencer_cosim.spice"
 ALTER = re.compile(r"^alter @n\.(\S*xcolumn\d+)\.xlatch\.xinp\.nsg13_lv_nmos\[delvto\] = (\S+)$")
@@ -27,8 +26,9 @@ def input_devices(netlist):
     ports, _ = library["gc_column"]
     found = devices([f"xcolumn {' '.join(ports)} gc_column"], library)
     flat = lambda net: net.removeprefix("xcolumn.").replace(".", "_")
+    # a mirrored finger is listed source first
     inputs = [name.removeprefix("xcolumn.") for name, _, drain, gate, source, _ in found
-              if (flat(drain), flat(gate), flat(source)) == ("xlatch_drain_p", "rbl", "xlatch_tail")]
+              if flat(gate) == "rbl" and {flat(drain), flat(source)} == {"xlatch_drain_p", "xlatch_tail"}]
     if not inputs:
         raise ValueError("no INP device of the latch found in gc_column")
     return inputs
@@ -54,7 +54,7 @@ def body(deck_text, inputs, extracted):
 
 
 def deck(deck_text, header, netlist_path, pdk_root, folder):
-    """The run's deck: the bench's own deck, the corner's header, the column and row path, the kit cells."""
+    """The run's deck: the bench's own deck, the corner's header, the cells, the kit's standard cells."""
     netlist = Path(netlist_path).read_text()
     inputs = input_devices(netlist)
     extracted = is_extracted(netlist)
@@ -68,8 +68,7 @@ def deck(deck_text, header, netlist_path, pdk_root, folder):
     text = deck_text.replace("$ROOT/benches/cal_sequencer_cosim.spice", str(folder / "cosim.spice"))
     text = text.replace("$ROOT", str(ROOT))
     title, *rest = body(text, inputs, extracted)
-    includes = [f".include {header}", f".include {netlist_path}", *(f".include {path}" for path in ROW_PATH),
-                f".include {Path(pdk_root) / KIT_CELLS}"]
+    includes = [f".include {header}", f".include {netlist_path}", f".include {Path(pdk_root) / KIT_CELLS}"]
     return [title, *includes, *[line for line in rest if line.strip().lower() != ".end"], ".end"]
 
 

@@ -52,9 +52,13 @@ def read_control(program, stop_ns, extra_saves=(), reltol="1e-3"):
         "let busy_fall_ns = busy_fall*1e9",
         'echo "busy_fall_ns = $&busy_fall_ns"',
     ]
+    # A failed measure keeps its old value, so each sample starts below any level and is counted.
+    lines.append("let missing = 0")
     for n, (t, column, bit, check) in enumerate(checks):
         compare = "gt" if bit else "lt"
+        lines.append(f"let sample{n} = -1")
         lines.append(f"meas tran sample{n} find v(q{column}) at={t:.3f}n")
+        lines.append(f"let missing = missing + (sample{n} lt -0.5)")
         lines.append(f"let {check}_right = {check}_right + (sample{n} {compare} half)")
     counts = {name: sum(1 for *_, check in checks if check == name) for name in names}
     return lines, counts
@@ -88,7 +92,11 @@ def pattern_control(program, stop_ns):
     lines, counts = read_control(program, stop_ns)
     return lines + [
         "let bits_correct = pattern_right",
-        'echo "bits_correct = $&bits_correct"',
+        "if missing eq 0",
+        '  echo "bits_correct = $&bits_correct"',
+        "else",
+        '  echo "$&missing samples failed, so no figure"',
+        "end",
         ".endc",
     ]
 

@@ -1,7 +1,8 @@
-retention: stored ones held with the write bit lines low, then read
-* typed out by benches/make_benches.py from benches/host.py; edit those, not this deck
-.param thold=4.0u ratio=1.15
-.include $ROOT/cells/gc_macro.spice
+retention: one column with its row path, a stored one held with its write bit line low
+* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck
+.include $ROOT/cells/gc_column.spice
+.include $ROOT/cells/gc_decoder.spice
+.include $ROOT/cells/wwl_shifter.spice
 .include $ROOT/benches/cal_sequencer_cosim.spice
 
 * supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling
@@ -16,226 +17,485 @@ cvddh vddh 0 100p
 vvref vref_source 0 pwl(0.000n {vdd-0.0600})
 rvref vref_source vref 500
 
-* sequencer clock and reset
-vclk clk_source 0 pulse(0 {vdd} 5.0n 0.1n 0.1n 4.9n 10.0n)
+* sequencer clock, stopped once BUSY is low, and reset
+vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.000n 0 15.100n {vdd}
++ 20.000n {vdd} 20.100n 0 25.000n 0 25.100n {vdd} 30.000n {vdd} 30.100n 0 35.000n 0 35.100n {vdd}
++ 40.000n {vdd} 40.100n 0 45.000n 0 45.100n {vdd} 50.000n {vdd} 50.100n 0 55.000n 0 55.100n {vdd}
++ 60.000n {vdd} 60.100n 0 65.000n 0 65.100n {vdd} 70.000n {vdd} 70.100n 0 75.000n 0 75.100n {vdd}
++ 80.000n {vdd} 80.100n 0 85.000n 0 85.100n {vdd} 90.000n {vdd} 90.100n 0 95.000n 0 95.100n {vdd}
++ 100.000n {vdd} 100.100n 0 105.000n 0 105.100n {vdd} 110.000n {vdd} 110.100n 0 115.000n 0 115.100n
++ {vdd} 120.000n {vdd} 120.100n 0 125.000n 0 125.100n {vdd} 130.000n {vdd} 130.100n 0 135.000n 0
++ 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
++ 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n {vdd} 170.000n {vdd}
++ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0 185.100n {vdd} 190.000n
++ {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0 205.000n 0 205.100n {vdd}
++ 210.000n {vdd} 210.100n 0 215.000n 0 215.100n {vdd} 220.000n {vdd} 220.100n 0 225.000n 0 225.100n
++ {vdd} 230.000n {vdd} 230.100n 0 235.000n 0 235.100n {vdd} 240.000n {vdd} 240.100n 0)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0 0 {305.0n+thold*ratio**0+0.0n} 0 {305.0n+thold*ratio**0+0.1n} {vdd}
-+ {305.0n+thold*ratio**0+5.0n} {vdd} {305.0n+thold*ratio**0+5.1n} 0 {305.0n+thold*ratio**1+0.0n} 0
-+ {305.0n+thold*ratio**1+0.1n} {vdd} {305.0n+thold*ratio**1+5.0n} {vdd} {305.0n+thold*ratio**1+5.1n}
-+ 0 {305.0n+thold*ratio**2+0.0n} 0 {305.0n+thold*ratio**2+0.1n} {vdd} {305.0n+thold*ratio**2+5.0n}
-+ {vdd} {305.0n+thold*ratio**2+5.1n} 0 {305.0n+thold*ratio**3+0.0n} 0 {305.0n+thold*ratio**3+0.1n}
-+ {vdd} {305.0n+thold*ratio**3+5.0n} {vdd} {305.0n+thold*ratio**3+5.1n} 0
-+ {305.0n+thold*ratio**4+0.0n} 0 {305.0n+thold*ratio**4+0.1n} {vdd} {305.0n+thold*ratio**4+5.0n}
-+ {vdd} {305.0n+thold*ratio**4+5.1n} 0 {305.0n+thold*ratio**5+0.0n} 0 {305.0n+thold*ratio**5+0.1n}
-+ {vdd} {305.0n+thold*ratio**5+5.0n} {vdd} {305.0n+thold*ratio**5+5.1n} 0
-+ {305.0n+thold*ratio**6+0.0n} 0 {305.0n+thold*ratio**6+0.1n} {vdd} {305.0n+thold*ratio**6+5.0n}
-+ {vdd} {305.0n+thold*ratio**6+5.1n} 0 {305.0n+thold*ratio**7+0.0n} 0 {305.0n+thold*ratio**7+0.1n}
-+ {vdd} {305.0n+thold*ratio**7+5.0n} {vdd} {305.0n+thold*ratio**7+5.1n} 0
-+ {305.0n+thold*ratio**8+0.0n} 0 {305.0n+thold*ratio**8+0.1n} {vdd} {305.0n+thold*ratio**8+5.0n}
-+ {vdd} {305.0n+thold*ratio**8+5.1n} 0 {305.0n+thold*ratio**9+0.0n} 0 {305.0n+thold*ratio**9+0.1n}
-+ {vdd} {305.0n+thold*ratio**9+5.0n} {vdd} {305.0n+thold*ratio**9+5.1n} 0
-+ {305.0n+thold*ratio**10+0.0n} 0 {305.0n+thold*ratio**10+0.1n} {vdd} {305.0n+thold*ratio**10+5.0n}
-+ {vdd} {305.0n+thold*ratio**10+5.1n} 0 {305.0n+thold*ratio**11+0.0n} 0
-+ {305.0n+thold*ratio**11+0.1n} {vdd} {305.0n+thold*ratio**11+5.0n} {vdd}
-+ {305.0n+thold*ratio**11+5.1n} 0 {305.0n+thold*ratio**12+0.0n} 0 {305.0n+thold*ratio**12+0.1n}
-+ {vdd} {305.0n+thold*ratio**12+5.0n} {vdd} {305.0n+thold*ratio**12+5.1n} 0
-+ {305.0n+thold*ratio**13+0.0n} 0 {305.0n+thold*ratio**13+0.1n} {vdd} {305.0n+thold*ratio**13+5.0n}
-+ {vdd} {305.0n+thold*ratio**13+5.1n} 0 {305.0n+thold*ratio**14+0.0n} 0
-+ {305.0n+thold*ratio**14+0.1n} {vdd} {305.0n+thold*ratio**14+5.0n} {vdd}
-+ {305.0n+thold*ratio**14+5.1n} 0 {305.0n+thold*ratio**15+0.0n} 0 {305.0n+thold*ratio**15+0.1n}
-+ {vdd} {305.0n+thold*ratio**15+5.0n} {vdd} {305.0n+thold*ratio**15+5.1n} 0
-+ {305.0n+thold*ratio**16+0.0n} 0 {305.0n+thold*ratio**16+0.1n} {vdd} {305.0n+thold*ratio**16+5.0n}
-+ {vdd} {305.0n+thold*ratio**16+5.1n} 0 {305.0n+thold*ratio**17+0.0n} 0
-+ {305.0n+thold*ratio**17+0.1n} {vdd} {305.0n+thold*ratio**17+5.0n} {vdd}
-+ {305.0n+thold*ratio**17+5.1n} 0 {305.0n+thold*ratio**18+0.0n} 0 {305.0n+thold*ratio**18+0.1n}
-+ {vdd} {305.0n+thold*ratio**18+5.0n} {vdd} {305.0n+thold*ratio**18+5.1n} 0
-+ {305.0n+thold*ratio**19+0.0n} 0 {305.0n+thold*ratio**19+0.1n} {vdd} {305.0n+thold*ratio**19+5.0n}
-+ {vdd} {305.0n+thold*ratio**19+5.1n} 0 {305.0n+thold*ratio**20+0.0n} 0
-+ {305.0n+thold*ratio**20+0.1n} {vdd} {305.0n+thold*ratio**20+5.0n} {vdd}
-+ {305.0n+thold*ratio**20+5.1n} 0 {305.0n+thold*ratio**21+0.0n} 0 {305.0n+thold*ratio**21+0.1n}
-+ {vdd} {305.0n+thold*ratio**21+5.0n} {vdd} {305.0n+thold*ratio**21+5.1n} 0
-+ {305.0n+thold*ratio**22+0.0n} 0 {305.0n+thold*ratio**22+0.1n} {vdd} {305.0n+thold*ratio**22+5.0n}
-+ {vdd} {305.0n+thold*ratio**22+5.1n} 0 {305.0n+thold*ratio**23+0.0n} 0
-+ {305.0n+thold*ratio**23+0.1n} {vdd} {305.0n+thold*ratio**23+5.0n} {vdd}
-+ {305.0n+thold*ratio**23+5.1n} 0 {305.0n+thold*ratio**24+0.0n} 0 {305.0n+thold*ratio**24+0.1n}
-+ {vdd} {305.0n+thold*ratio**24+5.0n} {vdd} {305.0n+thold*ratio**24+5.1n} 0
-+ {305.0n+thold*ratio**25+0.0n} 0 {305.0n+thold*ratio**25+0.1n} {vdd} {305.0n+thold*ratio**25+5.0n}
-+ {vdd} {305.0n+thold*ratio**25+5.1n} 0 {305.0n+thold*ratio**26+0.0n} 0
-+ {305.0n+thold*ratio**26+0.1n} {vdd} {305.0n+thold*ratio**26+5.0n} {vdd}
-+ {305.0n+thold*ratio**26+5.1n} 0 {305.0n+thold*ratio**27+0.0n} 0 {305.0n+thold*ratio**27+0.1n}
-+ {vdd} {305.0n+thold*ratio**27+5.0n} {vdd} {305.0n+thold*ratio**27+5.1n} 0
-+ {305.0n+thold*ratio**28+0.0n} 0 {305.0n+thold*ratio**28+0.1n} {vdd} {305.0n+thold*ratio**28+5.0n}
-+ {vdd} {305.0n+thold*ratio**28+5.1n} 0 {305.0n+thold*ratio**29+0.0n} 0
-+ {305.0n+thold*ratio**29+0.1n} {vdd} {305.0n+thold*ratio**29+5.0n} {vdd}
-+ {305.0n+thold*ratio**29+5.1n} 0)
+vre re_source 0 pwl(0.000n 0 4255.000n 0 4255.100n {vdd} 4260.000n {vdd} 4260.100n 0 6255.000n 0
++ 6255.100n {vdd} 6260.000n {vdd} 6260.100n 0 9255.000n 0 9255.100n {vdd} 9260.000n {vdd} 9260.100n
++ 0 13755.000n 0 13755.100n {vdd} 13760.000n {vdd} 13760.100n 0 20505.000n 0 20505.100n {vdd}
++ 20510.000n {vdd} 20510.100n 0 30630.000n 0 30630.100n {vdd} 30635.000n {vdd} 30635.100n 0
++ 45817.500n 0 45817.600n {vdd} 45822.500n {vdd} 45822.600n 0 68598.750n 0 68598.850n {vdd}
++ 68603.750n {vdd} 68603.850n 0 102770.625n 0 102770.725n {vdd} 102775.625n {vdd} 102775.725n 0
++ 154028.438n 0 154028.538n {vdd} 154033.438n {vdd} 154033.538n 0 230915.156n 0 230915.256n {vdd}
++ 230920.156n {vdd} 230920.256n 0 346245.234n 0 346245.334n {vdd} 346250.234n {vdd} 346250.334n 0
++ 519240.352n 0 519240.452n {vdd} 519245.352n {vdd} 519245.452n 0 778733.027n 0 778733.127n {vdd}
++ 778738.027n {vdd} 778738.127n 0 1167972.041n 0 1167972.141n {vdd} 1167977.041n {vdd} 1167977.141n
++ 0)
 rre re_source re 100
-vwe we_source 0 pwl(0.000n 0 300.000n 0 300.100n {vdd} 305.000n {vdd} 305.100n 0)
+vwe we_source 0 pwl(0.000n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0)
 rwe we_source we 100
-vsae sae_source 0 pwl(0 0 {305.0n+thold*ratio**0+1.2n} 0 {305.0n+thold*ratio**0+1.3n} {vdd}
-+ {305.0n+thold*ratio**0+5.0n} {vdd} {305.0n+thold*ratio**0+5.1n} 0 {305.0n+thold*ratio**1+1.2n} 0
-+ {305.0n+thold*ratio**1+1.3n} {vdd} {305.0n+thold*ratio**1+5.0n} {vdd} {305.0n+thold*ratio**1+5.1n}
-+ 0 {305.0n+thold*ratio**2+1.2n} 0 {305.0n+thold*ratio**2+1.3n} {vdd} {305.0n+thold*ratio**2+5.0n}
-+ {vdd} {305.0n+thold*ratio**2+5.1n} 0 {305.0n+thold*ratio**3+1.2n} 0 {305.0n+thold*ratio**3+1.3n}
-+ {vdd} {305.0n+thold*ratio**3+5.0n} {vdd} {305.0n+thold*ratio**3+5.1n} 0
-+ {305.0n+thold*ratio**4+1.2n} 0 {305.0n+thold*ratio**4+1.3n} {vdd} {305.0n+thold*ratio**4+5.0n}
-+ {vdd} {305.0n+thold*ratio**4+5.1n} 0 {305.0n+thold*ratio**5+1.2n} 0 {305.0n+thold*ratio**5+1.3n}
-+ {vdd} {305.0n+thold*ratio**5+5.0n} {vdd} {305.0n+thold*ratio**5+5.1n} 0
-+ {305.0n+thold*ratio**6+1.2n} 0 {305.0n+thold*ratio**6+1.3n} {vdd} {305.0n+thold*ratio**6+5.0n}
-+ {vdd} {305.0n+thold*ratio**6+5.1n} 0 {305.0n+thold*ratio**7+1.2n} 0 {305.0n+thold*ratio**7+1.3n}
-+ {vdd} {305.0n+thold*ratio**7+5.0n} {vdd} {305.0n+thold*ratio**7+5.1n} 0
-+ {305.0n+thold*ratio**8+1.2n} 0 {305.0n+thold*ratio**8+1.3n} {vdd} {305.0n+thold*ratio**8+5.0n}
-+ {vdd} {305.0n+thold*ratio**8+5.1n} 0 {305.0n+thold*ratio**9+1.2n} 0 {305.0n+thold*ratio**9+1.3n}
-+ {vdd} {305.0n+thold*ratio**9+5.0n} {vdd} {305.0n+thold*ratio**9+5.1n} 0
-+ {305.0n+thold*ratio**10+1.2n} 0 {305.0n+thold*ratio**10+1.3n} {vdd} {305.0n+thold*ratio**10+5.0n}
-+ {vdd} {305.0n+thold*ratio**10+5.1n} 0 {305.0n+thold*ratio**11+1.2n} 0
-+ {305.0n+thold*ratio**11+1.3n} {vdd} {305.0n+thold*ratio**11+5.0n} {vdd}
-+ {305.0n+thold*ratio**11+5.1n} 0 {305.0n+thold*ratio**12+1.2n} 0 {305.0n+thold*ratio**12+1.3n}
-+ {vdd} {305.0n+thold*ratio**12+5.0n} {vdd} {305.0n+thold*ratio**12+5.1n} 0
-+ {305.0n+thold*ratio**13+1.2n} 0 {305.0n+thold*ratio**13+1.3n} {vdd} {305.0n+thold*ratio**13+5.0n}
-+ {vdd} {305.0n+thold*ratio**13+5.1n} 0 {305.0n+thold*ratio**14+1.2n} 0
-+ {305.0n+thold*ratio**14+1.3n} {vdd} {305.0n+thold*ratio**14+5.0n} {vdd}
-+ {305.0n+thold*ratio**14+5.1n} 0 {305.0n+thold*ratio**15+1.2n} 0 {305.0n+thold*ratio**15+1.3n}
-+ {vdd} {305.0n+thold*ratio**15+5.0n} {vdd} {305.0n+thold*ratio**15+5.1n} 0
-+ {305.0n+thold*ratio**16+1.2n} 0 {305.0n+thold*ratio**16+1.3n} {vdd} {305.0n+thold*ratio**16+5.0n}
-+ {vdd} {305.0n+thold*ratio**16+5.1n} 0 {305.0n+thold*ratio**17+1.2n} 0
-+ {305.0n+thold*ratio**17+1.3n} {vdd} {305.0n+thold*ratio**17+5.0n} {vdd}
-+ {305.0n+thold*ratio**17+5.1n} 0 {305.0n+thold*ratio**18+1.2n} 0 {305.0n+thold*ratio**18+1.3n}
-+ {vdd} {305.0n+thold*ratio**18+5.0n} {vdd} {305.0n+thold*ratio**18+5.1n} 0
-+ {305.0n+thold*ratio**19+1.2n} 0 {305.0n+thold*ratio**19+1.3n} {vdd} {305.0n+thold*ratio**19+5.0n}
-+ {vdd} {305.0n+thold*ratio**19+5.1n} 0 {305.0n+thold*ratio**20+1.2n} 0
-+ {305.0n+thold*ratio**20+1.3n} {vdd} {305.0n+thold*ratio**20+5.0n} {vdd}
-+ {305.0n+thold*ratio**20+5.1n} 0 {305.0n+thold*ratio**21+1.2n} 0 {305.0n+thold*ratio**21+1.3n}
-+ {vdd} {305.0n+thold*ratio**21+5.0n} {vdd} {305.0n+thold*ratio**21+5.1n} 0
-+ {305.0n+thold*ratio**22+1.2n} 0 {305.0n+thold*ratio**22+1.3n} {vdd} {305.0n+thold*ratio**22+5.0n}
-+ {vdd} {305.0n+thold*ratio**22+5.1n} 0 {305.0n+thold*ratio**23+1.2n} 0
-+ {305.0n+thold*ratio**23+1.3n} {vdd} {305.0n+thold*ratio**23+5.0n} {vdd}
-+ {305.0n+thold*ratio**23+5.1n} 0 {305.0n+thold*ratio**24+1.2n} 0 {305.0n+thold*ratio**24+1.3n}
-+ {vdd} {305.0n+thold*ratio**24+5.0n} {vdd} {305.0n+thold*ratio**24+5.1n} 0
-+ {305.0n+thold*ratio**25+1.2n} 0 {305.0n+thold*ratio**25+1.3n} {vdd} {305.0n+thold*ratio**25+5.0n}
-+ {vdd} {305.0n+thold*ratio**25+5.1n} 0 {305.0n+thold*ratio**26+1.2n} 0
-+ {305.0n+thold*ratio**26+1.3n} {vdd} {305.0n+thold*ratio**26+5.0n} {vdd}
-+ {305.0n+thold*ratio**26+5.1n} 0 {305.0n+thold*ratio**27+1.2n} 0 {305.0n+thold*ratio**27+1.3n}
-+ {vdd} {305.0n+thold*ratio**27+5.0n} {vdd} {305.0n+thold*ratio**27+5.1n} 0
-+ {305.0n+thold*ratio**28+1.2n} 0 {305.0n+thold*ratio**28+1.3n} {vdd} {305.0n+thold*ratio**28+5.0n}
-+ {vdd} {305.0n+thold*ratio**28+5.1n} 0 {305.0n+thold*ratio**29+1.2n} 0
-+ {305.0n+thold*ratio**29+1.3n} {vdd} {305.0n+thold*ratio**29+5.0n} {vdd}
-+ {305.0n+thold*ratio**29+5.1n} 0)
+vsae sae_source 0 pwl(0.000n 0 4256.200n 0 4256.300n {vdd} 4260.000n {vdd} 4260.100n 0 6256.200n 0
++ 6256.300n {vdd} 6260.000n {vdd} 6260.100n 0 9256.200n 0 9256.300n {vdd} 9260.000n {vdd} 9260.100n
++ 0 13756.200n 0 13756.300n {vdd} 13760.000n {vdd} 13760.100n 0 20506.200n 0 20506.300n {vdd}
++ 20510.000n {vdd} 20510.100n 0 30631.200n 0 30631.300n {vdd} 30635.000n {vdd} 30635.100n 0
++ 45818.700n 0 45818.800n {vdd} 45822.500n {vdd} 45822.600n 0 68599.950n 0 68600.050n {vdd}
++ 68603.750n {vdd} 68603.850n 0 102771.825n 0 102771.925n {vdd} 102775.625n {vdd} 102775.725n 0
++ 154029.638n 0 154029.738n {vdd} 154033.438n {vdd} 154033.538n 0 230916.356n 0 230916.456n {vdd}
++ 230920.156n {vdd} 230920.256n 0 346246.434n 0 346246.534n {vdd} 346250.234n {vdd} 346250.334n 0
++ 519241.552n 0 519241.652n {vdd} 519245.352n {vdd} 519245.452n 0 778734.227n 0 778734.327n {vdd}
++ 778738.027n {vdd} 778738.127n 0 1167973.241n 0 1167973.341n {vdd} 1167977.041n {vdd} 1167977.141n
++ 0)
 rsae sae_source sae 100
-va0 a0_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
+va0 a0_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
 ra0 a0_source a0 100
 va1 a1_source 0 pwl(0.000n 0)
 ra1 a1_source a1 100
-va2 a2_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
+va2 a2_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
 ra2 a2_source a2 100
 va3 a3_source 0 pwl(0.000n 0)
 ra3 a3_source a3 100
-vd0 d0_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd0 d0_source d0 100
-vd1 d1_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd1 d1_source d1 100
-vd2 d2_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd2 d2_source d2 100
-vd3 d3_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd3 d3_source d3 100
-vd4 d4_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd4 d4_source d4 100
-vd5 d5_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd5 d5_source d5 100
-vd6 d6_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd6 d6_source d6 100
-vd7 d7_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd7 d7_source d7 100
-vd8 d8_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd8 d8_source d8 100
-vd9 d9_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd9 d9_source d9 100
-vd10 d10_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd10 d10_source d10 100
-vd11 d11_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd11 d11_source d11 100
-vd12 d12_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd12 d12_source d12 100
-vd13 d13_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd13 d13_source d13 100
-vd14 d14_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd14 d14_source d14 100
-vd15 d15_source 0 pwl(0.000n 0 299.500n 0 299.600n {vdd})
-rd15 d15_source d15 100
+vd d_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
+rd d_source d 100
 
-* macro
-xdut clk rst_n busy a3 a2 a1 a0 re we sae d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vref vdd vddh 0 gc_macro
+* sequencer, the other fifteen latch outputs held low
+xq_tie q_tied 0 vdd 0 sg13g2_buf_1
+xsequencer vdd 0 clk rst_n q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied
++ q_tied q_tied q_tied q_tied q_tied q0 cal short sae_cal trim79 trim78 trim77 trim76 trim75 trim74
++ trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60
++ trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46
++ trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32
++ trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18
++ trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3
++ trim2 trim1 trim0 busy cal_sequencer
 
-* outputs into one gate each, on a supply of their own
+* row path
+xdecoder a3 a2 a1 a0 re we sae cal short sae_cal wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7
++ wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5
++ rwl4 rwl3 rwl2 rwl1 rwl0 wwl_in15 wwl_in14 wwl_in13 wwl_in12 wwl_in11 wwl_in10 wwl_in9 wwl_in8
++ wwl_in7 wwl_in6 wwl_in5 wwl_in4 wwl_in3 wwl_in2 wwl_in1 wwl_in0 wen pre_n sae_int vdd 0 gc_decoder
+xshifter15 wwl_in15 wwl15 vdd vddh 0 wwl_shifter
+xshifter14 wwl_in14 wwl14 vdd vddh 0 wwl_shifter
+xshifter13 wwl_in13 wwl13 vdd vddh 0 wwl_shifter
+xshifter12 wwl_in12 wwl12 vdd vddh 0 wwl_shifter
+xshifter11 wwl_in11 wwl11 vdd vddh 0 wwl_shifter
+xshifter10 wwl_in10 wwl10 vdd vddh 0 wwl_shifter
+xshifter9 wwl_in9 wwl9 vdd vddh 0 wwl_shifter
+xshifter8 wwl_in8 wwl8 vdd vddh 0 wwl_shifter
+xshifter7 wwl_in7 wwl7 vdd vddh 0 wwl_shifter
+xshifter6 wwl_in6 wwl6 vdd vddh 0 wwl_shifter
+xshifter5 wwl_in5 wwl5 vdd vddh 0 wwl_shifter
+xshifter4 wwl_in4 wwl4 vdd vddh 0 wwl_shifter
+xshifter3 wwl_in3 wwl3 vdd vddh 0 wwl_shifter
+xshifter2 wwl_in2 wwl2 vdd vddh 0 wwl_shifter
+xshifter1 wwl_in1 wwl1 vdd vddh 0 wwl_shifter
+xshifter0 wwl_in0 wwl0 vdd vddh 0 wwl_shifter
+
+* column 0
+xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 wwl15
++ wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 d we wen pre_n
++ sae_int cal short trim4 trim3 trim2 trim1 trim0 vref q0 vdd 0 gc_column
+
+* read word lines: 15 read-select gates w=1u l=0.13u, 1 fF of wire a column
+xrwl_load15 0 rwl15 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire15 rwl15 0 15f
+xrwl_load14 0 rwl14 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire14 rwl14 0 15f
+xrwl_load13 0 rwl13 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire13 rwl13 0 15f
+xrwl_load12 0 rwl12 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire12 rwl12 0 15f
+xrwl_load11 0 rwl11 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire11 rwl11 0 15f
+xrwl_load10 0 rwl10 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire10 rwl10 0 15f
+xrwl_load9 0 rwl9 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire9 rwl9 0 15f
+xrwl_load8 0 rwl8 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire8 rwl8 0 15f
+xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire7 rwl7 0 15f
+xrwl_load6 0 rwl6 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire6 rwl6 0 15f
+xrwl_load5 0 rwl5 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire5 rwl5 0 15f
+xrwl_load4 0 rwl4 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire4 rwl4 0 15f
+xrwl_load3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire3 rwl3 0 15f
+xrwl_load2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire2 rwl2 0 15f
+xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire1 rwl1 0 15f
+xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl_wire0 rwl0 0 15f
+* write word lines: 15 write gates w=0.3u l=1u, 1 fF of wire a column
+xwwl_load15 0 wwl15 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire15 wwl15 0 15f
+xwwl_load14 0 wwl14 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire14 wwl14 0 15f
+xwwl_load13 0 wwl13 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire13 wwl13 0 15f
+xwwl_load12 0 wwl12 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire12 wwl12 0 15f
+xwwl_load11 0 wwl11 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire11 wwl11 0 15f
+xwwl_load10 0 wwl10 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire10 wwl10 0 15f
+xwwl_load9 0 wwl9 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire9 wwl9 0 15f
+xwwl_load8 0 wwl8 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire8 wwl8 0 15f
+xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire7 wwl7 0 15f
+xwwl_load6 0 wwl6 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire6 wwl6 0 15f
+xwwl_load5 0 wwl5 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire5 wwl5 0 15f
+xwwl_load4 0 wwl4 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire4 wwl4 0 15f
+xwwl_load3 0 wwl3 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire3 wwl3 0 15f
+xwwl_load2 0 wwl2 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire2 wwl2 0 15f
+xwwl_load1 0 wwl1 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire1 wwl1 0 15f
+xwwl_load0 0 wwl0 0 0 sg13_hv_nmos w=4.5u l=1u
+cwwl_wire0 wwl0 0 15f
+* WE: latch pass gate, inverter and keeper of 15 write drivers (0.95u n, 0.6u p each)
+xwe_load_n 0 we 0 0 sg13_lv_nmos w=14.25u l=0.13u
+xwe_load_p vdd we vdd vdd sg13_lv_pmos w=9u l=0.13u
+cwe_wire we 0 15f
+* WEN: data gates of 15 write drivers (0.7u n, 0.5u p each)
+xwen_load_n 0 wen 0 0 sg13_lv_nmos w=10.5u l=0.13u
+xwen_load_p vdd wen vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+cwen_wire wen 0 15f
+* PRE_N: release inverters of 15 precharges (0.3u p, 0.15u n each); their devices are below
+xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
+cpre_wire pre_n 0 15f
+* SAE_INT: 15 latch tails and strobe feet (22.4u n each), resets and compensators
+xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u l=0.13u
+xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=36u l=0.13u
+xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
+csae_wire sae_int 0 30f
+* CAL: half-step drivers of 15 latches (0.15u n, 0.3u p each), 1 fF of wire a column
+xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+ccal_wire cal 0 15f
+* SHORT: short drivers of 15 latches (0.3u n, 0.6u p each), 1 fF of wire a column
+xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=4.5u l=0.13u
+xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=9u l=0.13u
+xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=4.5u l=0.13u
+xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=9u l=0.13u
+cshort_wire short 0 15f
+* The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,
+* so the reference settles and kicks as in the macro. Their precharges hold them between strobes.
+xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w=4.5u l=0.13u
+xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w=2.25u l=0.13u
+xvref_dummy vref short_dummy_others vref vdd sg13_lv_pmos w=2.25u l=0.13u
+xrbl_precharge rbl_others pre_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+crbl_others rbl_others 0 375f
+* VREF: 15 isolation devices into the local capacitors, INN gates and compensators they carry
+xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w=2.25u l=1u
+xvref_local 0 vref_others 0 0 sg13_lv_nmos w=52.5u l=0.9u
+xvref_input 0 vref_others 0 0 sg13_lv_nmos w=60u l=0.13u
+xvref_comp 0 vref_others 0 0 sg13_lv_nmos w=16.5u l=0.25u
+cvref_wire vref 0 30f
+
+* Q and BUSY into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}
-xload0 load0 q0 vdd_load 0 sg13g2_buf_1
-xload1 load1 q1 vdd_load 0 sg13g2_buf_1
-xload2 load2 q2 vdd_load 0 sg13g2_buf_1
-xload3 load3 q3 vdd_load 0 sg13g2_buf_1
-xload4 load4 q4 vdd_load 0 sg13g2_buf_1
-xload5 load5 q5 vdd_load 0 sg13g2_buf_1
-xload6 load6 q6 vdd_load 0 sg13g2_buf_1
-xload7 load7 q7 vdd_load 0 sg13g2_buf_1
-xload8 load8 q8 vdd_load 0 sg13g2_buf_1
-xload9 load9 q9 vdd_load 0 sg13g2_buf_1
-xload10 load10 q10 vdd_load 0 sg13g2_buf_1
-xload11 load11 q11 vdd_load 0 sg13g2_buf_1
-xload12 load12 q12 vdd_load 0 sg13g2_buf_1
-xload13 load13 q13 vdd_load 0 sg13g2_buf_1
-xload14 load14 q14 vdd_load 0 sg13g2_buf_1
-xload15 load15 q15 vdd_load 0 sg13g2_buf_1
-xloadbusy loadbusy busy vdd_load 0 sg13g2_buf_1
+xload_q q_load q0 vdd_load 0 sg13g2_buf_1
+xload_busy busy_load busy vdd_load 0 sg13g2_buf_1
+
+* time step marks
+vstep step_mark 0 pwl(0.000n 0 0.500n 0.001 1.000n 0 1.500n 0.001 2.000n 0 2.500n 0.001 3.000n 0
++ 3.500n 0.001 4.000n 0 4.500n 0.001 5.000n 0 5.500n 0.001 6.000n 0 6.500n 0.001 7.000n 0 7.500n
++ 0.001 8.000n 0 8.500n 0.001 9.000n 0 9.500n 0.001 10.000n 0 10.500n 0.001 11.000n 0 11.500n 0.001
++ 12.000n 0 12.500n 0.001 13.000n 0 13.500n 0.001 14.000n 0 14.500n 0.001 15.000n 0 15.500n 0.001
++ 16.000n 0 16.500n 0.001 17.000n 0 17.500n 0.001 18.000n 0 18.500n 0.001 19.000n 0 19.500n 0.001
++ 20.000n 0 20.500n 0.001 21.000n 0 21.500n 0.001 22.000n 0 22.500n 0.001 23.000n 0 23.500n 0.001
++ 24.000n 0 24.500n 0.001 25.000n 0 25.500n 0.001 26.000n 0 26.500n 0.001 27.000n 0 27.500n 0.001
++ 28.000n 0 28.500n 0.001 29.000n 0 29.500n 0.001 30.000n 0 30.500n 0.001 31.000n 0 31.500n 0.001
++ 32.000n 0 32.500n 0.001 33.000n 0 33.500n 0.001 34.000n 0 34.500n 0.001 35.000n 0 35.500n 0.001
++ 36.000n 0 36.500n 0.001 37.000n 0 37.500n 0.001 38.000n 0 38.500n 0.001 39.000n 0 39.500n 0.001
++ 40.000n 0 40.500n 0.001 41.000n 0 41.500n 0.001 42.000n 0 42.500n 0.001 43.000n 0 43.500n 0.001
++ 44.000n 0 44.500n 0.001 45.000n 0 45.500n 0.001 46.000n 0 46.500n 0.001 47.000n 0 47.500n 0.001
++ 48.000n 0 48.500n 0.001 49.000n 0 49.500n 0.001 50.000n 0 50.500n 0.001 51.000n 0 51.500n 0.001
++ 52.000n 0 52.500n 0.001 53.000n 0 53.500n 0.001 54.000n 0 54.500n 0.001 55.000n 0 55.500n 0.001
++ 56.000n 0 56.500n 0.001 57.000n 0 57.500n 0.001 58.000n 0 58.500n 0.001 59.000n 0 59.500n 0.001
++ 60.000n 0 60.500n 0.001 61.000n 0 61.500n 0.001 62.000n 0 62.500n 0.001 63.000n 0 63.500n 0.001
++ 64.000n 0 64.500n 0.001 65.000n 0 65.500n 0.001 66.000n 0 66.500n 0.001 67.000n 0 67.500n 0.001
++ 68.000n 0 68.500n 0.001 69.000n 0 69.500n 0.001 70.000n 0 70.500n 0.001 71.000n 0 71.500n 0.001
++ 72.000n 0 72.500n 0.001 73.000n 0 73.500n 0.001 74.000n 0 74.500n 0.001 75.000n 0 75.500n 0.001
++ 76.000n 0 76.500n 0.001 77.000n 0 77.500n 0.001 78.000n 0 78.500n 0.001 79.000n 0 79.500n 0.001
++ 80.000n 0 80.500n 0.001 81.000n 0 81.500n 0.001 82.000n 0 82.500n 0.001 83.000n 0 83.500n 0.001
++ 84.000n 0 84.500n 0.001 85.000n 0 85.500n 0.001 86.000n 0 86.500n 0.001 87.000n 0 87.500n 0.001
++ 88.000n 0 88.500n 0.001 89.000n 0 89.500n 0.001 90.000n 0 90.500n 0.001 91.000n 0 91.500n 0.001
++ 92.000n 0 92.500n 0.001 93.000n 0 93.500n 0.001 94.000n 0 94.500n 0.001 95.000n 0 95.500n 0.001
++ 96.000n 0 96.500n 0.001 97.000n 0 97.500n 0.001 98.000n 0 98.500n 0.001 99.000n 0 99.500n 0.001
++ 100.000n 0 100.500n 0.001 101.000n 0 101.500n 0.001 102.000n 0 102.500n 0.001 103.000n 0 103.500n
++ 0.001 104.000n 0 104.500n 0.001 105.000n 0 105.500n 0.001 106.000n 0 106.500n 0.001 107.000n 0
++ 107.500n 0.001 108.000n 0 108.500n 0.001 109.000n 0 109.500n 0.001 110.000n 0 110.500n 0.001
++ 111.000n 0 111.500n 0.001 112.000n 0 112.500n 0.001 113.000n 0 113.500n 0.001 114.000n 0 114.500n
++ 0.001 115.000n 0 115.500n 0.001 116.000n 0 116.500n 0.001 117.000n 0 117.500n 0.001 118.000n 0
++ 118.500n 0.001 119.000n 0 119.500n 0.001 120.000n 0 120.500n 0.001 121.000n 0 121.500n 0.001
++ 122.000n 0 122.500n 0.001 123.000n 0 123.500n 0.001 124.000n 0 124.500n 0.001 125.000n 0 125.500n
++ 0.001 126.000n 0 126.500n 0.001 127.000n 0 127.500n 0.001 128.000n 0 128.500n 0.001 129.000n 0
++ 129.500n 0.001 130.000n 0 130.500n 0.001 131.000n 0 131.500n 0.001 132.000n 0 132.500n 0.001
++ 133.000n 0 133.500n 0.001 134.000n 0 134.500n 0.001 135.000n 0 135.500n 0.001 136.000n 0 136.500n
++ 0.001 137.000n 0 137.500n 0.001 138.000n 0 138.500n 0.001 139.000n 0 139.500n 0.001 140.000n 0
++ 140.500n 0.001 141.000n 0 141.500n 0.001 142.000n 0 142.500n 0.001 143.000n 0 143.500n 0.001
++ 144.000n 0 144.500n 0.001 145.000n 0 145.500n 0.001 146.000n 0 146.500n 0.001 147.000n 0 147.500n
++ 0.001 148.000n 0 148.500n 0.001 149.000n 0 149.500n 0.001 150.000n 0 150.500n 0.001 151.000n 0
++ 151.500n 0.001 152.000n 0 152.500n 0.001 153.000n 0 153.500n 0.001 154.000n 0 154.500n 0.001
++ 155.000n 0 155.500n 0.001 156.000n 0 156.500n 0.001 157.000n 0 157.500n 0.001 158.000n 0 158.500n
++ 0.001 159.000n 0 159.500n 0.001 160.000n 0 160.500n 0.001 161.000n 0 161.500n 0.001 162.000n 0
++ 162.500n 0.001 163.000n 0 163.500n 0.001 164.000n 0 164.500n 0.001 165.000n 0 165.500n 0.001
++ 166.000n 0 166.500n 0.001 167.000n 0 167.500n 0.001 168.000n 0 168.500n 0.001 169.000n 0 169.500n
++ 0.001 170.000n 0 170.500n 0.001 171.000n 0 171.500n 0.001 172.000n 0 172.500n 0.001 173.000n 0
++ 173.500n 0.001 174.000n 0 174.500n 0.001 175.000n 0 175.500n 0.001 176.000n 0 176.500n 0.001
++ 177.000n 0 177.500n 0.001 178.000n 0 178.500n 0.001 179.000n 0 179.500n 0.001 180.000n 0 180.500n
++ 0.001 181.000n 0 181.500n 0.001 182.000n 0 182.500n 0.001 183.000n 0 183.500n 0.001 184.000n 0
++ 184.500n 0.001 185.000n 0 185.500n 0.001 186.000n 0 186.500n 0.001 187.000n 0 187.500n 0.001
++ 188.000n 0 188.500n 0.001 189.000n 0 189.500n 0.001 190.000n 0 190.500n 0.001 191.000n 0 191.500n
++ 0.001 192.000n 0 192.500n 0.001 193.000n 0 193.500n 0.001 194.000n 0 194.500n 0.001 195.000n 0
++ 195.500n 0.001 196.000n 0 196.500n 0.001 197.000n 0 197.500n 0.001 198.000n 0 198.500n 0.001
++ 199.000n 0 199.500n 0.001 200.000n 0 200.500n 0.001 201.000n 0 201.500n 0.001 202.000n 0 202.500n
++ 0.001 203.000n 0 203.500n 0.001 204.000n 0 204.500n 0.001 205.000n 0 205.500n 0.001 206.000n 0
++ 206.500n 0.001 207.000n 0 207.500n 0.001 208.000n 0 208.500n 0.001 209.000n 0 209.500n 0.001
++ 210.000n 0 210.500n 0.001 211.000n 0 211.500n 0.001 212.000n 0 212.500n 0.001 213.000n 0 213.500n
++ 0.001 214.000n 0 214.500n 0.001 215.000n 0 215.500n 0.001 216.000n 0 216.500n 0.001 217.000n 0
++ 217.500n 0.001 218.000n 0 218.500n 0.001 219.000n 0 219.500n 0.001 220.000n 0 220.500n 0.001
++ 221.000n 0 221.500n 0.001 222.000n 0 222.500n 0.001 223.000n 0 223.500n 0.001 224.000n 0 224.500n
++ 0.001 225.000n 0 225.500n 0.001 226.000n 0 226.500n 0.001 227.000n 0 227.500n 0.001 228.000n 0
++ 228.500n 0.001 229.000n 0 229.500n 0.001 230.000n 0 230.500n 0.001 231.000n 0 231.500n 0.001
++ 232.000n 0 232.500n 0.001 233.000n 0 233.500n 0.001 234.000n 0 234.500n 0.001 235.000n 0 235.500n
++ 0.001 236.000n 0 236.500n 0.001 237.000n 0 237.500n 0.001 238.000n 0 238.500n 0.001 239.000n 0
++ 239.500n 0.001 240.000n 0 240.500n 0.001 241.000n 0 241.500n 0.001 242.000n 0 242.500n 0.001
++ 243.000n 0 243.500n 0.001 244.000n 0 244.500n 0.001 245.000n 0 245.500n 0.001 246.000n 0 246.500n
++ 0.001 247.000n 0 247.500n 0.001 248.000n 0 248.500n 0.001 249.000n 0 249.500n 0.001 250.000n 0
++ 250.500n 0.001 251.000n 0 251.500n 0.001 252.000n 0 252.500n 0.001 253.000n 0 253.500n 0.001
++ 254.000n 0 254.500n 0.001 255.000n 0 455.000n 0.001 655.000n 0 855.000n 0.001 1055.000n 0
++ 1255.000n 0.001 1455.000n 0 1655.000n 0.001 1855.000n 0 2055.000n 0.001 2255.000n 0 2455.000n
++ 0.001 2655.000n 0 2855.000n 0.001 3055.000n 0 3255.000n 0.001 3455.000n 0 3655.000n 0.001
++ 3855.000n 0 4055.000n 0.001 4255.000n 0 4455.000n 0.001 4665.000n 0 4885.500n 0.001 5117.025n 0
++ 5360.126n 0.001 5615.383n 0 5883.402n 0.001 6164.822n 0 6460.313n 0.001 6770.579n 0 7096.357n
++ 0.001 7438.425n 0 7797.597n 0.001 8174.726n 0 8570.713n 0.001 8986.498n 0 9423.073n 0.001
++ 9881.477n 0 10362.801n 0.001 10868.191n 0 11398.850n 0.001 11956.043n 0 12541.095n 0.001
++ 13155.400n 0 13800.420n 0.001 14477.691n 0 15188.825n 0.001 15935.517n 0 16719.542n 0.001
++ 17542.770n 0 18407.158n 0.001 19314.766n 0 20267.754n 0.001 21268.392n 0 22319.061n 0.001
++ 23422.265n 0 24580.628n 0.001 25796.909n 0 27074.005n 0.001 28414.955n 0 29822.953n 0.001
++ 31301.350n 0 32853.668n 0.001 34483.601n 0 36195.031n 0.001 37992.033n 0 39878.884n 0.001
++ 41860.079n 0 43940.333n 0.001 46124.599n 0 48418.079n 0.001 50826.233n 0 53354.795n 0.001
++ 56009.784n 0 58797.524n 0.001 61724.650n 0 64798.132n 0.001 68025.289n 0 71413.803n 0.001
++ 74971.744n 0 78707.581n 0.001 82630.210n 0 86748.970n 0.001 91073.669n 0 95614.602n 0.001
++ 100382.582n 0 105388.961n 0.001 110645.660n 0 116165.193n 0.001 121960.702n 0 128045.987n 0.001
++ 134435.537n 0 141144.563n 0.001 148189.042n 0 155585.744n 0.001 163352.281n 0 171507.145n 0.001
++ 180069.752n 0 189060.490n 0.001 198500.764n 0 208413.052n 0.001 218820.955n 0 229749.253n 0.001
++ 241223.966n 0 253272.414n 0.001 265923.284n 0 279206.699n 0.001 293154.284n 0 307799.248n 0.001
++ 323176.460n 0 339322.533n 0.001 356275.910n 0 374076.955n 0.001 392768.053n 0 412393.706n 0.001
++ 433000.641n 0 454637.923n 0.001 477357.069n 0 501212.173n 0.001 526260.031n 0 552560.283n 0.001
++ 580175.547n 0 609171.574n 0.001 639617.403n 0 671585.523n 0.001 705152.050n 0 740396.902n 0.001
++ 777403.997n 0 816261.447n 0.001 857061.769n 0 899902.108n 0.001 944884.463n 0 992115.936n 0.001
++ 1041708.983n 0 1093781.682n 0.001 1148458.016n 0 1167982.041n 0.001)
+rstep step_mark 0 1meg
 
 .control
 set num_threads=1
-option klu reltol=1e-3 gmin=1e-15 abstol=1e-13
+* Keep gmin and abstol far below the storage node's leakage, a few pA at the lowest level read.
+option klu reltol=1e-3 gmin=1e-15 abstol=1e-14 noinit
 set xtrtol=7
-save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-let thold = 4.0e-6
-let ratio = 1.15
-let reads = 30
-let pass = 0
-while pass lt 2
-  let stop = 305.0e-9 + thold*ratio^(reads - 1) + 10.0e-9
-  tran 20p $&stop 0 50n
-  let half = vecmax(v(vdd))/2
-  let hold = thold
-  let last_good = 0
-  let failed = 0
-  let k = 0
-  while k lt reads
-    let sample_time = 305.0e-9 + hold + 9.0e-9
-    let ones = 0
-    foreach column q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-      meas tran level find v($column) at=$&sample_time
-      let ones = ones + (level gt half)
-    end
-    if ones lt 16
-      let failed = 1
-    end
-    if failed eq 0
-      let last_good = hold
-    end
-    let hold = hold*ratio
-    let k = k + 1
-  end
-  if last_good eq 0
-    let pass = 2
-  end
-  if pass eq 0
-    let thold = last_good
-    let ratio = 1.02
-    let reads = 9
-    alterparam thold=$&thold
-    alterparam ratio=$&ratio
-    reset
-  end
-  let pass = pass + 1
+save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcolumn.xcell5.sn)
+tran 20p 1167982.041n 0 23359.641n
+let half = vecmax(v(vdd))/2
+meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
+let busy_fall_ns = busy_fall*1e9
+echo "busy_fall_ns = $&busy_fall_ns"
+let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
+echo "trim_code = $&trim_code"
+let last_good_us = 0
+let right_reads = 0
+let failed = 0
+let missing = 0
+let read0 = -1
+meas tran read0 find v(q0) at=4264.000n
+let missing = missing + (read0 lt -0.5)
+if read0 lt half
+  let failed = 1
 end
-let t_retention_us = last_good*1e6
-echo "t_retention_us = $&t_retention_us"
+if failed eq 0
+  let last_good_us = 4
+  let right_reads = right_reads + 1
+end
+let read1 = -1
+meas tran read1 find v(q0) at=6264.000n
+let missing = missing + (read1 lt -0.5)
+if read1 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 6
+  let right_reads = right_reads + 1
+end
+let read2 = -1
+meas tran read2 find v(q0) at=9264.000n
+let missing = missing + (read2 lt -0.5)
+if read2 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 9
+  let right_reads = right_reads + 1
+end
+let read3 = -1
+meas tran read3 find v(q0) at=13764.000n
+let missing = missing + (read3 lt -0.5)
+if read3 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 13.5
+  let right_reads = right_reads + 1
+end
+let read4 = -1
+meas tran read4 find v(q0) at=20514.000n
+let missing = missing + (read4 lt -0.5)
+if read4 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 20.25
+  let right_reads = right_reads + 1
+end
+let read5 = -1
+meas tran read5 find v(q0) at=30639.000n
+let missing = missing + (read5 lt -0.5)
+if read5 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 30.375
+  let right_reads = right_reads + 1
+end
+let read6 = -1
+meas tran read6 find v(q0) at=45826.500n
+let missing = missing + (read6 lt -0.5)
+if read6 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 45.5625
+  let right_reads = right_reads + 1
+end
+let read7 = -1
+meas tran read7 find v(q0) at=68607.750n
+let missing = missing + (read7 lt -0.5)
+if read7 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 68.3438
+  let right_reads = right_reads + 1
+end
+let read8 = -1
+meas tran read8 find v(q0) at=102779.625n
+let missing = missing + (read8 lt -0.5)
+if read8 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 102.516
+  let right_reads = right_reads + 1
+end
+let read9 = -1
+meas tran read9 find v(q0) at=154037.438n
+let missing = missing + (read9 lt -0.5)
+if read9 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 153.773
+  let right_reads = right_reads + 1
+end
+let read10 = -1
+meas tran read10 find v(q0) at=230924.156n
+let missing = missing + (read10 lt -0.5)
+if read10 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 230.66
+  let right_reads = right_reads + 1
+end
+let read11 = -1
+meas tran read11 find v(q0) at=346254.234n
+let missing = missing + (read11 lt -0.5)
+if read11 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 345.99
+  let right_reads = right_reads + 1
+end
+let read12 = -1
+meas tran read12 find v(q0) at=519249.352n
+let missing = missing + (read12 lt -0.5)
+if read12 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 518.985
+  let right_reads = right_reads + 1
+end
+let read13 = -1
+meas tran read13 find v(q0) at=778742.027n
+let missing = missing + (read13 lt -0.5)
+if read13 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 778.478
+  let right_reads = right_reads + 1
+end
+let read14 = -1
+meas tran read14 find v(q0) at=1167981.041n
+let missing = missing + (read14 lt -0.5)
+if read14 lt half
+  let failed = 1
+end
+if failed eq 0
+  let last_good_us = 1167.72
+  let right_reads = right_reads + 1
+end
+let t_retention_us = last_good_us
+if missing eq 0
+  echo "t_retention_us = $&t_retention_us"
+  echo "right_reads = $&right_reads"
+else
+  echo "$&missing measures failed, so no figure"
+end
+meas tran sn_written find v(xcolumn.xcell5.sn) at=275.000n
+echo "sn_written_v = $&sn_written"
+if last_good_us gt 0
+  let sn_time = last_good_us*1e-6 + 2.55e-07
+  meas tran sn_last_right find v(xcolumn.xcell5.sn) at=$&sn_time
+  echo "sn_last_right_v = $&sn_last_right"
+end
 .endc
 .end

@@ -125,10 +125,6 @@ def host_source(name, edges, vdd):
     return [f"v{name} {name}_source 0 pwl({' '.join(points)})", f"r{name} {name}_source {name} 100"]
 
 
-ROOT = Path(__file__).resolve().parent.parent
-ROW_PATH = [ROOT / "cells" / "gc_decoder.spice", ROOT / "cells" / "wwl_shifter.spice"]
-
-
 def deck(header, netlist, vdd, vddh):
     """One column with its row path through calibration, two writes and two reads."""
     calibration = {"cal": [(15, 1), (60, 0)], "short": [(20, 1), (30, 0)], "sae_cal": [(30, 1), (35, 0)]}
@@ -142,7 +138,7 @@ def deck(header, netlist, vdd, vddh):
     pins["trim4"] = [(12, 1)]
     stop = reads[-1][0] + CYCLE_NS + 10
 
-    lines = ["stress of one column with its row path", f".include {header}", f".include {netlist}", *(f".include {path}" for path in ROW_PATH), "",
+    lines = ["stress of one column with its row path", f".include {header}", f".include {netlist}", "",
              "* supplies ramp together",
              f"vvdd vdd 0 pwl(0 0 1n 0 11n {vdd})", f"vvddh vddh 0 pwl(0 0 1n 0 11n {vddh})",
              f"vvref vref_source 0 pwl(0 0 1n 0 11n {vdd - 0.06:.4f})", "rvref vref_source vref 500", ""]
@@ -173,8 +169,7 @@ def main():
     if run.returncode != 0 or "rror" in run.stdout:
         sys.exit(f"stress run failed, see {folder / 'stress.log'}")
 
-    # the row path is not in the signoff netlist, which holds the column alone
-    library = subcircuits("\n".join(Path(path).read_text() for path in [netlist, *ROW_PATH]))
+    library = subcircuits(Path(netlist).read_text())
     rows = stress(devices(logical_lines("\n".join(lines)), library), read_raw(folder / "stress.raw"))
     (folder / "stress.raw").unlink()
     if not rows:

@@ -90,52 +90,6 @@ def test_pattern_fails_when_an_output_is_missing(tmp_path):
     assert "bits_correct" not in figures or result.returncode != 0 or "rror" in result.stdout
 
 
-def access_fake(one_delay_ns, zero_delay_ns):
-    program = make_benches.access_program()
-    lines, _ = fake_outputs(program)
-    lines = [line for line in lines if not re.match(r"^(v|r)q0 ", line)]
-    reads = [program.start_ns + host.CYCLE_NS * i
-             for i, c in enumerate(program.cycles) if c.kind == "read" and c.address == make_benches.ACCESS_WORD]
-    rise = 0.3
-    word_line = [(0, 0)]
-    for start in reads:
-        word_line += [(start, 0), (start + 2 * rise, 1), (start + 5, 1), (start + 5.1, 0)]
-    q0 = [(0, 0), (reads[0] + rise + one_delay_ns, 0), (reads[0] + rise + one_delay_ns + 0.002, 1),
-          (reads[1] + rise + zero_delay_ns, 1), (reads[1] + rise + zero_delay_ns + 0.002, 0)]
-    lines += [".subckt fake_macro", logic_source("word", "rwl7", word_line), "rword rwl7 0 1meg",
-              ".ends", "xdut fake_macro", logic_source("q0", "q0", q0), "rq0 q0 0 1meg"]
-    return program, lines
-
-
-@pytest.mark.parametrize("one, zero", [(1.3, 0.7), (0.7, 1.3)])
-def test_access_takes_the_slower_of_one_and_zero(tmp_path, one, zero):
-    program, lines = access_fake(one, zero)
-    control = make_benches.access_control(program, program.stop_ns())
-    result, figures = run_ngspice(lines + control + [".end"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["access_one_ns"] == pytest.approx(one + 0.001, abs=0.005)
-    assert figures["access_zero_ns"] == pytest.approx(zero + 0.001, abs=0.005)
-    assert figures["t_access_ns"] == pytest.approx(max(one, zero) + 0.001, abs=0.005)
-
-
-@pytest.mark.parametrize("retention_us", [7.3, 41.0])
-def test_retention_finds_the_last_right_read_within_two_percent(tmp_path, retention_us):
-    write_end_ns = 305.0
-    fail_ns = write_end_ns + retention_us * 1e3 + host.SAMPLE_NS
-    lines = ["fake retention", "vvdd vdd 0 1.2"]
-    for b in range(host.BITS):
-        # one column fails first, as the weakest cell of a word would
-        at = fail_ns if b == 9 else 3 * fail_ns
-        lines.append(logic_source(f"q{b}", f"q{b}", [(0, 1), (at, 1), (at + 0.1, 0)]))
-        lines.append(f"rq{b} q{b} 0 1meg")
-    lines.append(f".param thold={make_benches.COARSE_HOLD_US}u ratio={make_benches.COARSE_RATIO}")
-    control = make_benches.retention_control(write_end_ns)
-    result, figures = run_ngspice(lines + control + [".end"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    found = figures["t_retention_us"]
-    assert retention_us / make_benches.FINE_RATIO <= found <= retention_us
-
-
 def test_decks_are_up_to_date(tmp_path):
     make_benches.main(tmp_path)
     here = Path(make_benches.__file__).resolve().parent

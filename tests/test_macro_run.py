@@ -27,7 +27,7 @@ EXTRACTED = """
 X0 xlatch_tail SAE VSS VSS sg13_lv_nmos w=8u l=0.13u
 X7 xlatch_drain_p rbl xlatch_tail VSS sg13_lv_nmos w=2u l=0.13u
 X9 xlatch_drain_n xlatch_inn_local xlatch_tail VSS sg13_lv_nmos w=2u l=0.13u
-X12 xlatch_drain_p rbl xlatch_tail VSS sg13_lv_nmos w=2u l=0.13u
+X12 xlatch_tail rbl xlatch_drain_p VSS sg13_lv_nmos w=2u l=0.13u
 Cw1 rbl VSS 1e-15
 .ends
 """
@@ -43,7 +43,7 @@ def test_schematic_input_device():
     assert not macro_run.is_extracted(SCHEMATIC)
 
 
-def test_extracted_input_fingers():
+def test_extracted_input_fingers_either_way_round():
     assert macro_run.input_devices(EXTRACTED) == ["x7", "x12"]
     assert macro_run.is_extracted(EXTRACTED)
 
@@ -62,7 +62,7 @@ def test_schematic_deck_is_unchanged():
 
 def test_column_without_input_device_fails():
     with pytest.raises(ValueError):
-        macro_run.input_devices(EXTRACTED.replace("rbl xlatch_tail", "rbl_other xlatch_tail"))
+        macro_run.input_devices(EXTRACTED.replace(" rbl ", " rbl_other "))
 
 
 def test_netlist_without_column_fails():
@@ -82,6 +82,6 @@ def test_deck_holds_header_netlist_and_row_path(tmp_path):
     lines = macro_run.deck(deck_text, "header.spice", netlist, "/kit", tmp_path)
     text = "\n".join(lines)
     assert lines[0] == "title" and lines[-1] == ".end" and text.count(".end\n") == 0
-    assert f".include {netlist}" in text and "gc_decoder.spice" in text and "$ROOT" not in text
+    assert f".include {netlist}" in text and "sg13g2_stdcell.spice" in text and "$ROOT" not in text
     assert '"./sequencer.vvp"' in (tmp_path / "cosim.spice").read_text()
     assert (tmp_path / "sequencer.vvp").is_symlink()

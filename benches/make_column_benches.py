@@ -1,0 +1,592 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, RAMP_NS, RAMP_START_NS, RESET_RELEASE_NS, SAMPLE_NS,
+                  STROBE_DELAY_NS, WORDS, Program, Waveform, checkerboard, host_waveforms, read_checks, wrap)
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
+VVP = "$ROOT/build/rtl/cal_sequencer.vvp"
+LIBRARY = ("gc_column", "gc_decoder", "wwl_shifter")
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"^\s*error|simulation interrupted|timestep too small|no such vector|not available",
+                     re.IGNORECASE | re.MULTILINE)
+START_NS = 250.0
+CLOCK_STOP_NS = 240.0
+OTHER_COLUMNS = 15
+
+ACCESS_WORD = 7
+
+RETENTION_WORD = 5
+COARSE_HOLD_US = 4.0
+COARSE_RATIO = 1.5
+COARSE_READS = 15
+FINE_RATIO = 1.02
+FINE_READS = 21
+RETENTION_GMIN = 1e-15
+RETENTION_ABSTOL = 1e-14
+CALIBRATION_STEP_NS = 0.5
+HOLD_STEP_RATIO = 1.05
+FIRST_HOLD_STEP_NS = 200.0
+GMIN_FACTOR = 10
+
+POWER_START_NS = 30.0
+POWER_CYCLES = 20
+TRIM_CODE = 16
+SYNTHESISED = "$ROOT/build/synth/cal_sequencer.spice"
+IDLE_FROM_NS = 230.0
+IDLE_CYCLES = 10
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count - 1, -1, -1))
+
+
+def clock_waveform(stop_ns=CLOCK_STOP_NS):
+    """100 MHz clock with real edges that stops low at stop_ns, after BUSY has fallen."""
+    clock = Waveform()
+    rise = CYCLE_NS / 2
+    while rise + CYCLE_NS / 2 <= stop_ns:
+        clock.set(rise, 1)
+        clock.set(rise + CYCLE_NS / 2, 0)
+        rise += CYCLE_NS
+    return clock
+
+
+def other_column_loads():
+    """Gate area of the other fifteen columns on each shared line, lumped by width."""
+    n = OTHER_COLUMNS
+    lines = ["* read word lines: 15 read-select gates w=1u l=0.13u, 1 fF of wire a column"]
+    for row in range(WORDS - 1, -1, -1):
+        lines += [f"xrwl_load{row} 0 rwl{row} 0 0 sg13_lv_nmos w={n * 1.0:g}u l=0.13u",
+                  f"crwl_wire{row} rwl{row} 0 {n}f"]
+    lines.append("* write word lines: 15 write gates w=0.3u l=1u, 1 fF of wire a column")
+    for row in range(WORDS - 1, -1, -1):
+        lines += [f"xwwl_load{row} 0 wwl{row} 0 0 sg13_hv_nmos w={n * 0.3:g}u l=1u",
+                  f"cwwl_wire{row} wwl{row} 0 {n}f"]
+    lines += [
+        "* WE: latch pass gate, inverter and keeper of 15 write drivers (0.95u n, 0.6u p each)",
+        f"xwe_load_n 0 we 0 0 sg13_lv_nmos w={n * 0.95:g}u l=0.13u",
+        f"xwe_load_p vdd we vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
+        f"cwe_wire we 0 {n}f",
+        "* WEN: data gates of 15 write drivers (0.7u n, 0.5u p each)",
+        f"xwen_load_n 0 wen 0 0 sg13_lv_nmos w={n * 0.7:g}u l=0.13u",
+        f"xwen_load_p vdd wen vdd vdd sg13_lv_pmos w={n * 0.5:g}u l=0.13u",
+        f"cwen_wire wen 0 {n}f",
+        "* PRE_N: release inverters of 15 precharges (0.3u p, 0.15u n each); their devices are below",
+        f"xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
+        f"xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w={n * 0.15:g}u l=0.13u",
+        f"cpre_wire pre_n 0 {n}f",
+        "* SAE_INT: 15 latch tails and strobe feet (22.4u n each), resets and compensators",
+        f"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w={n * 22.4:g}u l=0.13u",
+        f"xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w={n * 2.4:g}u l=0.13u",
+        f"xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w={n * 2.2:g}u l=0.25u",
+        f"csae_wire sae_int 0 {2 * n}f",
+        "* CAL: half-step drivers of 15 latches (0.15u n, 0.3u p each), 1 fF of wire a column",
+        f"xcal_load_n 0 cal 0 0 sg13_lv_nmos w={n * 0.15:g}u l=0.13u",
+        f"xcal_load_p vdd cal vdd vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
+        f"ccal_wire cal 0 {n}f",
+        "* SHORT: short drivers of 15 latches (0.3u n, 0.6u p each), 1 fF of wire a column",
+        f"xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w={n * 0.3:g}u l=0.13u",
+        f"xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
+        f"xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w={n * 0.3:g}u l=0.13u",
+        f"xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
+        f"cshort_wire short 0 {n}f",
+        "* The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,",
+        "* so the reference settles and kicks as in the macro. Their precharges hold them between strobes.",
+        f"xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
+        f"xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w={n * 0.15:g}u l=0.13u",
+        f"xvref_dummy vref short_dummy_others vref vdd sg13_lv_pmos w={n * 0.15:g}u l=0.13u",
+        f"xrbl_precharge rbl_others pre_n vdd vdd sg13_lv_pmos w={n * 0.5:g}u l=0.13u",
+        f"crbl_others rbl_others 0 {n * 25}f",
+        "* VREF: 15 isolation devices into the local capacitors, INN gates and compensators they carry",
+        f"xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w={n * 0.15:g}u l=1u",
+        f"xvref_local 0 vref_others 0 0 sg13_lv_nmos w={n * 3.5:g}u l=0.9u",
+        f"xvref_input 0 vref_others 0 0 sg13_lv_nmos w={n * 4.0:g}u l=0.13u",
+        f"xvref_comp 0 vref_others 0 0 sg13_lv_nmos w={n * 1.1:g}u l=0.25u",
+        f"cvref_wire vref 0 {2 * n}f",
+    ]
+    return lines
+
+
+def column_netlist(program, replace=None):
+    """One gc_column with its real row path, the co-simulated sequencer and the host."""
+    pins, vref = host_waveforms(program)
+    sources = {name.lower(): wave.pwl() for name, wave in pins.items()
+               if name in ("A3", "A2", "A1", "A0", "RE", "WE", "SAE")}
+    sources["d"] = pins["D0"].pwl()
+    sources.update(replace or {})
+    trims = " ".join(f"trim{i}" for i in range(5 * (OTHER_COLUMNS + 1) - 1, -1, -1))
+    lines = [
+        program.title,
+        "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
+        ".include $ROOT/cells/gc_column.spice",
+        ".include $ROOT/cells/gc_decoder.spice",
+        ".include $ROOT/cells/wwl_shifter.spice",
+        f".include {COSIM}",
+        "",
+        *supply_lines(),
+        "",
+        "* reference from a 500 ohm source",
+        f"vvref vref_source 0 pwl({vref.pwl()})",
+        "rvref vref_source vref 500",
+        "",
+        "* sequencer clock, stopped once BUSY is low, and reset",
+        f"vclk clk_source 0 pwl({clock_waveform().pwl()})",
+        "rclk clk_source clk 100",
+        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+        "rrst rst_source rst_n 100",
+        "",
+        "* host pins through 100 ohm",
+    ]
+    for name, pwl in sources.items():
+        lines.append(f"v{name} {name}_source 0 pwl({pwl})")
+        lines.append(f"r{name} {name}_source {name} 100")
+    lines = [wrapped for line in lines for wrapped in wrap(line)]
+    lines += [
+        "",
+        "* sequencer, the other fifteen latch outputs held low",
+        "xq_tie q_tied 0 vdd 0 sg13g2_buf_1",
+        *wrap(f"xsequencer vdd 0 clk rst_n {' '.join(['q_tied'] * OTHER_COLUMNS)} q0 cal short sae_cal "
+              f"{trims} busy cal_sequencer"),
+        "",
+        "* row path",
+        *wrap(f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal {bus('wwl', WORDS)} {bus('rwl', WORDS)} "
+              f"{bus('wwl_in', WORDS)} wen pre_n sae_int vdd 0 gc_decoder"),
+    ]
+    lines += [f"xshifter{row} wwl_in{row} wwl{row} vdd vddh 0 wwl_shifter" for row in range(WORDS - 1, -1, -1)]
+    lines += [
+        "",
+        "* column 0",
+        *wrap(f"xcolumn {bus('rwl', WORDS)} {bus('wwl', WORDS)} d we wen pre_n sae_int cal short "
+              "trim4 trim3 trim2 trim1 trim0 vref q0 vdd 0 gc_column"),
+        "",
+        *other_column_loads(),
+        "",
+        "* Q and BUSY into one gate each, on a supply of their own",
+        "vload vdd_load 0 {vdd}",
+        "xload_q q_load q0 vdd_load 0 sg13g2_buf_1",
+        "xload_busy busy_load busy vdd_load 0 sg13g2_buf_1",
+    ]
+    return lines
+
+
+def column_checks(program):
+    """(sample time, expected bit, check name) of column 0 for every read."""
+    checks = []
+    for index, cycle in enumerate(program.cycles):
+        if cycle.kind == "read":
+            start = program.start_ns + CYCLE_NS * index
+            checks.append((start + SAMPLE_NS, cycle.data & 1, cycle.check))
+    return checks
+
+
+def measured(name, measure):
+    """A measure whose failure is counted in missing, because a failed measure keeps its old value."""
+    return [f"let {name} = -1", f"meas tran {name} {measure}", f"let missing = missing + ({name} lt -0.5)"]
+
+
+def if_all_measured(lines):
+    return ["if missing eq 0", *(f"  {line}" for line in lines), "else",
+            '  echo "$&missing measures failed, so no figure"', "end"]
+
+
+CALIBRATION_SAVES = ["v(busy)", *(f"v(trim{b})" for b in range(4, -1, -1))]
+
+
+def calibration_lines():
+    """BUSY must fall while the clock still runs; a late fall fails the measure and voids the run."""
+    return [
+        "let half = vecmax(v(vdd))/2",
+        f"meas tran busy_fall when v(busy)=$&half fall=1 to={CLOCK_STOP_NS}n",
+        "let busy_fall_ns = busy_fall*1e9",
+        'echo "busy_fall_ns = $&busy_fall_ns"',
+        "let trim_code = " + " + ".join(f"{1 << b}*(v(trim{b})[length(time)-1] gt half)" for b in range(5)),
+        'echo "trim_code = $&trim_code"',
+    ]
+
+
+def access_program():
+    program = Program("access: one column with its row path, worst data background, D toggling at RE",
+                      START_NS)
+
+    # a one after a zero, the other words holding their power-up zeros
+    program.write(ACCESS_WORD, 0xFFFF)
+    program.read(ACCESS_WORD - 1, 0x0000, toggle_data=True)
+    program.read(ACCESS_WORD, 0xFFFF, toggle_data=True, check="one")
+
+    # a zero after a one, the other words holding ones that leak onto the bit line
+    for address in range(WORDS):
+        program.write(address, 0x0000 if address == ACCESS_WORD else 0xFFFF)
+    program.read(ACCESS_WORD - 1, 0xFFFF, toggle_data=True)
+    program.read(ACCESS_WORD, 0x0000, toggle_data=True, check="zero")
+    return program
+
+
+def access_control(program, stop_ns):
+    word_line = f"v(rwl{ACCESS_WORD})"
+    checks = column_checks(program)
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "* Relax reltol to 1e-3, because it halves the run and moves the access time by under 1%.",
+        "* The column form finishes at ss_cold with it.",
+        "option klu reltol=1e-3",
+        "set xtrtol=7",
+        "save " + " ".join(["v(vdd) v(q0)", *CALIBRATION_SAVES, word_line]),
+        f"tran 20p {stop_ns:.1f}n 0 0.5n",
+        *calibration_lines(),
+        "let right = 0",
+        "let missing = 0",
+    ]
+    for n, (t, bit, _) in enumerate(checks):
+        lines += [*measured(f"sample{n}", f"find v(q0) at={t:.3f}n"),
+                  f"let right = right + (sample{n} {'gt' if bit else 'lt'} half)"]
+    return lines + [
+        f"meas tran one_start when {word_line}=$&half rise=1",
+        "meas tran one_end when v(q0)=$&half rise=1 from=$&one_start",
+        f"meas tran zero_start when {word_line}=$&half rise=2",
+        "meas tran zero_end when v(q0)=$&half fall=1 from=$&zero_start",
+        "let access_one_ns = (one_end - one_start)*1e9",
+        "let access_zero_ns = (zero_end - zero_start)*1e9",
+        "let t_access_ns = access_one_ns",
+        "if access_zero_ns gt access_one_ns",
+        "  let t_access_ns = access_zero_ns",
+        "end",
+        'echo "access_one_ns = $&access_one_ns"',
+        'echo "access_zero_ns = $&access_zero_ns"',
+        f"let read_errors = {len(checks)} - right",
+        'echo "read_errors = $&read_errors"',
+        "if (read_errors eq 0) and (missing eq 0)",
+        '  echo "t_access_ns = $&t_access_ns"',
+        "else",
+        '  echo "access: $&read_errors reads wrong and $&missing not measured, so no access time"',
+        "end",
+        ".endc",
+    ]
+
+
+def access_deck():
+    program = access_program()
+    return column_netlist(program) + [""] + access_control(program, program.stop_ns()) + [".end"]
+
+
+def retention_program():
+    program = Program("retention: one column with its row path, a stored one held with its write bit line low",
+                      START_NS)
+    program.write(RETENTION_WORD, 0xFFFF)
+    return program
+
+
+def hold_schedule(first_us, ratio, reads):
+    return [first_us * ratio ** k for k in range(reads)]
+
+
+def timed_reads(write_end_ns, holds_us):
+    """RE and SAE cards with one read at each hold after the write."""
+    cards = {}
+    for pin, rise_ns in (("re", 0.0), ("sae", STROBE_DELAY_NS)):
+        wave = Waveform()
+        for hold in holds_us:
+            at = write_end_ns + hold * 1e3
+            wave.set(at + rise_ns, 1)
+            wave.set(at + PULSE_NS, 0)
+        cards[pin] = wave.pwl()
+    return cards
+
+
+def step_marks(write_end_ns, stop_ns):
+    """Times at which a bench-side source bends: every 0.5 ns through calibration and the write, then 5% of
+    the hold apart."""
+    marks = [k * CALIBRATION_STEP_NS for k in range(int(write_end_ns / CALIBRATION_STEP_NS) + 1)]
+    step = FIRST_HOLD_STEP_NS
+    while marks[-1] < stop_ns:
+        marks.append(min(marks[-1] + step, stop_ns))
+        step = max(FIRST_HOLD_STEP_NS, (marks[-1] - write_end_ns) * (HOLD_STEP_RATIO - 1))
+    return marks
+
+
+def step_mark_lines(write_end_ns, stop_ns):
+    # Each bend is a breakpoint, so the time step stays short against the storage node's own decay late in
+    # a long hold, and the calibration runs with the same steps in every pass. A fixed maximum step would be
+    # too long for one and cost thousands of idle points in the other.
+    points = " ".join(f"{t:.3f}n {1e-3 * (k % 2):g}" for k, t in enumerate(step_marks(write_end_ns, stop_ns)))
+    return ["* time step marks", *wrap(f"vstep step_mark 0 pwl({points})"), "rstep step_mark 0 1meg"]
+
+
+def retention_control(write_end_ns, holds_us, gmin=RETENTION_GMIN, abstol=RETENTION_ABSTOL, storage=None,
+                      after_run=()):
+    """Reads at each hold after the write; the last right read before the first wrong one is the figure."""
+    saves = " ".join(["v(vdd) v(q0)", *(CALIBRATION_SAVES if after_run else []), *([storage] if storage else [])])
+    stop_ns = write_end_ns + holds_us[-1] * 1e3 + CYCLE_NS
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "* Keep gmin and abstol far below the storage node's leakage, a few pA at the lowest level read.",
+        f"option klu reltol=1e-3 gmin={gmin:g} abstol={abstol:g} noinit",
+        "set xtrtol=7",
+        f"save {saves}",
+        f"tran 20p {stop_ns:.3f}n 0 {stop_ns / 50:.3f}n",
+        "let half = vecmax(v(vdd))/2",
+        *after_run,
+        "let last_good_us = 0",
+        "let right_reads = 0",
+        "let failed = 0",
+        "let missing = 0",
+    ]
+    for k, hold in enumerate(holds_us):
+        lines += [
+            *measured(f"read{k}", f"find v(q0) at={write_end_ns + hold * 1e3 + SAMPLE_NS:.3f}n"),
+            f"if read{k} lt half",
+            "  let failed = 1",
+            "end",
+            "if failed eq 0",
+            f"  let last_good_us = {hold:.6g}",
+            "  let right_reads = right_reads + 1",
+            "end",
+        ]
+    lines += [
+        "let t_retention_us = last_good_us",
+        *if_all_measured(['echo "t_retention_us = $&t_retention_us"', 'echo "right_reads = $&right_reads"']),
+    ]
+    if storage:
+        lines += [
+            f"meas tran sn_written find {storage} at={write_end_ns + 20:.3f}n",
+            'echo "sn_written_v = $&sn_written"',
+            "if last_good_us gt 0",
+            f"  let sn_time = last_good_us*1e-6 + {write_end_ns * 1e-9:.6g}",
+            f"  meas tran sn_last_right find {storage} at=$&sn_time",
+            '  echo "sn_last_right_v = $&sn_last_right"',
+            "end",
+        ]
+    return lines + [".endc"]
+
+
+def retention_deck(holds_us=None, gmin=RETENTION_GMIN, abstol=RETENTION_ABSTOL):
+    """One pass of the retention search at the given holds, after the write of a one into one word."""
+    holds_us = holds_us or hold_schedule(COARSE_HOLD_US, COARSE_RATIO, COARSE_READS)
+    program = retention_program()
+    write_end_ns = program.start_ns + PULSE_NS
+    lines = column_netlist(program, replace=timed_reads(write_end_ns, holds_us))
+    lines += ["", *step_mark_lines(write_end_ns, write_end_ns + holds_us[-1] * 1e3 + CYCLE_NS)]
+    storage = f"v(xcolumn.xcell{RETENTION_WORD}.sn)"
+    control = retention_control(write_end_ns, holds_us, gmin=gmin, abstol=abstol, storage=storage,
+                                after_run=calibration_lines()[1:])
+    return lines + [""] + control + [".end"]
+
+
+def supply_lines():
+    return [
+        "* supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling",
+        f"vvdd vdd_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})",
+        "rvdd vdd_source vdd 0.5",
+        "cvdd vdd 0 100p",
+        f"vvddh vddh_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vddh}})",
+        "rvddh vddh_source vddh 0.5",
+        "cvddh vddh 0 100p",
+    ]
+
+
+def power_program():
+    program = Program("power: gc_core at 100 MHz, alternating reads and writes, calibration outputs held",
+                      POWER_START_NS)
+    for k in range(POWER_CYCLES // 2):
+        address = (5 * k) % WORDS
+        program.write(address, checkerboard(address, inverse=bool(k % 2)))
+        program.read(address, checkerboard(address, inverse=bool(k % 2)))
+    return program
+
+
+def power_deck():
+    """The core on its own, its calibration inputs held by kit buffers as the sequencer leaves them."""
+    program = power_program()
+    pins, vref = host_waveforms(program)
+    lines = [program.title,
+             "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
+             ".include $ROOT/cells/gc_core.spice", ""] + supply_lines() + [
+        "",
+        "* reference from a 500 ohm source",
+        f"vvref vref_source 0 pwl({vref.pwl()})",
+        "rvref vref_source vref 500",
+        "",
+        "* host pins through 100 ohm",
+    ]
+    for name, wave in pins.items():
+        lines += [f"v{name.lower()} {name.lower()}_source 0 pwl({wave.pwl()})",
+                  f"r{name.lower()} {name.lower()}_source {name.lower()} 100"]
+    lines = [wrapped for line in lines for wrapped in wrap(line)]
+    trims = [f"trim{i}" for i in range(5 * BITS - 1, -1, -1)]
+    lines += [
+        "",
+        "* Hold the calibration outputs from kit buffers on a supply of their own, because the",
+        "* sequencer's own run counts the power of its output drivers.",
+        "vhold vdd_hold 0 {vdd}",
+        "xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4",
+        "xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4",
+        "xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1",
+    ]
+    for index in range(5 * BITS):
+        level = "vdd_hold" if (TRIM_CODE >> (index % 5)) & 1 else "0"
+        lines.append(f"xtrim_buffer{index} trim{index} {level} vdd_hold 0 sg13g2_buf_1")
+    lines += [
+        "",
+        "* core",
+        *wrap(f"xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal {bus('d', BITS)} {bus('q', BITS)} "
+              f"{' '.join(trims)} vref gc_core"),
+        "",
+        "* outputs into one gate each, on a supply of their own",
+        "vload vdd_load 0 {vdd}",
+    ]
+    lines += [f"xload{b} load{b} q{b} vdd_load 0 sg13g2_buf_1" for b in range(BITS)]
+    return lines + [""] + power_control(program) + [".end"]
+
+
+def power_control(program):
+    """Average power from both supplies over the alternating cycles; every read is checked."""
+    checks = read_checks(program)
+    stop_ns = program.stop_ns()
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "option klu reltol=1e-3 noinit",
+        "set xtrtol=7",
+        "save v(vdd) v(vddh) i(vvdd) i(vvddh) " + " ".join(f"v(q{b})" for b in range(BITS)),
+        f"tran 20p {stop_ns:.1f}n 0 0.5n",
+        "let half = vecmax(v(vdd))/2",
+        "let supply_power = -v(vdd)*i(vvdd) - v(vddh)*i(vvddh)",
+        "let missing = 0",
+        *measured("power_average", f"avg supply_power from={program.start_ns - 1.0}n to={stop_ns - 1.0}n"),
+        "let core_power_mw = power_average*1e3",
+        "let right = 0",
+    ]
+    for n, (t, column, bit, _) in enumerate(checks):
+        lines += [*measured(f"sample{n}", f"find v(q{column}) at={t:.3f}n"),
+                  f"let right = right + (sample{n} {'gt' if bit else 'lt'} half)"]
+    return lines + [f"let read_errors = {len(checks)} - right",
+                    *if_all_measured(['echo "core_power_mw = $&core_power_mw"', 'echo "read_errors = $&read_errors"']),
+                    ".endc"]
+
+
+def power_sequencer_deck():
+    """The synthesised sequencer through calibration, then idle with its clock gated and CLK running."""
+    stop_ns = IDLE_FROM_NS + IDLE_CYCLES * CYCLE_NS
+    trims = " ".join(f"trim{i}" for i in range(5 * BITS - 1, -1, -1))
+    lines = [
+        "power: synthesised sequencer on kit cells, idle after calibration with CLK at 100 MHz",
+        "* typed out by benches/make_column_benches.py; edit that, not this deck",
+        f".include {SYNTHESISED}",
+        "",
+        *supply_lines()[:4],
+        "",
+        "* clock through 100 ohm, running throughout, and reset",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {CYCLE_NS / 2}n {EDGE_NS}n {EDGE_NS}n {CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)",
+        "rclk clk_source clk 100",
+        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+        "rrst rst_source rst_n 100",
+        "",
+        "* latch outputs from kit buffers on a supply of their own, alternate columns high",
+        "vside vdd_side 0 {vdd}",
+    ]
+    lines += [f"xq_buffer{c} q{c} {'vdd_side' if c % 2 else '0'} vdd_side 0 sg13g2_buf_1" for c in range(BITS)]
+    lines += [
+        "",
+        "* sequencer",
+        *wrap(f"xsequencer vdd 0 clk rst_n {bus('q', BITS)} cal short sae_cal {trims} busy cal_sequencer"),
+        "",
+        "* calibration outputs into the gate of a decoder input each, on the side supply",
+        "xcal_load cal_load cal vdd_side 0 sg13g2_buf_1",
+        "xshort_load short_load short vdd_side 0 sg13g2_buf_1",
+        "xsae_cal_load sae_cal_load sae_cal vdd_side 0 sg13g2_buf_1",
+        "xbusy_load busy_load busy vdd_side 0 sg13g2_buf_1",
+        "",
+    ]
+    return lines + power_sequencer_control(stop_ns) + [".end"]
+
+
+def power_sequencer_control(stop_ns):
+    """Idle power from VDD once BUSY has fallen; a late BUSY fails the measure."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "* Keep reltol at 1e-4, because the synthesised netlist stops with a time step too small at 1e-3,",
+        "* 3e-4 and 2e-4.",
+        "option klu reltol=1e-4 noinit",
+        "set xtrtol=7",
+        "save v(vdd) i(vvdd) v(busy)",
+        f"tran 20p {stop_ns:.1f}n 0 0.5n",
+        "let half = vecmax(v(vdd))/2",
+        f"meas tran busy_fall when v(busy)=$&half fall=1 to={IDLE_FROM_NS}n",
+        "let busy_fall_ns = busy_fall*1e9",
+        'echo "busy_fall_ns = $&busy_fall_ns"',
+        "let supply_power = -v(vdd)*i(vvdd)",
+        "let missing = 0",
+        *measured("idle_average", f"avg supply_power from={IDLE_FROM_NS}n to={stop_ns}n"),
+        "let sequencer_idle_mw = idle_average*1e3",
+        *if_all_measured(['echo "sequencer_idle_mw = $&sequencer_idle_mw"']),
+        ".endc",
+    ]
+
+
+def command_deck(lines, run_dir, environ=os.environ):
+    """A deck as a command bench runs it: signoff's header and netlist in place of the cell files."""
+    cell_files = {f".include $ROOT/cells/{cell}.spice" for cell in LIBRARY}
+    out = [lines[0], f".include {environ['SIGNOFF_HEADER']}", f".include {environ['SIGNOFF_NETLIST']}",
+           f".include {STDCELL.replace('$PDK_ROOT', environ['PDK_ROOT'])}"]
+    for line in lines[1:]:
+        if line in cell_files:
+            continue
+        if line == f".include {COSIM}":
+            # Link the compiled RTL under a lower-case name, because ngspice lowers the case of sim_args.
+            link = Path(run_dir) / "sequencer.vvp"
+            if not link.exists():
+                link.symlink_to(Path(VVP.replace("$ROOT", str(ROOT))))
+            wrapper = (HERE / "cal_sequencer_cosim.spice").read_text().replace(VVP, "./sequencer.vvp")
+            (Path(run_dir) / "cal_sequencer_cosim.spice").write_text(wrapper)
+            line = ".include cal_sequencer_cosim.spice"
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
+def run_deck(lines, run_dir, name):
+    """Run one deck in run_dir; its figures, or an error naming the log."""
+    deck = Path(run_dir) / f"{name}.sp"
+    log = Path(run_dir) / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    failure = FAILURE.search(result.stdout + result.stderr)
+    if result.returncode or failure:
+        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        raise RuntimeError(f"{name}: ngspice failed ({reason}); see {log}")
+    return figures(result.stdout)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+DECKS = {
+    "access.sp": access_deck,
+    "retention.sp": retention_deck,
+    "power.sp": power_deck,
+    "power_sequencer.sp": power_sequencer_deck,
+}
+
+
+def main(out=HERE):
+    for name, make in DECKS.items():
+        (Path(out) / name).write_text("\n".join(make()) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
