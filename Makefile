@@ -20,10 +20,10 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all rtl synth clean
+.PHONY: all rtl synth layout layout-picture benches drift crossings clean
 .DELETE_ON_ERROR:
 
-all: rtl synth
+all: rtl synth layout
 
 # rtl
 rtl: $(RTL_DIR)/cal_sequencer.vvp
@@ -50,14 +50,46 @@ $(RTL_DIR) $(SYNTH_DIR):
 
 # benches
 DECKS = benches/pattern.sp benches/calibration.sp
+COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/power_sequencer.sp
 
-benches: $(DECKS) benches/cal_sequencer_cosim.spice
+LATCH_DECKS = benches/offset.sp benches/offset_sixteen.sp benches/trim.sp
+
+benches: $(DECKS) $(COLUMN_DECKS) $(LATCH_DECKS) benches/cal_sequencer_cosim.spice
+
+$(LATCH_DECKS) &: benches/offset_decks.py
+	$(PYTHON) benches/offset_decks.py
 
 $(DECKS) &: benches/make_benches.py benches/host.py
 	$(PYTHON) benches/make_benches.py
 
+$(COLUMN_DECKS) &: benches/make_column_benches.py benches/host.py
+	$(PYTHON) benches/make_column_benches.py
+
 benches/cal_sequencer_cosim.spice: benches/make_cosim_wrapper.py
 	$(PYTHON) benches/make_cosim_wrapper.py
+
+# layout
+GDS_DIR      = build/gds
+NETLIST_DIR  = build/netlists
+COLUMN_CELLS = cells/gc_column.spice cells/gc_bitcell.spice cells/rbl_precharge.spice cells/wbl_driver.spice cells/sa_strongarm.spice
+
+layout: $(GDS_DIR)/gc_column.gds $(NETLIST_DIR)/gc_column.spice
+
+$(GDS_DIR)/gc_column.gds: layout/gc_column.py $(COLUMN_CELLS) | $(GDS_DIR)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/gc_column.py $@
+
+# Merge the fingers that Magic extracts one by one, which halves the devices that the macro
+# benches evaluate.
+$(NETLIST_DIR)/gc_column.spice: $(GDS_DIR)/gc_column.gds $(COLUMN_CELLS) layout/merge_fingers.py | $(NETLIST_DIR)
+	$(SIGNOFF) extract signoff/column.toml gc_column
+	$(PYTHON) layout/merge_fingers.py build/extracted/gc_column.spice $@
+
+$(GDS_DIR) $(NETLIST_DIR):
+	mkdir -p $@
+
+# picture for the documents, redrawn by hand after a layout change
+layout-picture: $(GDS_DIR)/gc_column.gds
+	$(PYTHON) layout/gc_column.py $< --png doc/gc_column_layout.png
 
 # tests
 $(VENV)/bin/pytest:
@@ -74,5 +106,17 @@ pattern: all
 signoff: all
 	$(SIGNOFF) run signoff/gaincell.toml
 
+# latch trimmed at -40 C and read at 125 C with the code held, and the reverse, outside CI
+DRIFT_DIR = build/drift
+drift: all
+	$(PYTHON) benches/offset_decks.py --drift $(DRIFT_DIR)
+	$(SIGNOFF) sim $(DRIFT_DIR)/drift.toml drift --corner tt,ss_cold,ff_hot --samples 40 -j 2 --out $(DRIFT_DIR)/run
+
+# the shortest benches at the crossings of the specified ranges, outside CI
+CROSSINGS = ff_hot_low ss_cold_high ff_hot_slow_passives ss_cold_fast_passives
+crossings: all
+	for corner in $(CROSSINGS); do for bench in write_hold trim access; do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 1 || exit 1; done; done
+
 clean:
-	rm -rf $(RTL_DIR) $(SYNTH_DIR)
+	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(GDS_DIR) $(NETLIST_DIR)

@@ -1,8 +1,5 @@
 write of a one and the storage level after the word line falls
 
-.include $ROOT/cells/gc_bitcell.spice
-.include $ROOT/cells/wbl_driver.spice
-.include $ROOT/cells/rbl_precharge.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -43,38 +40,34 @@ xdecoder a3 a2 a1 a0 re we sae cal short sae_cal
 + wen pre_n sae_int vdd vss gc_decoder
 xshift0 in0 wwl0 vdd vddh vss wwl_shifter
 
-* the cell under test and its column
-xcell wwl0 wbl rwl0 rbl vss gc_bitcell
-xdriver d we wen wbl vdd vss wbl_driver
-xprecharge rbl pre_n vdd vss rbl_precharge
+* the cell under test, word 0 of one column, trim at the mid code
+xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl0
++ d we wen pre_n sae_int cal short vdd vss vss vss vss vref q vdd vss gc_column
+vvref vref_source 0 {vdd-0.06}
+rvref vref_source vref 500
 
-* word line 0: 15 more write gates w=0.3u l=1u lumped by width, 16 fF of estimated wire
+* the other 15 columns, gates lumped by width, wire from the drawn column
+* word line 0: 15 write gates w=0.3u l=1u, 8.6 fF of wire each
 xwwl_load vss wwl0 vss vss sg13_hv_nmos w=4.5u l=1u
-cwwl_wire wwl0 vss 16f
-* read word line 0: 15 more read-select gates w=1u l=0.13u lumped, 16 fF of estimated wire
+cwwl_wire wwl0 vss 129f
+* read word line 0: 15 read-select gates w=1u l=0.13u, 5 fF of wire each
 xrwl_load vss rwl0 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-crwl_wire rwl0 vss 16f
-* write bit line: 15 unselected write devices lumped and held off, 18 fF of estimated wire
-xwbl_load wbl vss vss vss sg13_hv_nmos w=4.5u l=1u
-cwbl_wire wbl vss 18f
-* read bit line: 15 read-select drains, estimated with the wire as 18 fF
-crbl_wire rbl vss 18f
-* WEN: 15 more write-driver inputs (0.7u n, 0.5u p each) lumped, 16 fF of estimated wire
+crwl_wire rwl0 vss 75f
+* WEN: 15 write-driver inputs (0.7u n, 0.5u p each), 4 fF of wire each
 xwen_load_n vss wen vss vss sg13_lv_nmos w=10.5u l=0.13u ng=2
 xwen_load_p vdd wen vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-cwen_wire wen vss 16f
-* PRE_N: 15 more precharge devices lumped, 16 fF of estimated wire
+cwen_wire wen vss 60f
+* PRE_N: 15 precharge devices, 4.2 fF of wire each
 xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2
-cpre_wire pre_n vss 16f
-* SAE_INT: 16 latch tails w=4u l=0.13u lumped, 30 fF of estimated wire
-xsae_load vss sae_int vss vss sg13_lv_nmos w=64u l=0.13u ng=8
-csae_wire sae_int vss 30f
-
+cpre_wire pre_n vss 63f
+* SAE_INT: 15 latch tails w=8u l=0.13u, 61 fF of wire each
+xsae_load vss sae_int vss vss sg13_lv_nmos w=120u l=0.13u ng=16
+csae_wire sae_int vss 912f
 .control
 set num_threads=1
 tran 20p 28n
-meas tran sn_written find v(xcell.sn) at=6.95n
-meas tran sn_after find v(xcell.sn) at=27.05n
+meas tran sn_written find v(xcolumn.xcell0.sn) at=6.95n
+meas tran sn_after find v(xcolumn.xcell0.sn) at=27.05n
 let vhalf = v(vdd)[0]/2
 meas tran t_wen_hold trig v(wwl0) val=0.5 fall=1 targ v(wen) val=$&vhalf fall=1
 let wen_hold_ns = t_wen_hold*1e9

@@ -12,33 +12,35 @@ xcap_n VSS drain_n VSS VSS sg13_lv_nmos w=3u l=0.9u $ matched to drain_p
 * trim legs beside the INP device, weights 1 2 4 8 16
 * Each leg has its own strobe switch to VSS rather than sharing the tail. Its current then does not follow
 * the input common mode, which differs by 80 mV between a calibration strobe and a read.
-xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=1.35u $ unit, minimum width, long for a step of 2.4 to 3 mV
+xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=1.2u $ unit, minimum width, long for a step of 2.6 to 3.2 mV and 35 mV of range
 xbit0 leg0 trim_gate0 foot0 VSS sg13_lv_nmos w=0.15u l=0.13u $ below the leg, so an idle leg still loads drain_p
 xfoot0 foot0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ own strobe switch, twice the unit width
-xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=1.35u ng=2 $ two unit fingers
+xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=1.2u ng=2 $ two unit fingers
 xbit1 leg1 trim_gate1 foot1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two unit fingers
 xfoot1 foot1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit fingers
-xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=1.35u ng=4 $ four unit fingers
+xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=1.2u ng=4 $ four unit fingers
 xbit2 leg2 trim_gate2 foot2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four unit fingers
 xfoot2 foot2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit fingers
-xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=1.35u ng=8 $ eight unit fingers
+xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=1.2u ng=8 $ eight unit fingers
 xbit3 leg3 trim_gate3 foot3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight unit fingers
 xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ eight unit fingers
-xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.35u ng=16 $ sixteen unit fingers
+xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.2u ng=16 $ sixteen unit fingers
 xbit4 leg4 trim_gate4 foot4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
 xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ sixteen unit fingers
-xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=1.35u $ balances the idle half-step leg
+xleg_half_dummy drain_p VDD half_dummy_series VSS sg13_lv_nmos w=0.15u l=1.2u $ balances the idle half-step leg
+xleg_half_dummy_lower half_dummy_series VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ as the lower half-step device
 xbit_half_dummy leg_half_dummy VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
 
 * centring, dummy and half-step legs beside the INN device
-xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.4u l=1.35u ng=16 $ equals the mid code
+xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.4u l=1.2u ng=16 $ equals the mid code
 xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ driven like a trim switch
 xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ as bit 4
-xleg_dummy drain_n VDD leg_dummy VSS sg13_lv_nmos w=2.25u l=1.35u ng=15 $ the 15 idle units of the mid code
+xleg_dummy drain_n VDD leg_dummy VSS sg13_lv_nmos w=2.25u l=1.2u ng=15 $ the 15 idle units of the mid code
 xbit_dummy leg_dummy VSS VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 $ never on
-xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.35u $ a unit leg, so it loads drain_n as a unit does
-xbit_half leg_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ on only while CAL is high
-xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ long, limits the leg to half a step
+xleg_half drain_n VDD half_series VSS sg13_lv_nmos w=0.15u l=1.2u $ a unit leg, about 0.65 of a step through the series device below, centres the residual
+xleg_half_lower half_series VDD leg_half VSS sg13_lv_nmos w=0.15u l=0.13u $ short, so half_series follows the switch as a unit leg node does
+xbit_half leg_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
+xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switch
 
 * trim switch drivers
 * Drive each switch gate from a local inverter, so that the charge which the switch channel takes at the strobe
@@ -108,13 +110,14 @@ xkeep_bn Q q_bar VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weak
 xkeep_bp Q q_bar VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ weak
 
 * input short for calibration
-* The dummy turns on one inverter delay after the switch opens and takes back the channel charge that the
-* switch leaves on the floating bit line.
+* The dummies turn on one inverter delay after the switch opens and take back the channel charge that the
+* switch leaves on the floating bit line and on the reference line.
 xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
 xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
 xshort INP short_bar INN VDD sg13_lv_pmos w=0.3u l=0.13u $ settles 25 fF to VREF in well under the 10 ns cycle
 xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.15u l=0.13u $ half the switch width
+xshort_dummy_ref INN short_dummy INN VDD sg13_lv_pmos w=0.15u l=0.13u $ same on the reference line, shared by sixteen latches
 
 .ends sa_strongarm

@@ -28,6 +28,26 @@ Q = 1. The trim devices are five binary-weighted legs beside the INP input devic
 equal to the mid code beside INN. A half-step leg beside INN is on only during calibration, so the
 residual of the search is centred.
 
+Layout
+------
+
+The column is drawn by a KLayout script with the kit's devices, and the macro benches simulate it
+from its extraction. It is 36.4 um wide and 222.8 um tall. The sixteen cells sit at a pitch of
+6.7 um above the precharge, the write driver and the latch. Each cell has its write, read and
+read-select devices in one row, with the MIM capacitor above the read devices, and its write and
+read word lines cross the column on Metal3. WBL, VSS and RBL run vertically on Metal4, so a VSS
+line lies between the two bit lines.
+
+The latch is drawn as two mirrored halves about the column's centre line. The INP half carries the
+five trim legs, and the INN half the centring, dummy and half-step legs. The input pair is a
+common-centroid row of a dummy, an INP half, the two INN halves, the other INP half and a
+dummy. The drain nodes,
+the latch nodes and the inputs run on mirrored tracks between VSS shields, and the strobe runs on
+the centre line. Every row has a substrate or well tie at both ends, and every port is labelled on
+Metal3 or Metal4.
+
+.. image:: gc_column_layout.png
+
 Pins
 ----
 
@@ -40,7 +60,7 @@ Pins
      - Function
    * - CLK
      - input
-     - Sequencer clock, 100 MHz
+     - Sequencer clock, 100 MHz. It may stop once BUSY is low, and the trim codes are kept.
    * - RST_N
      - input
      - Sequencer reset, active low. Calibration starts when it is released.
@@ -55,10 +75,12 @@ Pins
      - Read enable. Releases the precharge and raises the read word line of the addressed word.
    * - WE
      - input
-     - Write enable. Raises the write word line of the addressed word to VDDH.
+     - Write enable. Raises the write word line of the addressed word to VDDH. Its fall closes the
+       data latch of every column.
    * - D15 to D0
      - input
-     - Write data, driven onto the write bit lines only while a write is in progress
+     - Write data, latched in each column as WE falls and driven onto the write bit lines only
+       while a write is in progress
    * - SAE
      - input
      - Sense strobe
@@ -79,8 +101,11 @@ A read cycle starts when RE rises. The host raises SAE 1.2 ns after RE and lower
 together 5 ns after RE. Q is valid 0.6 ns after SAE and stays until the next strobe.
 
 A write cycle starts when WE rises. WE stays high for 5 ns. The write bit lines follow D while WE
-is high and return low only once the selected write word line has fallen, which the decoder senses
-on the word lines themselves.
+is high. As WE falls, a latch in each column's write driver keeps the last value of D, so that D
+may change at its hold while the selected write word line is still falling. The write bit lines
+return low only once that word line has fallen, which the decoder senses on the word lines
+themselves. The latch closes on WE itself, one gate after the pin, and not on the sensed enable,
+which stays high until the word line has fallen.
 
 .. list-table:: Host timing
    :header-rows: 1

@@ -21,8 +21,11 @@ a zero read as zero with VREF 12 mV above VDD, where it must read as one. The pr
 by 0.13 um) left its channel and overlap charge on the floating bit line as it turned off, and
 lifted RBL by 19.6 mV at tt. Calibration runs with the precharge off, so the trim could not take
 that step out. The precharge is now 0.5 um wide, and a half-width PMOS dummy on RBL, driven in
-antiphase through an inverter, takes the charge back. The kick is now -0.3 mV at tt (a gc_column
-deck that releases the precharge with no word line raised).
+antiphase through an inverter, takes the charge back. Over the 40 samples of the offset bench,
+taken against the VREF pin, the released bit line sits -0.95 to +1.13 mV from VDD at tt, -1.34 to
+-0.22 mV at ff_hot, +3.6 to +5.2 mV at ss_cold, +5.9 to +7.1 mV at sf_cold and +3.2 to +5.0 mV at
+fs_hot. At 1.08 V the dummy returns more charge than the precharge leaves. An earlier figure of
+-0.3 mV came from one nominal deck.
 
 Unpowered buffers in the co-simulation wrapper
 ----------------------------------------------
@@ -78,3 +81,118 @@ Twice-run transients
 
 A deck with a .tran card and a run command in its control section ran the transient twice in batch
 mode. The benches start their analyses from the control section only.
+
+Write-data hold race
+--------------------
+
+The pattern read 256 of 512 bits right at sf_cold, fs_hot and ss_cold, every even word wrong. WBL
+followed D for as long as WEN was high, and WEN is held until the selected write word line has
+fallen, about 1.2 ns after WE at the 1.08 V corners. D may change 0.5 ns after WE falls, so the
+word just written took the next word's data, which looked like an address-setup fault. The write
+driver now latches D as WE falls and drives WBL from the latch until WEN falls. The latch closes on
+pin WE, which gc_column takes as a port of its own, because a latch clocked by WEN would stay open
+until the word line had fallen. The row write_one_level holds the stored one after a write whose
+data changes at its hold limit, at every corner.
+
+Inverted keeper of the data latch
+---------------------------------
+
+The stress report showed the latched data node of the write driver at 1.68 V at ff_hot, 0.36 V
+above VDD. The feedback devices of the latch were gated on while WE was high, when the pass gate
+drives the node, and off while WE was low, so the latch held its value only on its capacitance and
+the pass gate's kick as it closed lifted the node above VDD. The feedback is now on only while WE
+is low, and is wide enough to hold the node against the kick. The stress run at ff_hot then kept
+every device of the latch within 1.45 V.
+
+Time step too small at ss_cold
+------------------------------
+
+The pattern run at ss_cold stopped with a time step too small at 962 ns, during a window read in
+which all sixteen latches regenerated together from about -6 mV of input. The window check was no
+test of calibration (see the design review) and was replaced by a calibration bench of its own,
+so no read is left to resolve from a few millivolts in all columns at once. The whole pattern
+bench now finishes at ss_cold with the deck's solver settings (KLU, reltol 1e-3).
+
+Half-step leg
+-------------
+
+The half-step leg beside INN, on only during calibration, centres the residual of the search. Made
+of two unit legs in series it moved the calibration flip point by 0.09 mV at tt against the
+1.5 mV wanted, because the node between the two long devices starts a threshold below VDD and the
+lower device discharged it too slowly for the upper one to conduct within the integration. A
+single leg of twice the unit length moved the flip point the wrong way (-0.76 mV at tt), because
+the channel that forms as it turns on takes more charge from drain_n than its current removes in
+the window. The leg is now a unit leg through a short series device, which gives 0.62 to 0.66 of
+a step at tt, ss_cold, ff_hot and fs_hot and 0.81 at sf_cold.
+
+Offset taken inside the strobe edge
+-----------------------------------
+
+At the read's operating point the trimmed offset first centred at +2.5 mV at ss_cold. The bench
+read the bit line 20 ps before SAE reached 0.1 V, but at 1.08 V SAE has started to rise by then
+and, through the compensator, had already lifted the floating bit line by 2.3 mV against the VREF
+pin. The input is now taken as the strobe driver starts to switch, and the centre of the 40
+samples lies between -0.15 and +0.49 mV at every corner.
+
+Short residual
+--------------
+
+Against the VREF pin, 20 ps before the calibration strobe, the bit line reads 2.5 to 13.7 mV above
+the reference, because the sixteen input shorts open together and the 500 ohm line has not yet
+recovered. The latch sees the reference through its isolating PMOS, so its own input at that
+instant is 0.45 mV at tt. The earlier figure of 1.12 to 1.75 mV was taken on the inner INN node and
+was mostly not the short. A half-width dummy on the reference side of each short now takes back
+the switch's charge. With the line settled, the short leaves +0.28 to +0.88 mV at tt, +0.13 to
++0.59 mV at ss_cold, +0.08 to +0.86 mV at ff_hot, +0.19 to +0.71 mV at sf_cold and -0.02 to
++0.50 mV at fs_hot, over 40 samples each.
+
+Strobe transients of the offset bench
+-------------------------------------
+
+Transients of 1.1 and 1.35 ns after the strobe left Q between the rails at ss_cold. They are now
+1.8 and 2.0 ns.
+
+Retention followed the time step
+--------------------------------
+
+At ff_hot the retention figure was 620 us with a 26 us largest time step and 551 us with 155 us,
+and the trim code moved with it. The default charge tolerance of ngspice, 1e-14 C, is larger than
+the whole charge of the storage node, about 5e-15 C, so only the largest step controlled the decay
+of SN. The retention deck now sets breakpoints every 0.5 ns through calibration and then 5% of the
+hold apart, and a pass at ten times gmin and abstol must give the same answer.
+
+A failed read counted as right
+------------------------------
+
+A failed measure keeps the value it had before, and one column deck reused a measure name in a
+loop while its last read fell 1 ns past the run, so a read that was never made counted as right.
+Each read now has a measure of its own that starts at -1, and the figure is withheld when any
+measure fails. The pattern deck does the same.
+
+Synthesised sequencer at reltol 1e-3
+------------------------------------
+
+The power bench's run of the synthesised sequencer stopped with a time step too small on VDD or
+CLK between 66 and 146 ns at tt at reltol 1e-3, 3e-4 and 2e-4, with gear or trapezoidal
+integration, with 1e-17 F on every node and with an ideal supply. The cause is not found. The run
+finishes at reltol 1e-4, which costs 531 s of CPU.
+
+Drawn latch balance
+-------------------
+
+The first layout of the latch put 4.9 fF more on drain_n than on drain_p, and the offset moved by
+-33 mV. On the schematic 4.9 fF on drain_n moves it by -19 mV, 1 fF from SAE to drain_p by +8 mV,
+and 1.2 fF more on out_n by -22 mV. The right half of the latch is now drawn mirrored, not
+translated, with drain and latch-node tracks of one length between VSS shields, so out_p and out_n
+carry 26.75 and 26.95 fF. The RBL track had run between the tail and drain_p tracks, 4.6 fF to the
+tail against 2.5 fF on inn_local. The inputs are now shielded and of equal length, 1.8 fF each. The
+trunk of the short's dummy ran beside the RBL trunk and coupled 1.6 fF, a 20 mV kick as SHORT
+opened. Three trunk slots beside the input trunks are now kept clear, which leaves 0.45 fF, equal
+to the switch's own. The shields raise drain_p and drain_n to 44 fF each.
+
+Word-line tracks of the cell
+----------------------------
+
+The WWL and RWL tracks of a cell were adjacent (5.3 fF), and a later order raised the coupling of
+RWL to SN to 1.1 fF. The tracks of a cell row now run upwards SN, VSS, WWL, MID, RWL, which gives
+1.7 fF from WWL to RWL and leaves SN with 3.7 fF of wire.

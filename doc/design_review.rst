@@ -25,7 +25,7 @@ Findings on the plan
      - high
      - CAL is a mode signal held for the whole calibration. SHORT is a separate pulse, and the
        decoder passes SAE_CAL only once SHORT is low.
-     - pattern bench window check (row window). The sequencer bench that checks the order of CAL,
+     - calibration bench (row calibration). The sequencer bench that checks the order of CAL,
        SHORT and SAE_CAL is not built yet.
    * - R2
      - The PMOS short leaves part of its channel charge on the floating 25 fF bit line when it
@@ -52,7 +52,7 @@ Findings on the plan
        column kept a code up to 8 steps off.
      - medium
      - The decoder blocks RE, WE and SAE while CAL is high.
-     - pattern bench, ten host accesses during calibration, then the window check
+     - pattern bench, ten host accesses during calibration
    * - R6
      - The retention budget held only for the nominal cell. The worst of 256 cells leaks about
        three times more through the write device.
@@ -63,8 +63,8 @@ Findings on the plan
      - The pattern passed with every trim code wrong, because the 60 mV reference offset hides a
        30 mV error.
      - medium
-     - After the pattern one word of zeros is read with VREF 12 mV below and 12 mV above VDD.
-     - row window (pattern.window_errors at zero on every corner)
+     - Replaced by V4, because the window check could not test calibration.
+     - calibration bench (row calibration) and its planted fault
    * - R8
      - Under co-simulation the sequencer draws nothing, yet its flip-flops at 100 MHz take about a
        third of the power limit.
@@ -106,9 +106,9 @@ shortest simulation that shows it, at tt unless the case names another point.
      - medium
      - The pattern bench gives each latch its own known offset, -22.5 to +22.5 mV in 3 mV steps,
        as a threshold shift of its INP device, and prints every column's final code. The codes
-       follow the offsets (10 for column 0 up to 23 for column 15 at tt). The planted fault
-       with swapped slices is not built yet, because it reruns the pattern bench at five corners.
-     - pattern bench, trim_code figures and row window
+       follow the offsets (10 for column 0 up to 23 for column 15 at tt, on the schematic). The
+       check of the codes moved to a calibration bench of its own (V4, V11).
+     - calibration bench (row calibration) and the planted fault swapped_trim_slices
    * - C2
      - WBL fell as soon as WE fell, while the selected WWL still had to pass the decoder, shifter
        and driver. The write device was still on and discharged a stored one.
@@ -164,27 +164,127 @@ Findings from simulation
        VDD. The read word line lifts a zero's bit line by about 18 mV through the read-select
        device, which the calibration, done with no word line raised, cannot see.
      - medium
-     - Not fixed yet. Two fixes are open: release the precharge only after the read word line
-       has risen, or raise a dummy word line in each calibration strobe. The pattern itself
-       reads all bits right, because a zero's margin grows by the same amount.
-     - row window and the figure zero_rise_mv of the pattern bench
+     - Not changed. The rise adds to a zero's margin in every read. The window check that it
+       defeated was replaced by the calibration bench (V4).
+     - pattern bench
    * - S2
      - The precharge PMOS lifted the floating bit line by 19.6 mV as it turned off, which the
        calibration also cannot see.
      - high
      - A half-width dummy PMOS on RBL, driven in antiphase, takes the charge back (-0.3 mV).
-     - row window
+     - precharge release step of the offset bench (see V9)
    * - S3
      - At the three corners with VDD at 1.08 V the pattern read 256 of 512 bits right. Every
        read whose address changed at the 0.5 ns setup limit returned the wrong value, and every
        read whose address changed at the hold limit was right. A probe at ss_cold shows that the
        decoder raises only the addressed read word line.
      - high
-     - Not fixed yet. The cause is still open.
-     - rows pattern and read_access
+     - The cause was the write-data hold race of V1, not address setup.
+     - rows pattern, read_access and write_one_level
    * - S4
      - At ff_hot the decision-time part of the trim bench saw no change of Q at 100 mV input, and
        the failed measure voided the trim run at that corner.
      - medium
-     - Not fixed yet.
+     - See V7.
      - row trim_range
+
+Review of the first macro on transistors
+----------------------------------------
+
+The first whole macro on the schematic was reviewed by reading its netlists, benches, sign-off
+configuration and pending list, and by scratch simulations outside the project. Each row gives the
+fix made and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - D changed at its 0.5 ns hold while the selected write word line still needed about 1.2 ns
+       to fall, so the word just written took the next word's data (256 of 512 bits right at
+       sf_cold, fs_hot and ss_cold).
+     - high
+     - Each write driver latches D as WE falls and drives WBL from the latch until WEN falls.
+       The hold of A and D stays 0.5 ns.
+     - pattern bench at every corner, with D changing at its hold, and row write_one_level
+   * - V2
+     - The pattern run at ss_cold stopped with a time step too small at 962 ns, while all
+       sixteen latches resolved a window read from a few millivolts.
+     - medium
+     - The window reads were removed with the window check (V4). The whole pattern bench
+       finishes at every corner with its own solver settings.
+     - pattern bench at ss_cold
+   * - V3
+     - The offset bench held RBL at VDD and swept VREF, so its figure held each sample's change
+       of offset with common mode. The half-step leg was half a step only at nominal tt.
+     - high
+     - HALFSTEP_FIX
+     - row offset_trimmed, 40 samples at five corners, and tests of the offset measurement
+   * - V4
+     - The window check read a zero with VREF 12 mV above VDD, but the rising read word line
+       lifts a zero's bit line 16 to 18 mV above VDD, so it failed whatever the trim.
+     - high
+     - A calibration bench of its own plants a known offset on each latch and holds the final
+       codes, read at each latch's own trim switches, to the planted offsets in order and in
+       size.
+     - row calibration and the planted fault swapped_trim_slices
+   * - V5
+     - The retention bench ran the whole macro with the 100 MHz clock through holds of hundreds
+       of microseconds and did not finish.
+     - high
+     - One column with its real row path, calibrated by the co-simulated sequencer, with the
+       clock stopped after BUSY falls, reads at growing holds, coarse then fine, and a check at
+       ten times gmin and abstol.
+     - row retention at ff_hot and fs_hot
+   * - V6
+     - The sign-off took about 340 CPU minutes.
+     - high
+     - Read access and retention run on one column with its row path. Power runs gc_core with a
+       fixed trim code and the synthesised sequencer's idle power from a run of its own. The
+       macro benches simulate the extracted column with its parallel fingers merged.
+     - CPU table of the README, from the whole run
+   * - V7
+     - The trim bench's decision-time measure found no change of Q at ff_hot and voided the run.
+     - medium
+     - TRIM_FIX
+     - row trim_range at every corner
+   * - V8
+     - The offset and trim benches strobed one latch on an ideal VREF.
+     - medium
+     - SIXTEEN_FIX
+     - offset and trim benches
+   * - V9
+     - The short residual was taken against the latch's inner INN node, and the precharge
+       release step of the design notes was wrong.
+     - low
+     - Both are taken against the VREF pin and the bit line, and the notes give the figures of
+       that run.
+     - offset bench figures
+   * - V10
+     - Each planted fault reruns its row at every corner, which the budget did not count.
+     - high
+     - Each fault aims at the shortest row that sees it. The swapped slices fail the
+       calibration row, which runs at tt alone.
+     - CPU table of the README, from the whole run
+   * - V11
+     - Planted offsets 3 mV apart are about one trim step, so crossed neighbours pass, and
+       ordinary reads never come near VREF.
+     - medium
+     - The planted fault swaps the slices of columns 3 and 12, 27 mV apart.
+     - row calibration and its planted fault
+   * - V12
+     - The code is set once at power-up, but every bench trimmed and read at one temperature.
+     - medium
+     - DRIFT_FIX
+     - `make drift`, a recorded run outside CI, and the datasheet
+   * - V13
+     - The data latch of the write driver had a WE input that no port list carried.
+     - medium
+     - gc_column has a WE port, and pin WE reaches every column. The latch closes one gate after
+       WE.
+     - rows write_one_hold and write_one_level

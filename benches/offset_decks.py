@@ -1,0 +1,444 @@
+"""Writes the latch decks: offset, offset_sixteen, trim and drift.
+
+python3 benches/offset_decks.py [--variant NAME --output DECK] [--plant MV]
+"""
+import argparse
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+OTHERS = 15
+NOMINAL_STEP_MV = 3.0
+# mean step over the whole code range, larger than the least step
+RANGE_STEP_MV = 3.4
+
+# calibration strobe, the short open 100 ps before it
+CALIBRATION_STROBE_NS = 0.4
+CALIBRATION_STOP_NS = 1.8
+# read: precharge release, bit line moved down, strobe
+READ_RELEASE_NS = 0.05
+READ_MOVE_NS = 0.25
+READ_STROBE_NS = 0.65
+READ_STOP_NS = 2.0
+
+# searches at the read's operating point: first stride, resolution, most strobes (mV, mV, count)
+SEARCHES = {"trimmed": (1.5, 0.2, 12),
+            "untrimmed": (1.0, 0.5, 12),
+            "range": (2.0, 0.5, 20),
+            "drift": (1.0, 0.25, 20)}
+
+# drift run: calibration temperatures, and the temperatures read with the code held
+DRIFT_TEMPERATURES = {-40: (-40, 42.5, 125), 125: (125, 42.5, -40)}
+
+HEAD = """\
+.include cells/gc_column.spice
+
+* Tie every node to ground through 1 Tohm, or the operating point finds no solution at -40 C with
+* the storage nodes of the cells floating.
+.option rshunt=1e12
+
+* Skip the direct operating point, which never converges here, for gmin stepping: half the time.
+.option noopiter
+
+* supply
+vdd vdd 0 {vdd}
+
+* Move the floating bit line down through 2 fF, as the read current of a cell would, by an amount that the
+* search sets. The step ends 0.3 ns before the strobe, so the offset is found at a static input.
+vdrop drop_source 0 pwl(0 0 1n 0)
+rdrop drop_source drop 100
+cdrop drop xcolumn.rbl 2f $ about 8% of the bit line
+
+* word lines, data and write enable held low by their drivers
+vlow low_source 0 0
+rlow low_source low 100
+xcolumn low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 column_vref q vdd 0 gc_column
+"""
+
+REFERENCE = """\
+* reference line shared by sixteen latches, fed through 500 ohm as in the macro
+vref vref_source 0 {vdd-0.06}
+rref vref_source vref 500
+cref vref 0 30f $ estimated wire of the reference line
+
+* The other fifteen latches strobe, short and trim in step with this one, so draw their current from the
+* reference line as fifteen times this latch's. The sixteen-latch deck checks this against fifteen real latches.
+vreference_sense vref column_vref 0
+fothers vref 0 vreference_sense 15
+"""
+
+
+def sixteen_reference():
+    lines = ["* reference line shared by sixteen latches, fed through 500 ohm as in the macro",
+             "vref vref_source 0 {vdd-0.06}",
+             "rref vref_source vref 500",
+             "cref vref 0 30f $ estimated wire of the reference line",
+             "vreference_sense vref column_vref 0",
+             "",
+             "* the other fifteen latches at the mid code, each with its bit line, precharge and output load"]
+    for n in range(1, OTHERS + 1):
+        lines += [f"xother_precharge{n} other_bitline{n} pre_n vdd 0 rbl_precharge",
+                  f"cother_bitline{n} other_bitline{n} 0 25f $ estimated bit line, wire and cell junctions",
+                  f"xother{n} other_bitline{n} vref sae cal short vdd 0 0 0 0 other_q{n} vdd 0 sa_strongarm",
+                  f"xother_load{n} other_out{n} other_q{n} vdd 0 sg13g2_buf_1"]
+    return "\n".join(lines) + "\n"
+
+
+DRIVERS = """\
+* precharge
+vpre pre_in 0 pwl(0 0 1n 0)
+xpre1 pre_mid pre_in vdd 0 sg13g2_inv_1
+xpre2 pre_n pre_mid vdd 0 sg13g2_inv_4
+cpre pre_n 0 {pre}
+
+* calibration controls
+vcal cal_in 0 0
+xcal cal cal_in vdd 0 sg13g2_buf_4
+ccal cal 0 {cal}
+vshort short_in 0 pwl(0 0 1n 0)
+xshort short short_in vdd 0 sg13g2_buf_4
+cshort short 0 {short}
+
+* strobe through an inverter chain
+vsae sae_in 0 pwl(0 0 1n 0)
+xsae1 sae_mid sae_in vdd 0 sg13g2_inv_2
+xsae2 sae_b sae_mid vdd 0 sg13g2_inv_8
+xsae3 sae sae_b vdd 0 sg13g2_inv_16
+csae sae 0 {sae}
+
+* trim code from the sequencer
+vt4 trim4_in 0 0
+vt3 trim3_in 0 0
+vt2 trim2_in 0 0
+vt1 trim1_in 0 0
+vt0 trim0_in 0 0
+xt4 trim4 trim4_in vdd 0 sg13g2_buf_1
+xt3 trim3 trim3_in vdd 0 sg13g2_buf_1
+xt2 trim2 trim2_in vdd 0 sg13g2_buf_1
+xt1 trim1 trim1_in vdd 0 sg13g2_buf_1
+xt0 trim0 trim0_in vdd 0 sg13g2_buf_1
+
+* output load
+xload q_out q vdd 0 sg13g2_buf_1
+"""
+
+MIRRORED_LOADS = {"pre": "40f $ estimated wire and the precharge gates of the other 15 columns",
+                  "cal": "30f $ estimated wire and the CAL inputs of the other 15 latches",
+                  "short": "30f $ estimated wire and the SHORT inputs of the other 15 latches",
+                  "sae": "380f $ estimated wire and the strobe inputs of the other 15 latches"}
+SIXTEEN_LOADS = {"pre": "15f $ column shares of the precharge wire for the other 15 columns",
+                 "cal": "15f $ column shares of the CAL wire for the other 15 columns",
+                 "short": "15f $ column shares of the SHORT wire for the other 15 columns",
+                 "sae": "30f $ column shares of the strobe wire for the other 15 columns"}
+
+VECTORS = ("code", "trial", "weight", "decision", "resolved", "final", "bitline", "reference", "before",
+           "difference", "release", "released", "released_reference", "amount", "fall",
+           "bit4", "bit3", "bit2", "bit1", "bit0", "stride", "resolution", "have_low", "have_high",
+           "low", "high", "runs", "done", "target", "gain", "base", "trimmed", "final_code",
+           "amount_low", "amount_high",
+           "decision_time", "centre")
+
+
+def set_code(name):
+    lines = [f"let bit4 = level*floor({name}/16)",
+             f"let bit3 = level*(floor({name}/8) - 2*floor({name}/16))",
+             f"let bit2 = level*(floor({name}/4) - 2*floor({name}/8))",
+             f"let bit1 = level*(floor({name}/2) - 2*floor({name}/4))",
+             f"let bit0 = level*({name} - 2*floor({name}/2))"]
+    lines += [f"alter vt{b} dc = $&bit{b}" for b in range(4, -1, -1)]
+    return lines
+
+
+def strobe_result(stop_ns, kind, code, at_ns=None):
+    """Runs one strobe and prints its record: kind, code, decision, resolved, difference and release in mV.
+    The difference is RBL less the VREF pin, at at_ns or else 20 ps before the strobe starts."""
+    if at_ns is None:
+        when = ["meas tran strobe_start when v(sae)=0.1 rise=1", "let before = strobe_start - 20p"]
+    else:
+        when = [f"let before = {at_ns:.2f}n"]
+    return [f"tran 5p {stop_ns}n 0 50p"] + when + [
+            "meas tran bitline find v(xcolumn.rbl) at=$&before",
+            "meas tran reference find v(vref) at=$&before",
+            "let difference = 1000*(bitline - reference)",
+            "let final = v(q)[length(v(q)) - 1]",
+            "let decision = final gt half",
+            "let resolved = (final gt 0.8*level) + (final lt 0.2*level)",
+            f"echo \"record {kind} $&{code} $&decision $&resolved $&difference $&release\""]
+
+
+def calibration(kind="calibration"):
+    lines = ["* calibration strobes: CAL high, precharge off, the short open 100 ps before the strobe",
+             "alter @vpre[pwl] = [ 0 $&level 1n $&level ]",
+             "alter vcal dc = $&level",
+             f"alter @vshort[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.2:.2f}n $&level "
+             f"{CALIBRATION_STROBE_NS - 0.1:.2f}n 0 ]",
+             f"alter @vsae[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.1:.2f}n $&level "
+             f"{CALIBRATION_STROBE_NS:.2f}n 0 ]",
+             "alter @vdrop[pwl] = [ 0 0 1n 0 ]",
+             "let release = 0",
+             "let code = 0",
+             "let weight = 16",
+             "while weight gt 0.5",
+             "  let trial = code + weight"]
+    lines += ["  " + line for line in set_code("trial")]
+    lines += ["  " + line for line in strobe_result(CALIBRATION_STOP_NS, kind, "trial")]
+    lines += ["  if decision",
+              "    let code = trial",
+              "  end",
+              "  let weight = weight/2",
+              "end",
+              "let final_code = code",
+              "echo \"trim_code = $&final_code\""]
+    return lines
+
+
+def read_setup():
+    return ["* read: precharge released, the bit line moved down, then the strobe",
+            f"alter @vpre[pwl] = [ 0 0 {READ_RELEASE_NS:.2f}n 0 {READ_RELEASE_NS + 0.1:.2f}n $&level ]",
+            "alter vcal dc = 0",
+            "alter @vshort[pwl] = [ 0 0 1n 0 ]",
+            f"alter @vsae[pwl] = [ 0 $&level {READ_STROBE_NS - 0.1:.2f}n $&level {READ_STROBE_NS:.2f}n 0 ]",
+            "* coupling of the step to the bit line, and the difference with no step, refined by each strobe",
+            "let gain = 0.05",
+            "let base = 0.06"]
+
+
+def search(kind, setting, stride=None):
+    """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
+    set from a linear model of the bit line's move, then the step doubles until both decisions are seen,
+    then halves, all on the step's own amount, which moves the bit line monotonically even where the model
+    is off. Every strobe prints its record, and the figures come from the records, not from this loop."""
+    first, resolution, most = setting
+    lines = [f"let stride = {stride}" if stride else f"let stride = {first / 1000}",
+             f"let resolution = {resolution / 1000}",
+             "let have_low = 0",
+             "let have_high = 0",
+             "let low = 0",
+             "let high = 0",
+             "let amount_low = 0",
+             "let amount_high = 0",
+             "let runs = 0",
+             "let done = 0",
+             "let amount = (base - target)/gain",
+             "while done eq 0",
+             "  let fall = -amount",
+             f"  alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall ]"]
+    body = [f"tran 5p {READ_STOP_NS}n 0 50p",
+            f"meas tran released find v(xcolumn.rbl) at={READ_MOVE_NS:.2f}n",
+            f"meas tran released_reference find v(vref) at={READ_MOVE_NS:.2f}n",
+            "let release = 1000*(released - v(vdd)[0])",
+            "let base = released - released_reference"]
+    # Take the read's input as the strobe driver starts to switch. At the 1.08 V corners SAE has already
+    # begun to rise 20 ps before it reaches 0.1 V, and its coupling through the compensator has lifted the
+    # floating bit line by up to 2.3 mV against the VREF pin, which the calibration strobe sees alike.
+    body += strobe_result(READ_STOP_NS, kind, "code", at_ns=READ_STROBE_NS - 0.1)[1:]
+    body += ["if abs(amount) gt 0.05",
+             "  let gain = (base - difference/1000)/amount",
+             "end",
+             "if decision",
+             "  let low = difference/1000",
+             "  let amount_low = amount",
+             "  let have_low = 1",
+             "else",
+             "  let high = difference/1000",
+             "  let amount_high = amount",
+             "  let have_high = 1",
+             "end",
+             "if have_low and have_high",
+             "  let amount = (amount_low + amount_high)/2",
+             "  if high - low le resolution",
+             "    let done = 1",
+             "  end",
+             "else",
+             "  if have_low",
+             "    let amount = amount - stride/gain",
+             "  else",
+             "    let amount = amount + stride/gain",
+             "  end",
+             "  let stride = 2*stride",
+             "end",
+             "let runs = runs + 1",
+             f"if runs ge {most}",
+             "  let done = 1",
+             "end"]
+    lines += ["  " + line for line in body]
+    lines += ["end", "let trimmed = (low + high)/2"]
+    return lines
+
+
+def control_head(plant_mv, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd)"):
+    lines = [".control",
+             "set num_threads=1",
+             "* Declare every vector before the first analysis, or it is lost with the plot of the next one.",
+             f"save {saves}",
+             "let level = @vdd[dc]",
+             "let half = level/2"]
+    lines += [f"let {name} = 0" for name in VECTORS]
+    if plant_mv:
+        lines += ["* deliberate threshold shift of the INP device, for the test of the measurement",
+                  f"alter @n.xcolumn.xlatch.xinp.nsg13_lv_nmos[delvto] = {plant_mv / 1000:.6f}"]
+    return lines + [""]
+
+
+def residual():
+    """Charge that the opened short leaves on the bit line: a calibration cycle at the code found, with no
+    strobe, and RBL less the VREF pin once the reference line has settled from the sixteen switches."""
+    settled = CALIBRATION_STROBE_NS + 0.6
+    return ["* short residual, at the code found, strobe held off",
+            "alter @vsae[pwl] = [ 0 $&level 1n $&level ]",
+            f"tran 5p {settled + 0.05:.2f}n 0 50p",
+            f"meas tran bitline find v(xcolumn.rbl) at={settled:.2f}n",
+            f"meas tran reference find v(vref) at={settled:.2f}n",
+            "let difference = 1000*(bitline - reference)",
+            "echo \"residual $&final_code $&difference\""]
+
+
+def offset_control(plant_mv=0.0):
+    lines = control_head(plant_mv)
+    lines += calibration()
+    lines += set_code("final_code")
+    lines += residual()
+    lines += [""] + read_setup()
+    lines += ["", "* trimmed offset, at the code found", "let code = final_code", "let target = 0"]
+    lines += set_code("code")
+    lines += search("trimmed", SEARCHES["trimmed"])
+    lines += ["", "* untrimmed offset, at the mid code, searched from where the code found puts it",
+              "let code = 16",
+              f"let target = trimmed + (final_code - 16)*{NOMINAL_STEP_MV / 1000}"]
+    lines += set_code("code")
+    stride = f"{SEARCHES['untrimmed'][0] / 1000} + 0.15*abs(final_code - 16)*{NOMINAL_STEP_MV / 1000}"
+    lines += search("untrimmed", SEARCHES["untrimmed"], stride=stride)
+    return lines + [".endc", "", ".end"]
+
+
+def trim_control():
+    lines = control_head(0.0, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd) "
+                                    "v(xcolumn.xlatch.out_p) v(xcolumn.xlatch.out_n)")
+    lines += read_setup()
+    lines += ["let release = 0"]
+    lines += ["", "* offset at the mid code, then at the ends from where the mid code puts them",
+              "let code = 16", "let target = 0"]
+    lines += set_code("code")
+    lines += search("range", SEARCHES["range"])
+    lines += ["let centre = trimmed"]
+    for code, steps in ((0, 16), (31, -15)):
+        lines += ["", f"* offset at code {code}", f"let code = {code}",
+                  f"let target = centre + {steps * RANGE_STEP_MV / 1000}"]
+        lines += set_code("code")
+        lines += search("range", SEARCHES["range"])
+    lines += ["",
+              "* Decision time at 100 mV either side of the mid code's flip point, from the strobe at half VDD to",
+              "* the latch nodes 0.5 VDD apart. Both nodes start high at every strobe, so the time exists whatever",
+              "* Q held before, and each strobe is a run of its own.",
+              "let code = 16"]
+    lines += set_code("code")
+    for side, sign in (("one", -1), ("zero", 1)):
+        lines += [f"let target = {sign}*0.1",
+                  "let amount = (base - target)/gain",
+                  "let fall = -amount",
+                  f"alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall ]",
+                  f"tran 5p {READ_STOP_NS}n 0 50p",
+                  "meas tran strobe_mid when v(sae)=$&half rise=1",
+                  "let separation = abs(v(xcolumn.xlatch.out_p) - v(xcolumn.xlatch.out_n))",
+                  "meas tran opened when separation=$&half rise=1",
+                  f"let before = {READ_STROBE_NS - 0.1:.2f}n",
+                  "meas tran bitline find v(xcolumn.rbl) at=$&before",
+                  "meas tran reference find v(vref) at=$&before",
+                  "let difference = 1000*(bitline - reference)",
+                  "let decision_time = 1e9*(opened - strobe_mid)",
+                  f"echo \"decision {side} $&difference $&decision_time\""]
+    return lines + [".endc", "", ".end"]
+
+
+def drift_control(plant_mv=0.0):
+    lines = control_head(plant_mv)
+    for calibrated, reads in DRIFT_TEMPERATURES.items():
+        tag = "cold" if calibrated < 0 else "hot"
+        lines += ["", f"* calibrated at {calibrated} C, then read with the code held",
+                  f"option temp={calibrated}"]
+        lines += calibration(f"calibration_{tag}")
+        lines += read_setup()
+        lines += ["let code = final_code", "let target = 0"]
+        lines += set_code("code")
+        for temperature in reads:
+            lines += [f"option temp={temperature}"]
+            lines += search(f"held_{tag}_{temperature:g}", SEARCHES["drift"])
+            lines += ["let target = trimmed"]
+        lines += ["alter vcal dc = 0"]
+    return lines + [".endc", "", ".end"]
+
+
+TITLES = {"offset": "sense latch trim search as the sequencer runs it, then offset at the read's operating point",
+          "sixteen": "sense latch trim search and read offset among sixteen latches on the reference line",
+          "trim": "sense latch offset at trim codes 16, 0 and 31 at the read's operating point",
+          "drift": "sense latch trimmed at one temperature and read at others with the code held"}
+
+
+def deck(variant, plant_mv=0.0):
+    if variant not in TITLES:
+        raise ValueError(f"unknown variant {variant}")
+    if variant == "sixteen":
+        reference, loads = sixteen_reference(), SIXTEEN_LOADS
+    else:
+        reference, loads = REFERENCE, MIRRORED_LOADS
+    if variant == "trim":
+        control = trim_control()
+    elif variant == "drift":
+        control = drift_control(plant_mv)
+    else:
+        control = offset_control(plant_mv)
+    text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", HEAD, reference,
+            DRIVERS.format(**loads), "\n".join(control) + "\n"]
+    return "\n".join(text)
+
+
+# the drift deck is written only with --output, for the run outside CI
+DECKS = {"offset": "offset.sp", "sixteen": "offset_sixteen.sp", "trim": "trim.sp"}
+
+
+DRIFT_CORNERS = ["tt", "ss_cold", "ff_hot"]
+DRIFT_ROWS = (("drift_cold_to_hot", "change_cold_mv", "Offset change, trimmed at -40 C and read at 125 C"),
+              ("drift_hot_to_cold", "change_hot_mv", "Offset change, trimmed at 125 C and read at -40 C"),
+              ("drift_cold_at_hot", "offset_cold_at_125_mv", "Offset at 125 C with the code found at -40 C"),
+              ("drift_hot_at_cold", "offset_hot_at_minus40_mv", "Offset at -40 C with the code found at 125 C"),
+              ("drift_span_from_cold", "span_cold_c", "Temperature rise after calibration within 3 mV"),
+              ("drift_span_from_hot", "span_hot_c", "Temperature fall after calibration within 3 mV"))
+
+
+def drift_configuration(models):
+    """The models configuration with the drift deck and its reported rows, for the run outside CI."""
+    lines = ['name = "drift"', models.rstrip(), "",
+             "[[bench]]", 'name = "drift"', 'deck = "build/drift/drift.sp"',
+             'post = "python3 benches/offset_figures.py drift"']
+    for name, figure, about in DRIFT_ROWS:
+        unit = "C" if figure.endswith("_c") else "mV"
+        lines += ["", "[[spec]]", f'name = "{name}"', f'about = "{about}"', f'figure = "drift.{figure}"',
+                  f'unit = "{unit}"', "samples = 40", f"corners = {DRIFT_CORNERS}".replace("'", '"'),
+                  "stretch = true"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--variant", choices=sorted(TITLES))
+    parser.add_argument("--plant", type=float, default=0.0)
+    parser.add_argument("--output")
+    parser.add_argument("--drift", metavar="FOLDER", help="write the drift deck and its configuration there")
+    args = parser.parse_args()
+    if args.drift:
+        folder = Path(args.drift)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "drift.sp").write_text(deck("drift"))
+        models = (HERE.parent / "signoff" / "gaincell.toml").read_text()
+        (folder / "drift.toml").write_text(drift_configuration(models))
+        return
+    if args.output:
+        Path(args.output).write_text(deck(args.variant or "offset", args.plant))
+        return
+    for variant, name in DECKS.items():
+        (HERE / name).write_text(deck(variant))
+
+
+if __name__ == "__main__":
+    main()
