@@ -2,6 +2,10 @@ write of a one and the storage level after the word line falls
 
 
 * supplies
+* Tie every node to ground through 1 Tohm, or the operating point finds no solution at -40 C with
+* the storage nodes of the drawn column floating.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vss vss 0 0

@@ -223,7 +223,10 @@ fix made and the test or run that covers it.
      - The offset bench held RBL at VDD and swept VREF, so its figure held each sample's change
        of offset with common mode. The half-step leg was half a step only at nominal tt.
      - high
-     - HALFSTEP_FIX
+     - The offset is taken with VREF at VDD - 60 mV and the bit line moved down to it, against
+       the VREF pin as the strobe driver starts to switch. The half-step leg is a unit leg through
+       a short series device, 0.62 to 0.81 of a step over the corners. The five binary-weighted
+       trim legs stay.
      - row offset_trimmed, 40 samples at five corners, and tests of the offset measurement
    * - V4
      - The window check read a zero with VREF 12 mV above VDD, but the rising read word line
@@ -251,12 +254,15 @@ fix made and the test or run that covers it.
    * - V7
      - The trim bench's decision-time measure found no change of Q at ff_hot and voided the run.
      - medium
-     - TRIM_FIX
+     - The decision time is taken where the latch nodes part by VDD/2, which every resolved
+       strobe reaches, so the measure cannot fail on a correct run.
      - row trim_range at every corner
    * - V8
      - The offset and trim benches strobed one latch on an ideal VREF.
      - medium
-     - SIXTEEN_FIX
+     - The benches draw fifteen times the column's own reference current from the shared 500 ohm
+       source. In one nominal run at tt this gave an untrimmed flip point of 1.34 mV and code 17,
+       and fifteen real latches on the line (offset_sixteen.sp) gave 1.90 mV and code 16.
      - offset and trim benches
    * - V9
      - The short residual was taken against the latch's inner INN node, and the precharge
@@ -280,7 +286,9 @@ fix made and the test or run that covers it.
    * - V12
      - The code is set once at power-up, but every bench trimmed and read at one temperature.
      - medium
-     - DRIFT_FIX
+     - A recorded run outside CI trims at -40 C and reads at 125 C with the code held, and the
+       reverse, over 40 samples at the tt, ss and ff processes. The datasheet gives the largest
+       temperature change after calibration for which 3 mV holds.
      - `make drift`, a recorded run outside CI, and the datasheet
    * - V13
      - The data latch of the write driver had a WE input that no port list carried.

@@ -40,15 +40,18 @@ signoff/pending says why each open row is open. The model, the sequencer bench a
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Python 3 and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Magic and Netgen, Python 3 with the klayout module and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make pattern` | Builds the sequencer for co-simulation, the synthesised netlist and the benches, then runs the pattern bench at the typical corner. |
-| `make test` | Builds the same and runs the tests of the project's own measurement code. |
-| `make signoff` | Runs the whole sign-off configuration, every bench at every corner. |
+| `make pattern` | Builds the sequencer for co-simulation, the synthesised netlist, the column's layout and its extraction, then runs the pattern bench at the typical corner. |
+| `make test` | Builds the same and runs the tests of the project's own scripts, among them the rule check of the drawn column. |
+| `make signoff` | Runs the whole sign-off configuration of the macro, every bench at every corner. |
+| `make drift` | Trims the latch at -40 C and reads it at 125 C with the code held, and the reverse, over 40 samples at the tt, ss and ff processes. It is a recorded run outside CI. |
+| `make crossings` | Runs the shortest bench of each block at the corners that the specified ranges allow beyond the five of the sign-off. It runs outside CI. |
+| `make layout-picture` | Redraws doc/gc_column_layout.png from the layout script. |
 | `bash .ci/run` | What CI runs: installs the packages, runs the tests, runs `signoff run` on each configuration and prints the pending list. |
 
 Both `make pattern` and `make test` do the whole set-up on a fresh machine. The tests install pytest into build/venv.
@@ -57,13 +60,14 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 | Folder | Content |
 |---|---|
-| cells/ | One SPICE subcircuit a file: gc_bitcell, rbl_precharge, wbl_driver, sa_strongarm, gc_column, gc_decoder, wwl_shifter, gc_macro |
+| cells/ | One SPICE subcircuit a file: gc_bitcell, rbl_precharge, wbl_driver, sa_strongarm, gc_column, gc_decoder, wwl_shifter, gc_core, gc_macro |
+| layout/ | gc_column.py, the KLayout script that draws the column, column_rules.py, the project's check of LU.b and the wide-metal rules, and merge_fingers.py, which merges the parallel fingers of the extracted column |
 | rtl/ | cal_sequencer.sv, the calibration sequencer |
 | synth/ | Yosys script and the netlist writer that gives the sequencer as a SPICE netlist of kit cells |
-| benches/ | ngspice decks, the host programs that type out the macro decks, and the co-simulation wrapper of the sequencer |
-| signoff/ | gaincell.toml, the sign-off configuration, its locked limits and the pending list |
-| tests/ | Tests of the bench generators and measurements |
-| doc/ | Datasheet, design notes, design review and notes on design failures |
+| benches/ | ngspice decks, the programs that type out the generated decks, the runners of the command benches and the co-simulation wrapper of the sequencer |
+| signoff/ | gaincell.toml for the macro and column.toml for the drawn column, their locked limits and the pending list |
+| tests/ | Tests of the bench generators, measurements and rule check, with the planted faults in tests/faults/ |
+| doc/ | Datasheet, design notes, design review, notes on design failures and a picture of the layout |
 
 ## Bench CPU time
 
