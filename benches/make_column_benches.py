@@ -532,6 +532,9 @@ def power_sequencer_control(stop_ns):
     ]
 
 
+INNER_NET = re.compile(r"(?<=xcolumn\.)((?:x\w+\.)+)(?=\w)")
+
+
 def command_deck(lines, run_dir, environ=os.environ):
     """A deck as a command bench runs it: signoff's header and netlist in place of the cell files."""
     cell_files = {f".include $ROOT/cells/{cell}.spice" for cell in LIBRARY}
@@ -549,6 +552,9 @@ def command_deck(lines, run_dir, environ=os.environ):
             (Path(run_dir) / "cal_sequencer_cosim.spice").write_text(wrapper)
             line = ".include cal_sequencer_cosim.spice"
         out.append(line.replace("$ROOT", str(ROOT)))
+    # An extracted column is flat, so its inner net xcell5.sn is named xcell5_sn.
+    if ".subckt gc_bitcell" not in Path(environ["SIGNOFF_NETLIST"]).read_text().lower():
+        out = [INNER_NET.sub(lambda match: match[1].replace(".", "_"), line) for line in out]
     return out
 
 

@@ -370,9 +370,11 @@ def test_other_columns_load_each_word_line_by_fifteen_gates():
 
 
 def test_command_deck_takes_the_signoff_netlist_for_the_cells(tmp_path):
-    environ = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice", "PDK_ROOT": "/pdk"}
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gc_bitcell WWL WBL RWL RBL VSS\n.ends\n")
+    environ = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": "/pdk"}
     lines = column.command_deck(column.access_deck(), tmp_path, environ)
-    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[1:3] == [".include /h/header.spice", f".include {netlist}"]
     assert not any("cells/gc_column.spice" in line or "$ROOT" in line for line in lines)
     assert ".include cal_sequencer_cosim.spice" in lines
     assert (tmp_path / "sequencer.vvp").is_symlink()
@@ -395,3 +397,15 @@ def test_decks_are_up_to_date(tmp_path):
     here = Path(column.__file__).resolve().parent
     for name in column.DECKS:
         assert (tmp_path / name).read_text() == (here / name).read_text(), name
+
+
+def test_command_deck_names_inner_nets_as_an_extracted_column_has_them(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    environ = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": "/pdk"}
+    netlist.write_text(".subckt gc_column A B\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    flat = "\n".join(column.command_deck(column.retention_deck(), tmp_path, environ))
+    netlist.write_text(".subckt gc_bitcell WWL WBL RWL RBL VSS\n.ends\n")
+    plain = "\n".join(column.command_deck(column.retention_deck(), tmp_path, environ))
+    word = column.RETENTION_WORD
+    assert f"v(xcolumn.xcell{word}_sn)" in flat and f"xcolumn.xcell{word}.sn" not in flat
+    assert f"v(xcolumn.xcell{word}.sn)" in plain
