@@ -141,5 +141,34 @@ Results
 -------
 
 The results of every row, with the run that made them, are kept in the table of results of the
-README. All of them come from the schematic. BUSY falls 163 ns after RST_N is released at every
-corner (pattern bench, where busy_fall_ns is 205 ns counted from time zero and RST_N rises at 42 ns).
+README. They come from the extracted column in the macro. BUSY falls 163 ns after RST_N is
+released at every corner (busy_fall_ns is 205 ns counted from time zero, and RST_N rises at
+42 ns).
+
+.. list-table:: Results on the drawn column
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Corner
+   * - Read access, RWL at 50% to valid Q
+     - 2.52 ns at most
+     - ss_cold
+   * - Retention of a stored one at 125 C
+     - 930 us at least
+     - ff_hot
+   * - Average power, alternating reads and writes at 100 MHz
+     - 0.859 mW
+     - tt
+   * - Column area
+     - 8111 um2
+     -
+
+The trimmed offset and the trim range are not yet given for the drawn column, whose trim is not
+binary (see the design failures). In the trim bench on the schematic column with its estimated
+wire loads, run before the column was drawn, the trim range was at least 43 mV each way at every
+corner, with a step of 2.6 to 3.2 mV and a decision within 0.31 ns at 100 mV of input. The
+largest temperature change after calibration for which the trimmed offset stays within 3 mV is
+not yet given either, because the drift run on the drawn column is dominated by the same trim
+error.

@@ -196,3 +196,28 @@ Word-line tracks of the cell
 The WWL and RWL tracks of a cell were adjacent (5.3 fF), and a later order raised the coupling of
 RWL to SN to 1.1 fF. The tracks of a cell row now run upwards SN, VSS, WWL, MID, RWL, which gives
 1.7 fF from WWL to RWL and leaves SN with 3.7 fF of wire.
+
+Trim of the drawn latch not binary
+----------------------------------
+
+The drawn column calibrated to plateaus at codes 15 and 19, all of them odd, while the schematic
+placed every column. The wires that join each trim leg to its switch and strobe foot run through
+Metal4 trunks across up to six rows, so each inner node carries 4 to 14 fF whatever the weight of
+its bit, about 16 times more per unit of weight on bit 0 than on bit 4. The delay of an enabled
+leg, whose node must discharge before its current reaches drain_p, and the charge that an idle
+leg gives back both follow that capacitance. Measured by a scratch bisection of the read's flip
+point at every code on the extracted column at tt, the bit weights are 1.6, 4.5, 13.7, 31.8 and
+67.2 mV against 3.4, 7.0, 14.7, 29.3 and 57.8 mV on the schematic. Grounding every coupling
+capacitor left the plateaus, and removing the capacitance of the leg and foot nodes removed them.
+A new order of the leg rows moved the capacitance between bits and left the codes as they were.
+The fix still to be made is to draw every unit leg with its switch and foot as one local stack,
+so that node capacitance follows the weight. The trim bench, which measures codes 0, 16 and 31,
+cannot see this, and the calibration bench found it.
+
+Stored one kicked by the drawn word line
+----------------------------------------
+
+On the drawn column a stored one ends 184 to 263 mV below VDD 20 ns after its write, against 126
+to 158 mV on the schematic, and 263 mV at ff_hot is over the 250 mV of the row write_one_level.
+The drawn storage node couples 0.4 fF to its own write word line, which falls by VDDH as the
+write ends, against an estimated 10 fF on the storage node in all. Not fixed yet.

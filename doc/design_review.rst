@@ -187,6 +187,18 @@ Findings from simulation
      - medium
      - See V7.
      - row trim_range
+   * - S5
+     - On the drawn column the trim is monotonic but not binary, because the inner nodes of the
+       trim legs carry wiring capacitance out of proportion to their weights. All sixteen
+       columns calibrate to a wrong code, while the trim range at codes 0, 16 and 31 looks right.
+     - high
+     - Not fixed yet. The legs are to be drawn as unit stacks (see the design failures).
+     - row calibration, on the pending list
+   * - S6
+     - On the drawn column the write word line kicks a stored one 263 mV below VDD at ff_hot.
+     - medium
+     - Not fixed yet.
+     - row write_one_level, on the pending list
 
 Review of the first macro on transistors
 ----------------------------------------

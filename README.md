@@ -20,23 +20,26 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in one whole run of `bash .ci/run` on a clean clone of commit 9153641 (`signoff run signoff/gaincell.toml`, 75 minutes on 8 cores). Later commits changed only documents, the pending list and the time limit of the retention bench. None comes from an extracted layout or from the model, which do not exist yet. The worst value over the corners of each row is given, with its corner.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 20de736, with an empty HOME, 36 minutes on 8 cores and 186 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents. The worst value over the corners of each row is given, with its corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | met |
-| pattern | at least 512 | 512 at tt and ff_hot, 256 at sf_cold and fs_hot, not measured at ss_cold | ss_cold | pending |
-| window, wrong window reads (project row) | 0 | 16 of 32, not measured at ss_cold | every corner | pending |
-| read_access | at most 3.5 ns | 1.66 ns at tt, 1.54 ns at ff_hot, not measured at the 1.08 V corners | ss_cold | pending |
-| retention | at least 20 us | not measured, the bench does not finish within its time limit | ff_hot, fs_hot | pending |
-| offset_trimmed, 40 samples | at most 3 mV | 8.3 mV | tt | pending |
-| offset_untrimmed, sigma of 40 samples | reported | 9.2 to 14.0 mV | ff_hot | reported |
-| trim_range | at least 30 mV | 31.2 mV, ff_hot not measured | ss_cold | pending |
-| power | at most 1.0 mW | 0.492 mW | tt | met |
-| input_noise, estimate from .noise | reported | 344 to 706 uV | ff_hot | reported |
-| write_one_hold, SN 20 ns after a write (project row) | at least 1.07 V | 1.206 V | ff_hot at VDD 1.32 V, VDDH 2.97 V, -40 C | met |
+| pattern | at least 512 | 512 at every corner | all five | met |
+| read_access | at most 3.5 ns | 2.52 ns | ss_cold | met |
+| retention | at least 20 us | 930 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | met |
+| offset_trimmed, 40 samples | at most 3 mV | no value in 150 of 200 runs | every corner | pending |
+| trim_range | at least 30 mV | no value at ss_cold | ss_cold | pending |
+| power | at most 1.0 mW | 0.859 mW | tt | met |
+| input_noise, estimate from .noise | reported | 345 to 706 uV | ff_hot | reported |
+| column_area | reported | 8111 um2 (36.4 by 222.8 um) | layout | reported |
+| write_one_hold, SN 20 ns after a write (project row) | at least 1.07 V | 1.110 V | ff_hot at VDD 1.32 V, VDDH 2.97 V, -40 C | met |
+| write_one_level, SN below VDD after a write with D changing at its hold (project row) | at most 250 mV | 263 mV | ff_hot | pending |
+| calibration, columns misplaced (project row) | 0 | 16 | tt | pending |
+| stress_thin_oxide (project row) | at most 1.5 V | 1.481 V | ff_hot | met |
+| stress_thick_oxide (project row) | reported | 4.12 V | ff_hot | reported |
 
-signoff/pending says why each open row is open. The model, the sequencer bench and reset test, the flow, the drawn column and the planted faults are not built yet, and their rows fail as missing.
+signoff/column.toml, the configuration of the drawn column, gives zero DRC errors, an LVS match and the planted fault with no substrate tie caught, and trim_range on the unmerged extraction at tt, ff_hot, sf_cold and fs_hot, with no value at ss_cold. signoff/pending says why each open row is open. On the schematic, before the column was drawn, offset_trimmed was 3.05 mV at tt and 3.32 mV at ff_hot and met at the three other corners, and calibration placed every column. The model, the sequencer bench and reset test and the flow are not built yet, and their rows fail as missing.
 
 ## Tools
 
@@ -71,17 +74,20 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The CPU time of each bench on one thread at tt, from `signoff sim BENCH --corner tt` with the cells and decks of this tree (the offset, trim, noise and write_hold benches through signoff/gaincell.toml, the offset bench with `--samples 0`, and the macro benches through a scratch configuration that lists the same cells and decks), against the budget of the plan. The access bench was timed before the precharge got its release dummy, the others with the cells as committed.
+The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 186 CPU minutes by the shell's count, against the limit of 200, and no run took more than 17 minutes.
 
-| Bench | CPU time at tt | Budget | Runs in CI |
-|---|---|---|---|
-| pattern | 14 min 23 s | 15 min | 5 corners |
-| access | 7 min 14 s | 3 min | 5 corners |
-| retention | not finished after 54 min (stopped at 60 min) | 10 min | 2 corners (ff_hot, fs_hot), stopped at 40 min |
-| offset | 37 s a sample | 15 s a sample | 5 corners, 40 samples each |
-| trim | 45 s | 1 min | 5 corners |
-| power | 29 min 42 s | 5 min | tt |
-| noise | 3 s | 10 s | 5 corners |
-| write_hold | 1 s | not in the plan | 5 corners |
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
+|---|---|---|---|---|---|---|
+| pattern | 953 s | 997 s | 932 s | 1000 s | 886 s | 5 |
+| calibration | 158 s | | | | | 1, and 1 for its fault |
+| access | 128 s | 129 s | 125 s | 131 s | 117 s | 5 |
+| retention | | | 325 s | | 116 s | 2 |
+| offset, 40 samples | 695 s | 748 s | 717 s | 764 s | 742 s | 200 |
+| trim | 38 s | 28 s | 30 s | 37 s | 29 s | 5, and 5 for its fault |
+| trim, column.toml | 60 s | 46 s | 56 s | 53 s | 48 s | 5 |
+| power | 761 s | | | | | 1 |
+| noise | 3 s | 3 s | 3 s | 2 s | 3 s | 5 |
+| write_hold, two supply points | 29 s | 27 s | 27 s | 25 s | 29 s | 10 |
+| stress | | | 32 s | | | 1 |
 
-The macro benches are dominated by the evaluation of about 3,000 PSP devices, which took 89% of the time in a profile of the first 60 ns of the pattern bench. The pattern bench fits its budget with KLU, default reltol and trtol. The power bench runs the macro with the synthesised sequencer, 4,184 more transistors, and needs reltol 1e-4 to avoid a time step too small, so it takes twice the pattern bench. Every macro bench also simulates the whole calibration, about 205 ns of dense activity, before its own cycles. No change has been found yet that keeps the synthesised sequencer on transistors and brings the power bench within its budget. Its row binds at tt only, so it runs once in CI. The offset bench holds the calibration short for 5 ns rather than a whole cycle and limits the time step to 50 ps, which took it from 107 s to 37 s a sample. Its searches still run 31 short transients, each with its own operating point.
+The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run. In runs of the calibration bench at tt outside CI, the extraction took 4 min 15 s against 2 min 13 s for the schematic, and the same extraction with its parallel fingers merged took 2 min 28 s with the same codes, so the benches take the merged one. The pattern bench at the 1.08 V corners is the longest single run, near its time limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small and takes about 9 of its 13 minutes.
