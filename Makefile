@@ -115,8 +115,8 @@ drift: all
 # the shortest benches at the crossings of the specified ranges, outside CI
 CROSSINGS = ff_hot_low ss_cold_high ff_hot_slow_passives ss_cold_fast_passives
 crossings: all
-	for corner in $(CROSSINGS); do for bench in write_hold trim access; do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 1 || exit 1; done; done
+	status=0; for corner in $(CROSSINGS); do for bench in write_hold trim access; do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 1 || status=1; done; done; exit $$status
 
 clean:
 	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(GDS_DIR) $(NETLIST_DIR)

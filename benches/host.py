@@ -147,17 +147,12 @@ def drive_cycle(pins, vref, start, cycle, previous_end, index):
                 pins[f"D{b}"].set(start, 1 - pins[f"D{b}"].level())
 
 
-def netlist(program, sequencer_file, stop_ns=None):
-    """The deck's circuit part: supplies, clock, reset, host pins and loads."""
-    pins, vref = host_waveforms(program)
-    stop_ns = stop_ns or program.stop_ns()
-    bus = lambda p, n: " ".join(f"{p}{i}" for i in range(n - 1, -1, -1))
-    lines = [
-        program.title,
-        f"* typed out by benches/make_benches.py from benches/host.py; edit those, not this deck",
-        ".include $ROOT/cells/gc_macro.spice",
-        f".include {sequencer_file}",
-        "",
+def bus(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count - 1, -1, -1))
+
+
+def supply_lines():
+    return [
         "* supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling",
         f"vvdd vdd_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})",
         "rvdd vdd_source vdd 0.5",
@@ -165,25 +160,52 @@ def netlist(program, sequencer_file, stop_ns=None):
         f"vvddh vddh_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vddh}})",
         "rvddh vddh_source vddh 0.5",
         "cvddh vddh 0 100p",
-        "",
-        "* reference from a 500 ohm source",
-        f"vvref vref_source 0 pwl({vref.pwl()})",
-        "rvref vref_source vref 500",
-        "",
-        "* sequencer clock and reset",
-        f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
-        f"{CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)",
-        "rclk clk_source clk 100",
-        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
-        "rrst rst_source rst_n 100",
-        "",
-        "* host pins through 100 ohm",
     ]
-    for name, wave in pins.items():
-        lines.append(f"v{name.lower()} {name.lower()}_source 0 pwl({wave.pwl()})")
-        lines.append(f"r{name.lower()} {name.lower()}_source {name.lower()} 100")
-    lines = [wrapped for line in lines for wrapped in wrap(line)]
-    lines += [
+
+
+def reference_lines(vref):
+    return ["* reference from a 500 ohm source", f"vvref vref_source 0 pwl({vref.pwl()})", "rvref vref_source vref 500"]
+
+
+def reset_lines():
+    return [f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+            "rrst rst_source rst_n 100"]
+
+
+def pin_lines(sources):
+    """Each pin from its PWL list through 100 ohm, keyed by the pin's lower-case name."""
+    lines = ["* host pins through 100 ohm"]
+    for name, pwl in sources.items():
+        lines += [f"v{name} {name}_source 0 pwl({pwl})", f"r{name} {name}_source {name} 100"]
+    return lines
+
+
+def pin_sources(pins):
+    return {name.lower(): wave.pwl() for name, wave in pins.items()}
+
+
+def host_lines(vref, clock_comment, clock_card, sources):
+    """Reference, sequencer clock and reset, and host pins, long cards wrapped."""
+    lines = [*reference_lines(vref), "", clock_comment, clock_card, "rclk clk_source clk 100", *reset_lines(), "",
+             *pin_lines(sources)]
+    return [wrapped for line in lines for wrapped in wrap(line)]
+
+
+def netlist(program, sequencer_file, stop_ns=None):
+    """The deck's circuit part: supplies, clock, reset, host pins and loads."""
+    pins, vref = host_waveforms(program)
+    stop_ns = stop_ns or program.stop_ns()
+    lines = [
+        program.title,
+        f"* typed out by benches/make_benches.py from benches/host.py; edit those, not this deck",
+        ".include $ROOT/cells/gc_macro.spice",
+        f".include {sequencer_file}",
+        "",
+        *supply_lines(),
+        "",
+        *host_lines(vref, "* sequencer clock and reset",
+                    f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
+                    f"{CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)", pin_sources(pins)),
         "",
         "* macro",
         f"xdut clk rst_n busy a3 a2 a1 a0 re we sae {bus('d', BITS).lower()} {bus('q', BITS).lower()} "

@@ -6,13 +6,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stress import devices, logical_lines, subcircuits  # noqa: E402
+from stress import devices, subcircuits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "benches" / "cal_sequencer_cosim.spice"
+COSIM_INCLUDE = ".include $ROOT/benches/cal_sequencer_cosim.spice"
+SEQUENCER = '"$ROOT/build/rtl/cal_sequencer.vvp"'
+# cells that signoff's netlist brings
+LIBRARY = ("gc_column", "gc_decoder", "wwl_shifter")
 ALTER = re.compile(r"^alter @n\.(\S*xcolumn\d+)\.xlatch\.xinp\.nsg13_lv_nmos\[delvto\] = (\S+)$")
-INNER = re.compile(r"(?<=xcolumn)(\d+\.)((?:x\w+\.)+)(?=\w)")
+# xcolumn3.xlatch.trim_gate0 in the macro, xcolumn.xcell5.sn in the column benches
+INNER = re.compile(r"(?<=xcolumn)(\d*\.)((?:x\w+\.)+)(?=\w)")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|interrupted due to error|no such command"
                    r"|unknown subckt|could not find", re.I | re.M)
@@ -39,37 +44,50 @@ def is_extracted(netlist):
     return "sa_strongarm" not in subcircuits(netlist)
 
 
-def body(deck_text, inputs, extracted):
+def body(lines, inputs, extracted):
     """The deck's lines with each known offset set on every INP device and inner probes named as the netlist has them."""
-    lines = []
-    for line in deck_text.splitlines():
+    out = []
+    for line in lines:
         match = ALTER.match(line.strip())
         if match:
-            lines += [f"alter @n.{match[1]}.{path}.nsg13_lv_nmos[delvto] = {match[2]}" for path in inputs]
+            out += [f"alter @n.{match[1]}.{path}.nsg13_lv_nmos[delvto] = {match[2]}" for path in inputs]
             continue
         if extracted:
             line = INNER.sub(lambda m: m[1] + m[2].replace(".", "_"), line)
-        lines.append(line)
-    return lines
+        out.append(line)
+    return out
 
 
-def deck(deck_text, header, netlist_path, pdk_root, folder):
-    """The run's deck: the bench's own deck, the corner's header, the cells, the kit's standard cells."""
-    netlist = Path(netlist_path).read_text()
-    inputs = input_devices(netlist)
-    extracted = is_extracted(netlist)
-    # Link the sequencer into the run folder, because ngspice lowers the case of a path in sim_args.
-    (folder / "sequencer.vvp").unlink(missing_ok=True)
-    (folder / "sequencer.vvp").symlink_to(ROOT / "build" / "rtl" / "cal_sequencer.vvp")
-    cosim = COSIM.read_text().replace('"$ROOT/build/rtl/cal_sequencer.vvp"', '"./sequencer.vvp"')
-    if "./sequencer.vvp" not in cosim:
+def cosim_wrapper(folder):
+    """Write the co-simulation wrapper into the run folder, with the compiled sequencer linked beside it."""
+    # Link the sequencer under a lower-case name, because ngspice lowers the case of a path in sim_args.
+    link = Path(folder) / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rtl" / "cal_sequencer.vvp")
+    wrapper = COSIM.read_text().replace(SEQUENCER, '"./sequencer.vvp"')
+    if "./sequencer.vvp" not in wrapper:
         raise ValueError(f"{COSIM} names no sequencer under $ROOT")
-    (folder / "cosim.spice").write_text(cosim)
-    text = deck_text.replace("$ROOT/benches/cal_sequencer_cosim.spice", str(folder / "cosim.spice"))
-    text = text.replace("$ROOT", str(ROOT))
-    title, *rest = body(text, inputs, extracted)
+    (Path(folder) / COSIM.name).write_text(wrapper)
+    return COSIM.name
+
+
+def deck(lines, folder, environ=os.environ):
+    """A bench's deck as a command runs it in folder: signoff's header and netlist in place of the cell files,
+    the kit's standard cells, the co-simulation wrapper from the run folder."""
+    header, netlist_path, pdk_root = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], environ["PDK_ROOT"]
+    netlist = Path(netlist_path).read_text()
+    inputs = input_devices(netlist) if any(ALTER.match(line.strip()) for line in lines) else []
+    cell_files = {f".include $ROOT/cells/{cell}.spice" for cell in LIBRARY}
+    kept = []
+    for line in lines:
+        if line in cell_files or line.strip().lower() == ".end":
+            continue
+        if line == COSIM_INCLUDE:
+            line = f".include {cosim_wrapper(folder)}"
+        kept.append(line.replace("$ROOT", str(ROOT)))
+    title, *rest = body(kept, inputs, is_extracted(netlist))
     includes = [f".include {header}", f".include {netlist_path}", f".include {Path(pdk_root) / KIT_CELLS}"]
-    return [title, *includes, *[line for line in rest if line.strip().lower() != ".end"], ".end"]
+    return [title, *includes, *rest, ".end"]
 
 
 def figures(log):
@@ -80,8 +98,7 @@ def figures(log):
 def main():
     source = Path(sys.argv[1])
     folder = Path(os.environ["SIGNOFF_DIR"])
-    lines = deck(source.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                 os.environ["PDK_ROOT"], folder)
+    lines = deck(source.read_text().splitlines(), folder)
     name = source.stem
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -93,6 +110,15 @@ def main():
     if not found:
         sys.exit(f"{name} printed no figure; see {folder / 'run.log'}")
     print("\n".join(found))
+
+
+def run_bench(name, main):
+    """Run a command bench's main; an error it raises prints one line naming the bench and exits 1."""
+    try:
+        main()
+    except (RuntimeError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,14 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, RAMP_NS, RAMP_START_NS, RESET_RELEASE_NS, SAMPLE_NS,
-                  STROBE_DELAY_NS, WORDS, Program, Waveform, checkerboard, host_waveforms, read_checks, wrap)
+from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS, WORDS, Program, Waveform, bus,
+                  checkerboard, host_lines, host_waveforms, pin_lines, pin_sources, read_checks, reference_lines,
+                  reset_lines, supply_lines, wrap)
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
-VVP = "$ROOT/build/rtl/cal_sequencer.vvp"
-LIBRARY = ("gc_column", "gc_decoder", "wwl_shifter")
-STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"^\s*error|simulation interrupted|timestep too small|no such vector|not available",
                      re.IGNORECASE | re.MULTILINE)
@@ -41,10 +37,6 @@ TRIM_CODE = 16
 SYNTHESISED = "$ROOT/build/synth/cal_sequencer.spice"
 IDLE_FROM_NS = 230.0
 IDLE_CYCLES = 10
-
-
-def bus(prefix, count):
-    return " ".join(f"{prefix}{i}" for i in range(count - 1, -1, -1))
 
 
 def clock_waveform(stop_ns=CLOCK_STOP_NS):
@@ -132,23 +124,8 @@ def column_netlist(program, replace=None):
         "",
         *supply_lines(),
         "",
-        "* reference from a 500 ohm source",
-        f"vvref vref_source 0 pwl({vref.pwl()})",
-        "rvref vref_source vref 500",
-        "",
-        "* sequencer clock, stopped once BUSY is low, and reset",
-        f"vclk clk_source 0 pwl({clock_waveform().pwl()})",
-        "rclk clk_source clk 100",
-        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
-        "rrst rst_source rst_n 100",
-        "",
-        "* host pins through 100 ohm",
-    ]
-    for name, pwl in sources.items():
-        lines.append(f"v{name} {name}_source 0 pwl({pwl})")
-        lines.append(f"r{name} {name}_source {name} 100")
-    lines = [wrapped for line in lines for wrapped in wrap(line)]
-    lines += [
+        *host_lines(vref, "* sequencer clock, stopped once BUSY is low, and reset",
+                    f"vclk clk_source 0 pwl({clock_waveform().pwl()})", sources),
         "",
         "* sequencer, the other fifteen latch outputs held low",
         "xq_tie q_tied 0 vdd 0 sg13g2_buf_1",
@@ -380,18 +357,6 @@ def retention_deck(holds_us=None, gmin=RETENTION_GMIN, abstol=RETENTION_ABSTOL):
     return lines + [""] + control + [".end"]
 
 
-def supply_lines():
-    return [
-        "* supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling",
-        f"vvdd vdd_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})",
-        "rvdd vdd_source vdd 0.5",
-        "cvdd vdd 0 100p",
-        f"vvddh vddh_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vddh}})",
-        "rvddh vddh_source vddh 0.5",
-        "cvddh vddh 0 100p",
-    ]
-
-
 def power_program():
     program = Program("power: gc_core at 100 MHz, alternating reads and writes, calibration outputs held",
                       POWER_START_NS)
@@ -410,15 +375,10 @@ def power_deck():
              "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
              ".include $ROOT/cells/gc_core.spice", ""] + supply_lines() + [
         "",
-        "* reference from a 500 ohm source",
-        f"vvref vref_source 0 pwl({vref.pwl()})",
-        "rvref vref_source vref 500",
+        *reference_lines(vref),
         "",
-        "* host pins through 100 ohm",
+        *pin_lines(pin_sources(pins)),
     ]
-    for name, wave in pins.items():
-        lines += [f"v{name.lower()} {name.lower()}_source 0 pwl({wave.pwl()})",
-                  f"r{name.lower()} {name.lower()}_source {name.lower()} 100"]
     lines = [wrapped for line in lines for wrapped in wrap(line)]
     trims = [f"trim{i}" for i in range(5 * BITS - 1, -1, -1)]
     lines += [
@@ -486,8 +446,7 @@ def power_sequencer_deck():
         "* clock through 100 ohm, running throughout, and reset",
         f"vclk clk_source 0 pulse(0 {{vdd}} {CYCLE_NS / 2}n {EDGE_NS}n {EDGE_NS}n {CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)",
         "rclk clk_source clk 100",
-        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
-        "rrst rst_source rst_n 100",
+        *reset_lines(),
         "",
         "* latch outputs from kit buffers on a supply of their own, alternate columns high",
         "vside vdd_side 0 {vdd}",
@@ -530,32 +489,6 @@ def power_sequencer_control(stop_ns):
         *if_all_measured(['echo "sequencer_idle_mw = $&sequencer_idle_mw"']),
         ".endc",
     ]
-
-
-INNER_NET = re.compile(r"(?<=xcolumn\.)((?:x\w+\.)+)(?=\w)")
-
-
-def command_deck(lines, run_dir, environ=os.environ):
-    """A deck as a command bench runs it: signoff's header and netlist in place of the cell files."""
-    cell_files = {f".include $ROOT/cells/{cell}.spice" for cell in LIBRARY}
-    out = [lines[0], f".include {environ['SIGNOFF_HEADER']}", f".include {environ['SIGNOFF_NETLIST']}",
-           f".include {STDCELL.replace('$PDK_ROOT', environ['PDK_ROOT'])}"]
-    for line in lines[1:]:
-        if line in cell_files:
-            continue
-        if line == f".include {COSIM}":
-            # Link the compiled RTL under a lower-case name, because ngspice lowers the case of sim_args.
-            link = Path(run_dir) / "sequencer.vvp"
-            if not link.exists():
-                link.symlink_to(Path(VVP.replace("$ROOT", str(ROOT))))
-            wrapper = (HERE / "cal_sequencer_cosim.spice").read_text().replace(VVP, "./sequencer.vvp")
-            (Path(run_dir) / "cal_sequencer_cosim.spice").write_text(wrapper)
-            line = ".include cal_sequencer_cosim.spice"
-        out.append(line.replace("$ROOT", str(ROOT)))
-    # An extracted column is flat, so its inner net xcell5.sn is named xcell5_sn.
-    if ".subckt gc_bitcell" not in Path(environ["SIGNOFF_NETLIST"]).read_text().lower():
-        out = [INNER_NET.sub(lambda match: match[1].replace(".", "_"), line) for line in out]
-    return out
 
 
 def run_deck(lines, run_dir, name):

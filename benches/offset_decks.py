@@ -7,18 +7,21 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 OTHERS = 15
-NOMINAL_STEP_MV = 3.0
-# mean step over the whole code range, larger than the least step
-RANGE_STEP_MV = 3.4
+NOMINAL_STEP_MV = 2.7
+# mean step over the whole code range
+RANGE_STEP_MV = 2.7
 
 # calibration strobe, the short open 100 ps before it
 CALIBRATION_STROBE_NS = 0.4
-CALIBRATION_STOP_NS = 1.8
 # read: precharge release, bit line moved down, strobe
 READ_RELEASE_NS = 0.05
 READ_MOVE_NS = 0.25
 READ_STROBE_NS = 0.65
-READ_STOP_NS = 2.0
+# Judge each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q.
+# Within 0.5 mV of the flip point the latch takes up to 3 ns at ss_cold, and Q read earlier is
+# still the common fall of both halves, not the decision.
+CALIBRATION_STOP_NS = 5.0
+READ_STOP_NS = 5.25
 
 # searches at the read's operating point: first stride, resolution, most strobes (mV, mV, count)
 SEARCHES = {"trimmed": (1.5, 0.2, 12),
@@ -200,15 +203,16 @@ def read_setup():
             "alter @vshort[pwl] = [ 0 0 1n 0 ]",
             f"alter @vsae[pwl] = [ 0 $&level {READ_STROBE_NS - 0.1:.2f}n $&level {READ_STROBE_NS:.2f}n 0 ]",
             "* coupling of the step to the bit line, and the difference with no step, refined by each strobe",
-            "let gain = 0.05",
+            "* 2 fF against about 75 fF of the drawn bit line",
+            "let gain = 0.027",
             "let base = 0.06"]
 
 
 def search(kind, setting, stride=None):
     """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
-    set from a linear model of the bit line's move, then the step doubles until both decisions are seen,
-    then halves, all on the step's own amount, which moves the bit line monotonically even where the model
-    is off. Every strobe prints its record, and the figures come from the records, not from this loop."""
+    set from a linear model of the bit line's move, and the second from the model as the first strobe
+    corrects it. Then the step doubles until both decisions are seen, then halves, all on the step's own
+    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop."""
     first, resolution, most = setting
     lines = [f"let stride = {stride}" if stride else f"let stride = {first / 1000}",
              f"let resolution = {resolution / 1000}",
@@ -251,12 +255,16 @@ def search(kind, setting, stride=None):
              "    let done = 1",
              "  end",
              "else",
-             "  if have_low",
-             "    let amount = amount - stride/gain",
+             "  if runs eq 0",
+             "    let amount = (base - target)/gain",
              "  else",
-             "    let amount = amount + stride/gain",
+             "    if have_low",
+             "      let amount = amount - stride/gain",
+             "    else",
+             "      let amount = amount + stride/gain",
+             "    end",
+             "    let stride = 2*stride",
              "  end",
-             "  let stride = 2*stride",
              "end",
              "let runs = runs + 1",
              f"if runs ge {most}",

@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import macro_run  # noqa: E402
 import make_column_benches as column  # noqa: E402
 
 NEEDED = ("t_retention_us", "right_reads", "busy_fall_ns", "trim_code", "sn_written_v")
@@ -69,7 +70,7 @@ def deck_pass(run_dir):
     def run_pass(name, holds_us, gmin_factor):
         lines = column.retention_deck(holds_us, gmin=column.RETENTION_GMIN * gmin_factor,
                                       abstol=column.RETENTION_ABSTOL * gmin_factor)
-        found = column.run_deck(column.command_deck(lines, run_dir), run_dir, name)
+        found = column.run_deck(macro_run.deck(lines, run_dir), run_dir, name)
         for needed in NEEDED:
             if needed not in found:
                 raise RuntimeError(f"{name}: no {needed} in {name}.log")
@@ -96,8 +97,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, KeyError, OSError) as error:
-        print(f"retention: {error}", file=sys.stderr)
-        sys.exit(1)
+    macro_run.run_bench("retention", main)

@@ -11,34 +11,43 @@ xcap_n VSS drain_n VSS VSS sg13_lv_nmos w=3u l=0.9u $ matched to drain_p
 
 * trim legs beside the INP device, weights 1 2 4 8 16
 * Each leg has its own strobe switch to VSS rather than sharing the tail. Its current then does not follow
-* the input common mode, which differs by 80 mV between a calibration strobe and a read.
-xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=1.2u $ unit, minimum width, long for a step of 2.6 to 3.2 mV and 35 mV of range
+* the input common mode, which differs by 80 mV between a calibration strobe and a read. The legs are
+* drawn as unit strips, so that the load on each inner node follows its weight.
+xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=2u $ unit, minimum width, long for a step of about 2.7 mV with the drawn inner nodes
 xbit0 leg0 trim_gate0 foot0 VSS sg13_lv_nmos w=0.15u l=0.13u $ below the leg, so an idle leg still loads drain_p
 xfoot0 foot0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ own strobe switch, twice the unit width
-xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=1.2u ng=2 $ two unit fingers
+xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=2u ng=2 $ two unit fingers
 xbit1 leg1 trim_gate1 foot1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two unit fingers
 xfoot1 foot1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit fingers
-xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=1.2u ng=4 $ four unit fingers
+xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=2u ng=4 $ four unit fingers
 xbit2 leg2 trim_gate2 foot2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four unit fingers
 xfoot2 foot2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit fingers
-xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=1.2u ng=8 $ eight unit fingers
+xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=2u ng=8 $ eight unit fingers
 xbit3 leg3 trim_gate3 foot3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight unit fingers
 xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ eight unit fingers
-xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.2u ng=16 $ sixteen unit fingers
+xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=2u ng=16 $ sixteen unit fingers
 xbit4 leg4 trim_gate4 foot4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
 xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ sixteen unit fingers
-xleg_half_dummy drain_p VDD half_dummy_series VSS sg13_lv_nmos w=0.15u l=1.2u $ balances the idle half-step leg
-xleg_half_dummy_lower half_dummy_series VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ as the lower half-step device
-xbit_half_dummy leg_half_dummy VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
+xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=1.75u $ balances the idle half-step leg
+xbit_half_dummy leg_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
+xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
-xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.4u l=1.2u ng=16 $ equals the mid code
-xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ driven like a trim switch
-xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ as bit 4
-xleg_dummy drain_n VDD leg_dummy VSS sg13_lv_nmos w=2.25u l=1.2u ng=15 $ the 15 idle units of the mid code
-xbit_dummy leg_dummy VSS VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 $ never on
-xleg_half drain_n VDD half_series VSS sg13_lv_nmos w=0.15u l=1.2u $ a unit leg, about 0.65 of a step through the series device below, centres the residual
-xleg_half_lower half_series VDD leg_half VSS sg13_lv_nmos w=0.15u l=0.13u $ short, so half_series follows the switch as a unit leg node does
+xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.7u l=2u ng=18 $ two units over the mid code, which takes out the drawn latch's own offset of about two steps
+xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.7u l=0.13u ng=18 $ driven like a trim switch
+xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 $ as the trim strobe switches
+* The idle units are drawn as the trim legs of bits 3, 2 and 0 are, and the centring leg holds the two
+* units of bit 1, so that each side carries 31 unit stacks and a half-step stack.
+xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=2u ng=8 $ mirrors bit 3
+xbit_dummy3 leg_dummy3 VSS foot_dummy3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ never on
+xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as bit 3
+xleg_dummy2 drain_n VDD leg_dummy2 VSS sg13_lv_nmos w=0.6u l=2u ng=4 $ mirrors bit 2
+xbit_dummy2 leg_dummy2 VSS foot_dummy2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ never on
+xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as bit 2
+xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.15u l=2u $ mirrors bit 0
+xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
+xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
+xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.75u $ shorter than a unit, sized so that the trimmed offset centres on zero
 xbit_half leg_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
 xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switch
 

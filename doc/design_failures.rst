@@ -210,14 +210,64 @@ point at every code on the extracted column at tt, the bit weights are 1.6, 4.5,
 67.2 mV against 3.4, 7.0, 14.7, 29.3 and 57.8 mV on the schematic. Grounding every coupling
 capacitor left the plateaus, and removing the capacitance of the leg and foot nodes removed them.
 A new order of the leg rows moved the capacitance between bits and left the codes as they were.
-The fix still to be made is to draw every unit leg with its switch and foot as one local stack,
-so that node capacitance follows the weight. The trim bench, which measures codes 0, 16 and 31,
-cannot see this, and the calibration bench found it.
+
+The trim, centring and dummy legs are now drawn as stacks of unit strips. Each strip is one
+diffusion from the drain through the leg, the switch and the strobe switch, with a contact between
+every two gates, and a Metal1 column joins the contacts of one bit's strips. The wiring on an inner
+node is then 0.11 fF for one unit and 1.4 fF for sixteen, about 0.08 fF a unit. With the inner nodes
+this light the step rose to 5.1 mV at tt, so the unit leg is now 2 um long instead of 1.2 um, which
+gives 2.67 mV at tt and at ss_cold in the trim bench. The idle units beside the centring leg are
+split like the trim bits, and the half-step dummy has its own strobe switch, so that the INN half
+carries the same unit strips as the INP half. In a calibration run at tt the codes lie on a line
+with a step of 3.0 mV and no column is misplaced.
+
+Offset of the drawn latch at the mid code
+-----------------------------------------
+
+With the trim redrawn, the offset at code 16 was -5.5 mV at tt and -6.8 mV at ff_hot, about two
+steps, and the trim range in the direction of code 0 was 27.6 mV at ff_hot and 29.7 mV at fs_hot
+against 30 mV. A centring leg of 14 units moved the offset at code 16 to -10.4 mV at tt, so the
+leg now has 18 units, two over the mid code, and the idle units beside it are 13, without the
+group that mirrored bit 1. In the trim bench the offset at code 16 is then -0.1 to +2.5 mV over
+the five corners, and the smaller of the two directions is 31.5 mV at fs_hot.
+
+Centring trunk beside the drain trunk
+-------------------------------------
+
+After the trim was redrawn, drain_n carried 1.8 fF more than drain_p. The Metal4 trunk of the
+centring switch's gate ran in the slot beside the drain_n trunk for two rows, 2.0 fF, where the
+mirrored slot beside drain_p held no trunk of those rows. The slots on either side of the two drain
+trunks are now kept free of other nets over the drains' rows, which leaves the two drains 0.57 fF
+apart.
+
+Decisions read before the latch resolved
+----------------------------------------
+
+The trim and offset searches judged Q 1.35 ns after the strobe. At ss_cold, within about 0.5 mV of
+the flip point, the latch takes up to 3 ns to resolve, and before that Q sits near mid-rail while
+both halves fall together. The search at code 0 then saw no resolved one, and its decisions taken
+from the half-way Q moved the flip point by 2.4 mV. The searches now judge each strobe 4.6 ns after
+it starts, within the clock cycle after which the sequencer takes Q, which costs about a tenth more
+time a strobe.
+
+Offset search out of strobes
+----------------------------
+
+On the redrawn column every one of the 40 trimmed searches at tt ended 0.32 mV wide against its
+resolution of 0.2 mV. The first strobe of a search is aimed by a model of how far the drop
+capacitor moves the bit line, which assumed 5% where the drawn bit line gives about 2.7%, so it
+landed 28 mV from the flip point and the search spent five of its twelve strobes walking back. The
+model now starts from 2.7%, and the second strobe is aimed with the model as the first strobe
+corrects it.
 
 Stored one kicked by the drawn word line
 ----------------------------------------
 
-On the drawn column a stored one ends 184 to 263 mV below VDD 20 ns after its write, against 126
-to 158 mV on the schematic, and 263 mV at ff_hot is over the 250 mV of the row write_one_level.
-The drawn storage node couples 0.4 fF to its own write word line, which falls by VDDH as the
-write ends, against an estimated 10 fF on the storage node in all. Not fixed yet.
+On the drawn column a stored one ended 184 to 263 mV below VDD 20 ns after its write, and 263 mV at
+ff_hot was over the 250 mV of the row write_one_level. The layout script draws each device's source
+beside its gate contact, and the write device had SN on its source. SN's Metal2 stub therefore rose
+0.47 um from the stub of WWL for 2.9 um, and the extraction put 0.40 fF between SN and its own word
+line, which falls by VDDH as the write ends. The write device now has SN on its drain, which leaves
+from the top of the device, and WBL on the source beside the gate contact. SN couples 0.034 fF to
+WWL and 0.16 fF to WBL, against 0.22 fF before. The MIM capacitor grew from 1.8 to 1.95 um square to
+make up for the 0.65 fF of wiring that SN lost, so SN carries 10.1 fF at tt against 9.9 fF before.

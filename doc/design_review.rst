@@ -192,13 +192,16 @@ Findings from simulation
        trim legs carry wiring capacitance out of proportion to their weights. All sixteen
        columns calibrate to a wrong code, while the trim range at codes 0, 16 and 31 looks right.
      - high
-     - Not fixed yet. The legs are to be drawn as unit stacks (see the design failures).
-     - row calibration, on the pending list
+     - The trim, centring and dummy legs are drawn as stacks of unit strips, so that the load on
+       each inner node follows its weight, and the unit leg is 2 um long for a step of about
+       2.7 mV (see the design failures).
+     - row calibration and row offset_trimmed
    * - S6
      - On the drawn column the write word line kicks a stored one 263 mV below VDD at ff_hot.
      - medium
-     - Not fixed yet.
-     - row write_one_level, on the pending list
+     - The write device has the storage node on its drain, which leaves the device away from the
+       word line's gate contact, and the MIM capacitor is 1.95 um square.
+     - row write_one_level
 
 Review of the first macro on transistors
 ----------------------------------------
@@ -236,9 +239,9 @@ fix made and the test or run that covers it.
        of offset with common mode. The half-step leg was half a step only at nominal tt.
      - high
      - The offset is taken with VREF at VDD - 60 mV and the bit line moved down to it, against
-       the VREF pin as the strobe driver starts to switch. The half-step leg is a unit leg through
-       a short series device, 0.62 to 0.81 of a step over the corners. The five binary-weighted
-       trim legs stay.
+       the VREF pin as the strobe driver starts to switch. The half-step leg is one unit strip with
+       a leg 1.75 um long, sized on the drawn column so that the trimmed offset centres on zero.
+       The five binary-weighted trim legs stay.
      - row offset_trimmed, 40 samples at five corners, and tests of the offset measurement
    * - V4
      - The window check read a zero with VREF 12 mV above VDD, but the rising read word line

@@ -10,9 +10,11 @@ While SAE is low, four pMOS hold the input-pair drains (drain_p, drain_n) and th
 
 Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that follows VREF through a long, narrow pMOS and carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick. The local node settles in well under the 10 ns cycle.
 
-Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries a dummy of 15 idle units next to the 16-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see the same legs at the mid code.
+Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 13 idle units next to an 18-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is two units over the mid code because the drawn latch has an offset of about two steps of its own, so that the trim range is about equal in both directions.
 
-The half-step leg beside the INN device is on only while CAL is high. It is a unit leg, so that it loads drain_n as the other legs do, and its strobe switch is long enough to limit it to half a step. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the half step moves that window to about plus and minus half a step in the read. The calibration strobe also sees the latch somewhat more positive than a read does, because of the lower common mode and the charge left by the short, so the window is not exactly centred (see the calibration-to-read shift below).
+The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4 and 1 that mirror bits 3, 2 and 0, and the 18-unit centring leg stands where bit 4 stands on the INP side.
+
+The half-step leg beside the INN device is on only while CAL is high. It is a single leg 1.75 um long with a unit switch and strobe switch, drawn as a unit strip, so that it loads drain_n as the other legs do. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step. The calibration strobe also sees the latch differently from a read, because of the lower common mode and the charge left by the short, and the leg is sized so that the trimmed offset in the read centres on zero.
 
 Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a half-width dummy pMOS with both terminals on INP. The dummy turns on one inverter delay after the switch opens and takes back the channel charge that the switch leaves on the floating bit line.
 
@@ -78,17 +80,17 @@ Sizes
      - 0.6 / 0.13, four
      - Restore the drains and latch nodes within the idle half cycle
    * - Trim leg, unit
-     - 0.15 / 1.35
-     - Step of 2.4 to 3 mV, weights 1 to 16 built as unit fingers
+     - 0.15 / 2
+     - Step of about 2.7 mV on the drawn column, weights 1 to 16 built as unit strips
    * - Trim switch, strobe switch, unit
      - 0.15 / 0.13, 0.3 / 0.13
      - Small against the leg
-   * - Centring leg, idle dummy
-     - 16 and 15 units
-     - Equal drain loads at the mid code
+   * - Centring leg, idle units
+     - 18 and 13 units
+     - Equal drain loads, trim range about equal both ways
    * - Half-step leg
-     - unit leg, strobe switch 0.15 / 0.4
-     - Half a step at tt (1.4 mV), on while CAL is high
+     - 0.15 / 1.75, unit switch and strobe switch
+     - Centres the trimmed offset, on while CAL is high
    * - Compensators
      - 1.1 / 0.25 each
      - About half the input gate area, least kick at tt

@@ -36,13 +36,22 @@ WIDTH = 36400        # column width
 HALF = WIDTH // 2
 EDGE = 600
 
+# unit strips of the trim stacks
+DIFFUSION = 300        # contacted diffusion, as the kit's PCell draws it
+CONTACT_TO_GATE = 70
+SOURCE_REACH = 370     # last gate to its source diffusion
+STRIP_PITCH = 510      # diffusion and Act.b
+STACK_MARGIN = 150
+PAD_Y = 580            # gate contact from the strips' edge
+
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "cap_cmim": "cmim"}
 
 # floorplan, bottom row first
 # A row is one device type. Two lists are the INP and INN halves, each from the centre line
 # outwards. "name*f" is the share f of a device, drawn as a part that LVS merges with the others.
 # "dummy:name*f" is such a part with every terminal on VSS. "@x" moves on to x. "~name" turns a device
-# about its own axis.
+# about its own axis. "stack:a+b+c" draws devices in series, each of n fingers, as n unit strips of one
+# diffusion each, so that every node between two of them carries the same load for each unit of weight.
 LATCH_ROWS = [
     ("n", (["xlatch.xhalf_in_n", "xlatch.xhalf_out_n", "xlatch.xtrim_in0n", "xlatch.xtrim_out0n",
             "xlatch.xtrim_in1n", "xlatch.xtrim_out1n"],
@@ -52,18 +61,16 @@ LATCH_ROWS = [
             "xlatch.xtrim_in1p", "xlatch.xtrim_out1p"],
            ["xlatch.xcentre_p", "xlatch.xtrim_in4p", "xlatch.xtrim_out4p", "xlatch.xtrim_in2p",
             "xlatch.xtrim_out2p", "xlatch.xtrim_in3p", "xlatch.xtrim_out3p"])),
-    ("n", (["xlatch.xfoot4", "xlatch.xfoot2", "xlatch.xfoot0"], ["xlatch.xfoot_centre", "xlatch.xfoot_half"])),
-    ("n", (["xlatch.xfoot3", "xlatch.xfoot1"], [])),
-    ("n", (["xlatch.xbit4", "xlatch.xbit2"], ["xlatch.xbit_centre"])),
-    ("n", (["xlatch.xbit3", "xlatch.xbit1", "xlatch.xbit0", "xlatch.xbit_half_dummy"],
-           ["xlatch.xbit_dummy", "xlatch.xbit_half"])),
-    # trim legs beside the INP half, centring legs beside the INN half
-    ("n", (["xlatch.xleg4*0.5"], ["xlatch.xleg_centre*0.5"])),
-    ("n", (["xlatch.xleg4*0.5"], ["xlatch.xleg_centre*0.5"])),
-    ("n", (["xlatch.xleg3"], ["xlatch.xleg_dummy*0.5333333"])),
-    ("n", (["xlatch.xleg2", "xlatch.xleg1"], ["xlatch.xleg_dummy*0.4666667"])),
-    ("n", (["xlatch.xleg0", "xlatch.xleg_half_dummy", "xlatch.xleg_half_dummy_lower"],
-           ["xlatch.xleg_half", "xlatch.xleg_half_lower"])),
+    # trim, centring and dummy legs as stacks of unit strips, the INN half mirroring the INP half
+    ("n", (["stack:xlatch.xleg1+xlatch.xbit1+xlatch.xfoot1", "stack:xlatch.xleg0+xlatch.xbit0+xlatch.xfoot0",
+            "stack:xlatch.xleg_half_dummy+xlatch.xbit_half_dummy+xlatch.xfoot_half_dummy"],
+           ["stack:xlatch.xleg_dummy0+xlatch.xbit_dummy0+xlatch.xfoot_dummy0",
+            "stack:xlatch.xleg_half+xlatch.xbit_half+xlatch.xfoot_half"])),
+    ("n", (["stack:xlatch.xleg4+xlatch.xbit4+xlatch.xfoot4", "stack:xlatch.xleg3+xlatch.xbit3+xlatch.xfoot3",
+            "stack:xlatch.xleg2+xlatch.xbit2+xlatch.xfoot2"],
+           ["stack:xlatch.xleg_centre+xlatch.xbit_centre+xlatch.xfoot_centre",
+            "stack:xlatch.xleg_dummy3+xlatch.xbit_dummy3+xlatch.xfoot_dummy3",
+            "stack:xlatch.xleg_dummy2+xlatch.xbit_dummy2+xlatch.xfoot_dummy2"])),
     # input pair in common centroid, A B B A between dummies, the inner pair turned so that its gates
     # face each other and not the outer pair's drains
     ("n", (["~xlatch.xinn*0.5", "xlatch.xinp*0.5", "dummy:xlatch.xinp*0.5", "xlatch.xcap_p",
@@ -92,7 +99,8 @@ END_ROWS = [
 CELL_X = 7200
 CELL_ROW = ["@%d" % CELL_X, "xmw", "xmr", "xms"]
 # bit line trunks on the drains of the write and read-select devices, the VSS shield between them
-# on the read device's source, and the storage capacitor over the read devices
+# on the read device's source, and the storage capacitor over the read devices. The write device's
+# drain is SN, so that SN leaves from the top of the device and not beside its gate contact.
 TRUNK_FIXED = {"WBL": CELL_X + 2330, "VSS": CELL_X + 4530, "RBL": CELL_X + 6950}
 CAP_X = CELL_X + 3900
 SN_X = CELL_X + 7500
@@ -267,6 +275,75 @@ class Column:
             self.box("ThickGateOx", at(-900), sy - 500, at(active.right + 500), dy + 500)
         return strip_top + 515
 
+    def entry_width(self, entry):
+        if entry[0] == "stack":
+            return self.stack_plan(entry[2])[2]
+        return self.mos_width(entry[2], *entry[4:7])[0]
+
+    def stack_plan(self, parts):
+        """Unit strips of a chain of devices: ([(left, right, unit width, device)] of the gates,
+        [left of each contact's diffusion], footprint width, strips)."""
+        fingers = {int(p[3].get("ng", "1")) for p in parts}
+        if len(fingers) != 1:
+            raise ValueError("stack of unequal finger counts: " + " ".join(p[0] for p in parts))
+        for a, b in zip(parts, parts[1:]):
+            if a[2][2] != b[2][0]:
+                raise ValueError("%s does not feed %s" % (a[0], b[0]))
+        strips = fingers.pop()
+        gates, contacts = [], [STACK_MARGIN]
+        for i, (name, model, nets, params) in enumerate(parts):
+            left = contacts[-1] + DIFFUSION + CONTACT_TO_GATE
+            right = left + round(microns(params["l"]) * 1000)
+            unit = round(microns(params["w"]) * 1000 / strips)
+            gates.append((left, right, unit, (name, model, nets)))
+            # the source diffusion is lengthened so that its via clears the strobe stub
+            contacts.append(right + (CONTACT_TO_GATE if i < len(parts) - 1 else SOURCE_REACH))
+        return gates, contacts, contacts[-1] + DIFFUSION + STACK_MARGIN, strips
+
+    def place_stack(self, x, y, parts, channel, mirrored=None):
+        """Draw a chain of devices as unit strips, one above the other, which share each gate and join
+        each diffusion in a Metal1 column. Return the height used above y.
+
+        The strips run along x, each a diffusion from the first device's drain to the last one's source
+        with a contact between every two gates. Gates take their contacts above the strips, the last one
+        below, whose stub then rises over the strips between the other pads."""
+        gates, contacts, width, strips = self.stack_plan(parts)
+        at = (lambda local: x + local) if mirrored is None else (lambda local: x + mirrored - local)
+        centres = [y + DIFFUSION // 2 + i * STRIP_PITCH for i in range(strips)]
+        top = centres[-1] + DIFFUSION // 2
+        for yc in centres:
+            for c in contacts:
+                self.box("Activ", at(c), yc - DIFFUSION // 2, at(c + DIFFUSION), yc + DIFFUSION // 2)
+                self.square("Cont", at(c + DIFFUSION // 2), yc, 160)
+            for (left, right, unit, _), c0, c1 in zip(gates, contacts, contacts[1:]):
+                self.box("Activ", at(c0 + DIFFUSION // 2), yc - unit // 2, at(c1 + DIFFUSION // 2), yc + unit // 2)
+        nets = [gates[0][3][2][0]] + [g[3][2][2] for g in gates]
+        for i, c in enumerate(contacts):
+            cx = c + DIFFUSION // 2
+            # inner columns at least as long as M1.d asks
+            end = max(130, 300 - (centres[-1] - centres[0]) // 2)
+            reach = top + PAD_Y if i in (0, len(contacts) - 1) else centres[-1] + end
+            self.box("Metal1", at(cx - 80), centres[0] - end, at(cx + 80), reach)
+            if i in (0, len(contacts) - 1):
+                self.square("Metal1", at(cx), top + PAD_Y, PAD)
+                self.port(at(cx), top + PAD_Y, nets[i], channel)
+        for i, (left, right, unit, (name, model, dnets)) in enumerate(gates):
+            gx = (left + right) // 2
+            half = max(right - left, 360) // 2
+            low = y + DIFFUSION // 2 - unit // 2 - 180
+            high = centres[-1] + unit // 2 + 180
+            if i < len(gates) - 1:
+                pad_y = top + PAD_Y
+                self.box("GatPoly", at(left), low, at(right), pad_y - 180)
+            else:
+                pad_y = y - PAD_Y
+                self.box("GatPoly", at(left), pad_y + 180, at(right), high)
+            self.box("GatPoly", at(gx - half), pad_y - 180, at(gx + half), pad_y + 180)
+            self.square("Cont", at(gx), pad_y, 160)
+            self.square("Metal1", at(gx), pad_y, 320)
+            self.port(at(gx), pad_y, dnets[1], channel)
+        return top - y + PAD_Y + 200
+
     def tap_cell(self, kind):
         if kind == "p":
             return self.pcell("ptap1", {}), "VSS"
@@ -296,6 +373,11 @@ class Column:
         for i, item in enumerate(items):
             if item.startswith("@"):
                 out.append(("at", int(item[1:])))
+                continue
+            if item.startswith("stack:"):
+                names = item[6:].split("+")
+                out.append(("stack", names, [(n,) + tuple(self.devices[n]) for n in names]))
+                self.placed.update(names)
                 continue
             if item.startswith("dummy:"):
                 name, share = item[6:].split("*") if "*" in item else (item[6:], "1")
@@ -332,7 +414,7 @@ class Column:
         if isinstance(items, tuple):
             left = self.row_items(list(reversed(items[0])))
             right = self.row_items(items[1])
-            widths = [self.mos_width(e[2], *e[4:7])[0] for e in left]
+            widths = [self.entry_width(e) for e in left]
             placed = [(HALF - 150 - sum(widths), left, False), (HALF + 150, right, True)]
         else:
             placed = [(start, self.row_items(items), False)]
@@ -342,10 +424,14 @@ class Column:
                 if entry[0] == "at":
                     x = max(x, entry[1])
                     continue
-                _, name, model, nets, w, l, ng, flipped = entry
-                width, active = self.mos_width(model, w, l, ng)
+                width = self.entry_width(entry)
                 if x < start or x + width > end:
-                    raise RuntimeError("row too wide at " + name)
+                    raise RuntimeError("row too wide at " + str(entry[1]))
+                if entry[0] == "stack":
+                    top = max(top, y + self.place_stack(x, y, entry[2], channel, width if mirror else None))
+                    x += width
+                    continue
+                _, name, model, nets, w, l, ng, flipped = entry
                 top = max(top, y + self.place_mos(x + 800, y, model, nets, w, l, ng, channel,
                                                   width if mirror != flipped else None))
                 x += width
@@ -370,7 +456,8 @@ class Column:
                 xs += [0, WIDTH]
             left, right = min(xs), max(xs)
             if right - left < 600:
-                left, right = (left + right) // 2 - 300, (left + right) // 2 + 300
+                middle = (left + right) // 10 * 5
+                left, right = middle - 300, middle + 300
             spans.append((left, right, net))
         shielded = {n for group in SHIELDED for n in group}
         special = [s for s in spans if s[2] in shielded] if channel < len(LATCH_ROWS) else []
@@ -526,7 +613,8 @@ def draw(subckts, trunk_x):
     listed = set()
     for _, items in rows:
         for item in (items[0] + items[1] if isinstance(items, tuple) else items):
-            listed.add(item.split(":")[-1].split("*")[0].lstrip("~"))
+            for part in item.split(":")[-1].split("+"):
+                listed.add(part.split("*")[0].lstrip("~"))
     for name, (model, nets, params) in col.devices.items():
         if name.startswith("xcell"):
             continue
@@ -554,9 +642,9 @@ def draw(subckts, trunk_x):
         sn = cell + ".SN"
         extra = [(sn, [SN_X])]
         channel, top = col.place_row(y, "n", items, extra)
-        for net in ("WBL", "RBL"):
-            if TRUNK_FIXED[net] not in col.channels[channel][net]:
-                raise RuntimeError(net + " trunk is not over its drain")
+        for net, drain in (("WBL", sn), ("RBL", "RBL")):
+            if TRUNK_FIXED[net] not in col.channels[channel][drain]:
+                raise RuntimeError(net + " trunk is not over its device's drain")
         where, last = col.pack(channel, top + ROW_GAP)
         col.capacitor(col.devices[cell + ".xcs"][2], where[sn])
         y = max(last, where[sn] + 1500) + CHANNEL_GAP
@@ -606,6 +694,11 @@ def trunk_plan(col):
                 break
         else:
             raise RuntimeError("no trunk pair for " + a)
+    # no other net beside the drain trunks, where 1 fF on one side moves the offset by 4 mV
+    for net in PAIRS[0]:
+        for slot in (plan[net] - TRUNK_PITCH, plan[net] + TRUNK_PITCH):
+            if slot in used and slot != HALF:
+                used[slot].append(span[net])
     # latch inputs first, with the slots beside them left empty
     multi = sorted((net not in QUIET, lo, hi, net) for net, (lo, hi) in span.items() if hi > lo and net not in plan)
     for _, lo, hi, net in multi:

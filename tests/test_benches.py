@@ -1,34 +1,15 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from bench_helpers import figures, logic_source, run_ngspice
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import host  # noqa: E402
 import make_benches  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-
-
-def run_ngspice(deck, tmp_path):
-    path = tmp_path / "deck.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            timeout=300, cwd=tmp_path)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
-
-
-def logic_source(name, node, points, vdd=1.2):
-    pairs = " ".join(f"{t}n {vdd if v else 0}" for t, v in points)
-    return f"v{name} {node} 0 pwl({pairs})"
 
 
 def fake_outputs(program, flips=(), busy_fall_ns=250.0):
@@ -102,3 +83,18 @@ def test_each_column_gets_its_own_offset_in_both_directions():
     assert len(set(offsets)) == host.BITS
     assert min(offsets) == pytest.approx(-22.5) and max(offsets) == pytest.approx(22.5)
     assert offsets[3] == pytest.approx(-offsets[12])
+
+
+def test_figures_of_an_output():
+    text = "x = 1.5\nnot a figure\n  y = -2e-3  \nz = nan\nw=4\n"
+    assert figures(text) == {"x": 1.5, "y": -0.002}
+    assert figures("") == {}
+
+
+def test_pins_and_reference_through_their_resistors():
+    assert host.pin_lines({"re": "0.000n 0"}) == ["* host pins through 100 ohm", "vre re_source 0 pwl(0.000n 0)",
+                                                  "rre re_source re 100"]
+    vref = host.Analog("vdd-0.0600")
+    assert host.reference_lines(vref)[1:] == ["vvref vref_source 0 pwl(0.000n {vdd-0.0600})",
+                                              "rvref vref_source vref 500"]
+    assert host.pin_sources({"A0": host.Waveform()}) == {"a0": "0.000n 0"}

@@ -1,9 +1,10 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from bench_helpers import logic_source, run_ngspice
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -11,19 +12,6 @@ import host  # noqa: E402
 import make_column_benches as column  # noqa: E402
 import power  # noqa: E402
 import retention  # noqa: E402
-
-
-def run_ngspice(deck, tmp_path):
-    path = tmp_path / "deck.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            timeout=300, cwd=tmp_path)
-    return result, column.figures(result.stdout)
-
-
-def logic_source(name, node, points, vdd=1.2):
-    pairs = " ".join(f"{t}n {vdd if v else 0}" for t, v in points)
-    return f"v{name} {node} 0 pwl({pairs})"
 
 
 def fake_column(program, flips=(), busy_fall_ns=210.0):
@@ -369,20 +357,6 @@ def test_other_columns_load_each_word_line_by_fifteen_gates():
     assert re.search(r"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u", loads)
 
 
-def test_command_deck_takes_the_signoff_netlist_for_the_cells(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt gc_bitcell WWL WBL RWL RBL VSS\n.ends\n")
-    environ = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": "/pdk"}
-    lines = column.command_deck(column.access_deck(), tmp_path, environ)
-    assert lines[1:3] == [".include /h/header.spice", f".include {netlist}"]
-    assert not any("cells/gc_column.spice" in line or "$ROOT" in line for line in lines)
-    assert ".include cal_sequencer_cosim.spice" in lines
-    assert (tmp_path / "sequencer.vvp").is_symlink()
-    assert "./sequencer.vvp" in (tmp_path / "cal_sequencer_cosim.spice").read_text()
-    with pytest.raises(KeyError):
-        column.command_deck(column.access_deck(), tmp_path, {"PDK_ROOT": "/pdk"})
-
-
 def test_run_deck_fails_on_an_ngspice_error(tmp_path):
     good = ["good", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "let x = v(a)", 'echo "x = $&x"', ".endc", ".end"]
     assert column.run_deck(good, tmp_path, "good")["x"] == pytest.approx(1.0)
@@ -397,15 +371,3 @@ def test_decks_are_up_to_date(tmp_path):
     here = Path(column.__file__).resolve().parent
     for name in column.DECKS:
         assert (tmp_path / name).read_text() == (here / name).read_text(), name
-
-
-def test_command_deck_names_inner_nets_as_an_extracted_column_has_them(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    environ = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": "/pdk"}
-    netlist.write_text(".subckt gc_column A B\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n")
-    flat = "\n".join(column.command_deck(column.retention_deck(), tmp_path, environ))
-    netlist.write_text(".subckt gc_bitcell WWL WBL RWL RBL VSS\n.ends\n")
-    plain = "\n".join(column.command_deck(column.retention_deck(), tmp_path, environ))
-    word = column.RETENTION_WORD
-    assert f"v(xcolumn.xcell{word}_sn)" in flat and f"xcolumn.xcell{word}.sn" not in flat
-    assert f"v(xcolumn.xcell{word}.sn)" in plain

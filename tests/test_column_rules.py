@@ -1,16 +1,16 @@
 import json
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_helpers import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "column_rules.py"
 # the test environment has no klayout module, the kit's Python has
 PYTHON = os.environ.get("PYTHON_EXE") or "python3"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 WRITER = """
 import json, sys, pya
@@ -43,12 +43,7 @@ def write(tmp_path, shapes, cell="gc_column", name="test.gds"):
 
 def run(path, *extra):
     result = subprocess.run([PYTHON, str(SCRIPT), str(path), *extra], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return result, figures(result.stdout)
 
 
 def test_farthest_n_active_is_measured(tmp_path):
