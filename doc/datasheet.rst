@@ -12,7 +12,7 @@ Design
 Each cell has three transistors. A thick-oxide write nMOS (MW, 0.3 um by 1 um) connects the
 storage node SN to the write bit line while its write word line is at VDDH, so a full VDD level is
 written. SN is the gate of a thin-oxide read nMOS (MR, 0.6 um by 0.13 um) with a MIM capacitor of
-about 5 fF. A read-select nMOS (MS) gated by the read word line connects MR to the read bit line
+about 6 fF. A read-select nMOS (MS) gated by the read word line connects MR to the read bit line
 RBL. The gate current of MR, not the off current of MW, is the largest leakage of SN, and the MIM
 capacitor is sized against it.
 
@@ -24,22 +24,26 @@ The latch offset is cancelled at power-up. While BUSY is high the sequencer hold
 keeps the precharge off and blocks host accesses. For each of the five trim bits, from the most
 significant, it sets the bit in all columns and shorts each bit line to VREF for one cycle, then
 opens the short and strobes on the same clock edge. A column keeps the bit if its latch still reads
-Q = 1. The trim devices are five binary-weighted legs beside the INP input device, with a fixed leg
-equal to the mid code beside INN. A half-step leg beside INN is on only during calibration, so the
-residual of the search is centred.
+Q = 1. The trim devices are five binary-weighted legs beside the INP input device. A fixed centring
+leg beside INN has two units more than the mid code, which takes out the drawn latch's own offset
+of about two steps, so that the trim reaches about as far in both directions. A half-step leg
+beside INN is on only during calibration, so the residual of the search is centred.
 
 Layout
 ------
 
 The column is drawn by a KLayout script with the kit's devices, and the macro benches simulate it
-from its extraction. It is 36.4 um wide and 222.8 um tall. The sixteen cells sit at a pitch of
-6.7 um above the precharge, the write driver and the latch. Each cell has its write, read and
+from its extraction. It is 36.4 um wide and 195.6 um tall. The sixteen cells sit at a pitch of
+6.215 um above the precharge, the write driver and the latch. Each cell has its write, read and
 read-select devices in one row, with the MIM capacitor above the read devices, and its write and
-read word lines cross the column on Metal3. WBL, VSS and RBL run vertically on Metal4, so a VSS
+read word lines cross the column on Metal3. The write device has SN on its drain, so that SN leaves
+the device away from the contact of its write word line. WBL, VSS and RBL run vertically on Metal4, so a VSS
 line lies between the two bit lines.
 
 The latch is drawn as two mirrored halves about the column's centre line. The INP half carries the
-five trim legs, and the INN half the centring, dummy and half-step legs. The input pair is a
+five trim legs, and the INN half the centring, dummy and half-step legs. Every leg is drawn as a
+stack of unit strips, each one diffusion from the drain through the leg, its switch and its strobe
+switch, so that the load on each node between two devices follows the weight of its bit. The input pair is a
 common-centroid row of a dummy, an INP half, the two INN halves, the other INP half and a
 dummy. The drain nodes,
 the latch nodes and the inputs run on mirrored tracks between VSS shields, and the strobe runs on
