@@ -144,8 +144,8 @@ while a write word line is high, and nothing otherwise.
 Results
 -------
 
-The results of every row, with the run that made them, are kept in the table of results of the
-README. They come from the extracted column in the macro. BUSY falls 163 ns after RST_N is
+The results of every row are kept in the table of results of the README. The figures below come
+from the same whole CI run of commit ef66734, on the extracted column in the macro. BUSY falls 163 ns after RST_N is
 released at every corner (busy_fall_ns is 205 ns counted from time zero, and RST_N rises at
 42 ns).
 
@@ -160,19 +160,39 @@ released at every corner (busy_fall_ns is 205 ns counted from time zero, and RST
      - 2.52 ns at most
      - ss_cold
    * - Retention of a stored one at 125 C
-     - 930 us at least
+     - 894 us at least
      - ff_hot
    * - Average power, alternating reads and writes at 100 MHz
-     - 0.859 mW
+     - 0.898 mW
      - tt
+   * - Latch offset after trim, worst of 40 samples
+     - 2.96 mV
+     - fs_hot
+   * - Trim range, smaller of the two directions
+     - 31.5 mV
+     - fs_hot
+   * - Stored one 20 ns after a write, below VDD
+     - 125 mV at most
+     - ff_hot
    * - Column area
-     - 8111 um2
+     - 7119 um2
      -
 
-The trimmed offset and the trim range are not yet given for the drawn column, whose trim is not
-binary (see the design failures). In the trim bench on the schematic column with its estimated
-wire loads, run before the column was drawn, the trim range was at least 43 mV each way at every
-corner, with a step of 2.6 to 3.2 mV and a decision within 0.31 ns at 100 mV of input. The
-largest temperature change after calibration for which the trimmed offset stays within 3 mV is
-not yet given either, because the drift run on the drawn column is dominated by the same trim
-error.
+In the trim bench of the same run the step is 2.63 mV at tt, 2.65 mV at ss_cold, 2.84 mV at
+sf_cold, 2.24 mV at ff_hot and 2.16 mV at fs_hot, and the offset at code 16 lies between -0.10 and
++2.48 mV. At the four crossings of the specified ranges that ``make crossings`` runs outside CI (ff and 125 C
+at 1.08 V, ss and -40 C at 1.32 V and VDDH 3.63 V, and the fast and slow corners against the
+opposite passives), on the layout of the same commit, a stored one ends 85 to 113 mV below VDD
+after a write with D changing at its hold, the trim range is 30.7 mV at least (ff at 125 C and
+1.08 V), and the read access is 2.52 ns at most (ss, -40 C, fast passives).
+
+The trimmed offset moves with temperature once the code is held. In the drift bench of ``make
+drift``, run outside CI on the layout of the same commit with 40 samples at each of the tt, ss and
+ff processes (the bench's command with six runs at once), a latch trimmed at -40 C and read at
+125 C moves by -14.7 to +7.5 mV, and one trimmed at 125 C and read at -40 C by -9.8 to +24.7 mV,
+the largest changes at ff in both directions. The temperature change after calibration within
+which the trimmed offset stays within 3 mV has a median of 131 C at ff and 165 C at tt and ss for
+a latch trimmed cold, and of 68 C at ff, 136 C at tt and 155 C at ss for one trimmed hot. Its least
+value over the samples is 0 C at ff for a latch trimmed cold and 11.5 C at ff for one trimmed hot,
+so a host that needs the trimmed offset within 3 mV over the whole range calibrates again after a
+large change of temperature.

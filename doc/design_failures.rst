@@ -271,3 +271,17 @@ line, which falls by VDDH as the write ends. The write device now has SN on its 
 from the top of the device, and WBL on the source beside the gate contact. SN couples 0.034 fF to
 WWL and 0.16 fF to WBL, against 0.22 fF before. The MIM capacitor grew from 1.8 to 1.95 um square to
 make up for the 0.65 fF of wiring that SN lost, so SN carries 10.1 fF at tt against 9.9 fF before.
+
+Charge left on the idle legs' nodes
+-----------------------------------
+
+With the trim drawn as unit strips, the stress run at ff_hot took a thin-oxide device to 3.32 V
+against 1.5 V. The device is the open switch of an idle trim leg, and the node is the one between
+it and the leg, which carries about 0.2 fF a unit. As the reset raises drain_p, the quasi-static
+charge model of the 2 um leg puts the channel's share of charge on that node at once, and nothing
+takes it off while the switch is open. In a run outside CI with each long leg split into five
+series segments the figure is 1.481 V. A leg switched at its own gate has no such node, but its
+channel then loads drain_p only when it is on, and the trim step at tt turned to -0.83 mV a code.
+A capacitance of 1 fF or 3 fF a unit on the node gave 1.69 V and 1.53 V, with the step at tt down
+to 2.01 mV and 1.13 mV. None was kept, and the row stays open.
+

@@ -107,114 +107,88 @@ Sizes
 Verification
 ------------
 
-The trim and offset benches drive gc_column in the read configuration: RBL is precharged through the column's own precharge, released, and strobed with no word line raised while VREF is swept. The offset is V(INP) - V(INN) at which Q flips, taken just before the strobe, so that any step of the bit line as the precharge releases is not counted as latch offset. VREF comes from a source through 500 ohm with the wire and the other 15 latches estimated, SAE from a chain of kit inverters, the controls from kit buffers, and Q drives one sg13g2_buf_1. The offset bench runs the calibration as the sequencer does, five strobes with CAL high, each after a 10 ns short, and then finds the offset in the read configuration at the final code. The offset seen at the calibration strobe is found by stepping the word lines by at most 0.15 V just after the short opens, which moves the floating bit line through the read-select overlap. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
+The trim and offset benches drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each after a short of the inputs, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-Every figure below is from the schematic, one thread, with the scratch configuration of the latch. The commands are ``signoff sim -j 1 build/scratch/latch.toml BENCH --corner CORNER``, with ``--samples 0`` for the nominal offset runs.
+Every figure below comes from the whole CI run of commit ef66734, one thread a run.
 
-.. list-table:: Trim bench (trim), mid code and the ends
+.. list-table:: Trim bench, offset at codes 0, 16 and 31
    :header-rows: 1
 
    * - Corner
-     - Offset at 0 (mV)
-     - Offset at 16 (mV)
-     - Offset at 31 (mV)
+     - Code 0 (mV)
+     - Code 16 (mV)
+     - Code 31 (mV)
      - Step (mV)
      - Trim range (mV)
      - Decision at 100 mV (ns)
-     - CPU (s)
    * - tt
-     - 48.86
-     - 1.74
-     - -41.09
-     - 2.90
-     - 42.83
-     - 0.32
-     - 77
+     - 43.39
+     - 2.05
+     - -38.03
+     - 2.63
+     - 38.03
+     - 0.30
    * - ss_cold
-     - 48.98
-     - 5.44
+     - 43.48
+     - 2.06
+     - -38.71
+     - 2.65
+     - 38.71
+     - 0.46
+   * - ff_hot
+     - 34.93
+     - -0.10
+     - -34.53
+     - 2.24
+     - 34.53
+     - 0.26
+   * - sf_cold
+     - 47.14
+     - 2.48
+     - -41.00
+     - 2.84
+     - 41.00
+     - 0.39
+   * - fs_hot
+     - 35.57
+     - 1.64
      - -31.48
-     - 2.60
-     - 36.91
-     - 0.48
-     - 73
+     - 2.16
+     - 31.48
+     - 0.40
 
-.. list-table:: Offset bench (offset), nominal devices
+.. list-table:: Offset bench, 40 mismatch samples at each corner
    :header-rows: 1
 
    * - Corner
-     - Final code
-     - Offset at 16 (mV)
-     - Offset after trim (mV)
-     - Calibration-to-read shift (mV)
+     - Trimmed offset, least to greatest (mV)
+     - Mean (mV)
+     - Untrimmed offset, one sigma (mV)
      - Short residual (mV)
-     - CPU (s)
    * - tt
-     - 17
-     - 1.75
-     - -0.74
-     - 2.63
-     - -0.01
-     - 105
+     - -1.98 to +2.27
+     - +0.08
+     - 8.46
+     - +0.52 to +0.99
    * - ss_cold
-     - 18
-     - 5.45
-     - 0.44
-     - 0.72
-     - 0.44
-     - 107
+     - -1.24 to +2.69
+     - +0.47
+     - 8.24
+     - +5.23 to +12.62
    * - ff_hot
-     - 16
-     - -2.15
-     - -2.16
-     - 2.61
-     - 1.11
-     - 109
+     - -1.20 to +1.94
+     - +0.36
+     - 9.81
+     - +0.49 to +0.88
+   * - sf_cold
+     - -2.16 to +1.64
+     - -0.26
+     - 8.27
+     - +0.77 to +3.17
    * - fs_hot
-     - 17
-     - 3.92
-     - 1.86
-     - -0.08
-     - 0.87
-     - 109
+     - -1.13 to +2.96
+     - +0.42
+     - 8.63
+     - +0.84 to +3.30
 
-.. list-table:: Offset bench at tt, three mismatch samples (``--samples 3``, 339 s of CPU in all)
-   :header-rows: 1
-
-   * - Sample
-     - Final code
-     - Offset at 16 (mV)
-     - Offset after trim (mV)
-     - Calibration-to-read shift (mV)
-   * - 1
-     - 15
-     - -5.79
-     - -1.64
-     - 2.87
-   * - 2
-     - 12
-     - -14.29
-     - -2.52
-     - 3.77
-   * - 3
-     - 18
-     - -0.03
-     - -3.89
-     - 4.87
-
-The noise bench gives an input-referred noise of 460 uV rms at tt over 10 kHz to 6.6 GHz, for an integration time of 75.5 ps, in 2.8 s of CPU. It is an estimate from .noise about one operating point and includes the thermal noise that the isolation pMOS puts on inn_local.
-
-The third mismatch sample misses the specification's 3 mV limit on the trimmed offset. The calibration-to-read shift is larger and varies more with mismatch (2.9 to 4.9 mV in three samples, 2.6 mV nominal) than the half step that it is meant to balance, so the trimmed offset sits on the negative side. Reducing this shift, which comes from the 60 mV difference in input common mode between a calibration strobe and the read configuration, is the next step of the design. An earlier version was run with 40 samples at tt (offset at 16 with a sigma of 9.4 mV, trimmed offsets from -1.1 to 4.4 mV); the present version has only the three samples above.
-
-Open points
------------
-
-The charge left by the input short, measured just before the calibration strobe, is within 0.5 mV at tt and ss_cold but 1.1 mV at ff_hot and 0.9 mV at fs_hot, outside the 0.5 mV budget of the design review. It is part of the calibration-to-read shift in the table, which is what the trimmed offset carries.
-
-The trim bench was run with the present circuit at tt and ss_cold only. Runs of an earlier version at ff_hot, fs_hot and sf_cold gave steps of 2.36 to 2.97 mV and ranges of at least 35 mV, and are not repeated here.
-
-The strobe input presents about 50 fF per latch (tail, strobe switches, compensators and reset gates), about 0.8 pF for 16 latches with the wire, three times the load that SAE_INT was sized for.
-
-The offset bench takes about 110 s of CPU for one sample, against 15 s in the verification budget of the architecture.
-
-The offset bench drives gc_column with the strobe, short and calibration controls from kit cells, not yet through gc_decoder.
+The short residual is the bit line against the VREF pin 0.6 ns after the short opens, with the strobe held off. At ss_cold it is larger than at any other corner and has not been looked into.

@@ -20,26 +20,26 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 20de736, with an empty HOME, 36 minutes on 8 cores and 186 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents. The worst value over the corners of each row is given, with its corner.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit ef66734, with an empty HOME, 32 minutes on 8 cores and 161 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents and the pending list. The worst value over the corners of each row is given, with its corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | met |
 | pattern | at least 512 | 512 at every corner | all five | met |
 | read_access | at most 3.5 ns | 2.52 ns | ss_cold | met |
-| retention | at least 20 us | 930 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | met |
-| offset_trimmed, 40 samples | at most 3 mV | no value in 150 of 200 runs | every corner | pending |
-| trim_range | at least 30 mV | no value at ss_cold | ss_cold | pending |
-| power | at most 1.0 mW | 0.859 mW | tt | met |
-| input_noise, estimate from .noise | reported | 345 to 706 uV | ff_hot | reported |
-| column_area | reported | 8111 um2 (36.4 by 222.8 um) | layout | reported |
-| write_one_hold, SN 20 ns after a write (project row) | at least 1.07 V | 1.110 V | ff_hot at VDD 1.32 V, VDDH 2.97 V, -40 C | met |
-| write_one_level, SN below VDD after a write with D changing at its hold (project row) | at most 250 mV | 263 mV | ff_hot | pending |
-| calibration, columns misplaced (project row) | 0 | 16 | tt | pending |
-| stress_thin_oxide (project row) | at most 1.5 V | 1.481 V | ff_hot | met |
+| retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | met |
+| offset_trimmed, 40 samples | at most 3 mV | 2.96 mV | fs_hot | met |
+| trim_range | at least 30 mV | 31.5 mV | fs_hot | met |
+| power | at most 1.0 mW | 0.898 mW | tt | met |
+| input_noise, estimate from .noise | reported | 331 to 624 uV | ff_hot | reported |
+| column_area | reported | 7119 um2 (36.4 by 195.6 um) | layout | reported |
+| write_one_hold, SN 20 ns after a write (project row) | at least 1.07 V | 1.232 V | ff_hot at VDD 1.32 V, VDDH 2.97 V, -40 C | met |
+| write_one_level, SN below VDD after a write with D changing at its hold (project row) | at most 250 mV | 125 mV | ff_hot | met |
+| calibration, columns misplaced (project row) | 0 | 0 | tt | met |
+| stress_thin_oxide (project row) | at most 1.5 V | 3.32 V | ff_hot | pending |
 | stress_thick_oxide (project row) | reported | 4.12 V | ff_hot | reported |
 
-signoff/column.toml, the configuration of the drawn column, gives zero DRC errors, an LVS match and the planted fault with no substrate tie caught, and trim_range on the unmerged extraction at tt, ff_hot, sf_cold and fs_hot, with no value at ss_cold. signoff/pending says why each open row is open. On the schematic, before the column was drawn, offset_trimmed was 3.05 mV at tt and 3.32 mV at ff_hot and met at the three other corners, and calibration placed every column. The model, the sequencer bench and reset test and the flow are not built yet, and their rows fail as missing.
+signoff/column.toml, the configuration of the drawn column, ends in SIGNOFF PASS: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and trim_range on the unmerged extraction at least 32.3 mV at every corner (fs_hot). The planted faults of signoff/gaincell.toml, the trim legs beside INN and the crossed TRIM slices of columns 3 and 12, are both caught. signoff/pending says why each open row is open. The thin-oxide stress figure is the node between an idle trim leg and its open switch, which the quasi-static model of the 2 um leg lifts to 3.32 V as drain_p is reset. The model, the sequencer bench and reset test and the flow are not built yet, and their rows fail as missing.
 
 ## Tools
 
@@ -74,20 +74,20 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 186 CPU minutes by the shell's count, against the limit of 200, and no run took more than 17 minutes.
+The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 161 CPU minutes by the shell's count, against the limit of 200, and no run took more than 16 minutes.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 953 s | 997 s | 932 s | 1000 s | 886 s | 5 |
-| calibration | 158 s | | | | | 1, and 1 for its fault |
-| access | 128 s | 129 s | 125 s | 131 s | 117 s | 5 |
-| retention | | | 325 s | | 116 s | 2 |
-| offset, 40 samples | 695 s | 748 s | 717 s | 764 s | 742 s | 200 |
-| trim | 38 s | 28 s | 30 s | 37 s | 29 s | 5, and 5 for its fault |
-| trim, column.toml | 60 s | 46 s | 56 s | 53 s | 48 s | 5 |
-| power | 761 s | | | | | 1 |
-| noise | 3 s | 3 s | 3 s | 2 s | 3 s | 5 |
-| write_hold, two supply points | 29 s | 27 s | 27 s | 25 s | 29 s | 10 |
-| stress | | | 32 s | | | 1 |
+| pattern | 901 s | 962 s | 867 s | 927 s | 825 s | 5 |
+| calibration | 135 s | | | | | 1, and 1 for its fault |
+| access | 107 s | 110 s | 95 s | 105 s | 98 s | 5 |
+| retention | | | 299 s | | 111 s | 2 |
+| offset, 40 samples | 513 s | 530 s | 521 s | 581 s | 512 s | 200 |
+| trim | 15 s | 14 s | 18 s | 19 s | 16 s | 5, and 5 for its fault |
+| trim, column.toml | 28 s | 30 s | 37 s | 37 s | 33 s | 5 |
+| power | 672 s | | | | | 1 |
+| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
+| write_hold, two supply points | 22 s | 22 s | 23 s | 24 s | 22 s | 10 |
+| stress | | | 29 s | | | 1 |
 
-The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run. In runs of the calibration bench at tt outside CI, the extraction took 4 min 15 s against 2 min 13 s for the schematic, and the same extraction with its parallel fingers merged took 2 min 28 s with the same codes, so the benches take the merged one. The pattern bench at the 1.08 V corners is the longest single run, near its time limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small and takes about 9 of its 13 minutes.
+The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 962 s at ss_cold against its limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small.
