@@ -1,11 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import spice_run  # noqa: E402
 from stress import devices, subcircuits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +19,6 @@ ALTER = re.compile(r"^alter @n\.(\S*xcolumn\d+)\.xlatch\.xinp\.nsg13_lv_nmos\[de
 # xcolumn3.xlatch.trim_gate0 in the macro, xcolumn.xcell5.sn in the column benches
 INNER = re.compile(r"(?<=xcolumn)(\d*\.)((?:x\w+\.)+)(?=\w)")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|interrupted due to error|no such command"
-                   r"|unknown subckt|could not find", re.I | re.M)
 
 
 def input_devices(netlist):
@@ -99,16 +97,13 @@ def main():
     source = Path(sys.argv[1])
     folder = Path(os.environ["SIGNOFF_DIR"])
     lines = deck(source.read_text().splitlines(), folder)
-    name = source.stem
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0 or ERROR.search(log):
-        sys.exit(f"{name} failed: {(ERROR.search(log) or ['exit code %d' % run.returncode])[0]}; see {folder / 'run.log'}")
+    try:
+        log = spice_run.run(lines, folder, source.stem, "run.log")
+    except RuntimeError as error:
+        sys.exit(str(error))
     found = figures(log)
     if not found:
-        sys.exit(f"{name} printed no figure; see {folder / 'run.log'}")
+        sys.exit(f"{source.stem} printed no figure; see {folder / 'run.log'}")
     print("\n".join(found))
 
 

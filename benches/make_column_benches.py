@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +9,6 @@ from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS,
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"^\s*error|simulation interrupted|timestep too small|no such vector|not available",
-                     re.IGNORECASE | re.MULTILINE)
 START_NS = 250.0
 CLOCK_STOP_NS = 240.0
 OTHER_COLUMNS = 15
@@ -489,20 +486,6 @@ def power_sequencer_control(stop_ns):
         *if_all_measured(['echo "sequencer_idle_mw = $&sequencer_idle_mw"']),
         ".endc",
     ]
-
-
-def run_deck(lines, run_dir, name):
-    """Run one deck in run_dir; its figures, or an error naming the log."""
-    deck = Path(run_dir) / f"{name}.sp"
-    log = Path(run_dir) / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    failure = FAILURE.search(result.stdout + result.stderr)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise RuntimeError(f"{name}: ngspice failed ({reason}); see {log}")
-    return figures(result.stdout)
 
 
 def figures(text):

@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import macro_run  # noqa: E402
+import spice_run  # noqa: E402
 import make_column_benches as column  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -23,7 +24,7 @@ def main():
     for name, needed in (("power", ("core_power_mw", "read_errors")),
                          ("power_sequencer", ("sequencer_idle_mw", "busy_fall_ns"))):
         lines = (HERE / f"{name}.sp").read_text().splitlines()
-        parts[name] = column.run_deck(macro_run.deck(lines, run_dir), run_dir, name)
+        parts[name] = column.figures(spice_run.run(macro_run.deck(lines, run_dir), run_dir, name))
         for figure in needed:
             if figure not in parts[name]:
                 raise RuntimeError(f"{name}: no {figure} in {name}.log")

@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import macro_run  # noqa: E402
+import spice_run  # noqa: E402
 import make_column_benches as column  # noqa: E402
 
 NEEDED = ("t_retention_us", "right_reads", "busy_fall_ns", "trim_code", "sn_written_v")
@@ -70,7 +71,7 @@ def deck_pass(run_dir):
     def run_pass(name, holds_us, gmin_factor):
         lines = column.retention_deck(holds_us, gmin=column.RETENTION_GMIN * gmin_factor,
                                       abstol=column.RETENTION_ABSTOL * gmin_factor)
-        found = column.run_deck(macro_run.deck(lines, run_dir), run_dir, name)
+        found = column.figures(spice_run.run(macro_run.deck(lines, run_dir), run_dir, name))
         for needed in NEEDED:
             if needed not in found:
                 raise RuntimeError(f"{name}: no {needed} in {name}.log")

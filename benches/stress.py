@@ -1,7 +1,10 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice_run  # noqa: E402
 
 RATING_V = {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5, "sg13_hv_nmos": 3.63, "sg13_hv_pmos": 3.63}
 EDGE_NS = 0.1
@@ -163,11 +166,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
     lines = deck(header, netlist, vdd, vddh)
-    (folder / "stress.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    (folder / "stress.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "rror" in run.stdout:
-        sys.exit(f"stress run failed, see {folder / 'stress.log'}")
+    try:
+        spice_run.run(lines, folder, "stress", timeout=900)
+    except RuntimeError as error:
+        sys.exit(str(error))
 
     library = subcircuits(Path(netlist).read_text())
     rows = stress(devices(logical_lines("\n".join(lines)), library), read_raw(folder / "stress.raw"))

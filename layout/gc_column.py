@@ -61,7 +61,7 @@ LATCH_ROWS = [
             "xlatch.xtrim_in1p", "xlatch.xtrim_out1p"],
            ["xlatch.xcentre_p", "xlatch.xtrim_in4p", "xlatch.xtrim_out4p", "xlatch.xtrim_in2p",
             "xlatch.xtrim_out2p", "xlatch.xtrim_in3p", "xlatch.xtrim_out3p"])),
-    # trim, centring and dummy legs as stacks of unit strips, the INN half mirroring the INP half
+    # trim, centring and dummy legs as stacks of unit strips, 31 unit legs and a half-step leg on each half
     ("n", (["stack:xlatch.xleg1+xlatch.xbit1+xlatch.xfoot1", "stack:xlatch.xleg0+xlatch.xbit0+xlatch.xfoot0",
             "stack:xlatch.xleg_half_dummy+xlatch.xbit_half_dummy+xlatch.xfoot_half_dummy"],
            ["stack:xlatch.xleg_dummy0+xlatch.xbit_dummy0+xlatch.xfoot_dummy0",
@@ -307,7 +307,7 @@ class Column:
         The strips run along x, each a diffusion from the first device's drain to the last one's source
         with a contact between every two gates. Gates take their contacts above the strips, the last one
         below, whose stub then rises over the strips between the other pads."""
-        gates, contacts, width, strips = self.stack_plan(parts)
+        gates, contacts, _, strips = self.stack_plan(parts)
         at = (lambda local: x + local) if mirrored is None else (lambda local: x + mirrored - local)
         centres = [y + DIFFUSION // 2 + i * STRIP_PITCH for i in range(strips)]
         top = centres[-1] + DIFFUSION // 2
@@ -327,7 +327,7 @@ class Column:
             if i in (0, len(contacts) - 1):
                 self.square("Metal1", at(cx), top + PAD_Y, PAD)
                 self.port(at(cx), top + PAD_Y, nets[i], channel)
-        for i, (left, right, unit, (name, model, dnets)) in enumerate(gates):
+        for i, (left, right, unit, (_, _, dnets)) in enumerate(gates):
             gx = (left + right) // 2
             half = max(right - left, 360) // 2
             low = y + DIFFUSION // 2 - unit // 2 - 180

@@ -12,6 +12,7 @@ import host  # noqa: E402
 import make_column_benches as column  # noqa: E402
 import power  # noqa: E402
 import retention  # noqa: E402
+import spice_run  # noqa: E402
 
 
 def fake_column(program, flips=(), busy_fall_ns=210.0):
@@ -79,7 +80,7 @@ def test_access_fails_when_the_output_is_missing(tmp_path):
     control = column.access_control(program, program.stop_ns())
     result, figures = run_ngspice(lines + control + [".end"], tmp_path)
     assert "t_access_ns" not in figures
-    assert column.FAILURE.search(result.stdout + result.stderr)
+    assert spice_run.ERROR.search(result.stdout + result.stderr)
 
 
 def test_a_late_busy_fails_the_run(tmp_path):
@@ -207,7 +208,7 @@ def test_retention_fails_when_the_output_is_missing(tmp_path):
     control = column.retention_control(write_end_ns, HOLDS)
     result, figures = run_ngspice(lines + control + [".end"], tmp_path)
     assert "t_retention_us" not in figures
-    assert column.FAILURE.search(result.stdout + result.stderr)
+    assert spice_run.ERROR.search(result.stdout + result.stderr)
 
 
 def fake_pass(retention_us, gmin_shift_v=0.0, calls=None):
@@ -357,13 +358,13 @@ def test_other_columns_load_each_word_line_by_fifteen_gates():
     assert re.search(r"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u", loads)
 
 
-def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+def test_run_fails_on_an_ngspice_error(tmp_path):
     good = ["good", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "let x = v(a)", 'echo "x = $&x"', ".endc", ".end"]
-    assert column.run_deck(good, tmp_path, "good")["x"] == pytest.approx(1.0)
+    assert column.figures(spice_run.run(good, tmp_path, "good"))["x"] == pytest.approx(1.0)
     bad = ["bad", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "let x = v(missing)", 'echo "x = $&x"', ".endc",
            ".end"]
     with pytest.raises(RuntimeError):
-        column.run_deck(bad, tmp_path, "bad")
+        spice_run.run(bad, tmp_path, "bad")
 
 
 def test_decks_are_up_to_date(tmp_path):
