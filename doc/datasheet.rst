@@ -145,7 +145,7 @@ Results
 -------
 
 The results of every row are kept in the table of results of the README. The figures below come
-from the same whole CI run of commit ef66734, on the extracted column in the macro. BUSY falls 163 ns after RST_N is
+from the same whole CI run of commit e425951, on the extracted column in the macro. BUSY falls 163 ns after RST_N is
 released at every corner (busy_fall_ns is 205 ns counted from time zero, and RST_N rises at
 42 ns).
 
@@ -182,12 +182,12 @@ In the trim bench of the same run the step is 2.63 mV at tt, 2.65 mV at ss_cold,
 sf_cold, 2.24 mV at ff_hot and 2.16 mV at fs_hot, and the offset at code 16 lies between -0.10 and
 +2.48 mV. At the four crossings of the specified ranges that ``make crossings`` runs outside CI (ff and 125 C
 at 1.08 V, ss and -40 C at 1.32 V and VDDH 3.63 V, and the fast and slow corners against the
-opposite passives), on the layout of the same commit, a stored one ends 85 to 113 mV below VDD
+opposite passives), on the same layout, a stored one ends 85 to 113 mV below VDD
 after a write with D changing at its hold, the trim range is 30.7 mV at least (ff at 125 C and
 1.08 V), and the read access is 2.52 ns at most (ss, -40 C, fast passives).
 
 The trimmed offset moves with temperature once the code is held. In the drift bench of ``make
-drift``, run outside CI on the layout of the same commit with 40 samples at each of the tt, ss and
+drift``, run outside CI on the same layout with 40 samples at each of the tt, ss and
 ff processes (the bench's command with six runs at once), a latch trimmed at -40 C and read at
 125 C moves by -14.7 to +7.5 mV, and one trimmed at 125 C and read at -40 C by -9.8 to +24.7 mV,
 the largest changes at ff in both directions. The temperature change after calibration within

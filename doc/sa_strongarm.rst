@@ -109,7 +109,7 @@ Verification
 
 The trim and offset benches drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each after a short of the inputs, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-Every figure below comes from the whole CI run of commit ef66734, one thread a run.
+Every figure below comes from the whole CI run of commit e425951, one thread a run.
 
 .. list-table:: Trim bench, offset at codes 0, 16 and 31
    :header-rows: 1

@@ -20,7 +20,7 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit ef66734, with an empty HOME, 32 minutes on 8 cores and 161 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents and the pending list. The worst value over the corners of each row is given, with its corner.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit e425951, with an empty HOME, 34 minutes on 8 cores and 178 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents. The worst value over the corners of each row is given, with its corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -74,20 +74,20 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 161 CPU minutes by the shell's count, against the limit of 200, and no run took more than 16 minutes.
+The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 178 CPU minutes by the shell's count, against the limit of 200, and no run took more than 18 minutes. The previous whole run, of ef66734 with the same benches and figures, took 161 CPU minutes, and its runs were about a tenth shorter.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 901 s | 962 s | 867 s | 927 s | 825 s | 5 |
-| calibration | 135 s | | | | | 1, and 1 for its fault |
-| access | 107 s | 110 s | 95 s | 105 s | 98 s | 5 |
-| retention | | | 299 s | | 111 s | 2 |
-| offset, 40 samples | 513 s | 530 s | 521 s | 581 s | 512 s | 200 |
-| trim | 15 s | 14 s | 18 s | 19 s | 16 s | 5, and 5 for its fault |
-| trim, column.toml | 28 s | 30 s | 37 s | 37 s | 33 s | 5 |
-| power | 672 s | | | | | 1 |
-| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
-| write_hold, two supply points | 22 s | 22 s | 23 s | 24 s | 22 s | 10 |
-| stress | | | 29 s | | | 1 |
+| pattern | 1008 s | 1082 s | 982 s | 1065 s | 929 s | 5 |
+| calibration | 138 s | | | | | 1, and 1 for its fault |
+| access | 125 s | 121 s | 110 s | 131 s | 117 s | 5 |
+| retention | | | 344 s | | 124 s | 2 |
+| offset, 40 samples | 547 s | 587 s | 529 s | 642 s | 606 s | 200 |
+| trim | 16 s | 15 s | 19 s | 19 s | 18 s | 5, and 5 for its fault |
+| trim, column.toml | 30 s | 30 s | 36 s | 44 s | 37 s | 5 |
+| power | 676 s | | | | | 1 |
+| noise | 2 s | 2 s | 2 s | 2 s | 3 s | 5 |
+| write_hold, two supply points | 26 s | 25 s | 25 s | 24 s | 25 s | 10 |
+| stress | | | 28 s | | | 1 |
 
-The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 962 s at ss_cold against its limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small.
+The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 1082 s at ss_cold against its limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small.
