@@ -20,7 +20,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all rtl synth layout layout-picture benches drift crossings clean
+.PHONY: all rtl synth layout layout-picture benches flow drift transfer plots crossings clean
 .DELETE_ON_ERROR:
 
 all: rtl synth layout
@@ -92,11 +92,12 @@ layout-picture: $(GDS_DIR)/gc_column.gds
 	$(PYTHON) layout/gc_column.py $< --png doc/gc_column_layout.png
 
 # tests
-$(VENV)/bin/pytest:
+# cocotb is pinned because its runner and trigger interfaces moved between major versions.
+$(VENV)/bin/pytest $(VENV)/bin/cocotb-config &:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir pytest cocotb==2.1.0
 
-test: all $(VENV)/bin/pytest
+test: all $(VENV)/bin/pytest $(VENV)/bin/cocotb-config
 	$(VENV)/bin/pytest -q tests
 
 # main job: the pattern bench at the typical corner
@@ -119,4 +120,4 @@ crossings: all
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 1 || status=1; done; done; exit $$status
 
 clean:
-	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(GDS_DIR) $(NETLIST_DIR)
+	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(GDS_DIR) $(NETLIST_DIR) $(FLOW_DIR)
