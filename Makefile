@@ -48,9 +48,27 @@ $(SYNTH_DIR)/cal_sequencer.spice: $(SYNTH_DIR)/cal_sequencer.json synth/spice_ne
 $(RTL_DIR) $(SYNTH_DIR):
 	mkdir -p $@
 
+# sequencer through the stock OpenROAD flow, and its routed netlist for the benches
+# signoff's flow bench runs the flow again in a folder of its own.
+FLOW_DIR     = build/flow
+FLOW_RESULTS = $(FLOW_DIR)/results/ihp-sg13g2/cal_sequencer/base
+FLOW_FILES   = flow/run_flow.py flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl flow/figures.tcl
+
+flow: $(SYNTH_DIR)/cal_sequencer_routed.spice
+
+$(FLOW_RESULTS)/6_final.v: $(SEQUENCER_RTL) $(FLOW_FILES)
+	$(PYTHON) flow/run_flow.py
+
+$(SYNTH_DIR)/cal_sequencer_routed.json: $(FLOW_RESULTS)/6_final.v flow/routed_netlist.tcl | $(SYNTH_DIR)
+	LIBERTY=$(LIBERTY) NETLIST=$< OUTPUT=$@ $(YOSYS) -q -l $(SYNTH_DIR)/routed.log -c flow/routed_netlist.tcl
+
+$(SYNTH_DIR)/cal_sequencer_routed.spice: $(SYNTH_DIR)/cal_sequencer_routed.json synth/spice_netlist.py
+	$(PYTHON) synth/spice_netlist.py --ports "$(SEQUENCER_PORTS)" $< $(CELL_SPICE) $@
+
 # benches
 DECKS = benches/pattern.sp benches/calibration.sp
-COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/power_sequencer.sp
+COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/power_sequencer.sp \
+               benches/standby_ones.sp benches/standby_zeros.sp
 
 LATCH_DECKS = benches/offset.sp benches/offset_sixteen.sp benches/trim.sp
 
@@ -112,6 +130,19 @@ DRIFT_DIR = build/drift
 drift: all
 	$(PYTHON) benches/offset_decks.py --drift $(DRIFT_DIR)
 	$(SIGNOFF) sim $(DRIFT_DIR)/drift.toml drift --corner tt,ss_cold,ff_hot --samples 40 -j 2 --out $(DRIFT_DIR)/run
+
+# offset at every trim code, outside CI, for the datasheet's plot
+TRANSFER_DIR = build/transfer
+transfer: all
+	$(PYTHON) benches/offset_decks.py --transfer $(TRANSFER_DIR)
+	$(SIGNOFF) sim $(TRANSFER_DIR)/transfer.toml transfer --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 \
+		--out $(TRANSFER_DIR)/run
+
+# datasheet plots from a whole run and the transfer run
+PLOT_RUN = build/signoff/gaincell
+plots: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir matplotlib
+	$(VENV)/bin/python doc/plots.py $(PLOT_RUN) --transfer $(TRANSFER_DIR)/run
 
 # the shortest benches at the crossings of the specified ranges, outside CI
 CROSSINGS = ff_hot_low ss_cold_high ff_hot_slow_passives ss_cold_fast_passives

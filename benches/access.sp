@@ -232,7 +232,7 @@ set num_threads=1
 * The column form finishes at ss_cold with it.
 option klu reltol=1e-3
 set xtrtol=7
-save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7)
+save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref)
 tran 20p 460.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
@@ -240,6 +240,8 @@ let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
 echo "trim_code = $&trim_code"
+* traces of the reads for the datasheet's plot
+wrdata access_traces.txt v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref) v(q0)
 let right = 0
 let missing = 0
 let sample0 = -1

@@ -2,9 +2,9 @@ import re
 import sys
 from pathlib import Path
 
-from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS, WORDS, Program, Waveform, bus,
-                  checkerboard, host_lines, host_waveforms, pin_lines, pin_sources, read_checks, reference_lines,
-                  reset_lines, supply_lines, wrap)
+from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS, VREF_OFFSET_MV, WORDS, Analog,
+                  Program, Waveform, bus, checkerboard, host_lines, host_waveforms, pin_lines, pin_sources,
+                  read_checks, reference_lines, reset_lines, supply_lines, vref_expression, wrap)
 
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
@@ -202,6 +202,9 @@ def access_program():
     return program
 
 
+ACCESS_TRACES = ("v(sae_int)", "v(xcolumn.rbl)", "v(vref)")
+
+
 def access_control(program, stop_ns):
     word_line = f"v(rwl{ACCESS_WORD})"
     checks = column_checks(program)
@@ -212,9 +215,11 @@ def access_control(program, stop_ns):
         "* The column form finishes at ss_cold with it.",
         "option klu reltol=1e-3",
         "set xtrtol=7",
-        "save " + " ".join(["v(vdd) v(q0)", *CALIBRATION_SAVES, word_line]),
+        "save " + " ".join(["v(vdd) v(q0)", *CALIBRATION_SAVES, word_line, *ACCESS_TRACES]),
         f"tran 20p {stop_ns:.1f}n 0 0.5n",
         *calibration_lines(),
+        "* traces of the reads for the datasheet's plot",
+        "wrdata access_traces.txt " + " ".join([word_line, *ACCESS_TRACES, "v(q0)"]),
         "let right = 0",
         "let missing = 0",
     ]
@@ -488,6 +493,72 @@ def power_sequencer_control(stop_ns):
     ]
 
 
+STANDBY_FROM_NS = 40.0
+STANDBY_STOP_NS = 60.0
+# about the level that a write leaves on SN, 85 to 125 mV below VDD
+ONE_BELOW_VDD = 0.1
+
+
+def standby_deck(data):
+    """The idle core with every word holding data, from DC supplies: RBL precharged, word lines low, no clock.
+    The stored levels are set by .ic, so no write cycle runs before the idle window."""
+    level = "{vdd-%g}" % ONE_BELOW_VDD if data else "0"
+    trims = [f"trim{i}" for i in range(5 * BITS - 1, -1, -1)]
+    pins = ["a3", "a2", "a1", "a0", "re", "we", "sae", *(f"d{b}" for b in range(BITS))]
+    lines = [f"standby: idle gc_core, every word holding {'ones' if data else 'zeros'}",
+             "* typed out by benches/make_column_benches.py; edit that, not this deck",
+             ".include $ROOT/cells/gc_core.spice", "",
+             "* supplies through 0.5 ohm with 100 pF of decoupling",
+             "vvdd vdd_source 0 {vdd}", "rvdd vdd_source vdd 0.5", "cvdd vdd 0 100p",
+             "vvddh vddh_source 0 {vddh}", "rvddh vddh_source vddh 0.5", "cvddh vddh 0 100p", "",
+             *reference_lines(Analog(vref_expression(-VREF_OFFSET_MV))), "",
+             "* host pins low through 100 ohm",
+             *(f"v{pin} {pin}_source 0 0" for pin in pins), *(f"r{pin} {pin}_source {pin} 100" for pin in pins),
+             "",
+             "* calibration outputs from kit buffers on a supply of their own, as the sequencer leaves them",
+             "vhold vdd_hold 0 {vdd}",
+             "xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4",
+             "xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4",
+             "xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1"]
+    for index in range(5 * BITS):
+        held = "vdd_hold" if (TRIM_CODE >> (index % 5)) & 1 else "0"
+        lines.append(f"xtrim_buffer{index} trim{index} {held} vdd_hold 0 sg13g2_buf_1")
+    lines += [
+        "",
+        "* core",
+        *wrap(f"xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal {bus('d', BITS)} {bus('q', BITS)} "
+              f"{' '.join(trims)} vref gc_core"),
+        "",
+        "* outputs into one gate each, on a supply of their own",
+        "vload vdd_load 0 {vdd}",
+        *(f"xload{b} load{b} q{b} vdd_load 0 sg13g2_buf_1" for b in range(BITS)),
+        "",
+        "* stored data",
+        *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)),
+        "",
+    ]
+    return [wrapped for line in lines for wrapped in wrap(line)] + standby_control(data) + [".end"]
+
+
+def standby_control(data):
+    """Average supply currents over the end of the idle window, from a transient."""
+    name = "ones" if data else "zeros"
+    return [
+        ".control",
+        "set num_threads=1",
+        "option klu noinit",
+        "save i(vvdd) i(vvddh)",
+        f"tran 0.1n {STANDBY_STOP_NS:g}n 0 1n",
+        "let missing = 0",
+        *measured("vdd_average", f"avg i(vvdd) from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"),
+        *measured("vddh_average", f"avg i(vvddh) from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"),
+        f"let vdd_{name}_ua = -vdd_average*1e6",
+        f"let vddh_{name}_ua = -vddh_average*1e6",
+        *if_all_measured([f'echo "vdd_{name}_ua = $&vdd_{name}_ua"', f'echo "vddh_{name}_ua = $&vddh_{name}_ua"']),
+        ".endc",
+    ]
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -502,6 +573,8 @@ DECKS = {
     "retention.sp": retention_deck,
     "power.sp": power_deck,
     "power_sequencer.sp": power_sequencer_deck,
+    "standby_ones.sp": lambda: standby_deck(1),
+    "standby_zeros.sp": lambda: standby_deck(0),
 }
 
 

@@ -359,6 +359,23 @@ def trim_control():
     return lines + [".endc", "", ".end"]
 
 
+def transfer_control():
+    """Offset at every code, each search aimed from the mid code's point by the nominal step."""
+    lines = control_head(0.0)
+    lines += read_setup()
+    lines += ["let release = 0", "", "* offset at the mid code", "let code = 16", "let target = 0"]
+    lines += set_code("code")
+    lines += search("transfer", SEARCHES["range"])
+    lines += ["let centre = trimmed", 'echo "transfer_point 16 $&trimmed"']
+    for code in (*range(15, -1, -1), *range(17, 32)):
+        lines += ["", f"* offset at code {code}", f"let code = {code}",
+                  f"let target = centre + {(16 - code) * RANGE_STEP_MV / 1000}"]
+        lines += set_code("code")
+        lines += search("transfer", SEARCHES["range"])
+        lines += [f'echo "transfer_point {code} $&trimmed"']
+    return lines + [".endc", "", ".end"]
+
+
 def drift_control(plant_mv=0.0):
     lines = control_head(plant_mv)
     for calibrated, reads in DRIFT_TEMPERATURES.items():
@@ -380,7 +397,8 @@ def drift_control(plant_mv=0.0):
 TITLES = {"offset": "sense latch trim search as the sequencer runs it, then offset at the read's operating point",
           "sixteen": "sense latch trim search and read offset among sixteen latches on the reference line",
           "trim": "sense latch offset at trim codes 16, 0 and 31 at the read's operating point",
-          "drift": "sense latch trimmed at one temperature and read at others with the code held"}
+          "drift": "sense latch trimmed at one temperature and read at others with the code held",
+          "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point"}
 
 
 def deck(variant, plant_mv=0.0):
@@ -392,6 +410,8 @@ def deck(variant, plant_mv=0.0):
         reference, loads = REFERENCE, MIRRORED_LOADS
     if variant == "trim":
         control = trim_control()
+    elif variant == "transfer":
+        control = transfer_control()
     elif variant == "drift":
         control = drift_control(plant_mv)
     else:
@@ -401,7 +421,7 @@ def deck(variant, plant_mv=0.0):
     return "\n".join(text)
 
 
-# the drift deck is written only with --output, for the run outside CI
+# the drift and transfer decks are written only for the runs outside CI
 DECKS = {"offset": "offset.sp", "sixteen": "offset_sixteen.sp", "trim": "trim.sp"}
 
 
@@ -427,13 +447,27 @@ def drift_configuration(models):
     return "\n".join(lines) + "\n"
 
 
+def transfer_configuration(models):
+    """The models configuration with the transfer deck, for the run outside CI that draws the datasheet's plot."""
+    return "\n".join(['name = "transfer"', models.rstrip(), "", "[[bench]]", 'name = "transfer"',
+                      'deck = "build/transfer/transfer.sp"']) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--variant", choices=sorted(TITLES))
     parser.add_argument("--plant", type=float, default=0.0)
     parser.add_argument("--output")
     parser.add_argument("--drift", metavar="FOLDER", help="write the drift deck and its configuration there")
+    parser.add_argument("--transfer", metavar="FOLDER", help="write the transfer deck and its configuration there")
     args = parser.parse_args()
+    if args.transfer:
+        folder = Path(args.transfer)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "transfer.sp").write_text(deck("transfer"))
+        models = (HERE.parent / "signoff" / "gaincell.toml").read_text()
+        (folder / "transfer.toml").write_text(transfer_configuration(models))
+        return
     if args.drift:
         folder = Path(args.drift)
         folder.mkdir(parents=True, exist_ok=True)
