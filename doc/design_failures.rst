@@ -285,3 +285,20 @@ channel then loads drain_p only when it is on, and the trim step at tt turned to
 A capacitance of 1 fF or 3 fF a unit on the node gave 1.69 V and 1.53 V, with the step at tt down
 to 2.01 mV and 1.13 mV. None was kept, and the row stays open.
 
+
+Clock root fanout in the flow
+-----------------------------
+
+The first run of the sequencer through the stock flow, with a buffer distance of 100 um for the
+clock tree, built a tree of a root and its leaves only. The root buffer drove sixteen leaf
+buffers against the library's fanout limit of 8, and the run reported one fanout violation. At
+50 um the tree gains a level, with 21 buffers and a depth of 3, and the violation is gone.
+
+Net names of the routed netlist
+-------------------------------
+
+The routed netlist of the flow was first turned into SPICE by hiding the flow's internal names,
+as for the synthesised netlist. synth/spice_netlist.py then names hidden nets netN, which are
+also the names that the flow gives its buffered nets, and 22 unrelated nets were shorted. The
+script flow/routed_netlist.tcl now renames those nets to public wireN names before the
+conversion.

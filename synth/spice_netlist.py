@@ -27,14 +27,24 @@ def bit_names(name, port):
 
 
 def legal(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+    # A bare number would be a node number to ngspice, and 0 is ground.
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+    return name if name and not name[0].isdigit() else f"n_{name}"
+
+
+def claim(names, users, bit, name):
+    """Give a net its name, which no other net may hold."""
+    if users.setdefault(name, bit) != bit:
+        sys.exit(f"nets {users[name]} and {bit} would both be named {name}")
+    names[bit] = name
+    return name
 
 
 def convert(design, top, cells, order):
     module = design["modules"][top]
     if sorted(order) != sorted(module["ports"]):
         sys.exit(f"the port order {order} does not name the ports of {top}: {list(module['ports'])}")
-    names, header = {}, []
+    names, users, header = {}, {}, []
     for name in order:
         port = module["ports"][name]
         labels, descending = bit_names(name, port)
@@ -43,14 +53,14 @@ def convert(design, top, cells, order):
                 sys.exit(f"port bit {label} is the constant {bit}")
             if bit in names:
                 sys.exit(f"ports {names[bit]} and {label} share one net; insert a buffer")
-            names[bit] = label
+            claim(names, users, bit, label)
         header += descending
     for name, net in module["netnames"].items():
         if net.get("hide_name"):
             continue
         for index, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in names:
-                names[bit] = legal(name if len(net["bits"]) == 1 else f"{name}_{index}")
+                claim(names, users, bit, legal(name if len(net["bits"]) == 1 else f"{name}_{index}"))
 
     lines = [f"* {top} on sg13g2_stdcell, written from the Yosys netlist by synth/spice_netlist.py",
              f".subckt {top} " + " ".join(["VDD", "VSS"] + header)]
@@ -68,7 +78,7 @@ def convert(design, top, cells, order):
             elif len(bits) != 1 or not isinstance(bits[0], int):
                 sys.exit(f"pin {pin} of cell {name} is tied to {bits}; map constants to tie cells")
             else:
-                nodes.append(names.setdefault(bits[0], f"net{bits[0]}"))
+                nodes.append(names[bits[0]] if bits[0] in names else claim(names, users, bits[0], f"hidden{bits[0]}"))
         instance = legal(name) if not cell.get("hide_name") else f"cell{count}"
         lines.append(f"X{instance} " + " ".join(nodes) + f" {cell['type']}")
     lines.append(f".ends {top}")
