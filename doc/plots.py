@@ -61,6 +61,72 @@ def traces(path, names):
     return time, {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(names)}
 
 
+def table(path):
+    """Rows of a CSV that a bench wrote, as dictionaries; a missing or empty file fails."""
+    import csv
+    if not path.is_file():
+        raise FileNotFoundError(f"no {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} holds no row")
+    return rows
+
+
+def decay(run, corner):
+    """(t_us, v) of the storage node by source, transistors and model."""
+    found = {"transistors": [], "model": []}
+    for row in table(run / "spec" / "model" / corner / "decay.csv"):
+        if row["source"] not in found:
+            raise ValueError(f"decay.csv names an unknown source {row['source']}")
+        found[row["source"]].append((float(row["t_us"]), float(row["v"])))
+    if not all(found.values()):
+        raise ValueError(f"the decay of {corner} lacks a source")
+    return {source: sorted(points) for source, points in found.items()}
+
+
+def bit_errors(run, corner):
+    return [(float(row["refresh_us"]), float(row["bit_error_rate"]))
+            for row in table(run / "spec" / "model_array" / corner / "bit_error_rate.csv")]
+
+
+def draw_decay(run, out):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, colour in zip(HOT_CORNERS, ("tab:red", "tab:blue")):
+        found = decay(run, corner)
+        floor = figures(run / "spec" / "model" / corner / "command.log")["readable_level_v"]
+        axes.plot(*zip(*found["transistors"]), color=colour, lw=1.2, label=f"{corner}, transistors")
+        axes.plot(*zip(*found["model"]), color=colour, ls="none", marker="o", ms=2.5, mfc="none",
+                  label=f"{corner}, model")
+        axes.axhline(floor, color=colour, lw=0.6, ls=":")
+    axes.set_xscale("log")
+    axes.set_xlabel("time after the write (us)")
+    axes.set_ylabel("storage node (V)")
+    axes.set_title("extracted column (lines), model (circles), lowest readable level (dotted)", fontsize=9)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    save(figure, out / "sn_decay.png")
+
+
+def draw_bit_errors(run, out):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = [(t, rate) for t, rate in bit_errors(run, corner) if rate > 0]
+        axes.plot(*zip(*points), marker=".", ms=3, lw=1, label=corner)
+    axes.axvline(20, color="black", lw=0.8, ls=":")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_ylim(1e-12, 1)
+    axes.set_xlabel("refresh interval (us)")
+    axes.set_ylabel("bit-error rate")
+    axes.set_title("column model, 40 mismatch samples as log-normal; dotted: 20 us", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, out / "bit_errors.png")
+
+
 def pyplot():
     # Import on drawing only, so the readers are tested without matplotlib.
     import matplotlib
@@ -142,6 +208,8 @@ def main():
     try:
         draw_offsets(args.run, args.out)
         draw_read(args.run, args.out)
+        draw_decay(args.run, args.out)
+        draw_bit_errors(args.run, args.out)
         draw_transfer(args.transfer, args.out)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"plots: {error}")

@@ -50,3 +50,27 @@ def test_traces_with_the_wrong_count_of_vectors_fail(tmp_path):
 def test_offsets_without_samples_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.offsets(tmp_path)
+
+
+def decay_run(tmp_path, text):
+    folder = tmp_path / "spec" / "model" / "ff_hot"
+    folder.mkdir(parents=True)
+    (folder / "decay.csv").write_text(text)
+    return tmp_path
+
+
+def test_decay_sorts_each_source_by_time(tmp_path):
+    run = decay_run(tmp_path, "source,t_us,v\ntransistors,2,1.0\ntransistors,1,1.1\nmodel,0,1.1\n")
+    found = plots.decay(run, "ff_hot")
+    assert found["transistors"] == [(1.0, 1.1), (2.0, 1.0)]
+
+
+def test_decay_without_the_model_fails(tmp_path):
+    with pytest.raises(ValueError):
+        plots.decay(decay_run(tmp_path, "source,t_us,v\ntransistors,1,1.1\n"), "ff_hot")
+
+
+def test_decay_with_an_unknown_source_fails(tmp_path):
+    with pytest.raises(ValueError):
+        plots.decay(decay_run(tmp_path, "source,t_us,v\nschematic,1,1.1\nmodel,0,1.1\ntransistors,1,1\n"),
+                    "ff_hot")

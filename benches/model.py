@@ -1,0 +1,385 @@
+import csv
+import math
+import os
+import resource
+import statistics
+import sys
+import time
+from pathlib import Path
+
+# Take the model package from the project's root before the bench modules put benches/ first on the
+# path, where this file would stand in for it.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import column as equations  # noqa: E402
+from model import parameters as parameter_file  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
+import macro_run  # noqa: E402
+import make_column_benches as column  # noqa: E402
+import model_decks as decks  # noqa: E402
+import retention  # noqa: E402
+import spice_run  # noqa: E402
+from host import CYCLE_NS, PULSE_NS  # noqa: E402
+
+# trimmed latch offset taken from the swing of every cell in the worst-of-256 figure, the bound of the
+# specification's trimmed offset
+OFFSET_BOUND_V = 0.003
+
+# transistor reads: holds eight times apart from 4 us, 2.5% steps across the window in which the model
+# meets 15%, then two reads beyond it, so a model that is far off still gets a bracket
+FIRST_HOLD_US = 4.0
+SHORTEST_HOLD_US = 0.05
+READ_SPACING_US = 2 * CYCLE_NS / 1e3
+COARSE_RATIO = 8.0
+WINDOW = (0.87, 1.18)
+FINE_RATIO = 1.025
+BEYOND = (1.5, 2.5)
+SAMPLE_READ_SPAN_V = 0.2
+# Hold abstol at a few hundredths of the storage node's leakage at the readable level of the cold
+# corners, about 40 fA, a hundredth of the retention bench's.
+GMIN = 1e-17
+ABSTOL = 1e-16
+GMIN_FACTOR = column.GMIN_FACTOR
+STORAGE = f"v(xcolumn.xcell{decks.WORD}.sn)"
+FALLBACK = "source stepping failed"
+MODES = ("transistors", "array")
+
+
+class Disagreement(RuntimeError):
+    """A transistor check that ran and disagrees, which voids the retention error alone."""
+
+
+class Timer:
+    """CPU time of the ngspice children, counted by the names of the figures they serve."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def run(self, account, lines, folder, name, sweep=False):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            log = spice_run.run(lines, folder, name)
+            # A sweep level whose operating point needed the pseudo-transient fallback carries a false current.
+            if sweep and FALLBACK in log:
+                raise RuntimeError(f"{name}: an operating point failed to converge ({FALLBACK}); see {folder}")
+            return log
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+            self.seconds[account] = self.seconds.get(account, 0.0) + spent
+
+
+def corner():
+    return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def cell_curves(folder, log, copies, sense_s, read_levels):
+    """Leakage parts and read current of each copy, from the wrdata file and the read records of a cell deck.
+    The read current is the charge that a cell draws from the bit line up to the strobe beyond that of a
+    stored zero, over the sense time."""
+    names = [f"i(vwrite{k})" for k in range(1, copies + 1)] + [f"i(vread{k})" for k in range(1, copies + 1)]
+    voltages, leak = decks.table(Path(folder) / "leakage.txt", names)
+    if voltages[0] > voltages[-1]:
+        voltages = voltages[::-1]
+        leak = {name: values[::-1] for name, values in leak.items()}
+    reads = decks.records(log, "read")
+    if len(reads) != len(read_levels) + 1 or any(len(r) != copies + 1 for r in reads):
+        raise RuntimeError(f"{len(reads)} read records of {copies} charges for {len(read_levels)} levels")
+    zero, *reads = reads
+    if zero[0] != 0 or [round(r[0], 6) for r in reads] != [round(v, 6) for v in read_levels]:
+        raise RuntimeError("the read records do not follow the sweep's levels")
+    cells = [{"write_leakage": leak[f"i(vwrite{k})"], "gate_leakage": leak[f"i(vread{k})"],
+              "read_voltages": list(read_levels),
+              "read_current": [(r[k] - zero[k]) / sense_s for r in reads]} for k in range(1, copies + 1)]
+    return voltages, cells
+
+
+def block_simulations(folder, timer, env=os.environ):
+    """The model's parameters at this corner from its own block simulations."""
+    folder = Path(folder)
+    here = corner()
+    header, netlist_path = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    netlist = Path(netlist_path).read_text()
+
+    log = timer.run("model", macro_run.deck(decks.row_deck(), folder), folder, "row")
+    written, rise, strobe, drain_p_low, drain_n_low, kick, zero_read, one_read, half = one_record(log, "row", 9)
+    if not (zero_read < half < one_read):
+        raise RuntimeError(f"the row deck read {zero_read:.3f} V for a zero and {one_read:.3f} V for a one")
+    if not (strobe < drain_p_low and strobe < drain_n_low):
+        raise RuntimeError("the latch's drains fell before the strobe")
+    # The latch weighs its input over its integration time, so the bit line is taken halfway through it,
+    # with the two drains' times averaged because the read of a full one leaves them apart.
+    decision = strobe + ((drain_p_low + drain_n_low) / 2 - strobe) / 2
+    times, columns = decks.table(folder / "word_line.txt", [f"v(rwl{decks.WORD})"])
+    word_line = columns[f"v(rwl{decks.WORD})"]
+    edge, strobe_local = decks.word_line_edge(times, word_line, rise, decision)
+    sense = decision - rise
+    swing = decks.VREF_V + kick
+
+    log = timer.run("model", decks.bitline_deck(header, netlist_path, here["vdd"], swing), folder, "bitline")
+    (bitline,) = one_record(log, "bitline", 1)
+
+    cell_file = folder / "model_cell.spice"
+    cell_file.write_text("\n".join(decks.storage_cell(netlist)) + "\n")
+    nominal_folder = folder / "nominal"
+    nominal_folder.mkdir(exist_ok=True)
+    log = timer.run("model", decks.cell_deck(header, cell_file, here["vdd"], edge, strobe_local, swing_v=swing),
+                    nominal_folder, "cell", sweep=True)
+    levels = decks.levels(here["vdd"])
+    voltages, (nominal,) = cell_curves(nominal_folder, log, 1, sense, levels)
+    capacitance = decks.records(log, "capacitance")
+    if [round(v, 6) for v, _ in capacitance] != [round(v, 6) for v in voltages]:
+        raise RuntimeError("the capacitance records do not follow the sweep's levels")
+
+    mismatch_folder = folder / "mismatch"
+    mismatch_folder.mkdir(exist_ok=True)
+    mismatch_header = mismatch_folder / "header.spice"
+    mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
+    # Read the samples only near the nominal cell's readable level, which their own lie close to.
+    partial = dict(nominal_record(here, kick, bitline, sense, written, voltages, capacitance, nominal),
+                   samples=[nominal, nominal])
+    v_min = equations.readable_level(parameter_file.parse(partial), parameter_file.parse(partial).nominal.read_current)
+    near = [v for v in levels if abs(v - v_min) <= SAMPLE_READ_SPAN_V]
+    log = timer.run("mismatch", decks.cell_deck(mismatch_header, cell_file, here["vdd"], edge, strobe_local,
+                                                copies=decks.SAMPLES, capacitance=False, swing_v=swing,
+                                                read_levels=near),
+                    mismatch_folder, "cell", sweep=True)
+    sample_voltages, samples = cell_curves(mismatch_folder, log, decks.SAMPLES, sense, near)
+    if sample_voltages != voltages:
+        raise RuntimeError("the mismatch sweep is at other levels than the nominal one")
+
+    return dict(partial, samples=samples)
+
+
+def nominal_record(here, kick, bitline, sense, written, voltages, capacitance, nominal):
+    return {"corner": here["name"], "vdd": here["vdd"], "vref": here["vdd"] - decks.VREF_V, "kick_v": kick,
+            "rbl_capacitance_f": bitline, "sense_time_s": sense, "written_level_v": written,
+            "voltages": voltages, "storage_capacitance_f": [c for _, c in capacitance], "nominal": nominal}
+
+
+def one_record(log, kind, fields):
+    found = decks.records(log, kind)
+    if len(found) != 1 or len(found[0]) != fields:
+        raise RuntimeError(f"expected one '{kind}' record of {fields} fields, found {found}")
+    return found[0]
+
+
+def hold_schedule(model_us):
+    """Read holds for the transistor run, placed around the model's figure, each read a cycle clear of
+    the one before."""
+    low, high = WINDOW[0] * model_us, WINDOW[1] * model_us
+    if low < SHORTEST_HOLD_US:
+        raise RuntimeError(f"a model retention of {model_us:.3g} us leaves no room for reads after the write")
+    step = lambda hold, ratio: max(hold * ratio, hold + READ_SPACING_US)
+    holds = []
+    hold = FIRST_HOLD_US
+    while hold < low:
+        holds.append(hold)
+        hold = step(hold, COARSE_RATIO)
+    hold = low
+    while hold <= high * (1 + 1e-9):
+        holds.append(hold)
+        hold = step(hold, FINE_RATIO)
+    return holds + [factor * model_us for factor in BEYOND if factor * model_us >= step(holds[-1], 1.0)]
+
+
+def transistor_deck(holds_us, gmin, abstol, decay_file=None, held_code=None):
+    """The retention bench's column form and reads, with the storage node written out for the decay plot.
+    With held_code, the sequencer is taken out and kit buffers hold its outputs at that trim code."""
+    program = column.retention_program()
+    write_end_ns = program.start_ns + PULSE_NS
+    stop_ns = write_end_ns + holds_us[-1] * 1e3 + CYCLE_NS
+    lines = column.column_netlist(program, replace=column.timed_reads(write_end_ns, holds_us))
+    # the lines after the run, less the half-VDD line that the control already has
+    after = column.calibration_lines()[1:]
+    if held_code is not None:
+        lines = decks.without_sequencer(lines, held_code)
+        after = after[3:]
+        if not after[0].startswith("let trim_code"):
+            raise RuntimeError("the calibration lines no longer end with the trim code")
+    lines += ["", *column.step_mark_lines(write_end_ns, stop_ns)]
+    after += [f"wrdata {decay_file} {STORAGE}"] if decay_file else []
+    control = column.retention_control(write_end_ns, holds_us, gmin=gmin, abstol=abstol, storage=STORAGE,
+                                       after_run=after)
+    return lines + [""] + control + [".end"], write_end_ns
+
+
+def transistor_pass(folder, timer, account, name, holds_us, gmin, abstol, decay_file=None, held_code=None):
+    lines, write_end_ns = transistor_deck(holds_us, gmin, abstol, decay_file, held_code)
+    found = column.figures(timer.run(account, macro_run.deck(lines, folder), folder, name))
+    needed = retention.NEEDED if held_code is None else ("t_retention_us", "right_reads", "trim_code", "sn_written_v")
+    for figure in needed:
+        if figure not in found:
+            raise RuntimeError(f"{name}: no {figure} in {name}.log")
+    if found["right_reads"] and "sn_last_right_v" not in found:
+        raise RuntimeError(f"{name}: no sn_last_right_v in {name}.log")
+    return found, write_end_ns
+
+
+def transistor_retention(folder, timer, model_us):
+    """Last right read of the stored one on transistors, then the bracket read again with gmin raised."""
+    holds = hold_schedule(model_us)
+    found, write_end_ns = transistor_pass(folder, timer, "transistor", "transistor", holds, GMIN, ABSTOL,
+                                          "decay.txt")
+    last = retention.last_right(found, holds)
+    right = int(found["right_reads"])
+    result = {"retention_us": last, "lower_bound": right == len(holds), "written_v": found["sn_written_v"],
+              "write_end_ns": write_end_ns, "trim_code": found["trim_code"]}
+    if last == 0 or right == len(holds):
+        return result
+    result["last_right_v"] = found["sn_last_right_v"]
+
+    # Read the bracket again with gmin and abstol raised tenfold. The sequencer is taken out and its code
+    # held, because a second calibration would cost as much as the whole pass.
+    code = int(found["trim_code"])
+    if code != found["trim_code"] or not 0 <= code <= 31:
+        raise RuntimeError(f"trim code {found['trim_code']} is no code")
+    check, _ = transistor_pass(folder, timer, "gmin", "gmin", [last, holds[right]], GMIN * GMIN_FACTOR,
+                               ABSTOL * GMIN_FACTOR, held_code=code)
+    retention.same_calibration(found, check)
+    if check["right_reads"] != 1:
+        raise Disagreement(f"with gmin x{GMIN_FACTOR:g}, {check['right_reads']:.0f} of the 2 bracket reads are right")
+    droop = found["sn_written_v"] - found["sn_last_right_v"]
+    result["gmin_droop_change_pct"] = 100 * (check["sn_last_right_v"] - found["sn_last_right_v"]) / droop
+    return result
+
+
+def decay_rows(folder, write_end_ns, parameters, v_min):
+    """(source, t_us, v) of the transistor run's storage node after the write and of the model."""
+    rows = []
+    text = (Path(folder) / "decay.txt").read_text().split("\n")
+    last_t, last_v = None, None
+    for line in text[1:]:
+        if not line.strip():
+            continue
+        t, v = (float(x) for x in line.split()[:2])
+        t_us = (t - write_end_ns * 1e-9) * 1e6
+        if t_us < 0.02:
+            continue
+        if last_t is None or abs(v - last_v) > 0.005 or t_us > 1.05 * last_t:
+            rows.append(("transistors", t_us, v))
+            last_t, last_v = t_us, v
+    if not rows:
+        raise RuntimeError("decay.txt holds no point after the write")
+    leak = equations.leakage(parameters)
+    for t, v in equations.decay(parameters.storage_capacitance, leak, v_min, parameters.written_level_v):
+        rows.append(("model", t * 1e6, v))
+    return rows
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def model_figures(parameters, prediction, timer, model_python_s):
+    """The nominal cell's parameters and the model's retention."""
+    leak = equations.leakage(parameters)
+    v0 = parameters.written_level_v
+    nominal = parameters.nominal
+    return {
+        "written_level_v": v0,
+        "readable_level_v": prediction["v_min"],
+        "sense_time_ns": parameters.sense_time_s * 1e9,
+        "rbl_capacitance_ff": parameters.rbl_capacitance_f * 1e15,
+        "kick_mv": parameters.kick_v * 1e3,
+        "storage_capacitance_ff": parameters.storage_capacitance.at(v0) * 1e15,
+        "write_leakage_pa": nominal.write_leakage.at(v0) * 1e12,
+        "gate_leakage_pa": nominal.gate_leakage.at(v0) * 1e12,
+        "leakage_at_readable_pa": leak.at(prediction["v_min"]) * 1e12,
+        "retention_model_us": prediction["retention_s"] * 1e6,
+        "model_cpu_s": timer.seconds["model"] + model_python_s,
+    }
+
+
+def array_figures(parameters, prediction, timer):
+    """Spread of the mismatch samples and the predicted worst of 256 cells."""
+    found = {
+        "leakage_log_sigma": equations.leakage_sigma(parameters, prediction["v_min"]),
+        "readable_level_sigma_mv": 1e3 * statistics_sigma(prediction["levels_v"]),
+        "mismatch_cpu_s": timer.seconds["mismatch"],
+        "worst_of_256_us": prediction["worst_of_256_s"] * 1e6,
+    }
+    # no fit where a sample holds nothing
+    if prediction["log_sigma"] is not None:
+        found["samples_log_sigma"] = prediction["log_sigma"]
+    return found
+
+
+def transistor_figures(found, transistors, timer):
+    """The transistor run against the model, and the CPU time of each."""
+    model_us = found["retention_model_us"]
+    transistor_us = transistors["retention_us"]
+    out = {"transistor_cpu_s": timer.seconds["transistor"], "gmin_check_cpu_s": timer.seconds.get("gmin", 0.0),
+           "cpu_ratio": timer.seconds["transistor"] / found["model_cpu_s"],
+           "transistor_written_v": transistors["written_v"], "transistor_trim_code": transistors["trim_code"],
+           "retention_transistor_us": transistor_us}
+    if "last_right_v" in transistors:
+        out["transistor_last_right_v"] = transistors["last_right_v"]
+        out["gmin_droop_change_pct"] = transistors["gmin_droop_change_pct"]
+    if transistor_us > 0:
+        out["retention_error_pct"] = 100 * abs(model_us - transistor_us) / transistor_us
+    return out
+
+
+def statistics_sigma(values):
+    return statistics.stdev(values)
+
+
+def bit_error_rows(prediction, nominal_s):
+    if prediction["log_mean"] is None:
+        # some sample holds nothing, so no log-normal fit: the share of samples that fail instead
+        times = prediction["times_s"]
+        return [(t, sum(1 for x in times if x < t) / len(times))
+                for t, _ in equations.ber_table(0.0, 1.0, 1e-6, max(10 * nominal_s, 1e-5))]
+    # from a rate of about 1e-12 to nearly every cell, over the samples' fit
+    mean, sigma = prediction["log_mean"], prediction["log_sigma"]
+    return equations.ber_table(mean, sigma, math.exp(mean - 7 * sigma), math.exp(mean + 3 * sigma))
+
+
+def main(mode):
+    """The model against the transistors ("transistors"), or the array's spread and bit errors ("array")."""
+    if mode not in MODES:
+        raise RuntimeError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    timer = Timer()
+    record = block_simulations(folder, timer)
+    parameter_path = folder / "model_parameters.json"
+    parameter_file.save(record, parameter_path)
+
+    started = time.process_time()
+    parameters = parameter_file.load(parameter_path)
+    nominal_s, v_min = equations.cell_retention(parameters)
+    model_python_s = time.process_time() - started
+    prediction = equations.predict(parameters, OFFSET_BOUND_V)
+    found = model_figures(parameters, prediction, timer, model_python_s)
+
+    if mode == "array":
+        found.update(array_figures(parameters, prediction, timer))
+        write_csv(folder / "bit_error_rate.csv", ["refresh_us", "bit_error_rate"],
+                  [(f"{t * 1e6:.6g}", f"{rate:.4e}") for t, rate in bit_error_rows(prediction, nominal_s)])
+    else:
+        # A transistor check that disagrees withholds the retention error, so its row fails as unmeasured,
+        # while the model's own figures stand.
+        try:
+            transistors = transistor_retention(folder, timer, nominal_s * 1e6)
+        except Disagreement as error:
+            print(f"model: {error}, so no retention error")
+            transistors = None
+        if transistors is not None:
+            found.update(transistor_figures(found, transistors, timer))
+            write_csv(folder / "decay.csv", ["source", "t_us", "v"],
+                      [(source, f"{t:.6g}", f"{v:.5f}") for source, t, v in
+                       decay_rows(folder, transistors["write_end_ns"], parameters, v_min)])
+            if transistors["lower_bound"]:
+                print(f"every transistor read was right up to {transistors['retention_us']:.6g} us, "
+                      "so the transistor figure is a lower bound")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_s = {sum(timer.seconds.values()):.6g}")
+
+
+if __name__ == "__main__":
+    macro_run.run_bench("model", lambda: main(sys.argv[1] if len(sys.argv) > 1 else "transistors"))
