@@ -302,3 +302,52 @@ as for the synthesised netlist. synth/spice_netlist.py then names hidden nets ne
 also the names that the flow gives its buffered nets, and 22 unrelated nets were shorted. The
 script flow/routed_netlist.tcl now renames those nets to public wireN names before the
 conversion.
+
+Read current with the storage node held
+---------------------------------------
+
+The first column model took the read current from a DC sweep with the storage node forced, and
+its retention came out 9% short of the transistors at ff_hot (823 against 905 us). A read lifts
+the floating node by about 30 mV through the gate of the read device, so a forced node reads too
+little current. The model bench now takes the read charge from a transient with the node
+released and the decoder's word-line edge replayed, less the charge of a stored zero.
+
+Lift of a zero taken after the strobe
+-------------------------------------
+
+The model took the lift of a zero's bit line at the 50% point of the strobe, which included the
+kickback of the latch itself, 35 mV at ss_cold of which about 23 mV is kickback that calibration
+removes from both inputs. The readable level came out 30 mV high and retention more than 16%
+short at ss_cold. The lift is now taken as the strobe starts, at 10% of SAE_INT.
+
+Bit-line charge counted to the strobe
+-------------------------------------
+
+The bit line keeps falling while the latch integrates, 0.3 to 0.7 ns at ss_cold. With the charge
+counted only up to the strobe, the model gave 34.8 ms at ss_cold against about 40 ms on
+transistors. The charge is now counted to halfway through the integration time, which gives
+38.4 ms.
+
+Operating points of the cold mismatch sweep
+-------------------------------------------
+
+The sweep of 40 cells at -40 C found no operating point at some levels with abstol at 1e-18 or
+1e-17 A, and the stepped fallback left -0.54 pA on every gate current. At sf_cold, swept upward,
+it converged falsely at 0.6 V, with the node between the read devices at 0.8 V and the gate
+current reversed. The sweep now runs downward at an abstol of 1e-16 A, with 1 Tohm from that node
+to ground, and the bench fails any sweep whose log shows the fallback.
+
+Storage capacitance through an open switch
+------------------------------------------
+
+The cell deck of the model measured C_SN by AC through the switch that releases the node in the
+read transient. That switch is open in AC, and C_SN read 3e-36 F. The capacitance is now taken on
+a second copy of the cell wired straight to the node.
+
+Thin-oxide write device in the layout
+-------------------------------------
+
+The layout script could not place a thin-oxide write device of the same size, because the
+narrower device moved the read-select device and the RBL trunk no longer stood over its drain.
+The planted fault of the thin-oxide write device therefore keeps the footprint of the thick-oxide
+device for it.

@@ -25,8 +25,9 @@ Findings on the plan
      - high
      - CAL is a mode signal held for the whole calibration. SHORT is a separate pulse, and the
        decoder passes SAE_CAL only once SHORT is low.
-     - calibration bench (row calibration). The sequencer bench that checks the order of CAL,
-       SHORT and SAE_CAL is not built yet.
+     - calibration bench (row calibration), and the sequencer bench, which checks the order of
+       CAL, SHORT and SAE_CAL and that SHORT falls on the edge on which SAE_CAL rises (row
+       sequencer_bench)
    * - R2
      - The PMOS short leaves part of its channel charge on the floating 25 fF bit line when it
        opens, 3 to 7 mV, which the trim then builds into every read.
@@ -52,13 +53,17 @@ Findings on the plan
        column kept a code up to 8 steps off.
      - medium
      - The decoder blocks RE, WE and SAE while CAL is high.
-     - pattern bench, ten host accesses during calibration
+     - pattern bench, ten host accesses during calibration, and the sequencer bench, which
+       drives random host accesses through the decoder's netlist solved at switch level without
+       delays
    * - R6
      - The retention budget held only for the nominal cell. The worst of 256 cells leaks about
        three times more through the write device.
      - high
      - Nominal leakage is budgeted so that the worst of 256 cells meets 20 us (see C5).
-     - 40-sample retention run and the model's bit-error figure, not built yet
+     - project row model_worst_of_256 at ff_hot and fs_hot, from 40 mismatch samples of the cell
+       with a trimmed offset of 3 mV in every cell's swing, and the planted thin-oxide write
+       device
    * - R7
      - The pattern passed with every trim code wrong, because the 60 mV reference offset hides a
        30 mV error.
@@ -71,7 +76,8 @@ Findings on the plan
      - medium
      - The sequencer clock is gated off once BUSY falls, and the power bench runs the
        synthesised sequencer on the kit's transistor cells.
-     - power bench
+     - power bench, and the sequencer bench, which checks that the gated clock and every register
+       stay still once BUSY is low
    * - R9
      - The bench budgets fill the CI time before the column's layout checks and the build.
      - medium
@@ -83,7 +89,8 @@ Findings on the plan
      - medium
      - Not changed, because 3.63 V is the 3.3 V module's nominal plus the specification's 10%.
        Thin-oxide devices must stay within 1.5 V.
-     - stress report at ff_hot, not built yet
+     - stress bench at ff_hot (row stress_thin_oxide, on the pending list, and stress_thick_oxide,
+       reported)
 
 Cases from a second review
 --------------------------
@@ -144,8 +151,8 @@ shortest simulation that shows it, at tt unless the case names another point.
      - The largest leakage of SN is the gate current of the thin-oxide read device, which does
        not follow the threshold spread of the write device. The storage node carries a MIM
        capacitor of about 5 fF against it. A row for the predicted worst of 256 cells needs the
-       column model, which is not built yet.
-     - on the pending list (retention_worst_of_256)
+       column model.
+     - project row model_worst_of_256
 
 Findings from simulation
 ------------------------
