@@ -93,8 +93,11 @@ COLUMN_CELLS = cells/gc_column.spice cells/gc_bitcell.spice cells/rbl_precharge.
 
 layout: $(GDS_DIR)/gc_column.gds $(NETLIST_DIR)/gc_column.spice
 
+# Give the kit's pycells a temporary folder of their own. They write and remove a file of a fixed
+# name there, and two layouts built at once (the planted faults) removed each other's.
 $(GDS_DIR)/gc_column.gds: layout/gc_column.py $(COLUMN_CELLS) | $(GDS_DIR)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/gc_column.py $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(PYTHON) layout/gc_column.py $@; status=$$?; rm -rf $$scratch; exit $$status
 
 # Merge the fingers that Magic extracts one by one, which halves the devices that the macro
 # benches evaluate.

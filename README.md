@@ -43,7 +43,7 @@ signoff/column.toml, the configuration of the drawn column, ends in SIGNOFF PASS
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Magic and Netgen, Python 3 with the klayout module and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with the klayout module and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. The tests install pytest and cocotb 2.1.0 into build/venv, and `make plots` adds matplotlib there. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
 ## Use
 
@@ -54,10 +54,13 @@ The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Ve
 | `make signoff` | Runs the whole sign-off configuration of the macro, every bench at every corner. |
 | `make drift` | Trims the latch at -40 C and reads it at 125 C with the code held, and the reverse, over 40 samples at the tt, ss and ff processes. It is a recorded run outside CI. |
 | `make crossings` | Runs the shortest bench of each block at the corners that the specified ranges allow beyond the five of the sign-off. It runs outside CI. |
+| `make transfer` | Finds the flip point of the latch at each of the 32 trim codes at the five corners, on the extracted column with nominal devices. It is a recorded run outside CI, for the datasheet's plot of the trim transfer. |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist as SPICE. The sign-off's flow bench runs the same script in its own folder. |
+| `make plots` | Redraws the datasheet's plots from a whole sign-off run in build/signoff/gaincell and the run of `make transfer` (doc/plots.py). |
 | `make layout-picture` | Redraws doc/gc_column_layout.png from the layout script. |
 | `bash .ci/run` | What CI runs: installs the packages, runs the tests, runs `signoff run` on each configuration and prints the pending list. |
 
-Both `make pattern` and `make test` do the whole set-up on a fresh machine. The tests install pytest into build/venv.
+Both `make pattern` and `make test` do the whole set-up on a fresh machine. The tests install pytest and cocotb into build/venv.
 
 ## Files
 
@@ -66,11 +69,13 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 | cells/ | One SPICE subcircuit a file: gc_bitcell, rbl_precharge, wbl_driver, sa_strongarm, gc_column, gc_decoder, wwl_shifter, gc_core, gc_macro |
 | layout/ | gc_column.py, the KLayout script that draws the column, column_rules.py, the project's check of LU.b and the wide-metal rules, and merge_fingers.py, which merges the parallel fingers of the extracted column |
 | rtl/ | cal_sequencer.sv, the calibration sequencer |
+| flow/ | The configuration, constraints and run script of the sequencer's stock OpenROAD flow |
+| model/ | The Python model of one column (column.py, parameters.py) and of the trimmed latch that answers the sequencer bench (latch.py) |
 | synth/ | Yosys script and the netlist writer that gives the sequencer as a SPICE netlist of kit cells |
-| benches/ | ngspice decks, the programs that type out the generated decks, the runners of the command benches and the co-simulation wrapper of the sequencer |
+| benches/ | ngspice decks, the programs that type out the generated decks, the runners of the command benches, the co-simulation wrapper of the sequencer, the model bench and its block decks, and the sequencer's cocotb bench (benches/sequencer/) and reset test |
 | signoff/ | gaincell.toml for the macro and column.toml for the drawn column, their locked limits and the pending list |
 | tests/ | Tests of the bench generators, measurements and rule check, with the planted faults in tests/faults/ |
-| doc/ | Datasheet, design notes, design review, notes on design failures and a picture of the layout |
+| doc/ | Datasheet with its plots and the script that draws them (plots.py), design notes, design review and notes on design failures |
 
 ## Bench CPU time
 
