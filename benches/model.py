@@ -43,6 +43,8 @@ GMIN_FACTOR = column.GMIN_FACTOR
 STORAGE = f"v(xcolumn.xcell{decks.WORD}.sn)"
 FALLBACK = "source stepping failed"
 MODES = ("transistors", "array")
+# bit-error rate of the refresh interval that the array bench reports
+PPB = 1e-9
 
 
 class Disagreement(RuntimeError):
@@ -305,6 +307,8 @@ def array_figures(parameters, prediction, timer):
     # no fit where a sample holds nothing
     if prediction["log_sigma"] is not None:
         found["samples_log_sigma"] = prediction["log_sigma"]
+        found["refresh_for_ppb_us"] = 1e6 * equations.refresh_for_rate(prediction["log_mean"],
+                                                                        prediction["log_sigma"], PPB)
     return found
 
 

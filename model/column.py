@@ -91,6 +91,11 @@ def leakage_sigma(parameters, v):
     return log_normal([leakage(parameters, k).at(v) for k in range(len(parameters.samples))])[1]
 
 
+def refresh_for_rate(mean, sigma, rate):
+    """Longest refresh interval whose bit-error rate stays at rate."""
+    return math.exp(mean + sigma * NormalDist().inv_cdf(rate))
+
+
 def ber_table(mean, sigma, first_s, last_s, points=25):
     ratio = (last_s / first_s) ** (1 / (points - 1))
     return [(first_s * ratio ** k, bit_error_rate(mean, sigma, first_s * ratio ** k)) for k in range(points)]
@@ -110,4 +115,4 @@ def predict(parameters, offset_bound_v):
 
 
 __all__ = ["Curve", "ber_table", "bit_error_rate", "cell_retention", "decay", "leakage", "leakage_sigma",
-           "log_normal", "needed_swing", "predict", "readable_level", "retention_time", "spread", "worst_of"]
+           "log_normal", "needed_swing", "refresh_for_rate", "predict", "readable_level", "retention_time", "spread", "worst_of"]

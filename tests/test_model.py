@@ -176,3 +176,10 @@ def test_case_files_are_json_or_deliberately_not():
                 json.loads(path.read_text())
         else:
             json.loads(path.read_text())
+
+
+def test_refresh_for_a_rate_inverts_the_bit_error_rate():
+    mean, sigma = math.log(1e-3), 0.2
+    refresh = column.refresh_for_rate(mean, sigma, 1e-9)
+    assert refresh < 1e-3
+    assert column.bit_error_rate(mean, sigma, refresh) == pytest.approx(1e-9, rel=1e-6)
