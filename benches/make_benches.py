@@ -89,10 +89,7 @@ def offset_and_code_lines(control):
 
 
 def pattern_control(program, stop_ns):
-    # Run the pattern at reltol 2e-3, which takes about an eighth off the run at ss_cold. It moves some
-    # trim codes by one step, far inside the 12 mV of margin of every read. The calibration bench keeps
-    # 1e-3, because its figure is the codes.
-    lines, counts = read_control(program, stop_ns, reltol="2e-3")
+    lines, counts = read_control(program, stop_ns)
     return lines + [
         "let bits_correct = pattern_right",
         "if missing eq 0",
