@@ -20,14 +20,12 @@ RBL is precharged to VDD by one PMOS. A stored one discharges RBL once its read 
 and a stored zero leaves it high. A StrongARM latch compares RBL with VREF, 60 mV below VDD, and
 its output Q is held by an SR stage between strobes. A stored one reads as Q = 1.
 
-The latch offset is cancelled at power-up. While BUSY is high the sequencer holds CAL high, which
-keeps the precharge off and blocks host accesses. For each of the five trim bits, from the most
-significant, it sets the bit in all columns and shorts each bit line to VREF for one cycle, then
-opens the short and strobes on the same clock edge. A column keeps the bit if its latch still reads
-Q = 1. The trim devices are five binary-weighted legs beside the INP input device. A fixed centring
-leg beside INN has two units more than the mid code, which takes out the drawn latch's own offset
-of about two steps, so that the trim reaches about as far in both directions. A half-step leg
-beside INN is on only during calibration, so the residual of the search is centred.
+The latch offset is cancelled at power-up by a successive-approximation search on all columns at
+once, described under Calibration. The trim devices are five binary-weighted legs beside the INP
+input device. A fixed centring leg beside INN has two units more than the mid code, which takes
+out the drawn latch's own offset of about two steps, so that the trim reaches about as far in
+both directions. A half-step leg beside INN is on only during calibration, so the residual of the
+search is centred.
 
 Layout
 ------
@@ -137,62 +135,327 @@ which stays high until the word line has fallen.
      - 250 (at most)
      - ns
 
+Refresh is the host's. It reads each word and writes the data read back within the refresh
+interval given under Retention and refresh.
+
 VREF is one pin for all sixteen latches. It must be VDD - 60 mV with a source resistance of at
 most 500 ohm, the value used by every bench. The write-enable sense draws 13 to 33 uA from VDD
 while a write word line is high, and nothing otherwise.
 
-Results
--------
+Calibration
+-----------
 
-The results of every row are kept in the table of results of the README. The figures below come
-from the same whole CI run of commit e425951, on the extracted column in the macro. BUSY falls 163 ns after RST_N is
-released at every corner (busy_fall_ns is 205 ns counted from time zero, and RST_N rises at
-42 ns).
+Calibration starts when RST_N is released and ends when BUSY falls. While BUSY is high the
+sequencer holds CAL high, which keeps the precharge off and blocks host accesses. For each of the
+five trim bits, from the most significant, it sets the bit in all columns and shorts each bit
+line to VREF for one cycle, then opens the short and strobes on the same clock edge. A column
+keeps the bit if its latch still reads Q = 1. Each bit takes three cycles, and BUSY falls on the
+17th rising clock edge after RST_N is released. The clock is then gated off inside the sequencer.
+The codes are kept while CLK is stopped, and a new reset starts a new calibration from the mid
+code. In the calibration bench of the whole CI run of aced840, BUSY falls 163 ns after RST_N
+is released, against the 250 ns of the host timing.
 
-.. list-table:: Results on the drawn column
-   :header-rows: 1
-   :widths: 50 25 25
+The plot below gives the input offset of the latch before and after trim for the 40 mismatch
+samples of the offset bench at each corner, with the 3 mV of the specification shaded.
 
-   * - Parameter
-     - Value
-     - Corner
-   * - Read access, RWL at 50% to valid Q
-     - 2.52 ns at most
-     - ss_cold
-   * - Retention of a stored one at 125 C
-     - 894 us at least
-     - ff_hot
-   * - Average power, alternating reads and writes at 100 MHz
-     - 0.898 mW
-     - tt
-   * - Latch offset after trim, worst of 40 samples
-     - 2.96 mV
-     - fs_hot
-   * - Trim range, smaller of the two directions
-     - 31.5 mV
-     - fs_hot
-   * - Stored one 20 ns after a write, below VDD
-     - 125 mV at most
-     - ff_hot
-   * - Column area
-     - 7119 um2
-     -
+.. image:: offset_trim.png
 
-In the trim bench of the same run the step is 2.63 mV at tt, 2.65 mV at ss_cold, 2.84 mV at
-sf_cold, 2.24 mV at ff_hot and 2.16 mV at fs_hot, and the offset at code 16 lies between -0.10 and
-+2.48 mV. At the four crossings of the specified ranges that ``make crossings`` runs outside CI (ff and 125 C
-at 1.08 V, ss and -40 C at 1.32 V and VDDH 3.63 V, and the fast and slow corners against the
-opposite passives), on the same layout, a stored one ends 85 to 113 mV below VDD
-after a write with D changing at its hold, the trim range is 30.7 mV at least (ff at 125 C and
-1.08 V), and the read access is 2.52 ns at most (ss, -40 C, fast passives).
+The trim transfer is the flip point of the latch, the difference of RBL and VREF at which Q
+changes, against the trim code. It comes from ``make transfer``, a run outside CI on the
+extracted column with nominal devices, searched to 0.5 mV at each of the 32 codes. It is
+monotonic at every corner, with a mean step of 2.65 mV at tt, 2.65 mV at ss_cold, 2.23 mV at
+ff_hot, 2.85 mV at sf_cold and 2.16 mV at fs_hot. The largest departure of one step from the
+mean is 25% of a step, about the resolution of the search.
+
+.. image:: trim_transfer.png
 
 The trimmed offset moves with temperature once the code is held. In the drift bench of ``make
-drift``, run outside CI on the same layout with 40 samples at each of the tt, ss and
-ff processes (the bench's command with six runs at once), a latch trimmed at -40 C and read at
-125 C moves by -14.7 to +7.5 mV, and one trimmed at 125 C and read at -40 C by -9.8 to +24.7 mV,
-the largest changes at ff in both directions. The temperature change after calibration within
-which the trimmed offset stays within 3 mV has a median of 131 C at ff and 165 C at tt and ss for
-a latch trimmed cold, and of 68 C at ff, 136 C at tt and 155 C at ss for one trimmed hot. Its least
-value over the samples is 0 C at ff for a latch trimmed cold and 11.5 C at ff for one trimmed hot,
-so a host that needs the trimmed offset within 3 mV over the whole range calibrates again after a
-large change of temperature.
+drift``, run outside CI on the layout of ef66734 with 40 samples at each of the tt, ss and ff
+processes (the bench's command with six runs at once), a latch trimmed at -40 C and read at 125 C
+moves by -14.7 to +7.5 mV, and one trimmed at 125 C and read at -40 C by -9.8 to +24.7 mV, the
+largest changes at ff in both directions. The temperature change after calibration within which
+the trimmed offset stays within 3 mV has a median of 131 C at ff and 165 C at tt and ss for a
+latch trimmed cold, and of 68 C at ff, 136 C at tt and 155 C at ss for one trimmed hot. Its least
+value over the samples is 0 C at ff for a latch trimmed cold and 11.5 C at ff for one trimmed
+hot, so a host that needs the trimmed offset within 3 mV over the whole range calibrates again
+after a large change of temperature.
+
+Retention and refresh
+---------------------
+
+A stored one decays as its storage node leaks. Above about 0.8 V the gate tunnelling current of
+the read device is the larger part, and it changes little with temperature. Below that, the
+subthreshold current of the write device towards a low write bit line takes over, and it grows
+steeply with temperature. A one reads right as long as its storage node stays above the lowest
+level at which the read current pulls the bit line below VREF, less the trimmed offset, by the
+time the latch decides. Retention is the time from the end of a write to that point.
+
+The column model in model/ gives retention as the integral of C_SN(V) / I_leak(V) from that
+lowest level to the level a write leaves. Its parameters come from block simulations of one cell
+at each corner: the leakage of the write device and the gate current of the read device against
+the storage-node voltage, C_SN, the written level, the capacitance of the bit line, and the read
+charge up to the latch's decision with the storage node released. The same bench then runs the
+extracted column on transistors, writes a one and reads it at growing holds, and compares the
+last right read with the model. The worst of 256 cells comes from 40 mismatch samples of the
+cell, each with 3 mV of trimmed offset against it, taken as log-normal.
+
+.. list-table:: Retention, whole CI run of aced840
+   :header-rows: 1
+   :widths: 16 18 18 14 18 16
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+     - Worst of 256, model
+     - CPU ratio
+   * - tt
+     - 17900 us
+     - 19935 us
+     - 10.2%
+     - 14816 us
+     - 11.1
+   * - ss_cold
+     - 37246 us
+     - 39481 us
+     - 5.7%
+     - 30780 us
+     - 13.8
+   * - ff_hot
+     - 931 us
+     - 894 us
+     - 4.1%
+     - 627 us
+     - 11.0
+   * - sf_cold
+     - 22837 us
+     - 24207 us
+     - 5.7%
+     - 18823 us
+     - 10.8
+   * - fs_hot
+     - 1406 us
+     - 1350 us
+     - 4.1%
+     - 934 us
+     - 9.0
+
+The transistor figures are the last right read of a search whose reads lie 2.5% apart, so the
+error moves in steps of that size. The gmin and abstol of the transistor run are 1e-17 S and
+1e-16 A, and a tenfold rise of both moves the level of the last right read by at most 0.08%
+of its droop. ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol
+more than gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which
+both the model and the transistors hold.
+
+.. image:: sn_decay.png
+
+The bit-error rate against the refresh interval is the share of cells whose retention is shorter
+than the interval, from the log-normal fit of the 40 samples.
+
+.. image:: bit_errors.png
+
+The specification's refresh interval is 20 us at 125 C. The longest refresh interval for a
+bit-error rate of 1e-9 is 395 us at ff_hot and 579 us at fs_hot, and 12.3 ms at tt, 25.0 ms at
+ss_cold and 15.3 ms at sf_cold. These figures are the model's, and the rate assumes that the 40
+samples' spread holds out to the tail.
+
+Standby current
+---------------
+
+The standby current is the supply current of the idle core, with RBL precharged, every word
+line low, the calibration outputs held as the sequencer leaves them and the clock stopped. It is
+taken from a transient of the whole core from DC supplies, averaged from 40 to 60 ns, with every
+word holding ones and then zeros. The stored levels are set on each storage node at the start,
+so no write cycle runs before the window. A stored one draws the off current of its read-select
+device from the precharged bit line, because the one turns its read device on, and a stored zero
+does not. The difference, 0.02 nA a bit at tt and 6.1 nA a bit at ff_hot, is the cost of a
+stored one. The idle sequencer, with its clock gated and CLK running at 100 MHz, draws 1.4 uW more
+(power bench at tt).
+
+.. list-table:: Standby current, whole CI run of aced840, extracted column
+   :header-rows: 1
+   :widths: 16 14 18 18 18
+
+   * - Corner
+     - Data
+     - VDD
+     - VDDH
+     - Per bit, both supplies
+   * - tt
+     - ones
+     - 84.5 nA
+     - 0.02 nA
+     - 0.330 nA
+   * - tt
+     - zeros
+     - 78.8 nA
+     - 0.02 nA
+     - 0.308 nA
+   * - ff_hot
+     - ones
+     - 10.59 uA
+     - 22.2 nA
+     - 41.5 nA
+   * - ff_hot
+     - zeros
+     - 9.04 uA
+     - 22.2 nA
+     - 35.4 nA
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the whole CI run of aced840 unless the row says otherwise, and is
+the worst over the corners that the row is judged at. The macro benches simulate gc_column from
+the extraction of its drawn layout, with its parallel fingers merged, and the decoder and the
+shifters from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 12 28
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Bits right after calibration, checkerboard and inverse at 100 MHz
+     - 512
+     - 512
+     - all five
+     - extracted column in the macro, co-simulated sequencer
+   * - Read access, RWL at 50% to valid Q
+     - 3.5 ns at most
+     - 2.52 ns
+     - ss_cold
+     - extracted column with the row path
+   * - Retention of a stored one, judged by a read
+     - 20 us at least
+     - 894 us
+     - ff_hot
+     - extracted column with the row path
+   * - Retention of the worst of 256 cells
+     - 20 us at least
+     - 627 us
+     - ff_hot
+     - column model, 40 mismatch samples
+   * - Model against transistors, retention error
+     - 15% at most
+     - 10.2%
+     - tt
+     - column model and extracted column
+   * - Latch offset after trim, worst of 40 samples
+     - 3 mV at most
+     - 2.96 mV
+     - fs_hot
+     - extracted column, mismatch
+   * - Latch offset before trim, one sigma of 40 samples
+     - reported
+     - 9.81 mV
+     - ff_hot
+     - extracted column, mismatch
+   * - Trim range, smaller of the two directions
+     - 30 mV at least
+     - 31.5 mV
+     - fs_hot
+     - extracted column
+   * - Columns whose code is off the line through planted offsets
+     - 0
+     - 0
+     - tt
+     - extracted column in the macro
+   * - Average power, alternating reads and writes at 100 MHz
+     - 1.0 mW at most
+     - 0.898 mW
+     - tt
+     - extracted column in the core, synthesised sequencer on transistors
+   * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
+     - 1.07 V at least
+     - 1.232 V
+     - ff process
+     - extracted column with the row path
+   * - Stored one below VDD after a write with D changing at its hold
+     - 250 mV at most
+     - 125 mV
+     - ff_hot
+     - extracted column with the row path
+   * - Largest voltage on a thin-oxide device
+     - 1.5 V at most
+     - 3.32 V (pending)
+     - ff_hot
+     - extracted column with the row path
+   * - Largest voltage on a thick-oxide device
+     - reported
+     - 4.12 V
+     - ff_hot
+     - extracted column with the row path
+   * - Latch input noise, estimate from .noise
+     - reported
+     - 624 uV
+     - ff_hot
+     - extracted column
+   * - Standby current a bit, ones, both supplies
+     - reported
+     - 41.5 nA
+     - ff_hot
+     - extracted column in the core
+   * - Sequencer bench, failed checks
+     - 0
+     - 0 of 8
+     - once
+     - RTL under cocotb
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - once
+     - RTL in Icarus
+   * - Sequencer flow, violations
+     - 0
+     - 0
+     - slow and fast
+     - stock OpenROAD flow
+   * - Sequencer flow, worst setup and hold slack
+     - 0 ns at least
+     - 2.98 ns and 0.14 ns
+     - slow and fast
+     - stock OpenROAD flow
+
+The read below is the slowest of the access bench, at ss_cold. RWL is the addressed read word
+line, the strobe is SAE_INT as the decoder passes it to the latch, and Q is the column's output.
+
+.. image:: read_slowest.png
+
+In the trim bench of the same run the step is 2.63 mV at tt, 2.65 mV at ss_cold, 2.84 mV at sf_cold, 2.24 mV at ff_hot and 2.16 mV at
+fs_hot, and the offset at code 16 lies between -0.10 and +2.48 mV. At the four crossings of the specified
+ranges that ``make crossings`` runs outside CI (ff and 125 C at 1.08 V, ss and -40 C at 1.32 V
+and VDDH 3.63 V, and the fast and slow corners against the opposite passives), on the layout of
+ef66734, a stored one ends 85 to 113 mV below VDD after a write with D changing at its hold, the
+trim range is 30.7 mV at least (ff at 125 C and 1.08 V), and the read access is 2.52 ns at most
+(ss, -40 C, fast passives).
+
+Sequencer logic
+---------------
+
+The sequencer bench runs the RTL in Icarus under cocotb, with each column's latch answered by
+model/latch.py at a planted offset, sixteen offsets from -50 to +50 mV of which two lie beyond
+the trim range, and host accesses driven through the decoder's netlist solved at switch level.
+It checks the order of CAL, SHORT and SAE_CAL, that SHORT falls on the edge on which SAE_CAL
+rises, each final code against the ideal code for its offset at steps of 2.2, 2.63 and 2.8 mV,
+saturation beyond the range, the fall of BUSY, that the gated clock and every register stay
+still after BUSY falls, that no word line, write enable or strobe rises while BUSY is high, and
+a reset in mid-calibration. The decoder is solved without delays, so races between host pins and
+the fall of CAL are left to the pattern bench on transistors. A reset test in Icarus alone
+samples every output after each reset and clock edge through two calibrations.
+
+The sequencer also goes through the kit's stock OpenROAD flow (flow/), at a 10 ns clock with the
+slow and fast library corners and a 5% derate on cells and nets. It routes with no DRC, antenna, slew, capacitance or fanout
+violation, with a worst setup slack of 2.98 ns at the slow corner, set by the bound on the
+asynchronous reset, and a worst hold slack of 0.14 ns at the fast corner. The block has 420 cells
+in a die of 164 um by 164 um. The power bench keeps the synthesised netlist, for the reason on
+the pending list (power_bench_cpu).
+
+Area
+----
+
+The drawn column is 36.4 um wide and 195.6 um tall, 7119 um2. The sequencer's routed block of the flow is 164 um by 164 um. The
+decoder and the sixteen shifters are not drawn yet.

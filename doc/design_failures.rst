@@ -351,3 +351,14 @@ The layout script could not place a thin-oxide write device of the same size, be
 narrower device moved the read-select device and the RBL trunk no longer stood over its drain.
 The planted fault of the thin-oxide write device therefore keeps the footprint of the thick-oxide
 device for it.
+
+Pattern bench past its time limit
+---------------------------------
+
+In a whole CI run with eight sign-off runs at once on eight cores, the pattern bench at ss_cold
+and sf_cold did not finish within its 20 minutes, and the runs that finished took 1063 to
+1146 s. A run of the same bench with three at once took 970 s at ss_cold, and a larger maximum
+time step (2 or 5 ns for 0.5 ns) made no difference. The pattern at reltol 2e-3 was an eighth
+faster on the first 400 ns, but in the next whole run it stopped with a time step too small at
+ss_cold and sf_cold. CI now runs at most four sign-off runs at once, and the pattern keeps
+reltol 1e-3.

@@ -20,7 +20,7 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit e425951, with an empty HOME, 34 minutes on 8 cores and 178 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. Later commits changed only documents. The worst value over the corners of each row is given, with its corner.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit aced840, with an empty HOME, 51 minutes on 8 cores with at most four sign-off runs at once and 187 CPU minutes in all. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py), and its wire loads come from that extraction. The decoder and the shifters are simulated from their schematics. The column model takes its parameters from block simulations of gc_bitcell's schematic with the wiring of the extraction. Later commits changed only documents. The worst value over the corners of each row is given, with its corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -31,15 +31,24 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | offset_trimmed, 40 samples | at most 3 mV | 2.96 mV | fs_hot | met |
 | trim_range | at least 30 mV | 31.5 mV | fs_hot | met |
 | power | at most 1.0 mW | 0.898 mW | tt | met |
+| model_retention, model against transistors | at most 15% | 10.2% | tt | met |
+| sequencer_bench, failed checks | 0 | 0 of 8 | once | met |
+| sequencer_reset, outputs unknown after reset | 0 | 0 | once | met |
+| flow_violations | 0 | 0 | slow and fast | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 2.98 ns | slow | met |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.14 ns | fast | met |
 | input_noise, estimate from .noise | reported | 331 to 624 uV | ff_hot | reported |
 | column_area | reported | 7119 um2 (36.4 by 195.6 um) | layout | reported |
+| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | 627 us | ff_hot | met |
+| model_refresh_interval, longest refresh for a bit-error rate of 1e-9 (project row) | reported | 395 us | ff_hot | reported |
 | write_one_hold, SN 20 ns after a write (project row) | at least 1.07 V | 1.232 V | ff_hot at VDD 1.32 V, VDDH 2.97 V, -40 C | met |
 | write_one_level, SN below VDD after a write with D changing at its hold (project row) | at most 250 mV | 125 mV | ff_hot | met |
 | calibration, columns misplaced (project row) | 0 | 0 | tt | met |
+| standby current a bit, ones and zeros, both supplies (project rows) | reported | 41.5 nA and 35.4 nA | ff_hot | reported |
 | stress_thin_oxide (project row) | at most 1.5 V | 3.32 V | ff_hot | pending |
 | stress_thick_oxide (project row) | reported | 4.12 V | ff_hot | reported |
 
-signoff/column.toml, the configuration of the drawn column, ends in SIGNOFF PASS: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and trim_range on the unmerged extraction at least 32.3 mV at every corner (fs_hot). The planted faults of signoff/gaincell.toml, the trim legs beside INN and the crossed TRIM slices of columns 3 and 12, are both caught. signoff/pending says why each open row is open. The thin-oxide stress figure is the node between an idle trim leg and its open switch, which the quasi-static model of the 2 um leg lifts to 3.32 V as drain_p is reset. The model, the sequencer bench and reset test and the flow are not built yet, and their rows fail as missing.
+signoff/column.toml, the configuration of the drawn column, ends in SIGNOFF PASS: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and trim_range on the unmerged extraction at least 32.3 mV at every corner (fs_hot). signoff/gaincell.toml ends in SIGNOFF OPEN. Its four planted faults are caught: the trim legs beside INN, the crossed TRIM slices of columns 3 and 12, the write device drawn as a thin-oxide device (worst of 256 cells 0.29 us at ff_hot), and a sequencer that clears the wrong trim bit. signoff/pending says why each open row is open. The thin-oxide stress figure is the node between an idle trim leg and its open switch, which the quasi-static model of the 2 um leg lifts to 3.32 V as drain_p is reset.
 
 ## Tools
 
@@ -79,20 +88,26 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and 8 ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 178 CPU minutes by the shell's count, against the limit of 200, and no run took more than 18 minutes. The previous whole run, of ef66734 with the same benches and figures, took 161 CPU minutes, and its runs were about a tenth shorter.
+The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 187 CPU minutes by the shell's count, against the limit of 200, and no run took more than 17 minutes. The planted faults took 3 s (wrong sequencer bit), 256 s (crossed slices), 531 s (trim legs beside INN, with the layout rebuilt) and 118 s (thin-oxide write device, with the layout rebuilt), each with its clean run.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 1008 s | 1082 s | 982 s | 1065 s | 929 s | 5 |
-| calibration | 138 s | | | | | 1, and 1 for its fault |
-| access | 125 s | 121 s | 110 s | 131 s | 117 s | 5 |
-| retention | | | 344 s | | 124 s | 2 |
-| offset, 40 samples | 547 s | 587 s | 529 s | 642 s | 606 s | 200 |
-| trim | 16 s | 15 s | 19 s | 19 s | 18 s | 5, and 5 for its fault |
-| trim, column.toml | 30 s | 30 s | 36 s | 44 s | 37 s | 5 |
-| power | 676 s | | | | | 1 |
-| noise | 2 s | 2 s | 2 s | 2 s | 3 s | 5 |
-| write_hold, two supply points | 26 s | 25 s | 25 s | 24 s | 25 s | 10 |
-| stress | | | 28 s | | | 1 |
+| access | 113 s | 116 s | 106 s | 119 s | 102 s | 5 |
+| calibration | 132 s |  |  |  |  | 1, and 1 for its fault |
+| flow | 71 s |  |  |  |  | 1 |
+| model | 198 s | 238 s | 173 s | 208 s | 181 s | 5 |
+| model_array | 24 s | 25 s | 22 s | 24 s | 23 s | 5, and 2 for its fault |
+| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
+| offset, 40 samples | 523 s | 555 s | 519 s | 549 s | 519 s | 200 |
+| pattern | 931 s | 989 s | 896 s | 967 s | 844 s | 5 |
+| power | 664 s |  |  |  |  | 1 |
+| retention |  |  | 310 s |  | 105 s | 2 |
+| sequencer | 1 s |  |  |  |  | 1, and 1 for its fault |
+| sequencer_reset | 0 s |  |  |  |  | 1 |
+| standby | 58 s |  | 75 s |  |  | 2 |
+| stress |  |  | 29 s |  |  | 1 |
+| trim | 15 s | 14 s | 17 s | 19 s | 16 s | 5, and 5 for its fault |
+| write_hold, two supply points | 11 s | 12 s | 12 s | 13 s | 11 s | 10 |
+| trim, column.toml | 27 s | 29 s | 36 s | 38 s | 32 s | 5 |
 
-The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 1082 s at ss_cold against its limit of 20 minutes. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small.
+The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 989 s at ss_cold against its limit of 20 minutes. With eight runs at once the pattern runs took about a third longer and two passed 20 minutes, so CI runs at most four at once. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small. The model bench runs the transistor retention of the column at each corner, which costs 9 to 14 times the model's own block simulations.
