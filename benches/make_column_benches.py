@@ -369,21 +369,10 @@ def power_program():
     return program
 
 
-def power_deck():
-    """The core on its own, its calibration inputs held by kit buffers as the sequencer leaves them."""
-    program = power_program()
-    pins, vref = host_waveforms(program)
-    lines = [program.title,
-             "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
-             ".include $ROOT/cells/gc_core.spice", ""] + supply_lines() + [
-        "",
-        *reference_lines(vref),
-        "",
-        *pin_lines(pin_sources(pins)),
-    ]
-    lines = [wrapped for line in lines for wrapped in wrap(line)]
+def held_core_lines():
+    """gc_core with its calibration inputs held by kit buffers at TRIM_CODE, and its outputs loaded."""
     trims = [f"trim{i}" for i in range(5 * BITS - 1, -1, -1)]
-    lines += [
+    lines = [
         "",
         "* Hold the calibration outputs from kit buffers on a supply of their own, because the",
         "* sequencer's own run counts the power of its output drivers.",
@@ -404,7 +393,22 @@ def power_deck():
         "* outputs into one gate each, on a supply of their own",
         "vload vdd_load 0 {vdd}",
     ]
-    lines += [f"xload{b} load{b} q{b} vdd_load 0 sg13g2_buf_1" for b in range(BITS)]
+    return lines + [f"xload{b} load{b} q{b} vdd_load 0 sg13g2_buf_1" for b in range(BITS)]
+
+
+def power_deck():
+    """The core on its own, its calibration inputs held by kit buffers as the sequencer leaves them."""
+    program = power_program()
+    pins, vref = host_waveforms(program)
+    lines = [program.title,
+             "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
+             ".include $ROOT/cells/gc_core.spice", ""] + supply_lines() + [
+        "",
+        *reference_lines(vref),
+        "",
+        *pin_lines(pin_sources(pins)),
+    ]
+    lines = [wrapped for line in lines for wrapped in wrap(line)] + held_core_lines()
     return lines + [""] + power_control(program) + [".end"]
 
 
@@ -503,7 +507,6 @@ def standby_deck(data):
     """The idle core with every word holding data, from DC supplies: RBL precharged, word lines low, no clock.
     The stored levels are set by .ic, so no write cycle runs before the idle window."""
     level = "{vdd-%g}" % ONE_BELOW_VDD if data else "0"
-    trims = [f"trim{i}" for i in range(5 * BITS - 1, -1, -1)]
     pins = ["a3", "a2", "a1", "a0", "re", "we", "sae", *(f"d{b}" for b in range(BITS))]
     lines = [f"standby: idle gc_core, every word holding {'ones' if data else 'zeros'}",
              "* typed out by benches/make_column_benches.py; edit that, not this deck",
@@ -514,29 +517,9 @@ def standby_deck(data):
              *reference_lines(Analog(vref_expression(-VREF_OFFSET_MV))), "",
              "* host pins low through 100 ohm",
              *(f"v{pin} {pin}_source 0 0" for pin in pins), *(f"r{pin} {pin}_source {pin} 100" for pin in pins),
-             "",
-             "* calibration outputs from kit buffers on a supply of their own, as the sequencer leaves them",
-             "vhold vdd_hold 0 {vdd}",
-             "xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4",
-             "xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4",
-             "xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1"]
-    for index in range(5 * BITS):
-        held = "vdd_hold" if (TRIM_CODE >> (index % 5)) & 1 else "0"
-        lines.append(f"xtrim_buffer{index} trim{index} {held} vdd_hold 0 sg13g2_buf_1")
-    lines += [
-        "",
-        "* core",
-        *wrap(f"xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal {bus('d', BITS)} {bus('q', BITS)} "
-              f"{' '.join(trims)} vref gc_core"),
-        "",
-        "* outputs into one gate each, on a supply of their own",
-        "vload vdd_load 0 {vdd}",
-        *(f"xload{b} load{b} q{b} vdd_load 0 sg13g2_buf_1" for b in range(BITS)),
-        "",
-        "* stored data",
-        *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)),
-        "",
-    ]
+             *held_core_lines(), "",
+             "* stored data",
+             *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)), ""]
     return [wrapped for line in lines for wrapped in wrap(line)] + standby_control(data) + [".end"]
 
 

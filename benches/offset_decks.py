@@ -453,6 +453,14 @@ def transfer_configuration(models):
                       'deck = "build/transfer/transfer.sp"']) + "\n"
 
 
+def write_outside_run(folder, variant, configuration):
+    """A deck for a run outside CI and its configuration, which adds it to the models configuration."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{variant}.sp").write_text(deck(variant))
+    models = (HERE.parent / "signoff" / "gaincell.toml").read_text()
+    (folder / f"{variant}.toml").write_text(configuration(models))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--variant", choices=sorted(TITLES))
@@ -461,20 +469,11 @@ def main():
     parser.add_argument("--drift", metavar="FOLDER", help="write the drift deck and its configuration there")
     parser.add_argument("--transfer", metavar="FOLDER", help="write the transfer deck and its configuration there")
     args = parser.parse_args()
-    if args.transfer:
-        folder = Path(args.transfer)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "transfer.sp").write_text(deck("transfer"))
-        models = (HERE.parent / "signoff" / "gaincell.toml").read_text()
-        (folder / "transfer.toml").write_text(transfer_configuration(models))
-        return
-    if args.drift:
-        folder = Path(args.drift)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "drift.sp").write_text(deck("drift"))
-        models = (HERE.parent / "signoff" / "gaincell.toml").read_text()
-        (folder / "drift.toml").write_text(drift_configuration(models))
-        return
+    for variant, folder, configuration in (("transfer", args.transfer, transfer_configuration),
+                                           ("drift", args.drift, drift_configuration)):
+        if folder:
+            write_outside_run(Path(folder), variant, configuration)
+            return
     if args.output:
         Path(args.output).write_text(deck(args.variant or "offset", args.plant))
         return

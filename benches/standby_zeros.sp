@@ -62,7 +62,8 @@ rd13 d13_source d13 100
 rd14 d14_source d14 100
 rd15 d15_source d15 100
 
-* calibration outputs from kit buffers on a supply of their own, as the sequencer leaves them
+* Hold the calibration outputs from kit buffers on a supply of their own, because the
+* sequencer's own run counts the power of its output drivers.
 vhold vdd_hold 0 {vdd}
 xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4
 xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4
