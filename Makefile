@@ -14,7 +14,7 @@ SYNTH_DIR = build/synth
 
 SEQUENCER_RTL   = rtl/cal_sequencer.sv
 COSIM_TOP       = benches/cal_sequencer_cosim.sv
-SEQUENCER_PORTS = CLK RST_N Q CAL SHORT SAE_CAL TRIM BUSY
+SEQUENCER_PORTS = CLK RST_N Q CAL SHORT SAE_CAL PRECHARGE TRIM BUSY
 
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)

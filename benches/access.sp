@@ -79,19 +79,20 @@ rd d_source d 100
 * sequencer, the other fifteen latch outputs held low
 xq_tie q_tied 0 vdd 0 sg13g2_buf_1
 xsequencer vdd 0 clk rst_n q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied q_tied
-+ q_tied q_tied q_tied q_tied q_tied q0 cal short sae_cal trim79 trim78 trim77 trim76 trim75 trim74
-+ trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60
-+ trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46
-+ trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32
-+ trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18
-+ trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3
-+ trim2 trim1 trim0 busy cal_sequencer
++ q_tied q_tied q_tied q_tied q_tied q0 cal short sae_cal precharge trim79 trim78 trim77 trim76
++ trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62
++ trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48
++ trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34
++ trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20
++ trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6
++ trim5 trim4 trim3 trim2 trim1 trim0 busy cal_sequencer
 
 * row path
-xdecoder a3 a2 a1 a0 re we sae cal short sae_cal wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7
-+ wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5
-+ rwl4 rwl3 rwl2 rwl1 rwl0 wwl_in15 wwl_in14 wwl_in13 wwl_in12 wwl_in11 wwl_in10 wwl_in9 wwl_in8
-+ wwl_in7 wwl_in6 wwl_in5 wwl_in4 wwl_in3 wwl_in2 wwl_in1 wwl_in0 wen pre_n sae_int vdd 0 gc_decoder
+xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9
++ wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7
++ rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 wwl_in15 wwl_in14 wwl_in13 wwl_in12 wwl_in11 wwl_in10 wwl_in9
++ wwl_in8 wwl_in7 wwl_in6 wwl_in5 wwl_in4 wwl_in3 wwl_in2 wwl_in1 wwl_in0 wen pre_n sae_int vdd 0
++ gc_decoder
 xshifter15 wwl_in15 wwl15 vdd vddh 0 wwl_shifter
 xshifter14 wwl_in14 wwl14 vdd vddh 0 wwl_shifter
 xshifter13 wwl_in13 wwl13 vdd vddh 0 wwl_shifter
@@ -114,99 +115,99 @@ xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 r
 + wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 d we wen pre_n
 + sae_int cal short trim4 trim3 trim2 trim1 trim0 vref q0 vdd 0 gc_column
 
-* read word lines: 15 read-select gates w=1u l=0.13u, 1 fF of wire a column
+* read word lines: 15 read-select gates and the extracted wiring of 15 columns
 xrwl_load15 0 rwl15 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire15 rwl15 0 15f
+crwl15_wire rwl15 0 73.5f
 xrwl_load14 0 rwl14 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire14 rwl14 0 15f
+crwl14_wire rwl14 0 73.5f
 xrwl_load13 0 rwl13 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire13 rwl13 0 15f
+crwl13_wire rwl13 0 73.5f
 xrwl_load12 0 rwl12 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire12 rwl12 0 15f
+crwl12_wire rwl12 0 73.5f
 xrwl_load11 0 rwl11 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire11 rwl11 0 15f
+crwl11_wire rwl11 0 73.5f
 xrwl_load10 0 rwl10 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire10 rwl10 0 15f
+crwl10_wire rwl10 0 73.5f
 xrwl_load9 0 rwl9 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire9 rwl9 0 15f
+crwl9_wire rwl9 0 73.5f
 xrwl_load8 0 rwl8 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire8 rwl8 0 15f
+crwl8_wire rwl8 0 73.5f
 xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire7 rwl7 0 15f
+crwl7_wire rwl7 0 73.5f
 xrwl_load6 0 rwl6 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire6 rwl6 0 15f
+crwl6_wire rwl6 0 73.5f
 xrwl_load5 0 rwl5 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire5 rwl5 0 15f
+crwl5_wire rwl5 0 73.5f
 xrwl_load4 0 rwl4 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire4 rwl4 0 15f
+crwl4_wire rwl4 0 73.5f
 xrwl_load3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire3 rwl3 0 15f
+crwl3_wire rwl3 0 73.5f
 xrwl_load2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire2 rwl2 0 15f
+crwl2_wire rwl2 0 73.5f
 xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire1 rwl1 0 15f
+crwl1_wire rwl1 0 73.5f
 xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl_wire0 rwl0 0 15f
-* write word lines: 15 write gates w=0.3u l=1u, 1 fF of wire a column
+crwl0_wire rwl0 0 73.5f
+* write word lines: 15 write gates w=0.3u l=1u and the extracted wiring of 15 columns
 xwwl_load15 0 wwl15 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire15 wwl15 0 15f
+cwwl15_wire wwl15 0 129.0f
 xwwl_load14 0 wwl14 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire14 wwl14 0 15f
+cwwl14_wire wwl14 0 129.0f
 xwwl_load13 0 wwl13 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire13 wwl13 0 15f
+cwwl13_wire wwl13 0 129.0f
 xwwl_load12 0 wwl12 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire12 wwl12 0 15f
+cwwl12_wire wwl12 0 129.0f
 xwwl_load11 0 wwl11 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire11 wwl11 0 15f
+cwwl11_wire wwl11 0 129.0f
 xwwl_load10 0 wwl10 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire10 wwl10 0 15f
+cwwl10_wire wwl10 0 129.0f
 xwwl_load9 0 wwl9 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire9 wwl9 0 15f
+cwwl9_wire wwl9 0 129.0f
 xwwl_load8 0 wwl8 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire8 wwl8 0 15f
+cwwl8_wire wwl8 0 129.0f
 xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire7 wwl7 0 15f
+cwwl7_wire wwl7 0 129.0f
 xwwl_load6 0 wwl6 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire6 wwl6 0 15f
+cwwl6_wire wwl6 0 129.0f
 xwwl_load5 0 wwl5 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire5 wwl5 0 15f
+cwwl5_wire wwl5 0 129.0f
 xwwl_load4 0 wwl4 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire4 wwl4 0 15f
+cwwl4_wire wwl4 0 129.0f
 xwwl_load3 0 wwl3 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire3 wwl3 0 15f
+cwwl3_wire wwl3 0 129.0f
 xwwl_load2 0 wwl2 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire2 wwl2 0 15f
+cwwl2_wire wwl2 0 129.0f
 xwwl_load1 0 wwl1 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire1 wwl1 0 15f
+cwwl1_wire wwl1 0 129.0f
 xwwl_load0 0 wwl0 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl_wire0 wwl0 0 15f
-* WE: latch pass gate, inverter and keeper of 15 write drivers (0.95u n, 0.6u p each)
-xwe_load_n 0 we 0 0 sg13_lv_nmos w=14.25u l=0.13u
-xwe_load_p vdd we vdd vdd sg13_lv_pmos w=9u l=0.13u
-cwe_wire we 0 15f
-* WEN: data gates of 15 write drivers (0.7u n, 0.5u p each)
+cwwl0_wire wwl0 0 129.0f
+* WE: latch pass gates, inverter and keeper of 15 write drivers
+xwe_load_n 0 we 0 0 sg13_lv_nmos w=12u l=0.13u
+xwe_load_p vdd we vdd vdd sg13_lv_pmos w=18u l=0.13u
+cwe_wire we 0 103.5f
+* WEN: data gates of 15 write drivers
 xwen_load_n 0 wen 0 0 sg13_lv_nmos w=10.5u l=0.13u
 xwen_load_p vdd wen vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-cwen_wire wen 0 15f
-* PRE_N: release inverters of 15 precharges (0.3u p, 0.15u n each); their devices are below
+cwen_wire wen 0 72.0f
+* PRE_N: release inverters of 15 precharges; their precharge devices are below
 xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
-cpre_wire pre_n 0 15f
-* SAE_INT: 15 latch tails and strobe feet (22.4u n each), resets and compensators
-xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u l=0.13u
+cpre_n_wire pre_n 0 64.5f
+* SAE_INT: 15 latch tails, strobe feet and resets, the compensators, and the extracted wiring
+xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u l=0.13u
 xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=36u l=0.13u
 xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
-csae_wire sae_int 0 30f
-* CAL: half-step drivers of 15 latches (0.15u n, 0.3u p each), 1 fF of wire a column
+csae_int_wire sae_int 0 984.0f
+* CAL: half-step drivers of 15 latches
 xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
 xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-ccal_wire cal 0 15f
-* SHORT: short drivers of 15 latches (0.3u n, 0.6u p each), 1 fF of wire a column
+ccal_wire cal 0 51.0f
+* SHORT: short drivers of 15 latches
 xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=9u l=0.13u
 xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=9u l=0.13u
-cshort_wire short 0 15f
+cshort_wire short 0 112.5f
 * The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,
 * so the reference settles and kicks as in the macro. Their precharges hold them between strobes.
 xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w=4.5u l=0.13u
@@ -219,7 +220,7 @@ xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w=2.25u l=1u
 xvref_local 0 vref_others 0 0 sg13_lv_nmos w=52.5u l=0.9u
 xvref_input 0 vref_others 0 0 sg13_lv_nmos w=60u l=0.13u
 xvref_comp 0 vref_others 0 0 sg13_lv_nmos w=16.5u l=0.25u
-cvref_wire vref 0 30f
+cvref_wire vref 0 103.5f
 
 * Q and BUSY into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}
@@ -232,7 +233,7 @@ set num_threads=1
 * The column form finishes at ss_cold with it.
 option klu reltol=1e-3
 set xtrtol=7
-save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref)
+save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref) v(xcolumn.xlatch.inn_local)
 tran 20p 460.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
@@ -264,6 +265,26 @@ meas tran one_start when v(rwl7)=$&half rise=1
 meas tran one_end when v(q0)=$&half rise=1 from=$&one_start
 meas tran zero_start when v(rwl7)=$&half rise=2
 meas tran zero_end when v(q0)=$&half fall=1 from=$&zero_start
+* A zero read right after a read of a one: the input difference at the latch, and the reference
+* node against the VREF pin, 50 ps before the strobe starts to kick both inputs.
+let tenth = vecmax(v(vdd))/10
+let zero_strobe = -1
+meas tran zero_strobe when v(sae_int)=$&tenth rise=1 from=$&zero_start
+let missing = missing + (zero_strobe lt -0.5)
+let before_zero_strobe = zero_strobe - 50p
+let zero_bitline = -1
+meas tran zero_bitline find v(xcolumn.rbl) at=$&before_zero_strobe
+let missing = missing + (zero_bitline lt -0.5)
+let zero_reference = -1
+meas tran zero_reference find v(xcolumn.xlatch.inn_local) at=$&before_zero_strobe
+let missing = missing + (zero_reference lt -0.5)
+let zero_pin = -1
+meas tran zero_pin find v(vref) at=$&before_zero_strobe
+let missing = missing + (zero_pin lt -0.5)
+let zero_margin_mv = (zero_bitline - zero_reference)*1e3
+let reference_after_one_mv = abs(zero_reference - zero_pin)*1e3
+echo "zero_margin_mv = $&zero_margin_mv"
+echo "reference_after_one_mv = $&reference_after_one_mv"
 let access_one_ns = (one_end - one_start)*1e9
 let access_zero_ns = (zero_end - zero_start)*1e9
 let t_access_ns = access_one_ns

@@ -1,12 +1,12 @@
 * typed out by benches/make_cosim_wrapper.py; edit that, not this file
 .subckt cal_sequencer VDD VSS CLK RST_N Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
-+ CAL SHORT SAE_CAL TRIM79 TRIM78 TRIM77 TRIM76 TRIM75 TRIM74 TRIM73 TRIM72 TRIM71 TRIM70 TRIM69
-+ TRIM68 TRIM67 TRIM66 TRIM65 TRIM64 TRIM63 TRIM62 TRIM61 TRIM60 TRIM59 TRIM58 TRIM57 TRIM56
-+ TRIM55 TRIM54 TRIM53 TRIM52 TRIM51 TRIM50 TRIM49 TRIM48 TRIM47 TRIM46 TRIM45 TRIM44 TRIM43
-+ TRIM42 TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 TRIM34 TRIM33 TRIM32 TRIM31 TRIM30
-+ TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17
-+ TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3
-+ TRIM2 TRIM1 TRIM0 BUSY
++ CAL SHORT SAE_CAL PRECHARGE TRIM79 TRIM78 TRIM77 TRIM76 TRIM75 TRIM74 TRIM73 TRIM72 TRIM71
++ TRIM70 TRIM69 TRIM68 TRIM67 TRIM66 TRIM65 TRIM64 TRIM63 TRIM62 TRIM61 TRIM60 TRIM59 TRIM58
++ TRIM57 TRIM56 TRIM55 TRIM54 TRIM53 TRIM52 TRIM51 TRIM50 TRIM49 TRIM48 TRIM47 TRIM46 TRIM45
++ TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 TRIM34 TRIM33 TRIM32
++ TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19
++ TRIM18 TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BUSY
 
 * input buffers
 xclk_buffer clk_buffered CLK VDD VSS sg13g2_buf_1  $ one bridge input
@@ -38,54 +38,56 @@ ainput [ clk_buffered rst_n_buffered q15_buffered q14_buffered q13_buffered q12_
 asequencer [ clk_digital_in rst_n_digital_in q15_digital_in q14_digital_in q13_digital_in
 + q12_digital_in q11_digital_in q10_digital_in q9_digital_in q8_digital_in q7_digital_in
 + q6_digital_in q5_digital_in q4_digital_in q3_digital_in q2_digital_in q1_digital_in
-+ q0_digital_in ] [ cal_digital short_digital sae_cal_digital trim79_digital trim78_digital
-+ trim77_digital trim76_digital trim75_digital trim74_digital trim73_digital trim72_digital
-+ trim71_digital trim70_digital trim69_digital trim68_digital trim67_digital trim66_digital
-+ trim65_digital trim64_digital trim63_digital trim62_digital trim61_digital trim60_digital
-+ trim59_digital trim58_digital trim57_digital trim56_digital trim55_digital trim54_digital
-+ trim53_digital trim52_digital trim51_digital trim50_digital trim49_digital trim48_digital
-+ trim47_digital trim46_digital trim45_digital trim44_digital trim43_digital trim42_digital
-+ trim41_digital trim40_digital trim39_digital trim38_digital trim37_digital trim36_digital
-+ trim35_digital trim34_digital trim33_digital trim32_digital trim31_digital trim30_digital
-+ trim29_digital trim28_digital trim27_digital trim26_digital trim25_digital trim24_digital
-+ trim23_digital trim22_digital trim21_digital trim20_digital trim19_digital trim18_digital
-+ trim17_digital trim16_digital trim15_digital trim14_digital trim13_digital trim12_digital
-+ trim11_digital trim10_digital trim9_digital trim8_digital trim7_digital trim6_digital
-+ trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital
-+ busy_digital ] sequencer
-aoutput [ cal_digital short_digital sae_cal_digital trim79_digital trim78_digital trim77_digital
-+ trim76_digital trim75_digital trim74_digital trim73_digital trim72_digital trim71_digital
-+ trim70_digital trim69_digital trim68_digital trim67_digital trim66_digital trim65_digital
-+ trim64_digital trim63_digital trim62_digital trim61_digital trim60_digital trim59_digital
-+ trim58_digital trim57_digital trim56_digital trim55_digital trim54_digital trim53_digital
-+ trim52_digital trim51_digital trim50_digital trim49_digital trim48_digital trim47_digital
-+ trim46_digital trim45_digital trim44_digital trim43_digital trim42_digital trim41_digital
-+ trim40_digital trim39_digital trim38_digital trim37_digital trim36_digital trim35_digital
-+ trim34_digital trim33_digital trim32_digital trim31_digital trim30_digital trim29_digital
-+ trim28_digital trim27_digital trim26_digital trim25_digital trim24_digital trim23_digital
-+ trim22_digital trim21_digital trim20_digital trim19_digital trim18_digital trim17_digital
-+ trim16_digital trim15_digital trim14_digital trim13_digital trim12_digital trim11_digital
-+ trim10_digital trim9_digital trim8_digital trim7_digital trim6_digital trim5_digital
-+ trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital busy_digital ] [
-+ cal_bridge short_bridge sae_cal_bridge trim79_bridge trim78_bridge trim77_bridge trim76_bridge
-+ trim75_bridge trim74_bridge trim73_bridge trim72_bridge trim71_bridge trim70_bridge
-+ trim69_bridge trim68_bridge trim67_bridge trim66_bridge trim65_bridge trim64_bridge
-+ trim63_bridge trim62_bridge trim61_bridge trim60_bridge trim59_bridge trim58_bridge
-+ trim57_bridge trim56_bridge trim55_bridge trim54_bridge trim53_bridge trim52_bridge
-+ trim51_bridge trim50_bridge trim49_bridge trim48_bridge trim47_bridge trim46_bridge
-+ trim45_bridge trim44_bridge trim43_bridge trim42_bridge trim41_bridge trim40_bridge
-+ trim39_bridge trim38_bridge trim37_bridge trim36_bridge trim35_bridge trim34_bridge
-+ trim33_bridge trim32_bridge trim31_bridge trim30_bridge trim29_bridge trim28_bridge
-+ trim27_bridge trim26_bridge trim25_bridge trim24_bridge trim23_bridge trim22_bridge
-+ trim21_bridge trim20_bridge trim19_bridge trim18_bridge trim17_bridge trim16_bridge
-+ trim15_bridge trim14_bridge trim13_bridge trim12_bridge trim11_bridge trim10_bridge
-+ trim9_bridge trim8_bridge trim7_bridge trim6_bridge trim5_bridge trim4_bridge trim3_bridge
-+ trim2_bridge trim1_bridge trim0_bridge busy_bridge ] output_bridge
++ q0_digital_in ] [ cal_digital short_digital sae_cal_digital precharge_digital trim79_digital
++ trim78_digital trim77_digital trim76_digital trim75_digital trim74_digital trim73_digital
++ trim72_digital trim71_digital trim70_digital trim69_digital trim68_digital trim67_digital
++ trim66_digital trim65_digital trim64_digital trim63_digital trim62_digital trim61_digital
++ trim60_digital trim59_digital trim58_digital trim57_digital trim56_digital trim55_digital
++ trim54_digital trim53_digital trim52_digital trim51_digital trim50_digital trim49_digital
++ trim48_digital trim47_digital trim46_digital trim45_digital trim44_digital trim43_digital
++ trim42_digital trim41_digital trim40_digital trim39_digital trim38_digital trim37_digital
++ trim36_digital trim35_digital trim34_digital trim33_digital trim32_digital trim31_digital
++ trim30_digital trim29_digital trim28_digital trim27_digital trim26_digital trim25_digital
++ trim24_digital trim23_digital trim22_digital trim21_digital trim20_digital trim19_digital
++ trim18_digital trim17_digital trim16_digital trim15_digital trim14_digital trim13_digital
++ trim12_digital trim11_digital trim10_digital trim9_digital trim8_digital trim7_digital
++ trim6_digital trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital
++ trim0_digital busy_digital ] sequencer
+aoutput [ cal_digital short_digital sae_cal_digital precharge_digital trim79_digital
++ trim78_digital trim77_digital trim76_digital trim75_digital trim74_digital trim73_digital
++ trim72_digital trim71_digital trim70_digital trim69_digital trim68_digital trim67_digital
++ trim66_digital trim65_digital trim64_digital trim63_digital trim62_digital trim61_digital
++ trim60_digital trim59_digital trim58_digital trim57_digital trim56_digital trim55_digital
++ trim54_digital trim53_digital trim52_digital trim51_digital trim50_digital trim49_digital
++ trim48_digital trim47_digital trim46_digital trim45_digital trim44_digital trim43_digital
++ trim42_digital trim41_digital trim40_digital trim39_digital trim38_digital trim37_digital
++ trim36_digital trim35_digital trim34_digital trim33_digital trim32_digital trim31_digital
++ trim30_digital trim29_digital trim28_digital trim27_digital trim26_digital trim25_digital
++ trim24_digital trim23_digital trim22_digital trim21_digital trim20_digital trim19_digital
++ trim18_digital trim17_digital trim16_digital trim15_digital trim14_digital trim13_digital
++ trim12_digital trim11_digital trim10_digital trim9_digital trim8_digital trim7_digital
++ trim6_digital trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital
++ trim0_digital busy_digital ] [ cal_bridge short_bridge sae_cal_bridge precharge_bridge
++ trim79_bridge trim78_bridge trim77_bridge trim76_bridge trim75_bridge trim74_bridge
++ trim73_bridge trim72_bridge trim71_bridge trim70_bridge trim69_bridge trim68_bridge
++ trim67_bridge trim66_bridge trim65_bridge trim64_bridge trim63_bridge trim62_bridge
++ trim61_bridge trim60_bridge trim59_bridge trim58_bridge trim57_bridge trim56_bridge
++ trim55_bridge trim54_bridge trim53_bridge trim52_bridge trim51_bridge trim50_bridge
++ trim49_bridge trim48_bridge trim47_bridge trim46_bridge trim45_bridge trim44_bridge
++ trim43_bridge trim42_bridge trim41_bridge trim40_bridge trim39_bridge trim38_bridge
++ trim37_bridge trim36_bridge trim35_bridge trim34_bridge trim33_bridge trim32_bridge
++ trim31_bridge trim30_bridge trim29_bridge trim28_bridge trim27_bridge trim26_bridge
++ trim25_bridge trim24_bridge trim23_bridge trim22_bridge trim21_bridge trim20_bridge
++ trim19_bridge trim18_bridge trim17_bridge trim16_bridge trim15_bridge trim14_bridge
++ trim13_bridge trim12_bridge trim11_bridge trim10_bridge trim9_bridge trim8_bridge trim7_bridge
++ trim6_bridge trim5_bridge trim4_bridge trim3_bridge trim2_bridge trim1_bridge trim0_bridge
++ busy_bridge ] output_bridge
 
 * output buffers
 xcal_buffer CAL cal_bridge VDD VSS sg13g2_buf_4  $ 16 latches
 xshort_buffer SHORT short_bridge VDD VSS sg13g2_buf_4  $ 16 latches
 xsae_cal_buffer SAE_CAL sae_cal_bridge VDD VSS sg13g2_buf_1  $ one decoder gate
+xprecharge_buffer PRECHARGE precharge_bridge VDD VSS sg13g2_buf_1  $ one decoder gate
 xtrim79_buffer TRIM79 trim79_bridge VDD VSS sg13g2_buf_1  $ trim gates of one column
 xtrim78_buffer TRIM78 trim78_bridge VDD VSS sg13g2_buf_1  $ trim gates of one column
 xtrim77_buffer TRIM77 trim77_bridge VDD VSS sg13g2_buf_1  $ trim gates of one column

@@ -11,6 +11,7 @@ module cal_sequencer_cosim (
     output        CAL,
     output        SHORT,
     output        SAE_CAL,
+    output        PRECHARGE,
     output [4:0]  CODE15, CODE14, CODE13, CODE12, CODE11, CODE10, CODE9, CODE8,
     output [4:0]  CODE7, CODE6, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0,
     output        BUSY
@@ -29,6 +30,7 @@ module cal_sequencer_cosim (
         .CAL    (CAL),
         .SHORT  (SHORT),
         .SAE_CAL(SAE_CAL),
+        .PRECHARGE(PRECHARGE),
         .TRIM   ({CODE15, CODE14, CODE13, CODE12, CODE11, CODE10, CODE9, CODE8,
                   CODE7, CODE6, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0}),
         .BUSY   (BUSY)

@@ -1,13 +1,13 @@
-calibration: a known offset on each latch, codes at each column's own trim inputs
+calibration from power-up: every read bit line at VSS as reset is released, a known offset on each latch, codes at each column's own trim inputs
 * typed out by benches/make_benches.py from benches/host.py; edit those, not this deck
 .include $ROOT/cells/gc_macro.spice
 .include $ROOT/benches/cal_sequencer_cosim.spice
 
-* supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling
-vvdd vdd_source 0 pwl(0 0 1.0n 0 11.0n {vdd})
+* supplies already up, as after slow ramps of VDDH then VDD, through 0.5 ohm with 100 pF of decoupling
+vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.5
 cvdd vdd 0 100p
-vvddh vddh_source 0 pwl(0 0 1.0n 0 11.0n {vddh})
+vvddh vddh_source 0 {vddh}
 rvddh vddh_source vddh 0.5
 cvddh vddh 0 100p
 
@@ -18,7 +18,7 @@ rvref vref_source vref 500
 * sequencer clock and reset
 vclk clk_source 0 pulse(0 {vdd} 5.0n 0.1n 0.1n 4.9n 10.0n)
 rclk clk_source clk 100
-vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
+vrst rst_source 0 pwl(0 0 2.0n 0 2.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
@@ -92,13 +92,36 @@ xload14 load14 q14 vdd_load 0 sg13g2_buf_1
 xload15 load15 q15 vdd_load 0 sg13g2_buf_1
 xloadbusy loadbusy busy vdd_load 0 sg13g2_buf_1
 
+* Tie every node to ground through 1 Tohm and start from gmin stepping, or the operating point with
+* the supplies up finds no solution at ss_cold with the storage nodes floating.
+.option rshunt=1e12
+.option noopiter
+
+* read bit lines at VSS as reset is released
+.ic v(xdut.xcore.xcolumn0.rbl)=0
+.ic v(xdut.xcore.xcolumn1.rbl)=0
+.ic v(xdut.xcore.xcolumn2.rbl)=0
+.ic v(xdut.xcore.xcolumn3.rbl)=0
+.ic v(xdut.xcore.xcolumn4.rbl)=0
+.ic v(xdut.xcore.xcolumn5.rbl)=0
+.ic v(xdut.xcore.xcolumn6.rbl)=0
+.ic v(xdut.xcore.xcolumn7.rbl)=0
+.ic v(xdut.xcore.xcolumn8.rbl)=0
+.ic v(xdut.xcore.xcolumn9.rbl)=0
+.ic v(xdut.xcore.xcolumn10.rbl)=0
+.ic v(xdut.xcore.xcolumn11.rbl)=0
+.ic v(xdut.xcore.xcolumn12.rbl)=0
+.ic v(xdut.xcore.xcolumn13.rbl)=0
+.ic v(xdut.xcore.xcolumn14.rbl)=0
+.ic v(xdut.xcore.xcolumn15.rbl)=0
+
 .control
 set num_threads=1
 * KLU runs the macro about five times faster than Sparse. Default reltol and trtol
 * halve the time again, with reads judged against 12 mV or more of margin.
 option klu reltol=1e-3
 set xtrtol=7
-save v(vdd) v(busy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(vdd) v(busy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.short) v(vref) v(xdut.xcore.xcolumn0.rbl) v(xdut.xcore.xcolumn0.xlatch.inn_local) v(xdut.xcore.xcolumn1.rbl) v(xdut.xcore.xcolumn1.xlatch.inn_local) v(xdut.xcore.xcolumn2.rbl) v(xdut.xcore.xcolumn2.xlatch.inn_local) v(xdut.xcore.xcolumn3.rbl) v(xdut.xcore.xcolumn3.xlatch.inn_local) v(xdut.xcore.xcolumn4.rbl) v(xdut.xcore.xcolumn4.xlatch.inn_local) v(xdut.xcore.xcolumn5.rbl) v(xdut.xcore.xcolumn5.xlatch.inn_local) v(xdut.xcore.xcolumn6.rbl) v(xdut.xcore.xcolumn6.xlatch.inn_local) v(xdut.xcore.xcolumn7.rbl) v(xdut.xcore.xcolumn7.xlatch.inn_local) v(xdut.xcore.xcolumn8.rbl) v(xdut.xcore.xcolumn8.xlatch.inn_local) v(xdut.xcore.xcolumn9.rbl) v(xdut.xcore.xcolumn9.xlatch.inn_local) v(xdut.xcore.xcolumn10.rbl) v(xdut.xcore.xcolumn10.xlatch.inn_local) v(xdut.xcore.xcolumn11.rbl) v(xdut.xcore.xcolumn11.xlatch.inn_local) v(xdut.xcore.xcolumn12.rbl) v(xdut.xcore.xcolumn12.xlatch.inn_local) v(xdut.xcore.xcolumn13.rbl) v(xdut.xcore.xcolumn13.xlatch.inn_local) v(xdut.xcore.xcolumn14.rbl) v(xdut.xcore.xcolumn14.xlatch.inn_local) v(xdut.xcore.xcolumn15.rbl) v(xdut.xcore.xcolumn15.xlatch.inn_local)
 * known offset on each latch
 alter @n.xdut.xcore.xcolumn0.xlatch.xinp.nsg13_lv_nmos[delvto] = -0.0225
 alter @n.xdut.xcore.xcolumn1.xlatch.xinp.nsg13_lv_nmos[delvto] = -0.0195
@@ -117,7 +140,7 @@ alter @n.xdut.xcore.xcolumn13.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0165
 alter @n.xdut.xcore.xcolumn14.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0195
 alter @n.xdut.xcore.xcolumn15.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0225
 save v(xdut.xcore.xcolumn0.xlatch.trim_gate0) v(xdut.xcore.xcolumn0.xlatch.trim_gate1) v(xdut.xcore.xcolumn0.xlatch.trim_gate2) v(xdut.xcore.xcolumn0.xlatch.trim_gate3) v(xdut.xcore.xcolumn0.xlatch.trim_gate4) v(xdut.xcore.xcolumn1.xlatch.trim_gate0) v(xdut.xcore.xcolumn1.xlatch.trim_gate1) v(xdut.xcore.xcolumn1.xlatch.trim_gate2) v(xdut.xcore.xcolumn1.xlatch.trim_gate3) v(xdut.xcore.xcolumn1.xlatch.trim_gate4) v(xdut.xcore.xcolumn2.xlatch.trim_gate0) v(xdut.xcore.xcolumn2.xlatch.trim_gate1) v(xdut.xcore.xcolumn2.xlatch.trim_gate2) v(xdut.xcore.xcolumn2.xlatch.trim_gate3) v(xdut.xcore.xcolumn2.xlatch.trim_gate4) v(xdut.xcore.xcolumn3.xlatch.trim_gate0) v(xdut.xcore.xcolumn3.xlatch.trim_gate1) v(xdut.xcore.xcolumn3.xlatch.trim_gate2) v(xdut.xcore.xcolumn3.xlatch.trim_gate3) v(xdut.xcore.xcolumn3.xlatch.trim_gate4) v(xdut.xcore.xcolumn4.xlatch.trim_gate0) v(xdut.xcore.xcolumn4.xlatch.trim_gate1) v(xdut.xcore.xcolumn4.xlatch.trim_gate2) v(xdut.xcore.xcolumn4.xlatch.trim_gate3) v(xdut.xcore.xcolumn4.xlatch.trim_gate4) v(xdut.xcore.xcolumn5.xlatch.trim_gate0) v(xdut.xcore.xcolumn5.xlatch.trim_gate1) v(xdut.xcore.xcolumn5.xlatch.trim_gate2) v(xdut.xcore.xcolumn5.xlatch.trim_gate3) v(xdut.xcore.xcolumn5.xlatch.trim_gate4) v(xdut.xcore.xcolumn6.xlatch.trim_gate0) v(xdut.xcore.xcolumn6.xlatch.trim_gate1) v(xdut.xcore.xcolumn6.xlatch.trim_gate2) v(xdut.xcore.xcolumn6.xlatch.trim_gate3) v(xdut.xcore.xcolumn6.xlatch.trim_gate4) v(xdut.xcore.xcolumn7.xlatch.trim_gate0) v(xdut.xcore.xcolumn7.xlatch.trim_gate1) v(xdut.xcore.xcolumn7.xlatch.trim_gate2) v(xdut.xcore.xcolumn7.xlatch.trim_gate3) v(xdut.xcore.xcolumn7.xlatch.trim_gate4) v(xdut.xcore.xcolumn8.xlatch.trim_gate0) v(xdut.xcore.xcolumn8.xlatch.trim_gate1) v(xdut.xcore.xcolumn8.xlatch.trim_gate2) v(xdut.xcore.xcolumn8.xlatch.trim_gate3) v(xdut.xcore.xcolumn8.xlatch.trim_gate4) v(xdut.xcore.xcolumn9.xlatch.trim_gate0) v(xdut.xcore.xcolumn9.xlatch.trim_gate1) v(xdut.xcore.xcolumn9.xlatch.trim_gate2) v(xdut.xcore.xcolumn9.xlatch.trim_gate3) v(xdut.xcore.xcolumn9.xlatch.trim_gate4) v(xdut.xcore.xcolumn10.xlatch.trim_gate0) v(xdut.xcore.xcolumn10.xlatch.trim_gate1) v(xdut.xcore.xcolumn10.xlatch.trim_gate2) v(xdut.xcore.xcolumn10.xlatch.trim_gate3) v(xdut.xcore.xcolumn10.xlatch.trim_gate4) v(xdut.xcore.xcolumn11.xlatch.trim_gate0) v(xdut.xcore.xcolumn11.xlatch.trim_gate1) v(xdut.xcore.xcolumn11.xlatch.trim_gate2) v(xdut.xcore.xcolumn11.xlatch.trim_gate3) v(xdut.xcore.xcolumn11.xlatch.trim_gate4) v(xdut.xcore.xcolumn12.xlatch.trim_gate0) v(xdut.xcore.xcolumn12.xlatch.trim_gate1) v(xdut.xcore.xcolumn12.xlatch.trim_gate2) v(xdut.xcore.xcolumn12.xlatch.trim_gate3) v(xdut.xcore.xcolumn12.xlatch.trim_gate4) v(xdut.xcore.xcolumn13.xlatch.trim_gate0) v(xdut.xcore.xcolumn13.xlatch.trim_gate1) v(xdut.xcore.xcolumn13.xlatch.trim_gate2) v(xdut.xcore.xcolumn13.xlatch.trim_gate3) v(xdut.xcore.xcolumn13.xlatch.trim_gate4) v(xdut.xcore.xcolumn14.xlatch.trim_gate0) v(xdut.xcore.xcolumn14.xlatch.trim_gate1) v(xdut.xcore.xcolumn14.xlatch.trim_gate2) v(xdut.xcore.xcolumn14.xlatch.trim_gate3) v(xdut.xcore.xcolumn14.xlatch.trim_gate4) v(xdut.xcore.xcolumn15.xlatch.trim_gate0) v(xdut.xcore.xcolumn15.xlatch.trim_gate1) v(xdut.xcore.xcolumn15.xlatch.trim_gate2) v(xdut.xcore.xcolumn15.xlatch.trim_gate3) v(xdut.xcore.xcolumn15.xlatch.trim_gate4)
-tran 20p 225.0n 0 0.5n
+tran 20p 190.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 let trim_code_0 = 1*(v(xdut.xcore.xcolumn0.xlatch.trim_gate0)[length(time)-1] gt half) + 2*(v(xdut.xcore.xcolumn0.xlatch.trim_gate1)[length(time)-1] gt half) + 4*(v(xdut.xcore.xcolumn0.xlatch.trim_gate2)[length(time)-1] gt half) + 8*(v(xdut.xcore.xcolumn0.xlatch.trim_gate3)[length(time)-1] gt half) + 16*(v(xdut.xcore.xcolumn0.xlatch.trim_gate4)[length(time)-1] gt half)
 echo "trim_code_0 = $&trim_code_0"
@@ -155,5 +178,81 @@ meas tran busy_fall when v(busy)=$&half fall=1
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let missing = 0
+let high_supply = vecmax(v(vdd))*0.9
+meas tran first_open when v(xdut.short)=$&high_supply fall=1
+let before_open = first_open - 100p
+meas tran pin find v(vref) at=$&before_open
+let bitline_error = 0
+let reference_error = 0
+meas tran bitline0 find v(xdut.xcore.xcolumn0.rbl) at=$&before_open
+meas tran reference0 find v(xdut.xcore.xcolumn0.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline0 - pin))
+let reference_error = max(reference_error, abs(reference0 - pin))
+meas tran bitline1 find v(xdut.xcore.xcolumn1.rbl) at=$&before_open
+meas tran reference1 find v(xdut.xcore.xcolumn1.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline1 - pin))
+let reference_error = max(reference_error, abs(reference1 - pin))
+meas tran bitline2 find v(xdut.xcore.xcolumn2.rbl) at=$&before_open
+meas tran reference2 find v(xdut.xcore.xcolumn2.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline2 - pin))
+let reference_error = max(reference_error, abs(reference2 - pin))
+meas tran bitline3 find v(xdut.xcore.xcolumn3.rbl) at=$&before_open
+meas tran reference3 find v(xdut.xcore.xcolumn3.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline3 - pin))
+let reference_error = max(reference_error, abs(reference3 - pin))
+meas tran bitline4 find v(xdut.xcore.xcolumn4.rbl) at=$&before_open
+meas tran reference4 find v(xdut.xcore.xcolumn4.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline4 - pin))
+let reference_error = max(reference_error, abs(reference4 - pin))
+meas tran bitline5 find v(xdut.xcore.xcolumn5.rbl) at=$&before_open
+meas tran reference5 find v(xdut.xcore.xcolumn5.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline5 - pin))
+let reference_error = max(reference_error, abs(reference5 - pin))
+meas tran bitline6 find v(xdut.xcore.xcolumn6.rbl) at=$&before_open
+meas tran reference6 find v(xdut.xcore.xcolumn6.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline6 - pin))
+let reference_error = max(reference_error, abs(reference6 - pin))
+meas tran bitline7 find v(xdut.xcore.xcolumn7.rbl) at=$&before_open
+meas tran reference7 find v(xdut.xcore.xcolumn7.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline7 - pin))
+let reference_error = max(reference_error, abs(reference7 - pin))
+meas tran bitline8 find v(xdut.xcore.xcolumn8.rbl) at=$&before_open
+meas tran reference8 find v(xdut.xcore.xcolumn8.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline8 - pin))
+let reference_error = max(reference_error, abs(reference8 - pin))
+meas tran bitline9 find v(xdut.xcore.xcolumn9.rbl) at=$&before_open
+meas tran reference9 find v(xdut.xcore.xcolumn9.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline9 - pin))
+let reference_error = max(reference_error, abs(reference9 - pin))
+meas tran bitline10 find v(xdut.xcore.xcolumn10.rbl) at=$&before_open
+meas tran reference10 find v(xdut.xcore.xcolumn10.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline10 - pin))
+let reference_error = max(reference_error, abs(reference10 - pin))
+meas tran bitline11 find v(xdut.xcore.xcolumn11.rbl) at=$&before_open
+meas tran reference11 find v(xdut.xcore.xcolumn11.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline11 - pin))
+let reference_error = max(reference_error, abs(reference11 - pin))
+meas tran bitline12 find v(xdut.xcore.xcolumn12.rbl) at=$&before_open
+meas tran reference12 find v(xdut.xcore.xcolumn12.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline12 - pin))
+let reference_error = max(reference_error, abs(reference12 - pin))
+meas tran bitline13 find v(xdut.xcore.xcolumn13.rbl) at=$&before_open
+meas tran reference13 find v(xdut.xcore.xcolumn13.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline13 - pin))
+let reference_error = max(reference_error, abs(reference13 - pin))
+meas tran bitline14 find v(xdut.xcore.xcolumn14.rbl) at=$&before_open
+meas tran reference14 find v(xdut.xcore.xcolumn14.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline14 - pin))
+let reference_error = max(reference_error, abs(reference14 - pin))
+meas tran bitline15 find v(xdut.xcore.xcolumn15.rbl) at=$&before_open
+meas tran reference15 find v(xdut.xcore.xcolumn15.xlatch.inn_local) at=$&before_open
+let bitline_error = max(bitline_error, abs(bitline15 - pin))
+let reference_error = max(reference_error, abs(reference15 - pin))
+let first_open_ns = first_open*1e9
+let bitline_error_mv = bitline_error*1e3
+let reference_error_mv = reference_error*1e3
+echo "first_open_ns = $&first_open_ns"
+echo "bitline_error_mv = $&bitline_error_mv"
+echo "reference_error_mv = $&reference_error_mv"
 .endc
 .end

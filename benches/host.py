@@ -13,6 +13,7 @@ BITS = 16
 RAMP_START_NS = 1.0
 RAMP_NS = 10.0
 RESET_RELEASE_NS = 42.0
+POWERED_RELEASE_NS = 2.0
 CLOCK_PHASE_NS = 5.0
 VREF_OFFSET_MV = 60.0
 
@@ -151,7 +152,17 @@ def bus(prefix, count):
     return " ".join(f"{prefix}{i}" for i in range(count - 1, -1, -1))
 
 
-def supply_lines():
+def supply_lines(powered=False):
+    if powered:
+        return [
+            "* supplies already up, as after slow ramps of VDDH then VDD, through 0.5 ohm with 100 pF of decoupling",
+            "vvdd vdd_source 0 {vdd}",
+            "rvdd vdd_source vdd 0.5",
+            "cvdd vdd 0 100p",
+            "vvddh vddh_source 0 {vddh}",
+            "rvddh vddh_source vddh 0.5",
+            "cvddh vddh 0 100p",
+        ]
     return [
         "* supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling",
         f"vvdd vdd_source 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})",
@@ -167,8 +178,8 @@ def reference_lines(vref):
     return ["* reference from a 500 ohm source", f"vvref vref_source 0 pwl({vref.pwl()})", "rvref vref_source vref 500"]
 
 
-def reset_lines():
-    return [f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+def reset_lines(release_ns=RESET_RELEASE_NS):
+    return [f"vrst rst_source 0 pwl(0 0 {release_ns}n 0 {release_ns + EDGE_NS}n {{vdd}})",
             "rrst rst_source rst_n 100"]
 
 
@@ -184,15 +195,19 @@ def pin_sources(pins):
     return {name.lower(): wave.pwl() for name, wave in pins.items()}
 
 
-def host_lines(vref, clock_comment, clock_card, sources):
+def host_lines(vref, clock_comment, clock_card, sources, release_ns=RESET_RELEASE_NS):
     """Reference, sequencer clock and reset, and host pins, long cards wrapped."""
-    lines = [*reference_lines(vref), "", clock_comment, clock_card, "rclk clk_source clk 100", *reset_lines(), "",
+    lines = [*reference_lines(vref), "", clock_comment, clock_card, "rclk clk_source clk 100", *reset_lines(release_ns), "",
              *pin_lines(sources)]
     return [wrapped for line in lines for wrapped in wrap(line)]
 
 
-def netlist(program, sequencer_file, stop_ns=None):
-    """The deck's circuit part: supplies, clock, reset, host pins and loads."""
+def netlist(program, sequencer_file, stop_ns=None, powered=False):
+    """The deck's circuit part: supplies, clock, reset, host pins and loads.
+
+    A powered deck starts with the supplies up and releases reset at once, for a start from the
+    state that slow supply ramps leave.
+    """
     pins, vref = host_waveforms(program)
     stop_ns = stop_ns or program.stop_ns()
     lines = [
@@ -201,11 +216,12 @@ def netlist(program, sequencer_file, stop_ns=None):
         ".include $ROOT/cells/gc_macro.spice",
         f".include {sequencer_file}",
         "",
-        *supply_lines(),
+        *supply_lines(powered),
         "",
         *host_lines(vref, "* sequencer clock and reset",
                     f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
-                    f"{CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)", pin_sources(pins)),
+                    f"{CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)", pin_sources(pins),
+                    POWERED_RELEASE_NS if powered else RESET_RELEASE_NS),
         "",
         "* macro",
         f"xdut clk rst_n busy a3 a2 a1 a0 re we sae {bus('d', BITS).lower()} {bus('q', BITS).lower()} "

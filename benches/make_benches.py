@@ -5,15 +5,15 @@ from host import BITS, WORDS, Cycle, Program, checkerboard, netlist, read_checks
 
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
-PATTERN_START_NS = 300.0
-CALIBRATION_STOP_NS = 225.0
+PATTERN_START_NS = 180.0
+CALIBRATION_STOP_NS = 190.0
 
 
 def pattern_program():
-    program = Program("pattern: calibration, checkerboard and inverse on all bits", PATTERN_START_NS)
+    program = Program("pattern: calibration from power-up, checkerboard and inverse on all bits", PATTERN_START_NS)
 
     # host accesses during calibration must change nothing
-    for k, start in enumerate(range(60, 260, 20)):
+    for k, start in enumerate(range(20, 160, 20)):
         kind = "read" if k % 2 else "write"
         program.early.append((float(start), Cycle(kind, 3, 0xFFFF)))
 
@@ -26,8 +26,45 @@ def pattern_program():
 
 
 def calibration_program():
-    return Program("calibration: a known offset on each latch, codes at each column's own trim inputs",
-                   CALIBRATION_STOP_NS)
+    return Program("calibration from power-up: every read bit line at VSS as reset is released, a known offset on "
+                   "each latch, codes at each column's own trim inputs", CALIBRATION_STOP_NS)
+
+
+def power_up_state():
+    """Every read bit line at VSS, as a slow ramp leaves it with the precharge off."""
+    return ["* Tie every node to ground through 1 Tohm and start from gmin stepping, or the operating point with",
+            "* the supplies up finds no solution at ss_cold with the storage nodes floating.",
+            ".option rshunt=1e12",
+            ".option noopiter",
+            "",
+            "* read bit lines at VSS as reset is released",
+            *(f".ic v(xdut.xcore.xcolumn{column}.rbl)=0" for column in range(BITS))]
+
+
+def first_strobe_lines():
+    """Largest distance of a bit line and of a reference node from the VREF pin as the first short opens.
+
+    Take them 100 ps before SHORT starts to fall, because the switch's release and the strobe's kick move
+    both inputs soon after.
+    """
+    lines = ["let high_supply = vecmax(v(vdd))*0.9",
+             "meas tran first_open when v(xdut.short)=$&high_supply fall=1",
+             "let before_open = first_open - 100p",
+             "meas tran pin find v(vref) at=$&before_open",
+             "let bitline_error = 0",
+             "let reference_error = 0"]
+    for column in range(BITS):
+        node = f"xdut.xcore.xcolumn{column}"
+        lines += [f"meas tran bitline{column} find v({node}.rbl) at=$&before_open",
+                  f"meas tran reference{column} find v({node}.xlatch.inn_local) at=$&before_open",
+                  f"let bitline_error = max(bitline_error, abs(bitline{column} - pin))",
+                  f"let reference_error = max(reference_error, abs(reference{column} - pin))"]
+    return lines + ["let first_open_ns = first_open*1e9",
+                    "let bitline_error_mv = bitline_error*1e3",
+                    "let reference_error_mv = reference_error*1e3",
+                    'echo "first_open_ns = $&first_open_ns"',
+                    'echo "bitline_error_mv = $&bitline_error_mv"',
+                    'echo "reference_error_mv = $&reference_error_mv"']
 
 
 def read_control(program, stop_ns, extra_saves=(), reltol="1e-3"):
@@ -108,14 +145,19 @@ def calibration_control(program, stop_ns):
 
 def pattern_deck():
     program = pattern_program()
-    lines, stop_ns = netlist(program, COSIM)
-    return lines + [""] + offset_and_code_lines(pattern_control(program, stop_ns)) + [".end"]
+    lines, stop_ns = netlist(program, COSIM, powered=True)
+    return lines + ["", *power_up_state(), ""] + offset_and_code_lines(pattern_control(program, stop_ns)) + [".end"]
 
 
 def calibration_deck():
     program = calibration_program()
-    lines, stop_ns = netlist(program, COSIM)
-    return lines + [""] + offset_and_code_lines(calibration_control(program, stop_ns)) + [".end"]
+    lines, stop_ns = netlist(program, COSIM, powered=True)
+    saves = ["v(xdut.short)", "v(vref)"]
+    for column in range(BITS):
+        saves += [f"v(xdut.xcore.xcolumn{column}.rbl)", f"v(xdut.xcore.xcolumn{column}.xlatch.inn_local)"]
+    control, _ = read_control(program, stop_ns, extra_saves=saves)
+    control = offset_and_code_lines(control + first_strobe_lines() + [".endc"])
+    return lines + ["", *power_up_state(), ""] + control + [".end"]
 
 
 DECKS = {

@@ -47,45 +47,101 @@ def clock_waveform(stop_ns=CLOCK_STOP_NS):
     return clock
 
 
+# Wiring of one drawn column on each line that it shares with the others, in fF, from the extraction of
+# gc_column (every capacitor on the net, coupling included, taken to ground). tests/test_column_benches.py
+# holds these to the extraction that the build makes.
+COLUMN_WIRE_FF = {"SAE": 65.6, "RWL": 4.9, "WWL": 8.6, "VREF": 6.9, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
+                  "CAL": 3.4, "SHORT": 7.5}
+# gates of one column on the shared lines, in um, lv devices at l=0.13u unless named
+COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 2.4}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
+                   "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.3},
+                  "SHORT": {"n": 0.3, "p": 0.6}}
+
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+VALUE = re.compile(r"^([-+0-9.eE]+)([fpnu]?)$")
+
+
+def size(word):
+    match = VALUE.match(word)
+    if not match:
+        raise ValueError(f"cannot read the value {word!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
+    """Wiring (fF) and gate widths (um, by kind) on each shared line of an extracted gc_column."""
+    wiring = {net: 0.0 for net in nets}
+    gates = {net: {} for net in nets}
+    # one row stands for every word line
+    ends = {f"{net}5" if net in ("RWL", "WWL") else net: net for net in nets}
+    found = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        found = True
+        if words[0][0] in "Cc":
+            for node in words[1:3]:
+                if node in ends:
+                    wiring[ends[node]] += size(words[3]) * 1e15
+        elif words[0][0] in "Xx" and len(words) > 5 and words[2] in ends:
+            model = words[5]
+            kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "hv_n", "sg13_hv_pmos": "hv_p"}.get(model)
+            width = re.search(r"\bw=(\S+)", line)
+            if kind is None or width is None:
+                raise ValueError(f"cannot read the device {words[0]}")
+            net = ends[words[2]]
+            gates[net][kind] = gates[net].get(kind, 0.0) + size(width[1]) * 1e6
+    if not found:
+        raise ValueError("the netlist holds no element")
+    return wiring, gates
+
+
+def wire(net, node):
+    return f"c{node}_wire {node} 0 {OTHER_COLUMNS * COLUMN_WIRE_FF[net]:.1f}f"
+
+
 def other_column_loads():
-    """Gate area of the other fifteen columns on each shared line, lumped by width."""
+    """Gates of the other fifteen columns on each shared line, lumped by width, and their extracted wiring."""
     n = OTHER_COLUMNS
-    lines = ["* read word lines: 15 read-select gates w=1u l=0.13u, 1 fF of wire a column"]
+    gates = COLUMN_GATES_UM
+    lines = ["* read word lines: 15 read-select gates and the extracted wiring of 15 columns"]
     for row in range(WORDS - 1, -1, -1):
-        lines += [f"xrwl_load{row} 0 rwl{row} 0 0 sg13_lv_nmos w={n * 1.0:g}u l=0.13u",
-                  f"crwl_wire{row} rwl{row} 0 {n}f"]
-    lines.append("* write word lines: 15 write gates w=0.3u l=1u, 1 fF of wire a column")
+        lines += [f"xrwl_load{row} 0 rwl{row} 0 0 sg13_lv_nmos w={n * gates['RWL']['n']:g}u l=0.13u",
+                  wire("RWL", f"rwl{row}")]
+    lines.append("* write word lines: 15 write gates w=0.3u l=1u and the extracted wiring of 15 columns")
     for row in range(WORDS - 1, -1, -1):
-        lines += [f"xwwl_load{row} 0 wwl{row} 0 0 sg13_hv_nmos w={n * 0.3:g}u l=1u",
-                  f"cwwl_wire{row} wwl{row} 0 {n}f"]
+        lines += [f"xwwl_load{row} 0 wwl{row} 0 0 sg13_hv_nmos w={n * gates['WWL']['hv_n']:g}u l=1u",
+                  wire("WWL", f"wwl{row}")]
     lines += [
-        "* WE: latch pass gate, inverter and keeper of 15 write drivers (0.95u n, 0.6u p each)",
-        f"xwe_load_n 0 we 0 0 sg13_lv_nmos w={n * 0.95:g}u l=0.13u",
-        f"xwe_load_p vdd we vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
-        f"cwe_wire we 0 {n}f",
-        "* WEN: data gates of 15 write drivers (0.7u n, 0.5u p each)",
-        f"xwen_load_n 0 wen 0 0 sg13_lv_nmos w={n * 0.7:g}u l=0.13u",
-        f"xwen_load_p vdd wen vdd vdd sg13_lv_pmos w={n * 0.5:g}u l=0.13u",
-        f"cwen_wire wen 0 {n}f",
-        "* PRE_N: release inverters of 15 precharges (0.3u p, 0.15u n each); their devices are below",
-        f"xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
-        f"xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w={n * 0.15:g}u l=0.13u",
-        f"cpre_wire pre_n 0 {n}f",
-        "* SAE_INT: 15 latch tails and strobe feet (22.4u n each), resets and compensators",
-        f"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w={n * 22.4:g}u l=0.13u",
-        f"xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w={n * 2.4:g}u l=0.13u",
+        "* WE: latch pass gates, inverter and keeper of 15 write drivers",
+        f"xwe_load_n 0 we 0 0 sg13_lv_nmos w={n * gates['WE']['n']:g}u l=0.13u",
+        f"xwe_load_p vdd we vdd vdd sg13_lv_pmos w={n * gates['WE']['p']:g}u l=0.13u",
+        wire("WE", "we"),
+        "* WEN: data gates of 15 write drivers",
+        f"xwen_load_n 0 wen 0 0 sg13_lv_nmos w={n * gates['WEN']['n']:g}u l=0.13u",
+        f"xwen_load_p vdd wen vdd vdd sg13_lv_pmos w={n * gates['WEN']['p']:g}u l=0.13u",
+        wire("WEN", "wen"),
+        "* PRE_N: release inverters of 15 precharges; their precharge devices are below",
+        f"xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w={n * (gates['PRE_N']['p'] - 0.5):g}u l=0.13u",
+        f"xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w={n * gates['PRE_N']['n']:g}u l=0.13u",
+        wire("PRE_N", "pre_n"),
+        "* SAE_INT: 15 latch tails, strobe feet and resets, the compensators, and the extracted wiring",
+        f"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w={n * gates['SAE']['n']:g}u l=0.13u",
+        f"xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w={n * gates['SAE']['p']:g}u l=0.13u",
         f"xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w={n * 2.2:g}u l=0.25u",
-        f"csae_wire sae_int 0 {2 * n}f",
-        "* CAL: half-step drivers of 15 latches (0.15u n, 0.3u p each), 1 fF of wire a column",
-        f"xcal_load_n 0 cal 0 0 sg13_lv_nmos w={n * 0.15:g}u l=0.13u",
-        f"xcal_load_p vdd cal vdd vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
-        f"ccal_wire cal 0 {n}f",
-        "* SHORT: short drivers of 15 latches (0.3u n, 0.6u p each), 1 fF of wire a column",
-        f"xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w={n * 0.3:g}u l=0.13u",
-        f"xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
+        wire("SAE", "sae_int"),
+        "* CAL: half-step drivers of 15 latches",
+        f"xcal_load_n 0 cal 0 0 sg13_lv_nmos w={n * gates['CAL']['n']:g}u l=0.13u",
+        f"xcal_load_p vdd cal vdd vdd sg13_lv_pmos w={n * gates['CAL']['p']:g}u l=0.13u",
+        wire("CAL", "cal"),
+        "* SHORT: short drivers of 15 latches",
+        f"xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w={n * gates['SHORT']['n']:g}u l=0.13u",
+        f"xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w={n * gates['SHORT']['p']:g}u l=0.13u",
         f"xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w={n * 0.3:g}u l=0.13u",
         f"xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
-        f"cshort_wire short 0 {n}f",
+        wire("SHORT", "short"),
         "* The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,",
         "* so the reference settles and kicks as in the macro. Their precharges hold them between strobes.",
         f"xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
@@ -98,7 +154,7 @@ def other_column_loads():
         f"xvref_local 0 vref_others 0 0 sg13_lv_nmos w={n * 3.5:g}u l=0.9u",
         f"xvref_input 0 vref_others 0 0 sg13_lv_nmos w={n * 4.0:g}u l=0.13u",
         f"xvref_comp 0 vref_others 0 0 sg13_lv_nmos w={n * 1.1:g}u l=0.25u",
-        f"cvref_wire vref 0 {2 * n}f",
+        wire("VREF", "vref"),
     ]
     return lines
 
@@ -126,11 +182,11 @@ def column_netlist(program, replace=None):
         "",
         "* sequencer, the other fifteen latch outputs held low",
         "xq_tie q_tied 0 vdd 0 sg13g2_buf_1",
-        *wrap(f"xsequencer vdd 0 clk rst_n {' '.join(['q_tied'] * OTHER_COLUMNS)} q0 cal short sae_cal "
+        *wrap(f"xsequencer vdd 0 clk rst_n {' '.join(['q_tied'] * OTHER_COLUMNS)} q0 cal short sae_cal precharge "
               f"{trims} busy cal_sequencer"),
         "",
         "* row path",
-        *wrap(f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal {bus('wwl', WORDS)} {bus('rwl', WORDS)} "
+        *wrap(f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge {bus('wwl', WORDS)} {bus('rwl', WORDS)} "
               f"{bus('wwl_in', WORDS)} wen pre_n sae_int vdd 0 gc_decoder"),
     ]
     lines += [f"xshifter{row} wwl_in{row} wwl{row} vdd vddh 0 wwl_shifter" for row in range(WORDS - 1, -1, -1)]
@@ -203,6 +259,7 @@ def access_program():
 
 
 ACCESS_TRACES = ("v(sae_int)", "v(xcolumn.rbl)", "v(vref)")
+REFERENCE = "v(xcolumn.xlatch.inn_local)"
 
 
 def access_control(program, stop_ns):
@@ -215,7 +272,7 @@ def access_control(program, stop_ns):
         "* The column form finishes at ss_cold with it.",
         "option klu reltol=1e-3",
         "set xtrtol=7",
-        "save " + " ".join(["v(vdd) v(q0)", *CALIBRATION_SAVES, word_line, *ACCESS_TRACES]),
+        "save " + " ".join(["v(vdd) v(q0)", *CALIBRATION_SAVES, word_line, *ACCESS_TRACES, REFERENCE]),
         f"tran 20p {stop_ns:.1f}n 0 0.5n",
         *calibration_lines(),
         "* traces of the reads for the datasheet's plot",
@@ -231,6 +288,18 @@ def access_control(program, stop_ns):
         "meas tran one_end when v(q0)=$&half rise=1 from=$&one_start",
         f"meas tran zero_start when {word_line}=$&half rise=2",
         "meas tran zero_end when v(q0)=$&half fall=1 from=$&zero_start",
+        "* A zero read right after a read of a one: the input difference at the latch, and the reference",
+        "* node against the VREF pin, 50 ps before the strobe starts to kick both inputs.",
+        "let tenth = vecmax(v(vdd))/10",
+        *measured("zero_strobe", "when v(sae_int)=$&tenth rise=1 from=$&zero_start"),
+        "let before_zero_strobe = zero_strobe - 50p",
+        *measured("zero_bitline", "find v(xcolumn.rbl) at=$&before_zero_strobe"),
+        *measured("zero_reference", f"find {REFERENCE} at=$&before_zero_strobe"),
+        *measured("zero_pin", "find v(vref) at=$&before_zero_strobe"),
+        "let zero_margin_mv = (zero_bitline - zero_reference)*1e3",
+        "let reference_after_one_mv = abs(zero_reference - zero_pin)*1e3",
+        'echo "zero_margin_mv = $&zero_margin_mv"',
+        'echo "reference_after_one_mv = $&reference_after_one_mv"',
         "let access_one_ns = (one_end - one_start)*1e9",
         "let access_zero_ns = (zero_end - zero_start)*1e9",
         "let t_access_ns = access_one_ns",
@@ -380,6 +449,7 @@ def held_core_lines():
         "xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4",
         "xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4",
         "xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1",
+        "xprecharge_buffer precharge 0 vdd_hold 0 sg13g2_buf_1",
     ]
     for index in range(5 * BITS):
         level = "vdd_hold" if (TRIM_CODE >> (index % 5)) & 1 else "0"
@@ -387,7 +457,7 @@ def held_core_lines():
     lines += [
         "",
         "* core",
-        *wrap(f"xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal {bus('d', BITS)} {bus('q', BITS)} "
+        *wrap(f"xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal precharge {bus('d', BITS)} {bus('q', BITS)} "
               f"{' '.join(trims)} vref gc_core"),
         "",
         "* outputs into one gate each, on a supply of their own",
@@ -438,6 +508,85 @@ def power_control(program):
                     ".endc"]
 
 
+ENERGY_BLOCKS = {"gc_decoder": "VDD_DECODER", "wwl_shifter": "VDD_SHIFTERS", "gc_column": "VDD_COLUMNS"}
+
+
+def core_by_block(core_text):
+    """gc_core as a subcircuit of its own whose decoder, shifters and columns each take VDD from a port of
+    their own, from the text of cells/gc_core.spice."""
+    lines, inside = [], False
+    for line in core_text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt" and words[1] == "gc_core":
+            inside = True
+            lines.append(" ".join([".subckt gc_core_by_block", *words[2:], *ENERGY_BLOCKS.values()]))
+        elif words and words[0] == ".ends" and inside:
+            lines.append(".ends gc_core_by_block")
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            supply = ENERGY_BLOCKS.get(words[-1])
+            if supply is None or words.count("VDD") != 1:
+                raise ValueError(f"cannot give a supply of its own to {words[0]}")
+            lines.append(" ".join(supply if word == "VDD" else word for word in words))
+        elif inside:
+            lines.append(line)
+    if not lines or inside:
+        raise ValueError("no whole gc_core in the text")
+    return lines
+
+
+def energy_deck():
+    """The power deck with the decoder, the shifters and the columns each on a supply of their own, and the
+    charge of each supply integrated over every read and every write cycle."""
+    program = power_program()
+    core = (HERE.parent / "cells" / "gc_core.spice").read_text()
+    lines = power_deck()
+    lines[0] = "energy: " + program.title.removeprefix("power: ") + ", each block on a supply of its own"
+    lines[1] = "* typed out by benches/make_column_benches.py from cells/gc_core.spice; edit those, not this deck"
+    position = next(i for i, line in enumerate(lines) if line.startswith("xcore "))
+    end = next(i for i in range(position + 1, len(lines)) if not lines[i].startswith("+"))
+    words = " ".join([lines[position], *(line[1:] for line in lines[position + 1:end])]).split()
+    if words[-1] != "gc_core":
+        raise ValueError("the power deck's core instance does not end in gc_core")
+    instance = " ".join(words[:-1])
+    supplies = [f"v{name.lower()} vdd {name.lower()} 0" for name in ENERGY_BLOCKS.values()]
+    block = ["* core, each block on a supply of its own through a 0 V source", *supplies,
+             *wrap(f"{instance} {' '.join(name.lower() for name in ENERGY_BLOCKS.values())} gc_core_by_block")]
+    control = lines.index(".control")
+    lines = lines[:position] + block + lines[end:control] + core_by_block(core) + [""] + energy_control(program)
+    return lines + [".end"]
+
+
+def energy_control(program):
+    """Energy of each supply over the read cycles and over the write cycles, per cycle, in pJ."""
+    supplies = {"decoder": ("vvdd_decoder", "vdd"), "shifters": ("vvdd_shifters", "vdd"),
+                "columns": ("vvdd_columns", "vdd"), "shifters_vddh": ("vvddh", "vddh"),
+                "reference": ("vvref", "vref_source")}
+    saves = [f"i({source}) v({node})" for source, node in supplies.values()]
+    lines = [".control", "set num_threads=1", "option klu reltol=1e-3 noinit", "set xtrtol=7",
+             "save " + " ".join(sorted(set(" ".join(saves).split()))),
+             f"tran 20p {program.stop_ns():.1f}n 0 0.5n", "let missing = 0"]
+    # The block sources pass current from vdd into the block, the others deliver it into their positive node.
+    lines += [f"let power_{name} = {'' if source.startswith('vvdd_') else '-'}v({node})*i({source})"
+              for name, (source, node) in supplies.items()]
+    counts = {"read": 0, "write": 0}
+    for name in supplies:
+        lines += [f"let read_{name} = 0", f"let write_{name} = 0"]
+    for index, cycle in enumerate(program.cycles):
+        start = program.start_ns + CYCLE_NS * index
+        counts[cycle.kind] += 1
+        for name in supplies:
+            energy = f"energy_{name}_{index}"
+            lines += [*measured(energy, f"integ power_{name} from={start:.1f}n to={start + CYCLE_NS:.1f}n"),
+                      f"let {cycle.kind}_{name} = {cycle.kind}_{name} + {energy}"]
+    echoes = []
+    for kind, count in counts.items():
+        for name in supplies:
+            lines.append(f"let {kind}_{name}_pj = {kind}_{name}*1e12/{count}")
+            echoes.append(f'echo "{kind}_{name}_pj = $&{kind}_{name}_pj"')
+    return lines + if_all_measured(echoes) + [".endc"]
+
+
 def power_sequencer_deck():
     """The synthesised sequencer through calibration, then idle with its clock gated and CLK running."""
     stop_ns = IDLE_FROM_NS + IDLE_CYCLES * CYCLE_NS
@@ -461,12 +610,13 @@ def power_sequencer_deck():
     lines += [
         "",
         "* sequencer",
-        *wrap(f"xsequencer vdd 0 clk rst_n {bus('q', BITS)} cal short sae_cal {trims} busy cal_sequencer"),
+        *wrap(f"xsequencer vdd 0 clk rst_n {bus('q', BITS)} cal short sae_cal precharge {trims} busy cal_sequencer"),
         "",
         "* calibration outputs into the gate of a decoder input each, on the side supply",
         "xcal_load cal_load cal vdd_side 0 sg13g2_buf_1",
         "xshort_load short_load short vdd_side 0 sg13g2_buf_1",
         "xsae_cal_load sae_cal_load sae_cal vdd_side 0 sg13g2_buf_1",
+        "xprecharge_load precharge_load precharge vdd_side 0 sg13g2_buf_1",
         "xbusy_load busy_load busy vdd_side 0 sg13g2_buf_1",
         "",
     ]
@@ -503,14 +653,23 @@ STANDBY_STOP_NS = 60.0
 ONE_BELOW_VDD = 0.1
 
 
+SRAM_CELL = "RM_IHPSG13_64x64_c2_1P_BITKIT_CELL"
+SRAM_FILE = "sram_bit_cell.spice"
+
+
 def standby_deck(data):
     """The idle core with every word holding data, from DC supplies: RBL precharged, word lines low, no clock.
-    The stored levels are set by .ic, so no write cycle runs before the idle window."""
+    The stored levels are set by .ic, so no write cycle runs before the idle window. The sequencer's netlist
+    and two of the kit's SRAM bit cells sit in the same deck on supplies of their own."""
     level = "{vdd-%g}" % ONE_BELOW_VDD if data else "0"
     pins = ["a3", "a2", "a1", "a0", "re", "we", "sae", *(f"d{b}" for b in range(BITS))]
+    trims = " ".join(f"sequencer_trim{i}" for i in range(5 * BITS - 1, -1, -1))
     lines = [f"standby: idle gc_core, every word holding {'ones' if data else 'zeros'}",
              "* typed out by benches/make_column_benches.py; edit that, not this deck",
-             ".include $ROOT/cells/gc_core.spice", "",
+             ".include $ROOT/cells/gc_core.spice",
+             f".include {SYNTHESISED}",
+             f"* {SRAM_FILE} is the kit's SRAM bit cell, which benches/standby.py writes into the run folder",
+             f".include {SRAM_FILE}", "",
              "* supplies through 0.5 ohm with 100 pF of decoupling",
              "vvdd vdd_source 0 {vdd}", "rvdd vdd_source vdd 0.5", "cvdd vdd 0 100p",
              "vvddh vddh_source 0 {vddh}", "rvddh vddh_source vddh 0.5", "cvddh vddh 0 100p", "",
@@ -519,25 +678,53 @@ def standby_deck(data):
              *(f"v{pin} {pin}_source 0 0" for pin in pins), *(f"r{pin} {pin}_source {pin} 100" for pin in pins),
              *held_core_lines(), "",
              "* stored data",
-             *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)), ""]
+             *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)), "",
+             "* The sequencer's netlist on a supply of its own, held in reset with its clock stopped low: the",
+             "* state next to its idle one that a short transient reaches without a calibration. Its outputs",
+             "* carry the decoder inputs that they drive in the macro, but the core is held by the buffers above.",
+             "vsequencer vdd_sequencer 0 {vdd}",
+             "vsequencer_clock sequencer_clock 0 0",
+             "vsequencer_reset sequencer_reset 0 0",
+             *(f"xsequencer_q{c} sequencer_q{c} 0 vdd_sequencer 0 sg13g2_buf_1" for c in range(BITS)),
+             f"xsequencer vdd_sequencer 0 sequencer_clock sequencer_reset "
+             f"{' '.join(f'sequencer_q{c}' for c in range(BITS - 1, -1, -1))} sequencer_cal sequencer_short "
+             f"sequencer_sae_cal sequencer_precharge {trims} sequencer_busy cal_sequencer",
+             *(f"xsequencer_load_{name} sequencer_load_{name} sequencer_{name} vdd_sequencer 0 sg13g2_buf_1"
+               for name in ("cal", "short", "sae_cal", "precharge", "busy")), "",
+             "* the kit's SRAM bit cell, one holding a one and one a zero, bit lines at VDD and word line low,",
+             "* on a supply of its own",
+             "vsram vdd_sram 0 {vdd}",
+             f"xsram_one vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0 {SRAM_CELL}",
+             f"xsram_zero vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0 {SRAM_CELL}",
+             ".ic v(xsram_one.nt)={vdd} v(xsram_one.nc)=0 v(xsram_zero.nt)=0 v(xsram_zero.nc)={vdd}", ""]
     return [wrapped for line in lines for wrapped in wrap(line)] + standby_control(data) + [".end"]
 
 
 def standby_control(data):
     """Average supply currents over the end of the idle window, from a transient."""
     name = "ones" if data else "zeros"
+    window = f"from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"
     return [
         ".control",
         "set num_threads=1",
         "option klu noinit",
-        "save i(vvdd) i(vvddh)",
+        "save i(vvdd) i(vvddh) i(vvref) i(vsequencer) i(vsram)",
         f"tran 0.1n {STANDBY_STOP_NS:g}n 0 1n",
         "let missing = 0",
-        *measured("vdd_average", f"avg i(vvdd) from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"),
-        *measured("vddh_average", f"avg i(vvddh) from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"),
+        *measured("vdd_average", f"avg i(vvdd) {window}"),
+        *measured("vddh_average", f"avg i(vvddh) {window}"),
+        *measured("vref_average", f"avg i(vvref) {window}"),
+        *measured("sequencer_average", f"avg i(vsequencer) {window}"),
+        *measured("sram_average", f"avg i(vsram) {window}"),
         f"let vdd_{name}_ua = -vdd_average*1e6",
         f"let vddh_{name}_ua = -vddh_average*1e6",
-        *if_all_measured([f'echo "vdd_{name}_ua = $&vdd_{name}_ua"', f'echo "vddh_{name}_ua = $&vddh_{name}_ua"']),
+        f"let vref_{name}_ua = abs(vref_average)*1e6",
+        f"let sequencer_{name}_ua = -sequencer_average*1e6",
+        "let sram_cell_na = -sram_average*1e9/2",
+        *if_all_measured([f'echo "vdd_{name}_ua = $&vdd_{name}_ua"', f'echo "vddh_{name}_ua = $&vddh_{name}_ua"',
+                          f'echo "vref_{name}_ua = $&vref_{name}_ua"',
+                          f'echo "sequencer_{name}_ua = $&sequencer_{name}_ua"',
+                          'echo "sram_cell_na = $&sram_cell_na"']),
         ".endc",
     ]
 
@@ -558,6 +745,7 @@ DECKS = {
     "power_sequencer.sp": power_sequencer_deck,
     "standby_ones.sp": lambda: standby_deck(1),
     "standby_zeros.sp": lambda: standby_deck(0),
+    "energy.sp": energy_deck,
 }
 
 

@@ -3,9 +3,9 @@ from pathlib import Path
 q = [f"Q{i}" for i in range(15, -1, -1)]
 trim = [f"TRIM{i}" for i in range(79, -1, -1)]
 inputs = ["CLK", "RST_N"] + q
-outputs = ["CAL", "SHORT", "SAE_CAL"] + trim + ["BUSY"]
+outputs = ["CAL", "SHORT", "SAE_CAL", "PRECHARGE"] + trim + ["BUSY"]
 # Put the supplies first. ngspice renames a node that has the name of a parameter, such as
-# vdd, when it stands beyond the 99th node of an instance, and this subcircuit has 104.
+# vdd, when it stands beyond the 99th node of an instance, and this subcircuit has 105.
 ports = ["VDD", "VSS"] + inputs + outputs
 
 
@@ -36,7 +36,7 @@ out += wrap("aoutput [", [f"{low(n)}_digital" for n in outputs] + ["]", "["] + [
 out += ["", "* output buffers"]
 for name in outputs:
     size = 4 if name in ("CAL", "SHORT") else 1
-    note = "  $ " + ("16 latches" if size == 4 else "one decoder gate" if name == "SAE_CAL" else "macro pin" if name == "BUSY" else "trim gates of one column")
+    note = "  $ " + ("16 latches" if size == 4 else "one decoder gate" if name in ("SAE_CAL", "PRECHARGE") else "macro pin" if name == "BUSY" else "trim gates of one column")
     out.append(f"x{low(name)}_buffer {name} {low(name)}_bridge VDD VSS sg13g2_buf_{size}{note}")
 out += ["", ".ends cal_sequencer", "",
         "* bridges",

@@ -241,7 +241,7 @@ def without_sequencer(lines, code=TRIM_CODE):
         raise ValueError("the sequencer is still in the deck")
     out += ["", "* sequencer outputs held by kit buffers on a supply of their own", "vhold vdd_hold 0 {vdd}",
             "xcal_hold cal 0 vdd_hold 0 sg13g2_buf_4", "xshort_hold short 0 vdd_hold 0 sg13g2_buf_4",
-            "xsae_cal_hold sae_cal 0 vdd_hold 0 sg13g2_buf_1"]
+            "xsae_cal_hold sae_cal 0 vdd_hold 0 sg13g2_buf_1", "xprecharge_hold precharge 0 vdd_hold 0 sg13g2_buf_1"]
     for bit in range(5):
         level = "vdd_hold" if (code >> bit) & 1 else "0"
         out.append(f"xtrim_hold{bit} trim{bit} {level} vdd_hold 0 sg13g2_buf_1")

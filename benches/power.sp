@@ -89,6 +89,7 @@ vhold vdd_hold 0 {vdd}
 xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4
 xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4
 xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1
+xprecharge_buffer precharge 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer0 trim0 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer1 trim1 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer2 trim2 0 vdd_hold 0 sg13g2_buf_1
@@ -171,14 +172,14 @@ xtrim_buffer78 trim78 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer79 trim79 vdd_hold vdd_hold 0 sg13g2_buf_1
 
 * core
-xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4
-+ d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trim79 trim78 trim77 trim76
-+ trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62
-+ trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48
-+ trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34
-+ trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20
-+ trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6
-+ trim5 trim4 trim3 trim2 trim1 trim0 vref gc_core
+xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal precharge d15 d14 d13 d12 d11 d10 d9 d8 d7
++ d6 d5 d4 d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trim79 trim78 trim77
++ trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63
++ trim62 trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49
++ trim48 trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35
++ trim34 trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21
++ trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref gc_core
 
 * outputs into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}

@@ -34,17 +34,18 @@ xq_buffer15 q15 vdd_side vdd_side 0 sg13g2_buf_1
 
 * sequencer
 xsequencer vdd 0 clk rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 cal short sae_cal
-+ trim79 trim78 trim77 trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66
-+ trim65 trim64 trim63 trim62 trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52
-+ trim51 trim50 trim49 trim48 trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38
-+ trim37 trim36 trim35 trim34 trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24
-+ trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10
-+ trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 busy cal_sequencer
++ precharge trim79 trim78 trim77 trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68
++ trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54
++ trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40
++ trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26
++ trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12
++ trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 busy cal_sequencer
 
 * calibration outputs into the gate of a decoder input each, on the side supply
 xcal_load cal_load cal vdd_side 0 sg13g2_buf_1
 xshort_load short_load short vdd_side 0 sg13g2_buf_1
 xsae_cal_load sae_cal_load sae_cal vdd_side 0 sg13g2_buf_1
+xprecharge_load precharge_load precharge vdd_side 0 sg13g2_buf_1
 xbusy_load busy_load busy vdd_side 0 sg13g2_buf_1
 
 .control

@@ -32,6 +32,7 @@ vwe we_host 0 pwl(0 0 13n 0 13.1n {vdd} 18n {vdd} 18.1n 0 33n 0 33.1n {vdd} 38n 
 vcal cal_host 0 pwl(0 0 41n 0 41.1n {vdd} 58n {vdd} 58.1n 0)
 vshort short_host 0 pwl(0 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0)
 vsae_cal sae_cal_host 0 pwl(0 0 52n 0 52.1n {vdd} 54n {vdd} 54.1n 0)
+vprecharge precharge_host 0 0
 
 * host source impedance
 ra3 a3_host a3 100
@@ -44,8 +45,9 @@ rsae sae_host sae 100
 rcal cal_host cal 100
 rshort short_host short 100
 rsae_cal sae_cal_host sae_cal 100
+rprecharge precharge_host precharge 100
 
-xdecoder a3 a2 a1 a0 re we sae cal short sae_cal
+xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + in15 in14 in13 in12 in11 in10 in9 in8 in7 in6 in5 in4 in3 in2 in1 in0

@@ -2,14 +2,14 @@
 
 module sequencer_reset;
 
-    localparam int OUTPUTS = 84;
+    localparam int OUTPUTS = 85;
     localparam int CYCLES_AFTER_BUSY = 20;
 
     logic        clock = 1'b0;
     logic        reset_n;
     logic [15:0] q;
     logic [15:0] pattern = 16'hb4e1;
-    wire         cal, short, sae_cal, busy;
+    wire         cal, short, sae_cal, precharge, busy;
     wire  [79:0] trim;
 
     cal_sequencer sequencer (
@@ -19,6 +19,7 @@ module sequencer_reset;
         .CAL    (cal),
         .SHORT  (short),
         .SAE_CAL(sae_cal),
+        .PRECHARGE(precharge),
         .TRIM   (trim),
         .BUSY   (busy)
     );
@@ -36,7 +37,7 @@ module sequencer_reset;
     end
 
     // unknown bits
-    wire [OUTPUTS-1:0] outputs = {cal, short, sae_cal, busy, trim};
+    wire [OUTPUTS-1:0] outputs = {precharge, cal, short, sae_cal, busy, trim};
     logic [OUTPUTS-1:0] unknown = '0;
     logic judging = 1'b0;
     int samples = 0;
@@ -61,7 +62,8 @@ module sequencer_reset;
             80: return "BUSY";
             81: return "SAE_CAL";
             82: return "SHORT";
-            default: return "CAL";
+            83: return "CAL";
+            default: return "PRECHARGE";
         endcase
     endfunction
 

@@ -1,6 +1,10 @@
 standby: idle gc_core, every word holding zeros
 * typed out by benches/make_column_benches.py; edit that, not this deck
 .include $ROOT/cells/gc_core.spice
+.include $ROOT/build/synth/cal_sequencer.spice
+* sram_bit_cell.spice is the kit's SRAM bit cell, which benches/standby.py writes into the run
++ folder
+.include sram_bit_cell.spice
 
 * supplies through 0.5 ohm with 100 pF of decoupling
 vvdd vdd_source 0 {vdd}
@@ -68,6 +72,7 @@ vhold vdd_hold 0 {vdd}
 xcal_buffer cal 0 vdd_hold 0 sg13g2_buf_4
 xshort_buffer short 0 vdd_hold 0 sg13g2_buf_4
 xsae_cal_buffer sae_cal 0 vdd_hold 0 sg13g2_buf_1
+xprecharge_buffer precharge 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer0 trim0 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer1 trim1 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer2 trim2 0 vdd_hold 0 sg13g2_buf_1
@@ -150,14 +155,14 @@ xtrim_buffer78 trim78 0 vdd_hold 0 sg13g2_buf_1
 xtrim_buffer79 trim79 vdd_hold vdd_hold 0 sg13g2_buf_1
 
 * core
-xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4
-+ d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trim79 trim78 trim77 trim76
-+ trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62
-+ trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48
-+ trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34
-+ trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20
-+ trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6
-+ trim5 trim4 trim3 trim2 trim1 trim0 vref gc_core
+xcore vdd vddh 0 a3 a2 a1 a0 re we sae cal short sae_cal precharge d15 d14 d13 d12 d11 d10 d9 d8 d7
++ d6 d5 d4 d3 d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trim79 trim78 trim77
++ trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63
++ trim62 trim61 trim60 trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49
++ trim48 trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35
++ trim34 trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21
++ trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref gc_core
 
 * outputs into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}
@@ -436,10 +441,67 @@ xload15 load15 q15 vdd_load 0 sg13g2_buf_1
 .ic v(xcore.xcolumn15.xcell14.sn)=0
 .ic v(xcore.xcolumn15.xcell15.sn)=0
 
+* The sequencer's netlist on a supply of its own, held in reset with its clock stopped low: the
+* state next to its idle one that a short transient reaches without a calibration. Its outputs
+* carry the decoder inputs that they drive in the macro, but the core is held by the buffers above.
+vsequencer vdd_sequencer 0 {vdd}
+vsequencer_clock sequencer_clock 0 0
+vsequencer_reset sequencer_reset 0 0
+xsequencer_q0 sequencer_q0 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q1 sequencer_q1 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q2 sequencer_q2 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q3 sequencer_q3 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q4 sequencer_q4 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q5 sequencer_q5 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q6 sequencer_q6 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q7 sequencer_q7 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q8 sequencer_q8 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q9 sequencer_q9 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q10 sequencer_q10 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q11 sequencer_q11 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q12 sequencer_q12 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q13 sequencer_q13 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q14 sequencer_q14 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer_q15 sequencer_q15 0 vdd_sequencer 0 sg13g2_buf_1
+xsequencer vdd_sequencer 0 sequencer_clock sequencer_reset sequencer_q15 sequencer_q14 sequencer_q13
++ sequencer_q12 sequencer_q11 sequencer_q10 sequencer_q9 sequencer_q8 sequencer_q7 sequencer_q6
++ sequencer_q5 sequencer_q4 sequencer_q3 sequencer_q2 sequencer_q1 sequencer_q0 sequencer_cal
++ sequencer_short sequencer_sae_cal sequencer_precharge sequencer_trim79 sequencer_trim78
++ sequencer_trim77 sequencer_trim76 sequencer_trim75 sequencer_trim74 sequencer_trim73
++ sequencer_trim72 sequencer_trim71 sequencer_trim70 sequencer_trim69 sequencer_trim68
++ sequencer_trim67 sequencer_trim66 sequencer_trim65 sequencer_trim64 sequencer_trim63
++ sequencer_trim62 sequencer_trim61 sequencer_trim60 sequencer_trim59 sequencer_trim58
++ sequencer_trim57 sequencer_trim56 sequencer_trim55 sequencer_trim54 sequencer_trim53
++ sequencer_trim52 sequencer_trim51 sequencer_trim50 sequencer_trim49 sequencer_trim48
++ sequencer_trim47 sequencer_trim46 sequencer_trim45 sequencer_trim44 sequencer_trim43
++ sequencer_trim42 sequencer_trim41 sequencer_trim40 sequencer_trim39 sequencer_trim38
++ sequencer_trim37 sequencer_trim36 sequencer_trim35 sequencer_trim34 sequencer_trim33
++ sequencer_trim32 sequencer_trim31 sequencer_trim30 sequencer_trim29 sequencer_trim28
++ sequencer_trim27 sequencer_trim26 sequencer_trim25 sequencer_trim24 sequencer_trim23
++ sequencer_trim22 sequencer_trim21 sequencer_trim20 sequencer_trim19 sequencer_trim18
++ sequencer_trim17 sequencer_trim16 sequencer_trim15 sequencer_trim14 sequencer_trim13
++ sequencer_trim12 sequencer_trim11 sequencer_trim10 sequencer_trim9 sequencer_trim8 sequencer_trim7
++ sequencer_trim6 sequencer_trim5 sequencer_trim4 sequencer_trim3 sequencer_trim2 sequencer_trim1
++ sequencer_trim0 sequencer_busy cal_sequencer
+xsequencer_load_cal sequencer_load_cal sequencer_cal vdd_sequencer 0 sg13g2_buf_1
+xsequencer_load_short sequencer_load_short sequencer_short vdd_sequencer 0 sg13g2_buf_1
+xsequencer_load_sae_cal sequencer_load_sae_cal sequencer_sae_cal vdd_sequencer 0 sg13g2_buf_1
+xsequencer_load_precharge sequencer_load_precharge sequencer_precharge vdd_sequencer 0 sg13g2_buf_1
+xsequencer_load_busy sequencer_load_busy sequencer_busy vdd_sequencer 0 sg13g2_buf_1
+
+* the kit's SRAM bit cell, one holding a one and one a zero, bit lines at VDD and word line low,
+* on a supply of its own
+vsram vdd_sram 0 {vdd}
+xsram_one vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0
++ RM_IHPSG13_64x64_c2_1P_BITKIT_CELL
+xsram_zero vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0
++ RM_IHPSG13_64x64_c2_1P_BITKIT_CELL
+.ic v(xsram_one.nt)={vdd} v(xsram_one.nc)=0 v(xsram_zero.nt)=0 v(xsram_zero.nc)={vdd}
+
 .control
 set num_threads=1
 option klu noinit
-save i(vvdd) i(vvddh)
+save i(vvdd) i(vvddh) i(vvref) i(vsequencer) i(vsram)
 tran 0.1n 60n 0 1n
 let missing = 0
 let vdd_average = -1
@@ -448,11 +510,26 @@ let missing = missing + (vdd_average lt -0.5)
 let vddh_average = -1
 meas tran vddh_average avg i(vvddh) from=40n to=60n
 let missing = missing + (vddh_average lt -0.5)
+let vref_average = -1
+meas tran vref_average avg i(vvref) from=40n to=60n
+let missing = missing + (vref_average lt -0.5)
+let sequencer_average = -1
+meas tran sequencer_average avg i(vsequencer) from=40n to=60n
+let missing = missing + (sequencer_average lt -0.5)
+let sram_average = -1
+meas tran sram_average avg i(vsram) from=40n to=60n
+let missing = missing + (sram_average lt -0.5)
 let vdd_zeros_ua = -vdd_average*1e6
 let vddh_zeros_ua = -vddh_average*1e6
+let vref_zeros_ua = abs(vref_average)*1e6
+let sequencer_zeros_ua = -sequencer_average*1e6
+let sram_cell_na = -sram_average*1e9/2
 if missing eq 0
   echo "vdd_zeros_ua = $&vdd_zeros_ua"
   echo "vddh_zeros_ua = $&vddh_zeros_ua"
+  echo "vref_zeros_ua = $&vref_zeros_ua"
+  echo "sequencer_zeros_ua = $&sequencer_zeros_ua"
+  echo "sram_cell_na = $&sram_cell_na"
 else
   echo "$&missing measures failed, so no figure"
 end

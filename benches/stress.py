@@ -130,7 +130,8 @@ def host_source(name, edges, vdd):
 
 def deck(header, netlist, vdd, vddh):
     """One column with its row path through calibration, two writes and two reads."""
-    calibration = {"cal": [(15, 1), (60, 0)], "short": [(20, 1), (30, 0)], "sae_cal": [(30, 1), (35, 0)]}
+    calibration = {"cal": [(15, 1), (60, 0)], "short": [(20, 1), (30, 0)], "sae_cal": [(30, 1), (35, 0)],
+                   "precharge": [(11, 1), (18, 0)]}
     writes, reads = [(70, 0, 1), (80, 1, 0)], [(90, 0), (100, 1)]
     pins = dict(calibration)
     pins["we"] = [e for t, *_ in writes for e in ((t, 1), (t + PULSE_NS, 0))]
@@ -152,7 +153,7 @@ def deck(header, netlist, vdd, vddh):
     rows = " ".join(f"rwl{k}" for k in range(15, -1, -1))
     words = " ".join(f"wwl{k}" for k in range(15, -1, -1))
     inputs = " ".join(f"in{k}" for k in range(15, -1, -1))
-    lines += ["", f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal {words} {rows} {inputs} wen pre_n sae_int vdd 0 gc_decoder"]
+    lines += ["", f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge {words} {rows} {inputs} wen pre_n sae_int vdd 0 gc_decoder"]
     lines += [f"xshifter{k} in{k} wwl{k} vdd vddh 0 wwl_shifter" for k in range(16)]
     lines += [f"xcolumn {rows} {words} d we wen pre_n sae_int cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column",
               "cq q 0 5f", "",

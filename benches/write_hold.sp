@@ -20,6 +20,7 @@ vsae sae_host 0 0
 vcal cal_host 0 0
 vshort short_host 0 0
 vsae_cal sae_cal_host 0 0
+vprecharge precharge_host 0 0
 vwe we_host 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
 vd d_host 0 pwl(0 0 0.5n 0 0.6n {vdd} 7.5n {vdd} 7.6n 0)
 
@@ -34,10 +35,11 @@ rsae sae_host sae 100
 rcal cal_host cal 100
 rshort short_host short 100
 rsae_cal sae_cal_host sae_cal 100
+rprecharge precharge_host precharge 100
 rd d_host d 100
 
 * the unused word lines are held low, the sense sees only WWL0
-xdecoder a3 a2 a1 a0 re we sae cal short sae_cal
+xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + in15 in14 in13 in12 in11 in10 in9 in8 in7 in6 in5 in4 in3 in2 in1 in0

@@ -1,6 +1,8 @@
-.subckt gc_decoder_inv A Y VDD VSS wn=0.5u wp=1u
-xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+* Split a device wider than about 10 um into fingers, because the kit's model gives a single wide
+* finger far less current a micron (a 150 um pMOS drew a sixth of its fingered current).
+.subckt gc_decoder_inv A Y VDD VSS wn=0.5u wp=1u fingers_n=1 fingers_p=1
+xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={fingers_p}
+xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={fingers_n}
 .ends
 
 * input A is nearest the output
@@ -38,6 +40,16 @@ xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 xnc Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends
 
+* Y is not (A1 and A2) and not B
+.subckt gc_decoder_aoi21 A1 A2 B Y VDD VSS wn=2u wp=4u
+xpa1 mid A1 VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpa2 mid A2 VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb Y B mid VDD sg13_lv_pmos w={wp} l=0.13u
+xna1 Y A1 na VSS sg13_lv_nmos w={wn} l=0.13u
+xna2 na A2 VSS VSS sg13_lv_nmos w={wn} l=0.13u
+xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends
+
 * Y is not (A1 and A2) and not (B1 and B2)
 .subckt gc_decoder_aoi22 A1 A2 B1 B2 Y VDD VSS wn=2u wp=4u
 xpa1 mid A1 VDD VDD sg13_lv_pmos w={wp} l=0.13u
@@ -61,7 +73,7 @@ xwrite_gate WRITE HIGH write_n VDD VSS gc_decoder_nand2 wn=0.6u wp=0.6u   $ not 
 xwrite_drive write_n WWL_IN VDD VSS gc_decoder_inv wn=1u wp=2u           $ one shifter input, about 12 fF
 .ends
 
-.subckt gc_decoder A3 A2 A1 A0 RE WE SAE CAL SHORT SAE_CAL
+.subckt gc_decoder A3 A2 A1 A0 RE WE SAE CAL SHORT SAE_CAL PRECHARGE
 + WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0
 + RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0
 + WWL_IN15 WWL_IN14 WWL_IN13 WWL_IN12 WWL_IN11 WWL_IN10 WWL_IN9 WWL_IN8
@@ -69,37 +81,37 @@ xwrite_drive write_n WWL_IN VDD VSS gc_decoder_inv wn=1u wp=2u           $ one s
 + WEN PRE_N SAE_INT VDD VSS
 
 * address buffers
-xa3_n A3 a3_n VDD VSS gc_decoder_inv wn=0.5u wp=1u   $ two predecoder inputs
-xa2_n A2 a2_n VDD VSS gc_decoder_inv wn=0.5u wp=1u
-xa1_n A1 a1_n VDD VSS gc_decoder_inv wn=1u wp=2u     $ four predecoder inputs
-xa0_n A0 a0_n VDD VSS gc_decoder_inv wn=1u wp=2u
-xa3 a3_n a3 VDD VSS gc_decoder_inv wn=0.5u wp=1u
-xa2 a2_n a2 VDD VSS gc_decoder_inv wn=0.5u wp=1u
-xa1 a1_n a1 VDD VSS gc_decoder_inv wn=1u wp=2u
-xa0 a0_n a0 VDD VSS gc_decoder_inv wn=1u wp=2u
+xa3_n A3 address3_n VDD VSS gc_decoder_inv wn=0.5u wp=1u   $ two predecoder inputs
+xa2_n A2 address2_n VDD VSS gc_decoder_inv wn=0.5u wp=1u
+xa1_n A1 address1_n VDD VSS gc_decoder_inv wn=1u wp=2u     $ four predecoder inputs
+xa0_n A0 address0_n VDD VSS gc_decoder_inv wn=1u wp=2u
+xa3 address3_n address3 VDD VSS gc_decoder_inv wn=0.5u wp=1u
+xa2 address2_n address2 VDD VSS gc_decoder_inv wn=0.5u wp=1u
+xa1 address1_n address1 VDD VSS gc_decoder_inv wn=1u wp=2u
+xa0 address0_n address0 VDD VSS gc_decoder_inv wn=1u wp=2u
 
 * predecode A3 A2, blocked by CAL
 * CAL blocks the word lines here, off the enable path, so RE and WE see one gate less.
-xhigh0 CAL a3 a2 high0 VDD VSS gc_decoder_nor3 wn=1u wp=6u       $ eight row gates and the wire, about 35 fF
-xhigh1 CAL a3 a2_n high1 VDD VSS gc_decoder_nor3 wn=1u wp=6u
-xhigh2 CAL a3_n a2 high2 VDD VSS gc_decoder_nor3 wn=1u wp=6u
-xhigh3 CAL a3_n a2_n high3 VDD VSS gc_decoder_nor3 wn=1u wp=6u
+xhigh0 CAL address3 address2 high0 VDD VSS gc_decoder_nor3 wn=1u wp=6u       $ eight row gates and the wire, about 35 fF
+xhigh1 CAL address3 address2_n high1 VDD VSS gc_decoder_nor3 wn=1u wp=6u
+xhigh2 CAL address3_n address2 high2 VDD VSS gc_decoder_nor3 wn=1u wp=6u
+xhigh3 CAL address3_n address2_n high3 VDD VSS gc_decoder_nor3 wn=1u wp=6u
 
 * predecode A1 A0 with RE
-xread0_n a1_n a0_n RE read0_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u   $ RE last, nearest the output
-xread1_n a1_n a0 RE read1_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
-xread2_n a1 a0_n RE read2_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
-xread3_n a1 a0 RE read3_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
+xread0_n address1_n address0_n RE read0_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u   $ RE last, nearest the output
+xread1_n address1_n address0 RE read1_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
+xread2_n address1 address0_n RE read2_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
+xread3_n address1 address0 RE read3_n VDD VSS gc_decoder_nand3 wn=1.5u wp=1u
 xread0 read0_n read0 VDD VSS gc_decoder_inv wn=1.5u wp=3u   $ four row gates and the wire, about 25 fF
 xread1 read1_n read1 VDD VSS gc_decoder_inv wn=1.5u wp=3u
 xread2 read2_n read2 VDD VSS gc_decoder_inv wn=1.5u wp=3u
 xread3 read3_n read3 VDD VSS gc_decoder_inv wn=1.5u wp=3u
 
 * predecode A1 A0 with WE
-xwrite0_n a1_n a0_n WE write0_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u   $ the shifter dominates the write path
-xwrite1_n a1_n a0 WE write1_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
-xwrite2_n a1 a0_n WE write2_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
-xwrite3_n a1 a0 WE write3_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
+xwrite0_n address1_n address0_n WE write0_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u   $ the shifter dominates the write path
+xwrite1_n address1_n address0 WE write1_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
+xwrite2_n address1 address0_n WE write2_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
+xwrite3_n address1 address0 WE write3_n VDD VSS gc_decoder_nand3 wn=1u wp=0.7u
 xwrite0 write0_n write0 VDD VSS gc_decoder_inv wn=0.7u wp=1.4u   $ four small row gates and the wire
 xwrite1 write1_n write1 VDD VSS gc_decoder_inv wn=0.7u wp=1.4u
 xwrite2 write2_n write2 VDD VSS gc_decoder_inv wn=0.7u wp=1.4u
@@ -138,18 +150,22 @@ xrow14 high3 read2 write2 RWL14 WWL_IN14 VDD VSS gc_decoder_row
 xrow15 high3 read3 write3 RWL15 WWL_IN15 VDD VSS gc_decoder_row
 
 * precharge release
-xprecharge_n RE CAL precharge VDD VSS gc_decoder_nor2 wn=1u wp=4u   $ two stages, so PRE_N leads RWL
-xprecharge precharge PRE_N VDD VSS gc_decoder_inv wn=3u wp=6u        $ 16 precharge gates and wire, about 80 fF
+* While CAL is high the precharge follows the sequencer's request alone, which holds it on through
+* reset and one clock after, so bit lines left low by a slow power-up are at VDD before the first short.
+xcal_hold cal_n PRECHARGE cal_hold VDD VSS gc_decoder_nor2 wn=0.5u wp=2u          $ off the RE path
+xprecharge_n RE cal_n cal_hold precharge_on VDD VSS gc_decoder_aoi21 wn=2u wp=4u   $ two stages, so PRE_N leads RWL
+xprecharge precharge_on PRE_N VDD VSS gc_decoder_inv wn=3u wp=6u        $ 16 precharge gates and wire, about 80 fF
 
 * sense strobe
-* Delay SHORT by three stages so that the calibration strobe cannot start before
-* the latch's input short has opened.
+* Fire the calibration strobe once SHORT is low, one inverter after it, so that the bit line floats
+* for as little time as the latch's own short drivers allow. The strobe driver's taper of four
+* stages is already longer than the switch and its dummies take to turn over.
 xcal_n CAL cal_n VDD VSS gc_decoder_inv wn=0.5u wp=1u
-xshort1 SHORT short1 VDD VSS gc_decoder_inv wn=0.3u wp=0.6u   $ delay only
-xshort2 short1 short2 VDD VSS gc_decoder_inv wn=0.3u wp=0.6u
-xshort3 short2 short_n VDD VSS gc_decoder_inv wn=0.3u wp=0.6u
-xstrobe SAE cal_n SAE_CAL short_n strobe_n VDD VSS gc_decoder_aoi22 wn=2u wp=4u   $ fanout of about five into the driver
-xstrobe_drive strobe_n SAE_INT VDD VSS gc_decoder_inv wn=5u wp=10u                $ 16 latch tails and wire, about 160 fF
+xshort_n SHORT short_n VDD VSS gc_decoder_inv wn=0.5u wp=1u   $ one aoi input
+xstrobe SAE cal_n SAE_CAL short_n strobe_n VDD VSS gc_decoder_aoi22 wn=2u wp=4u   $ fanout of two into the taper
+xstrobe1 strobe_n strobe VDD VSS gc_decoder_inv wn=4u wp=8u fingers_p=2   $ fanout of three
+xstrobe2 strobe strobe_late_n VDD VSS gc_decoder_inv wn=12u wp=24u fingers_n=3 fingers_p=6   $ fanout of three
+xstrobe_drive strobe_late_n SAE_INT VDD VSS gc_decoder_inv wn=40u wp=80u fingers_n=8 fingers_p=16   $ 16 latch tails and their wiring, about 1.9 pF, rise 0.23 ns at ss_cold
 
 * write-enable hold
 * Keep WEN high until the written word line is low, sensed on the word lines

@@ -362,3 +362,48 @@ time step (2 or 5 ns for 0.5 ns) made no difference. The pattern at reltol 2e-3 
 faster on the first 400 ns, but in the next whole run it stopped with a time step too small at
 ss_cold and sf_cold. CI now runs at most four sign-off runs at once, and the pattern keeps
 reltol 1e-3.
+
+Precharge off during reset
+--------------------------
+
+The decoder kept the precharge off whenever CAL was high, and the sequencer holds CAL high in
+reset. After slow supply ramps the read bit lines therefore sat near VSS when calibration began.
+The first short charged all sixteen through the 500 ohm VREF pin while each latch's reference node
+lagged behind the pin, the first strobe saw about +25 mV, and columns rejected their most
+significant bit. Every bench had hidden it, because VDD rose in 10 ns with VREF already up. The
+sequencer now has a PRECHARGE output, high through reset and until its reset synchroniser
+releases, at least one clock period after RST_N rises and one period before the first SHORT.
+While CAL is high the decoder follows that request alone. The power-up calibration bench starts
+with the supplies up and every read bit line at VSS by an initial condition, and releases reset
+at once. The planted fault precharge_off_in_reset puts the old decoder back.
+
+Net names that differ only in case
+----------------------------------
+
+ngspice reads net names without regard to case. The decoder named the outputs of its second
+address inverters a0 to a3, which are the nets of its own ports A0 to A3, so every address input
+was driven by a two-inverter keeper that fought the host's 100 ohm source. The switch-level model
+of the sequencer bench read names with case and did not show it. It came to light when a new net
+named precharge inside the decoder shorted the output of the precharge gate to the PRECHARGE port
+and every calibration lost its first decision. The inner nets are now address0 to address3 and
+precharge_on, and the switch-level model reads names as ngspice does, so a clash of this kind
+fails its tests.
+
+Wide devices drawn as one finger
+--------------------------------
+
+A strobe driver sized for the extracted load took 0.8 ns to rise at ss_cold in a deck of its own.
+The kit's model gives a single finger much less current per micron once it is wider than about
+10 um: at ss_cold a 150 um pMOS drew 3.1 mA as one finger and 18.5 mA as fifteen. The decoder's
+inverter now takes a number of fingers for each device, and the strobe driver keeps every finger
+at 5 um or less.
+
+Strobe driver sized for an estimated load
+-----------------------------------------
+
+The access bench loaded SAE_INT with 30 fF for the other fifteen columns. The extraction gives
+66 fF of wiring and 27 um of gates a column, and in the whole macro a zero read at ss_cold took
+3.20 ns from RWL at 50% to Q, against the 2.52 ns of the bench. The access bench now takes the
+wiring and the gates of each line that the columns share from the extraction (a test holds the
+typed values to the build's extraction within 5%), and SAE_INT is driven by a taper of four
+stages, one inverter after SHORT in calibration.

@@ -7,6 +7,7 @@ module cal_sequencer (
     output        CAL,
     output        SHORT,
     output        SAE_CAL,
+    output        PRECHARGE,
     output [79:0] TRIM,
     output        BUSY
 );
@@ -73,6 +74,10 @@ module cal_sequencer (
     assign CAL     = busy;
     assign SHORT   = short_phase;
     assign SAE_CAL = strobe_phase;
+    // Request the precharge through reset and until the synchroniser releases, at least one clock
+    // period after RST_N rises. Bit lines left near VSS by a slow power-up, or by sleep, are then
+    // at VDD before the first short charges them from the shared VREF pin.
+    assign PRECHARGE = ~reset_sync[1];
     assign TRIM    = trim;
     assign BUSY    = busy;
 

@@ -43,6 +43,13 @@ def access_fake(one_delay_ns, zero_delay_ns):
           (reads[1] + rise + zero_delay_ns, 1), (reads[1] + rise + zero_delay_ns + 0.002, 0)]
     lines += [logic_source("word", f"rwl{column.ACCESS_WORD}", word_line),
               logic_source("q0", "q0", q0), "rq0 q0 0 1meg"]
+    strobe = [(0, 0)]
+    for start in reads:
+        strobe += [(start + 1.2, 0), (start + 1.3, 1), (start + 5, 1), (start + 5.1, 0)]
+    lines += [logic_source("strobe", "sae_int", strobe), "vvref vref 0 1.138",
+              ".subckt fake_latch vdd", "vreference inn_local 0 1.14", ".ends",
+              ".subckt fake_column vdd", "vbitline rbl 0 1.2", "xlatch vdd fake_latch", ".ends",
+              "xcolumn vdd fake_column"]
     return program, lines
 
 
@@ -56,6 +63,8 @@ def test_access_takes_the_slower_of_one_and_zero(tmp_path, one, zero):
     assert figures["access_zero_ns"] == pytest.approx(zero + 0.001, abs=0.005)
     assert figures["t_access_ns"] == pytest.approx(max(one, zero) + 0.001, abs=0.005)
     assert figures["read_errors"] == 0
+    assert figures["zero_margin_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["reference_after_one_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["busy_fall_ns"] == pytest.approx(210.05, abs=0.01)
     assert figures["trim_code"] == 13
 
@@ -355,7 +364,8 @@ def test_other_columns_load_each_word_line_by_fifteen_gates():
     loads = "\n".join(column.other_column_loads())
     assert "xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u" in loads
     assert "xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u" in loads
-    assert re.search(r"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=336u", loads)
+    assert re.search(r"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u", loads)
+    assert "csae_int_wire sae_int 0 984.0f" in loads
 
 
 def test_run_fails_on_an_ngspice_error(tmp_path):

@@ -57,7 +57,7 @@ def test_missing_decoder_netlist_fails_every_check(tmp_path):
     (folder / "cells" / "gc_decoder.spice").unlink()
     result, failures = run(folder)
     assert result.returncode != 0
-    assert failures == ["failures = 8"]
+    assert failures == ["failures = 9"]
 
 
 def test_codes_are_read_with_column_zero_in_the_lowest_bits():

@@ -18,7 +18,7 @@ def decoder():
 
 def pins(address=0, **levels):
     values = {f"A{bit}": (address >> bit) & 1 for bit in range(4)}
-    values.update({name: 0 for name in ("RE", "WE", "SAE", "CAL", "SHORT", "SAE_CAL")})
+    values.update({name: 0 for name in ("RE", "WE", "SAE", "CAL", "SHORT", "SAE_CAL", "PRECHARGE")})
     values.update({f"WWL{row}": 0 for row in range(ROWS)})
     values.update(levels)
     return values
@@ -49,6 +49,30 @@ def test_calibration_strobe_passes_only_with_short_low(decoder):
     assert decoder.evaluate(pins(SAE=1))["SAE_INT"] == 1
 
 
+def test_precharge_request_holds_the_precharge_on_through_calibration(decoder):
+    assert decoder.evaluate(pins(CAL=1, PRECHARGE=1))["PRE_N"] == 0
+    assert decoder.evaluate(pins(CAL=1, PRECHARGE=0))["PRE_N"] == 1
+    assert decoder.evaluate(pins(CAL=0, PRECHARGE=0))["PRE_N"] == 0
+    assert decoder.evaluate(pins(5, RE=1, PRECHARGE=1))["PRE_N"] == 1
+
+
+def test_netlist_that_ignores_the_precharge_request_keeps_it_off(tmp_path):
+    text = NETLIST.read_text().replace("xcal_hold cal_n PRECHARGE cal_hold", "xcal_hold cal_n VSS cal_hold")
+    assert text != NETLIST.read_text()
+    path = tmp_path / "gc_decoder.spice"
+    path.write_text(text)
+    assert Decoder(path).evaluate(pins(CAL=1, PRECHARGE=1))["PRE_N"] == 1
+
+
+def test_inner_net_named_like_a_port_in_other_case_is_that_port(tmp_path):
+    text = NETLIST.read_text().replace("precharge_on", "precharge")
+    assert text != NETLIST.read_text()
+    path = tmp_path / "gc_decoder.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        Decoder(path)
+
+
 def test_write_enable_held_by_a_raised_word_line(decoder):
     assert decoder.evaluate(pins(WWL3=1))["WEN"] == 1
     assert decoder.evaluate(pins(CAL=1, WWL3=1))["WEN"] == 1
@@ -62,7 +86,7 @@ def test_unknown_input_gives_unknown_outputs(decoder):
 
 
 def test_netlist_without_cal_on_the_predecoder_lets_a_read_through(tmp_path):
-    text = NETLIST.read_text().replace("xhigh0 CAL a3 a2 high0", "xhigh0 VSS a3 a2 high0")
+    text = NETLIST.read_text().replace("xhigh0 CAL address3 address2 high0", "xhigh0 VSS address3 address2 high0")
     assert text != NETLIST.read_text()
     path = tmp_path / "gc_decoder.spice"
     path.write_text(text)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from checks import (Results, busy_problems, code_problems, edge_problems,  # noqa: E402
-                    order_problems, short_with_strobe_problems)
+                    order_problems, precharge_problems, short_with_strobe_problems)
 from decoder_logic import ROWS, Decoder  # noqa: E402
 from model.latch import BITS, CENTRE_CODE, STEP_MV, Latch, ideal_code  # noqa: E402
 
@@ -36,8 +36,8 @@ FLOAT_LIMIT_PS = 1000
 OFFSETS_MV = [9.1, -25.8, 50.0, -2.9, 18.5, -16.3, 0.8, -30.5,
               23.2, -7.2, 4.4, -50.0, 13.7, -11.6, 29.6, -20.9]
 
-RESET_STATE = {"CAL": 1, "SHORT": 0, "SAE_CAL": 0, "BUSY": 1}
-OUTPUTS = ("CAL", "SHORT", "SAE_CAL", "BUSY", "TRIM")
+RESET_STATE = {"CAL": 1, "SHORT": 0, "SAE_CAL": 0, "PRECHARGE": 1, "BUSY": 1}
+OUTPUTS = ("CAL", "SHORT", "SAE_CAL", "PRECHARGE", "BUSY", "TRIM")
 WATCHED = ("RST_N", *OUTPUTS)
 STATE = ("reset_sync", "busy", "short_phase", "strobe_phase", "test_bit", "trim")
 HOST_PINS = ("A3", "A2", "A1", "A0", "RE", "WE", "SAE")
@@ -130,8 +130,9 @@ class Macro:
             await Timer(PERIOD_NS / 2, unit="ns")
 
     def update(self, time):
-        cal, short, sae_cal, busy = (level(getattr(self.dut, name)) for name in ("CAL", "SHORT", "SAE_CAL", "BUSY"))
-        pins = dict(self.host, CAL=cal, SHORT=short, SAE_CAL=sae_cal)
+        cal, short, sae_cal, precharge, busy = (level(getattr(self.dut, name))
+                                                for name in ("CAL", "SHORT", "SAE_CAL", "PRECHARGE", "BUSY"))
+        pins = dict(self.host, CAL=cal, SHORT=short, SAE_CAL=sae_cal, PRECHARGE=precharge)
 
         # the shifters follow WWL_IN here, so solve again for the write-enable hold
         for _ in range(2):
@@ -140,7 +141,7 @@ class Macro:
 
         # Before the first reset the state is unknown, as at power-up, and nothing is judged.
         if self.reset_seen and (busy != 0 or cal != 0):
-            self.judge_blocking(time, cal, short, sae_cal, busy, outputs)
+            self.judge_blocking(time, cal, short, sae_cal, precharge, busy, outputs)
         elif self.reset_seen:
             address = sum(self.host[f"A{bit}"] << bit for bit in range(4))
             if self.host["RE"] and outputs[f"RWL{address}"] == 1:
@@ -160,7 +161,7 @@ class Macro:
             self.fire(time, strobe, cal)
         self.strobe = strobe
 
-    def judge_blocking(self, time, cal, short, sae_cal, busy, outputs):
+    def judge_blocking(self, time, cal, short, sae_cal, precharge, busy, outputs):
         problems = []
         if busy is None or cal is None:
             problems.append(f"BUSY {busy}, CAL {cal}")
@@ -170,8 +171,8 @@ class Macro:
                   if (name.startswith("RWL") or name.startswith("WWL_IN") or name == "WEN") and value != 0]
         if raised:
             problems.append(f"{', '.join(raised[:4])} not low")
-        if outputs["PRE_N"] != 1:
-            problems.append(f"PRE_N is {outputs['PRE_N']}, precharge on")
+        if precharge not in (0, 1) or outputs["PRE_N"] != 1 - precharge:
+            problems.append(f"PRE_N is {outputs['PRE_N']} with PRECHARGE {precharge}")
         expected = 1 if (sae_cal == 1 and short == 0) else 0 if (sae_cal == 0 or short == 1) else None
         if outputs["SAE_INT"] != expected or expected is None:
             problems.append(f"SAE_INT is {outputs['SAE_INT']} with SAE {self.host['SAE']}, SAE_CAL {sae_cal}, SHORT {short}")
@@ -247,8 +248,10 @@ class Macro:
             order += edge_problems({name: window[name] for name in OUTPUTS}, rises, [start])
             edge = short_with_strobe_problems(self.levels(window, "SHORT"), self.levels(window, "SAE_CAL"), rises)
             busy = busy_problems(release, self.levels(window, "BUSY"))
+            precharge = precharge_problems(self.levels(window, "PRECHARGE"), self.levels(window, "SHORT"),
+                                           start, release, PERIOD_PS)
         except ValueError as error:
-            order = edge = busy = [f"cannot judge: {error}"]
+            order = edge = busy = precharge = [f"cannot judge: {error}"]
         codes = codes_of(str(self.dut.TRIM.value))
         inside, beyond = code_problems(codes, offsets_mv, step_mv)
         self.dut._log.info(f"{step_mv} mV a code, offsets {offsets_mv}")
@@ -259,7 +262,8 @@ class Macro:
         levels = self.levels(window, "BUSY")
         if levels and levels[-1][1] == 0:
             self.results.figure("latest_busy_fall_ns", (levels[-1][0] - release) / 1000.0)
-        return {"order": order, "short_with_strobe": edge, "codes": inside, "saturation": beyond, "busy_time": busy}
+        return {"order": order, "short_with_strobe": edge, "codes": inside, "saturation": beyond, "busy_time": busy,
+                "precharge": precharge}
 
     async def gated_problems(self, busy_fall):
         """Problems of the clock gate over the cycles after BUSY falls."""

@@ -13,7 +13,8 @@ CHECKS = {
     "saturation": "offsets beyond the trim range end at code 0 or 31",
     "busy_time": "BUSY falls once, within 250 ns of the reset release",
     "clock_gated": "no gated clock edge, state change or output change once BUSY is low",
-    "host_blocked": "while BUSY is high, RE, WE and SAE reach no word line, write enable or strobe, and the precharge stays off",
+    "host_blocked": "while BUSY is high, RE, WE and SAE reach no word line, write enable or strobe, and the precharge follows PRECHARGE alone",
+    "precharge": "PRECHARGE is high through reset and for at least a clock period after the release, and low from before the first SHORT",
     "reset_restart": "a reset during or after calibration restores the reset state and calibrates again",
 }
 
@@ -91,6 +92,27 @@ def short_with_strobe_problems(short, strobe, clock_rises):
     for time in short_falls:
         if time not in edges:
             problems.append(f"SHORT falls at {time} ps, not at a clock edge")
+    return problems
+
+
+def precharge_problems(precharge, short, reset_ps, release_ps, period_ps):
+    """Problems of the precharge request of one calibration, from its events opened at the reset."""
+    found = pulses(precharge, "PRECHARGE")
+    if len(found) != 1:
+        return [f"PRECHARGE has {len(found)} high periods, not one"]
+    rise, fall = found[0]
+    problems = []
+    if rise > reset_ps:
+        problems.append(f"PRECHARGE rises at {rise} ps, after the reset at {reset_ps} ps")
+    if fall is None:
+        return problems + ["PRECHARGE never falls"]
+    if fall - release_ps < period_ps:
+        problems.append(f"PRECHARGE falls {fall - release_ps} ps after the reset release, less than a clock period")
+    short_rises = [time for time, _ in pulses(short, "SHORT")]
+    if not short_rises:
+        problems.append("SHORT never rises")
+    elif fall >= short_rises[0]:
+        problems.append(f"PRECHARGE falls at {fall} ps, not before the first SHORT at {short_rises[0]} ps")
     return problems
 
 

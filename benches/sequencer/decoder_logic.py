@@ -26,14 +26,15 @@ def read_subcircuits(text):
     for line in logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
+        # Net names are case-blind in ngspice, so precharge inside a subcircuit is its PRECHARGE port.
         if keyword == ".subckt":
-            ports = [token for token in tokens[2:] if "=" not in token]
+            ports = [token.upper() for token in tokens[2:] if "=" not in token]
             current = subcircuits[tokens[1]] = {"ports": ports, "instances": []}
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword.startswith("x"):
             nodes = [token for token in tokens[1:] if "=" not in token]
-            current["instances"].append((tokens[0], nodes[:-1], nodes[-1]))
+            current["instances"].append((tokens[0], [node.upper() for node in nodes[:-1]], nodes[-1]))
     return subcircuits
 
 
@@ -84,7 +85,7 @@ class Decoder:
 
     @staticmethod
     def input_names():
-        return {"A3", "A2", "A1", "A0", "RE", "WE", "SAE", "CAL", "SHORT", "SAE_CAL"} | {f"WWL{row}" for row in range(ROWS)}
+        return {"A3", "A2", "A1", "A0", "RE", "WE", "SAE", "CAL", "SHORT", "SAE_CAL", "PRECHARGE"} | {f"WWL{row}" for row in range(ROWS)}
 
     def _group_nets(self):
         parent = {}
