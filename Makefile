@@ -67,8 +67,8 @@ $(SYNTH_DIR)/cal_sequencer_routed.spice: $(SYNTH_DIR)/cal_sequencer_routed.json 
 
 # benches
 DECKS = benches/pattern.sp benches/calibration.sp
-COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/power_sequencer.sp \
-               benches/standby_ones.sp benches/standby_zeros.sp
+COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/power_sequencer.sp benches/energy.sp \
+               benches/standby_ones.sp benches/standby_zeros.sp benches/standby_parts.sp
 
 LATCH_DECKS = benches/offset.sp benches/offset_sixteen.sp benches/trim.sp
 

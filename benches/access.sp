@@ -38,7 +38,9 @@ rrst rst_source rst_n 100
 * host pins through 100 ohm
 vre re_source 0 pwl(0.000n 0 260.000n 0 260.100n {vdd} 265.000n {vdd} 265.100n 0 270.000n 0 270.100n
 + {vdd} 275.000n {vdd} 275.100n 0 440.000n 0 440.100n {vdd} 445.000n {vdd} 445.100n 0 450.000n 0
-+ 450.100n {vdd} 455.000n {vdd} 455.100n 0)
++ 450.100n {vdd} 455.000n {vdd} 455.100n 0 460.000n 0 460.100n {vdd} 465.000n {vdd} 465.100n 0
++ 470.000n 0 470.100n {vdd} 475.000n {vdd} 475.100n 0 480.000n 0 480.100n {vdd} 485.000n {vdd}
++ 485.100n 0)
 rre re_source re 100
 vwe we_source 0 pwl(0.000n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0 280.000n 0 280.100n
 + {vdd} 285.000n {vdd} 285.100n 0 290.000n 0 290.100n {vdd} 295.000n {vdd} 295.100n 0 300.000n 0
@@ -49,22 +51,26 @@ vwe we_source 0 pwl(0.000n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0
 + 375.000n {vdd} 375.100n 0 380.000n 0 380.100n {vdd} 385.000n {vdd} 385.100n 0 390.000n 0 390.100n
 + {vdd} 395.000n {vdd} 395.100n 0 400.000n 0 400.100n {vdd} 405.000n {vdd} 405.100n 0 410.000n 0
 + 410.100n {vdd} 415.000n {vdd} 415.100n 0 420.000n 0 420.100n {vdd} 425.000n {vdd} 425.100n 0
-+ 430.000n 0 430.100n {vdd} 435.000n {vdd} 435.100n 0)
++ 430.000n 0 430.100n {vdd} 435.000n {vdd} 435.100n 0 460.000n 0 460.100n {vdd} 465.000n {vdd}
++ 465.100n 0)
 rwe we_source we 100
 vsae sae_source 0 pwl(0.000n 0 261.200n 0 261.300n {vdd} 265.000n {vdd} 265.100n 0 271.200n 0
 + 271.300n {vdd} 275.000n {vdd} 275.100n 0 441.200n 0 441.300n {vdd} 445.000n {vdd} 445.100n 0
-+ 451.200n 0 451.300n {vdd} 455.000n {vdd} 455.100n 0)
++ 451.200n 0 451.300n {vdd} 455.000n {vdd} 455.100n 0 461.200n 0 461.300n {vdd} 465.000n {vdd}
++ 465.100n 0 471.200n 0 471.300n {vdd} 475.000n {vdd} 475.100n 0 481.200n 0 481.300n {vdd} 485.000n
++ {vdd} 485.100n 0)
 rsae sae_source sae 100
 va0 a0_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 255.500n {vdd} 255.600n 0 269.500n 0 269.600n
 + {vdd} 275.500n {vdd} 275.600n 0 289.500n 0 289.600n {vdd} 295.500n {vdd} 295.600n 0 309.500n 0
 + 309.600n {vdd} 315.500n {vdd} 315.600n 0 329.500n 0 329.600n {vdd} 335.500n {vdd} 335.600n 0
 + 349.500n 0 349.600n {vdd} 355.500n {vdd} 355.600n 0 369.500n 0 369.600n {vdd} 375.500n {vdd}
 + 375.600n 0 389.500n 0 389.600n {vdd} 395.500n {vdd} 395.600n 0 409.500n 0 409.600n {vdd} 415.500n
-+ {vdd} 415.600n 0 429.500n 0 429.600n {vdd} 435.500n {vdd} 435.600n 0 449.500n 0 449.600n {vdd})
++ {vdd} 415.600n 0 429.500n 0 429.600n {vdd} 435.500n {vdd} 435.600n 0 449.500n 0 449.600n {vdd}
++ 455.500n {vdd} 455.600n 0 475.500n 0 475.600n {vdd})
 ra0 a0_source a0 100
 va1 a1_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 275.500n {vdd} 275.600n 0 295.500n 0 295.600n
 + {vdd} 315.500n {vdd} 315.600n 0 335.500n 0 335.600n {vdd} 355.500n {vdd} 355.600n 0 375.500n 0
-+ 375.600n {vdd} 395.500n {vdd} 395.600n 0 415.500n 0 415.600n {vdd})
++ 375.600n {vdd} 395.500n {vdd} 395.600n 0 415.500n 0 415.600n {vdd} 475.500n {vdd} 475.600n 0)
 ra1 a1_source a1 100
 va2 a2_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 275.500n {vdd} 275.600n 0 315.500n 0 315.600n
 + {vdd} 355.500n {vdd} 355.600n 0 395.500n 0 395.600n {vdd})
@@ -73,7 +79,7 @@ va3 a3_source 0 pwl(0.000n 0 355.500n 0 355.600n {vdd} 435.500n {vdd} 435.600n 0
 ra3 a3_source a3 100
 vd d_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd} 260.000n {vdd} 260.100n 0 270.000n 0 270.100n
 + {vdd} 349.500n {vdd} 349.600n 0 355.500n 0 355.600n {vdd} 440.000n {vdd} 440.100n 0 450.000n 0
-+ 450.100n {vdd})
++ 450.100n {vdd} 455.500n {vdd} 455.600n 0)
 rd d_source d 100
 
 * sequencer, the other fifteen latch outputs held low
@@ -234,7 +240,7 @@ set num_threads=1
 option klu reltol=1e-3
 set xtrtol=7
 save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref) v(xcolumn.xlatch.inn_local)
-tran 20p 460.0n 0 0.5n
+tran 20p 490.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
 let busy_fall_ns = busy_fall*1e9
@@ -245,6 +251,7 @@ echo "trim_code = $&trim_code"
 wrdata access_traces.txt v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref) v(q0)
 let right = 0
 let missing = 0
+let both_right = 0
 let sample0 = -1
 meas tran sample0 find v(q0) at=269.000n
 let missing = missing + (sample0 lt -0.5)
@@ -261,6 +268,14 @@ let sample3 = -1
 meas tran sample3 find v(q0) at=459.000n
 let missing = missing + (sample3 lt -0.5)
 let right = right + (sample3 lt half)
+let sample4 = -1
+meas tran sample4 find v(q0) at=479.000n
+let missing = missing + (sample4 lt -0.5)
+let both_right = both_right + (sample4 lt half)
+let sample5 = -1
+meas tran sample5 find v(q0) at=489.000n
+let missing = missing + (sample5 lt -0.5)
+let both_right = both_right + (sample5 gt half)
 meas tran one_start when v(rwl7)=$&half rise=1
 meas tran one_end when v(q0)=$&half rise=1 from=$&one_start
 meas tran zero_start when v(rwl7)=$&half rise=2
@@ -295,6 +310,10 @@ echo "access_one_ns = $&access_one_ns"
 echo "access_zero_ns = $&access_zero_ns"
 let read_errors = 4 - right
 echo "read_errors = $&read_errors"
+let read_with_write_errors = 2 - both_right
+if missing eq 0
+  echo "read_with_write_errors = $&read_with_write_errors"
+end
 if (read_errors eq 0) and (missing eq 0)
   echo "t_access_ns = $&t_access_ns"
 else

@@ -41,6 +41,10 @@ class Program:
     def read(self, address, expected, **kwargs):
         self.cycles.append(Cycle("read", address, expected, **kwargs))
 
+    def both(self, address, data, **kwargs):
+        """RE and WE together, which writes the word as a write does."""
+        self.cycles.append(Cycle("both", address, data, **kwargs))
+
     def idle(self):
         self.cycles.append(Cycle("idle"))
 
@@ -130,15 +134,15 @@ def drive_cycle(pins, vref, start, cycle, previous_end, index):
         change = start - SETUP_NS
     for b in range(4):
         pins[f"A{b}"].set(change, (cycle.address >> b) & 1)
-    if cycle.kind == "write":
+    if cycle.kind in ("write", "both"):
         for b in range(BITS):
             pins[f"D{b}"].set(change, (cycle.data >> b) & 1)
     vref.set(change, vref_expression(cycle.vref_mv))
 
-    if cycle.kind == "write":
+    if cycle.kind in ("write", "both"):
         pins["WE"].set(start, 1)
         pins["WE"].set(start + PULSE_NS, 0)
-    else:
+    if cycle.kind in ("read", "both"):
         pins["RE"].set(start, 1)
         pins["SAE"].set(start + STROBE_DELAY_NS, 1)
         pins["RE"].set(start + PULSE_NS, 0)

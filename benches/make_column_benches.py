@@ -255,6 +255,11 @@ def access_program():
         program.write(address, 0x0000 if address == ACCESS_WORD else 0xFFFF)
     program.read(ACCESS_WORD - 1, 0xFFFF, toggle_data=True)
     program.read(ACCESS_WORD, 0x0000, toggle_data=True, check="zero")
+
+    # RE with WE writes a zero over a one, and the word below keeps its one
+    program.both(ACCESS_WORD - 1, 0x0000)
+    program.read(ACCESS_WORD - 1, 0x0000, check="both")
+    program.read(ACCESS_WORD - 2, 0xFFFF, check="both")
     return program
 
 
@@ -280,9 +285,12 @@ def access_control(program, stop_ns):
         "let right = 0",
         "let missing = 0",
     ]
-    for n, (t, bit, _) in enumerate(checks):
+    lines.append("let both_right = 0")
+    for n, (t, bit, check) in enumerate(checks):
+        total = "both_right" if check == "both" else "right"
         lines += [*measured(f"sample{n}", f"find v(q0) at={t:.3f}n"),
-                  f"let right = right + (sample{n} {'gt' if bit else 'lt'} half)"]
+                  f"let {total} = {total} + (sample{n} {'gt' if bit else 'lt'} half)"]
+    both = sum(1 for *_, check in checks if check == "both")
     return lines + [
         f"meas tran one_start when {word_line}=$&half rise=1",
         "meas tran one_end when v(q0)=$&half rise=1 from=$&one_start",
@@ -308,8 +316,12 @@ def access_control(program, stop_ns):
         "end",
         'echo "access_one_ns = $&access_one_ns"',
         'echo "access_zero_ns = $&access_zero_ns"',
-        f"let read_errors = {len(checks)} - right",
+        f"let read_errors = {len(checks) - both} - right",
         'echo "read_errors = $&read_errors"',
+        f"let read_with_write_errors = {both} - both_right",
+        "if missing eq 0",
+        '  echo "read_with_write_errors = $&read_with_write_errors"',
+        "end",
         "if (read_errors eq 0) and (missing eq 0)",
         '  echo "t_access_ns = $&t_access_ns"',
         "else",
@@ -659,17 +671,12 @@ SRAM_FILE = "sram_bit_cell.spice"
 
 def standby_deck(data):
     """The idle core with every word holding data, from DC supplies: RBL precharged, word lines low, no clock.
-    The stored levels are set by .ic, so no write cycle runs before the idle window. The sequencer's netlist
-    and two of the kit's SRAM bit cells sit in the same deck on supplies of their own."""
+    The stored levels are set by .ic, so no write cycle runs before the idle window."""
     level = "{vdd-%g}" % ONE_BELOW_VDD if data else "0"
     pins = ["a3", "a2", "a1", "a0", "re", "we", "sae", *(f"d{b}" for b in range(BITS))]
-    trims = " ".join(f"sequencer_trim{i}" for i in range(5 * BITS - 1, -1, -1))
     lines = [f"standby: idle gc_core, every word holding {'ones' if data else 'zeros'}",
              "* typed out by benches/make_column_benches.py; edit that, not this deck",
-             ".include $ROOT/cells/gc_core.spice",
-             f".include {SYNTHESISED}",
-             f"* {SRAM_FILE} is the kit's SRAM bit cell, which benches/standby.py writes into the run folder",
-             f".include {SRAM_FILE}", "",
+             ".include $ROOT/cells/gc_core.spice", "",
              "* supplies through 0.5 ohm with 100 pF of decoupling",
              "vvdd vdd_source 0 {vdd}", "rvdd vdd_source vdd 0.5", "cvdd vdd 0 100p",
              "vvddh vddh_source 0 {vddh}", "rvddh vddh_source vddh 0.5", "cvddh vddh 0 100p", "",
@@ -678,55 +685,54 @@ def standby_deck(data):
              *(f"v{pin} {pin}_source 0 0" for pin in pins), *(f"r{pin} {pin}_source {pin} 100" for pin in pins),
              *held_core_lines(), "",
              "* stored data",
-             *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)), "",
-             "* The sequencer's netlist on a supply of its own, held in reset with its clock stopped low: the",
-             "* state next to its idle one that a short transient reaches without a calibration. Its outputs",
-             "* carry the decoder inputs that they drive in the macro, but the core is held by the buffers above.",
-             "vsequencer vdd_sequencer 0 {vdd}",
-             "vsequencer_clock sequencer_clock 0 0",
-             "vsequencer_reset sequencer_reset 0 0",
-             *(f"xsequencer_q{c} sequencer_q{c} 0 vdd_sequencer 0 sg13g2_buf_1" for c in range(BITS)),
-             f"xsequencer vdd_sequencer 0 sequencer_clock sequencer_reset "
-             f"{' '.join(f'sequencer_q{c}' for c in range(BITS - 1, -1, -1))} sequencer_cal sequencer_short "
-             f"sequencer_sae_cal sequencer_precharge {trims} sequencer_busy cal_sequencer",
-             *(f"xsequencer_load_{name} sequencer_load_{name} sequencer_{name} vdd_sequencer 0 sg13g2_buf_1"
-               for name in ("cal", "short", "sae_cal", "precharge", "busy")), "",
+             *(f".ic v(xcore.xcolumn{c}.xcell{w}.sn)={level}" for c in range(BITS) for w in range(WORDS)), ""]
+    name = "ones" if data else "zeros"
+    currents = {f"vdd_{name}_ua": ("-i(vvdd)", 1e6), f"vddh_{name}_ua": ("-i(vvddh)", 1e6),
+                f"vref_{name}_ua": ("abs(i(vvref))", 1e6)}
+    return ([wrapped for line in lines for wrapped in wrap(line)] + standby_control(currents, ("vvdd", "vvddh", "vvref"))
+            + [".end"])
+
+
+def standby_parts_deck():
+    """The sequencer's netlist and two of the kit's SRAM bit cells, idle, each on a supply of its own."""
+    trims = " ".join(f"trim{i}" for i in range(5 * BITS - 1, -1, -1))
+    lines = ["standby: the sequencer's netlist and the kit's SRAM bit cell",
+             "* typed out by benches/make_column_benches.py; edit that, not this deck",
+             f".include {SYNTHESISED}",
+             f"* {SRAM_FILE} is the kit's SRAM bit cell, which benches/standby.py writes into the run folder",
+             f".include {SRAM_FILE}", "",
+             "* The sequencer held in reset with its clock stopped low: the state next to its idle one that a",
+             "* short transient reaches without a calibration. Its outputs carry the decoder inputs that they",
+             "* drive in the macro.",
+             "vsequencer vdd 0 {vdd}",
+             "vclock clk 0 0",
+             "vreset rst_n 0 0",
+             *(f"xq{c} q{c} 0 vdd 0 sg13g2_buf_1" for c in range(BITS)),
+             f"xsequencer vdd 0 clk rst_n {bus('q', BITS)} cal short sae_cal precharge {trims} busy cal_sequencer",
+             *(f"xload_{name} load_{name} {name} vdd 0 sg13g2_buf_1" for name in ("cal", "short", "sae_cal", "precharge",
+                                                                                 "busy")), "",
              "* the kit's SRAM bit cell, one holding a one and one a zero, bit lines at VDD and word line low,",
              "* on a supply of its own",
              "vsram vdd_sram 0 {vdd}",
              f"xsram_one vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0 {SRAM_CELL}",
              f"xsram_zero vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0 {SRAM_CELL}",
              ".ic v(xsram_one.nt)={vdd} v(xsram_one.nc)=0 v(xsram_zero.nt)=0 v(xsram_zero.nc)={vdd}", ""]
-    return [wrapped for line in lines for wrapped in wrap(line)] + standby_control(data) + [".end"]
+    # two cells on the one supply
+    currents = {"sequencer_ua": ("-i(vsequencer)", 1e6), "sram_cell_na": ("-i(vsram)/2", 1e9)}
+    return ([wrapped for line in lines for wrapped in wrap(line)] + standby_control(currents, ("vsequencer", "vsram"))
+            + [".end"])
 
 
-def standby_control(data):
-    """Average supply currents over the end of the idle window, from a transient."""
-    name = "ones" if data else "zeros"
+def standby_control(currents, sources):
+    """Average of each current over the end of the idle window, from a transient, scaled to its unit."""
     window = f"from={STANDBY_FROM_NS:g}n to={STANDBY_STOP_NS:g}n"
-    return [
-        ".control",
-        "set num_threads=1",
-        "option klu noinit",
-        "save i(vvdd) i(vvddh) i(vvref) i(vsequencer) i(vsram)",
-        f"tran 0.1n {STANDBY_STOP_NS:g}n 0 1n",
-        "let missing = 0",
-        *measured("vdd_average", f"avg i(vvdd) {window}"),
-        *measured("vddh_average", f"avg i(vvddh) {window}"),
-        *measured("vref_average", f"avg i(vvref) {window}"),
-        *measured("sequencer_average", f"avg i(vsequencer) {window}"),
-        *measured("sram_average", f"avg i(vsram) {window}"),
-        f"let vdd_{name}_ua = -vdd_average*1e6",
-        f"let vddh_{name}_ua = -vddh_average*1e6",
-        f"let vref_{name}_ua = abs(vref_average)*1e6",
-        f"let sequencer_{name}_ua = -sequencer_average*1e6",
-        "let sram_cell_na = -sram_average*1e9/2",
-        *if_all_measured([f'echo "vdd_{name}_ua = $&vdd_{name}_ua"', f'echo "vddh_{name}_ua = $&vddh_{name}_ua"',
-                          f'echo "vref_{name}_ua = $&vref_{name}_ua"',
-                          f'echo "sequencer_{name}_ua = $&sequencer_{name}_ua"',
-                          'echo "sram_cell_na = $&sram_cell_na"']),
-        ".endc",
-    ]
+    lines = [".control", "set num_threads=1", "option klu noinit",
+             "save " + " ".join(f"i({source})" for source in sources),
+             f"tran 0.1n {STANDBY_STOP_NS:g}n 0 1n", "let missing = 0"]
+    for name, (current, scale) in currents.items():
+        lines += [f"let current_{name} = {current}", *measured(f"average_{name}", f"avg current_{name} {window}"),
+                  f"let {name} = average_{name}*{scale:g}"]
+    return lines + if_all_measured([f'echo "{name} = $&{name}"' for name in currents]) + [".endc"]
 
 
 def figures(text):
@@ -745,6 +751,7 @@ DECKS = {
     "power_sequencer.sp": power_sequencer_deck,
     "standby_ones.sp": lambda: standby_deck(1),
     "standby_zeros.sp": lambda: standby_deck(0),
+    "standby_parts.sp": standby_parts_deck,
     "energy.sp": energy_deck,
 }
 

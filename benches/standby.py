@@ -51,24 +51,32 @@ def per_bit_na(found, name):
     return 1e3 * sum(found[f"{part}_{name}_ua"] for part in PARTS) / CELLS
 
 
+def run_deck(name, run_dir):
+    lines = (HERE / f"{name}.sp").read_text().splitlines()
+    return column.figures(spice_run.run(macro_run.deck(lines, run_dir), run_dir, name))
+
+
+def needed(found, name, deck):
+    if name not in found:
+        raise RuntimeError(f"{deck}: no {name} in {deck}.log")
+    return found[name]
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     cdl = Path(os.environ["PDK_ROOT"]) / SRAM_NETLIST
     (run_dir / column.SRAM_FILE).write_text("\n".join(sram_cell_lines(cdl.read_text())) + "\n")
-    sram = []
+    parts = run_deck("standby_parts", run_dir)
+    sequencer = needed(parts, "sequencer_ua", "standby_parts")
+    print(f"sequencer_ua = {sequencer:.6g}")
     for name in ("ones", "zeros"):
         deck = f"standby_{name}"
-        lines = (HERE / f"{deck}.sp").read_text().splitlines()
-        found = column.figures(spice_run.run(macro_run.deck(lines, run_dir), run_dir, deck))
-        for part in PARTS:
-            if f"{part}_{name}_ua" not in found:
-                raise RuntimeError(f"{deck}: no {part}_{name}_ua in {deck}.log")
-            print(f"{part}_{name}_ua = {found[f'{part}_{name}_ua']:.6g}")
-        if "sram_cell_na" not in found:
-            raise RuntimeError(f"{deck}: no sram_cell_na in {deck}.log")
-        sram.append(found["sram_cell_na"])
+        found = run_deck(deck, run_dir)
+        for part in PARTS[:-1]:
+            print(f"{part}_{name}_ua = {needed(found, f'{part}_{name}_ua', deck):.6g}")
+        found[f"sequencer_{name}_ua"] = sequencer
         print(f"per_bit_{name}_na = {per_bit_na(found, name):.6g}")
-    print(f"sram_bit_na = {sum(sram) / len(sram):.6g}")
+    print(f"sram_bit_na = {needed(parts, 'sram_cell_na', 'standby_parts'):.6g}")
 
 
 if __name__ == "__main__":

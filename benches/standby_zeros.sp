@@ -1,10 +1,6 @@
 standby: idle gc_core, every word holding zeros
 * typed out by benches/make_column_benches.py; edit that, not this deck
 .include $ROOT/cells/gc_core.spice
-.include $ROOT/build/synth/cal_sequencer.spice
-* sram_bit_cell.spice is the kit's SRAM bit cell, which benches/standby.py writes into the run
-+ folder
-.include sram_bit_cell.spice
 
 * supplies through 0.5 ohm with 100 pF of decoupling
 vvdd vdd_source 0 {vdd}
@@ -441,95 +437,31 @@ xload15 load15 q15 vdd_load 0 sg13g2_buf_1
 .ic v(xcore.xcolumn15.xcell14.sn)=0
 .ic v(xcore.xcolumn15.xcell15.sn)=0
 
-* The sequencer's netlist on a supply of its own, held in reset with its clock stopped low: the
-* state next to its idle one that a short transient reaches without a calibration. Its outputs
-* carry the decoder inputs that they drive in the macro, but the core is held by the buffers above.
-vsequencer vdd_sequencer 0 {vdd}
-vsequencer_clock sequencer_clock 0 0
-vsequencer_reset sequencer_reset 0 0
-xsequencer_q0 sequencer_q0 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q1 sequencer_q1 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q2 sequencer_q2 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q3 sequencer_q3 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q4 sequencer_q4 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q5 sequencer_q5 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q6 sequencer_q6 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q7 sequencer_q7 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q8 sequencer_q8 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q9 sequencer_q9 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q10 sequencer_q10 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q11 sequencer_q11 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q12 sequencer_q12 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q13 sequencer_q13 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q14 sequencer_q14 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer_q15 sequencer_q15 0 vdd_sequencer 0 sg13g2_buf_1
-xsequencer vdd_sequencer 0 sequencer_clock sequencer_reset sequencer_q15 sequencer_q14 sequencer_q13
-+ sequencer_q12 sequencer_q11 sequencer_q10 sequencer_q9 sequencer_q8 sequencer_q7 sequencer_q6
-+ sequencer_q5 sequencer_q4 sequencer_q3 sequencer_q2 sequencer_q1 sequencer_q0 sequencer_cal
-+ sequencer_short sequencer_sae_cal sequencer_precharge sequencer_trim79 sequencer_trim78
-+ sequencer_trim77 sequencer_trim76 sequencer_trim75 sequencer_trim74 sequencer_trim73
-+ sequencer_trim72 sequencer_trim71 sequencer_trim70 sequencer_trim69 sequencer_trim68
-+ sequencer_trim67 sequencer_trim66 sequencer_trim65 sequencer_trim64 sequencer_trim63
-+ sequencer_trim62 sequencer_trim61 sequencer_trim60 sequencer_trim59 sequencer_trim58
-+ sequencer_trim57 sequencer_trim56 sequencer_trim55 sequencer_trim54 sequencer_trim53
-+ sequencer_trim52 sequencer_trim51 sequencer_trim50 sequencer_trim49 sequencer_trim48
-+ sequencer_trim47 sequencer_trim46 sequencer_trim45 sequencer_trim44 sequencer_trim43
-+ sequencer_trim42 sequencer_trim41 sequencer_trim40 sequencer_trim39 sequencer_trim38
-+ sequencer_trim37 sequencer_trim36 sequencer_trim35 sequencer_trim34 sequencer_trim33
-+ sequencer_trim32 sequencer_trim31 sequencer_trim30 sequencer_trim29 sequencer_trim28
-+ sequencer_trim27 sequencer_trim26 sequencer_trim25 sequencer_trim24 sequencer_trim23
-+ sequencer_trim22 sequencer_trim21 sequencer_trim20 sequencer_trim19 sequencer_trim18
-+ sequencer_trim17 sequencer_trim16 sequencer_trim15 sequencer_trim14 sequencer_trim13
-+ sequencer_trim12 sequencer_trim11 sequencer_trim10 sequencer_trim9 sequencer_trim8 sequencer_trim7
-+ sequencer_trim6 sequencer_trim5 sequencer_trim4 sequencer_trim3 sequencer_trim2 sequencer_trim1
-+ sequencer_trim0 sequencer_busy cal_sequencer
-xsequencer_load_cal sequencer_load_cal sequencer_cal vdd_sequencer 0 sg13g2_buf_1
-xsequencer_load_short sequencer_load_short sequencer_short vdd_sequencer 0 sg13g2_buf_1
-xsequencer_load_sae_cal sequencer_load_sae_cal sequencer_sae_cal vdd_sequencer 0 sg13g2_buf_1
-xsequencer_load_precharge sequencer_load_precharge sequencer_precharge vdd_sequencer 0 sg13g2_buf_1
-xsequencer_load_busy sequencer_load_busy sequencer_busy vdd_sequencer 0 sg13g2_buf_1
-
-* the kit's SRAM bit cell, one holding a one and one a zero, bit lines at VDD and word line low,
-* on a supply of its own
-vsram vdd_sram 0 {vdd}
-xsram_one vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0
-+ RM_IHPSG13_64x64_c2_1P_BITKIT_CELL
-xsram_zero vdd_sram vdd_sram vdd_sram vdd_sram 0 vdd_sram 0 0 vdd_sram 0
-+ RM_IHPSG13_64x64_c2_1P_BITKIT_CELL
-.ic v(xsram_one.nt)={vdd} v(xsram_one.nc)=0 v(xsram_zero.nt)=0 v(xsram_zero.nc)={vdd}
-
 .control
 set num_threads=1
 option klu noinit
-save i(vvdd) i(vvddh) i(vvref) i(vsequencer) i(vsram)
+save i(vvdd) i(vvddh) i(vvref)
 tran 0.1n 60n 0 1n
 let missing = 0
-let vdd_average = -1
-meas tran vdd_average avg i(vvdd) from=40n to=60n
-let missing = missing + (vdd_average lt -0.5)
-let vddh_average = -1
-meas tran vddh_average avg i(vvddh) from=40n to=60n
-let missing = missing + (vddh_average lt -0.5)
-let vref_average = -1
-meas tran vref_average avg i(vvref) from=40n to=60n
-let missing = missing + (vref_average lt -0.5)
-let sequencer_average = -1
-meas tran sequencer_average avg i(vsequencer) from=40n to=60n
-let missing = missing + (sequencer_average lt -0.5)
-let sram_average = -1
-meas tran sram_average avg i(vsram) from=40n to=60n
-let missing = missing + (sram_average lt -0.5)
-let vdd_zeros_ua = -vdd_average*1e6
-let vddh_zeros_ua = -vddh_average*1e6
-let vref_zeros_ua = abs(vref_average)*1e6
-let sequencer_zeros_ua = -sequencer_average*1e6
-let sram_cell_na = -sram_average*1e9/2
+let current_vdd_zeros_ua = -i(vvdd)
+let average_vdd_zeros_ua = -1
+meas tran average_vdd_zeros_ua avg current_vdd_zeros_ua from=40n to=60n
+let missing = missing + (average_vdd_zeros_ua lt -0.5)
+let vdd_zeros_ua = average_vdd_zeros_ua*1e+06
+let current_vddh_zeros_ua = -i(vvddh)
+let average_vddh_zeros_ua = -1
+meas tran average_vddh_zeros_ua avg current_vddh_zeros_ua from=40n to=60n
+let missing = missing + (average_vddh_zeros_ua lt -0.5)
+let vddh_zeros_ua = average_vddh_zeros_ua*1e+06
+let current_vref_zeros_ua = abs(i(vvref))
+let average_vref_zeros_ua = -1
+meas tran average_vref_zeros_ua avg current_vref_zeros_ua from=40n to=60n
+let missing = missing + (average_vref_zeros_ua lt -0.5)
+let vref_zeros_ua = average_vref_zeros_ua*1e+06
 if missing eq 0
   echo "vdd_zeros_ua = $&vdd_zeros_ua"
   echo "vddh_zeros_ua = $&vddh_zeros_ua"
   echo "vref_zeros_ua = $&vref_zeros_ua"
-  echo "sequencer_zeros_ua = $&sequencer_zeros_ua"
-  echo "sram_cell_na = $&sram_cell_na"
 else
   echo "$&missing measures failed, so no figure"
 end

@@ -39,8 +39,10 @@ def access_fake(one_delay_ns, zero_delay_ns):
     word_line = [(0, 0)]
     for start in reads:
         word_line += [(start, 0), (start + 2 * rise, 1), (start + 5, 1), (start + 5.1, 0)]
+    last = column.column_checks(program)[-1][0]
     q0 = [(0, 0), (reads[0] + rise + one_delay_ns, 0), (reads[0] + rise + one_delay_ns + 0.002, 1),
-          (reads[1] + rise + zero_delay_ns, 1), (reads[1] + rise + zero_delay_ns + 0.002, 0)]
+          (reads[1] + rise + zero_delay_ns, 1), (reads[1] + rise + zero_delay_ns + 0.002, 0),
+          (last - 5, 0), (last - 4.9, 1)]
     lines += [logic_source("word", f"rwl{column.ACCESS_WORD}", word_line),
               logic_source("q0", "q0", q0), "rq0 q0 0 1meg"]
     strobe = [(0, 0)]
@@ -63,6 +65,7 @@ def test_access_takes_the_slower_of_one_and_zero(tmp_path, one, zero):
     assert figures["access_zero_ns"] == pytest.approx(zero + 0.001, abs=0.005)
     assert figures["t_access_ns"] == pytest.approx(max(one, zero) + 0.001, abs=0.005)
     assert figures["read_errors"] == 0
+    assert figures["read_with_write_errors"] == 0
     assert figures["zero_margin_mv"] == pytest.approx(60.0, abs=0.01)
     assert figures["reference_after_one_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["busy_fall_ns"] == pytest.approx(210.05, abs=0.01)
@@ -114,11 +117,22 @@ def test_timed_reads_change_the_address_at_the_setup_limit():
 def test_reads_are_sampled_a_cycle_fraction_after_their_start():
     program = column.access_program()
     checks = column.column_checks(program)
-    assert len(checks) == 4
+    assert len(checks) == 6
     first_read = program.start_ns + host.CYCLE_NS
     assert checks[0] == (first_read + host.SAMPLE_NS, 0, "pattern")
     assert checks[1][1:] == (1, "one")
     assert checks[3][1:] == (0, "zero")
+    assert [check[1:] for check in checks[4:]] == [(0, "both"), (1, "both")]
+
+
+def test_read_with_write_drives_both_enables_and_the_data():
+    program = column.access_program()
+    pins, _ = host.host_waveforms(program)
+    index = next(i for i, cycle in enumerate(program.cycles) if cycle.kind == "both")
+    start = program.start_ns + host.CYCLE_NS * index
+    level = lambda pin, t: [v for time, v in pins[pin].points if time <= t][-1]
+    assert level("RE", start + 1) == 1 and level("WE", start + 1) == 1 and level("SAE", start + 2) == 1
+    assert level("D0", start + 1) == 0 and level("D0", start - 1) == 0
 
 
 def test_clock_stops_low_after_the_calibration():
@@ -382,3 +396,14 @@ def test_decks_are_up_to_date(tmp_path):
     here = Path(column.__file__).resolve().parent
     for name in column.DECKS:
         assert (tmp_path / name).read_text() == (here / name).read_text(), name
+
+
+def test_a_wrong_read_after_read_with_write_counts_apart_from_the_access_reads(tmp_path):
+    program, lines = access_fake(1.0, 1.0)
+    q0 = next(line for line in lines if line.startswith("vq0 "))
+    lines[lines.index(q0)] = q0.rsplit(" ", 2)[0] + ")"
+    control = column.access_control(program, program.stop_ns())
+    result, figures = run_ngspice(lines + control + [".end"], tmp_path)
+    assert figures["read_with_write_errors"] == 1
+    assert figures["read_errors"] == 0
+    assert figures["t_access_ns"] == pytest.approx(1.001, abs=0.005)

@@ -22,7 +22,7 @@ def test_per_bit_current_without_a_supply_fails():
 @pytest.mark.parametrize("data, level", [(1, "{vdd-0.1}"), (0, "0")])
 def test_every_storage_node_starts_at_the_level_of_its_data(data, level):
     deck = column.standby_deck(data)
-    starts = [line for line in deck if line.startswith(".ic v(xcore.")]
+    starts = [line for line in deck if line.startswith(".ic ")]
     assert len(starts) == column.BITS * column.WORDS
     assert len({line.split("=", 1)[1] for line in starts}) == 1
     assert all(line.endswith(f"={level}") for line in starts)
@@ -37,7 +37,7 @@ def test_standby_runs_from_dc_supplies_with_no_clock_or_host_edge():
 
 
 def test_standby_measures_a_transient_not_an_operating_point():
-    control = column.standby_control(0)
+    control = column.standby_control({"vdd_zeros_ua": ("-i(vvdd)", 1e6)}, ("vvdd",))
     assert any(line.startswith("tran ") for line in control)
     assert not any(line.strip() == "op" for line in control)
 
@@ -70,3 +70,10 @@ def test_sram_cell_read_from_the_kit_netlist_as_instances():
 def test_sram_cell_missing_or_garbled_fails(text):
     with pytest.raises(ValueError):
         standby.sram_cell_lines(text)
+
+
+def test_parts_deck_holds_the_sequencer_in_reset_and_two_sram_cells():
+    deck = column.standby_parts_deck()
+    assert "vreset rst_n 0 0" in deck and "vclock clk 0 0" in deck
+    assert sum(1 for line in deck if line.startswith("xsram_")) == 2
+    assert any(line.startswith(".ic v(xsram_one.nt)={vdd} v(xsram_one.nc)=0") for line in deck)
