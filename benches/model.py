@@ -25,15 +25,16 @@ from host import CYCLE_NS, PULSE_NS  # noqa: E402
 # specification's trimmed offset
 OFFSET_BOUND_V = 0.003
 
-# transistor reads: holds eight times apart from 4 us, 2.5% steps across the window in which the model
-# meets 15%, then two reads beyond it, so a model that is far off still gets a bracket
+# transistor search: holds four times apart from 4 us to 65.5 ms, then passes of eight reads that split
+# the bracket evenly, until a right and a wrong read at most 2% apart bracket the first wrong one
 FIRST_HOLD_US = 4.0
-SHORTEST_HOLD_US = 0.05
-READ_SPACING_US = 2 * CYCLE_NS / 1e3
-COARSE_RATIO = 8.0
-WINDOW = (0.87, 1.18)
-FINE_RATIO = 1.025
-BEYOND = (1.5, 2.5)
+COARSE_RATIO = 4.0
+COARSE_READS = 8
+RESOLUTION = 1.02
+FINE_READS = 8
+FINE_PASSES = 3
+# largest change of the written level between the calibrated pass and one with the code held
+WRITTEN_TOLERANCE_V = 0.005
 SAMPLE_READ_SPAN_V = 0.2
 # Hold abstol at a few hundredths of the storage node's leakage at the readable level of the cold
 # corners, about 40 fA, a hundredth of the retention bench's.
@@ -166,36 +167,64 @@ def one_record(log, kind, fields):
     return found[0]
 
 
-def hold_schedule(model_us):
-    """Read holds for the transistor run, placed around the model's figure, each read a cycle clear of
-    the one before."""
-    low, high = WINDOW[0] * model_us, WINDOW[1] * model_us
-    if low < SHORTEST_HOLD_US:
-        raise RuntimeError(f"a model retention of {model_us:.3g} us leaves no room for reads after the write")
-    step = lambda hold, ratio: max(hold * ratio, hold + READ_SPACING_US)
-    holds = []
-    hold = FIRST_HOLD_US
-    while hold < low:
-        holds.append(hold)
-        hold = step(hold, COARSE_RATIO)
-    hold = low
-    while hold <= high * (1 + 1e-9):
-        holds.append(hold)
-        hold = step(hold, FINE_RATIO)
-    return holds + [factor * model_us for factor in BEYOND if factor * model_us >= step(holds[-1], 1.0)]
+def bracket_holds(low_us, high_us, resolution=RESOLUTION, reads=FINE_READS):
+    """Reads that split the bracket between a right and a wrong read evenly in log time, on a grid no
+    wider than resolution."""
+    steps = math.ceil(math.log(high_us / low_us) / math.log(resolution) - 1e-9)
+    grid = [low_us * (high_us / low_us) ** (k / steps) for k in range(1, steps)]
+    if len(grid) <= reads:
+        return grid
+    return sorted({grid[round(steps * (k + 1) / (reads + 1)) - 1] for k in range(reads)})
+
+
+def right_count(found, holds_us):
+    """Right reads of one pass before its first wrong one."""
+    right = found.get("right_reads")
+    if not isinstance(right, (int, float)) or right != int(right) or not 0 <= right <= len(holds_us):
+        raise RuntimeError(f"{right!r} right reads out of {len(holds_us)}")
+    return int(right)
+
+
+def search(read, first_us=FIRST_HOLD_US, ratio=COARSE_RATIO, count=COARSE_READS, resolution=RESOLUTION,
+           reads=FINE_READS, passes=FINE_PASSES):
+    """Last right and first wrong read of a stored one, by reads of its own at holds that no estimate sets.
+    read(name, holds) runs one pass and gives its figures, with right_reads."""
+    holds = [first_us * ratio ** k for k in range(count)]
+    found = read("coarse", holds)
+    right = right_count(found, holds)
+    result = {"passes": 1, "retention_us": holds[right - 1] if right else 0.0, "lower_bound": right == count,
+              "first_wrong_us": holds[right] if right < count else None, "right_pass": found}
+    if right in (0, count):
+        return result
+    low, high = holds[right - 1], holds[right]
+    for number in range(1, passes + 1):
+        if high <= low * resolution * (1 + 1e-9):
+            break
+        holds = bracket_holds(low, high, resolution, reads)
+        found = read(f"fine{number}", holds)
+        right = right_count(found, holds)
+        result["passes"] += 1
+        if right:
+            low, result["right_pass"] = holds[right - 1], found
+        if right < len(holds):
+            high = holds[right]
+    if high > low * resolution * (1 + 1e-9):
+        raise RuntimeError(f"{result['passes']} passes left the bracket at {low:.6g} to {high:.6g} us")
+    result.update(retention_us=low, first_wrong_us=high)
+    return result
 
 
 def transistor_deck(holds_us, gmin, abstol, decay_file=None, held_code=None):
-    """The retention bench's column form and reads, with the storage node written out for the decay plot.
-    With held_code, the sequencer is taken out and kit buffers hold its outputs at that trim code."""
-    program = column.retention_program()
+    """The retention bench's column form and reads, with the storage node written out for the decay plot. With held_code, the sequencer is taken out, kit buffers hold its outputs at that
+    trim code, and the write comes soon after the supplies are up."""
+    program = column.retention_program() if held_code is None else decks.held_program()
     write_end_ns = program.start_ns + PULSE_NS
     stop_ns = write_end_ns + holds_us[-1] * 1e3 + CYCLE_NS
     lines = column.column_netlist(program, replace=column.timed_reads(write_end_ns, holds_us))
     # the lines after the run, less the half-VDD line that the control already has
     after = column.calibration_lines()[1:]
     if held_code is not None:
-        lines = decks.without_sequencer(lines, held_code)
+        lines = decks.without_clock(decks.without_sequencer(lines, held_code))
         after = after[3:]
         if not after[0].startswith("let trim_code"):
             raise RuntimeError("the calibration lines no longer end with the trim code")
@@ -215,35 +244,62 @@ def transistor_pass(folder, timer, account, name, holds_us, gmin, abstol, decay_
             raise RuntimeError(f"{name}: no {figure} in {name}.log")
     if found["right_reads"] and "sn_last_right_v" not in found:
         raise RuntimeError(f"{name}: no sn_last_right_v in {name}.log")
+    retention.last_right(found, holds_us)
     return found, write_end_ns
 
 
-def transistor_retention(folder, timer, model_us):
-    """Last right read of the stored one on transistors, then the bracket read again with gmin raised."""
-    holds = hold_schedule(model_us)
-    found, write_end_ns = transistor_pass(folder, timer, "transistor", "transistor", holds, GMIN, ABSTOL,
-                                          "decay.txt")
-    last = retention.last_right(found, holds)
-    right = int(found["right_reads"])
-    result = {"retention_us": last, "lower_bound": right == len(holds), "written_v": found["sn_written_v"],
-              "write_end_ns": write_end_ns, "trim_code": found["trim_code"]}
-    if last == 0 or right == len(holds):
-        return result
-    result["last_right_v"] = found["sn_last_right_v"]
-
-    # Read the bracket again with gmin and abstol raised tenfold. The sequencer is taken out and its code
-    # held, because a second calibration would cost as much as the whole pass.
+def held_code(found):
     code = int(found["trim_code"])
     if code != found["trim_code"] or not 0 <= code <= 31:
         raise RuntimeError(f"trim code {found['trim_code']} is no code")
-    check, _ = transistor_pass(folder, timer, "gmin", "gmin", [last, holds[right]], GMIN * GMIN_FACTOR,
-                               ABSTOL * GMIN_FACTOR, held_code=code)
-    retention.same_calibration(found, check)
+    return code
+
+
+def transistor_retention(folder, timer):
+    """Last right read of the stored one on transistors by the search, then its bracket read again with gmin
+    raised. The calibrated pass is the coarse one; the others hold its trim code, because a calibration
+    costs as much as the rest of a pass."""
+    calibrated = {}
+
+    def read(name, holds):
+        if not calibrated:
+            found, write_end_ns = transistor_pass(folder, timer, "transistor", "transistor", holds, GMIN, ABSTOL,
+                                                  "decay.txt")
+            calibrated.update(found, write_end_ns=write_end_ns)
+            return found
+        found, _ = transistor_pass(folder, timer, "transistor", f"transistor_{name}", holds, GMIN, ABSTOL,
+                                   held_code=held_code(calibrated))
+        same_pass(calibrated, found, name)
+        return found
+
+    searched = search(read)
+    last = searched["retention_us"]
+    result = {"retention_us": last, "lower_bound": searched["lower_bound"], "passes": searched["passes"],
+              "written_v": calibrated["sn_written_v"], "write_end_ns": calibrated["write_end_ns"],
+              "trim_code": calibrated["trim_code"]}
+    if last == 0 or searched["lower_bound"]:
+        return result
+    result["first_wrong_us"] = searched["first_wrong_us"]
+    right_pass = searched["right_pass"]
+    result["last_right_v"] = right_pass["sn_last_right_v"]
+
+    # Read the bracket again with gmin and abstol raised tenfold.
+    check, _ = transistor_pass(folder, timer, "gmin", "gmin", [last, searched["first_wrong_us"]], GMIN * GMIN_FACTOR,
+                               ABSTOL * GMIN_FACTOR, held_code=held_code(calibrated))
+    same_pass(calibrated, check, "gmin")
     if check["right_reads"] != 1:
         raise Disagreement(f"with gmin x{GMIN_FACTOR:g}, {check['right_reads']:.0f} of the 2 bracket reads are right")
-    droop = found["sn_written_v"] - found["sn_last_right_v"]
-    result["gmin_droop_change_pct"] = 100 * (check["sn_last_right_v"] - found["sn_last_right_v"]) / droop
+    droop = right_pass["sn_written_v"] - right_pass["sn_last_right_v"]
+    result["gmin_droop_change_pct"] = 100 * (check["sn_last_right_v"] - right_pass["sn_last_right_v"]) / droop
     return result
+
+
+def same_pass(calibrated, found, name):
+    """A pass with the code held must write the level of the calibrated one, or it reads another cell."""
+    retention.same_calibration(calibrated, found)
+    change = found["sn_written_v"] - calibrated["sn_written_v"]
+    if abs(change) > WRITTEN_TOLERANCE_V:
+        raise RuntimeError(f"{name}: the written level is {1e3 * change:+.1f} mV from the calibrated pass's")
 
 
 def decay_rows(folder, write_end_ns, parameters, v_min):
@@ -320,10 +376,12 @@ def transistor_figures(found, transistors, timer):
            "cpu_ratio": timer.seconds["transistor"] / found["model_cpu_s"],
            "transistor_written_v": transistors["written_v"], "transistor_trim_code": transistors["trim_code"],
            "retention_transistor_us": transistor_us}
+    # A figure without a wrong read above it is a lower bound, against which no error is measured.
     if "last_right_v" in transistors:
+        out["transistor_passes"] = transistors["passes"]
+        out["transistor_first_wrong_us"] = transistors["first_wrong_us"]
         out["transistor_last_right_v"] = transistors["last_right_v"]
         out["gmin_droop_change_pct"] = transistors["gmin_droop_change_pct"]
-    if transistor_us > 0:
         out["retention_error_pct"] = 100 * abs(model_us - transistor_us) / transistor_us
     return out
 
@@ -368,7 +426,7 @@ def main(mode):
         # A transistor check that disagrees withholds the retention error, so its row fails as unmeasured,
         # while the model's own figures stand.
         try:
-            transistors = transistor_retention(folder, timer, nominal_s * 1e6)
+            transistors = transistor_retention(folder, timer)
         except Disagreement as error:
             print(f"model: {error}, so no retention error")
             transistors = None
@@ -379,7 +437,7 @@ def main(mode):
                        decay_rows(folder, transistors["write_end_ns"], parameters, v_min)])
             if transistors["lower_bound"]:
                 print(f"every transistor read was right up to {transistors['retention_us']:.6g} us, "
-                      "so the transistor figure is a lower bound")
+                      "so the transistor figure is a lower bound and no error is measured")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_cpu_s = {sum(timer.seconds.values()):.6g}")

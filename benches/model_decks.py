@@ -248,6 +248,29 @@ def without_sequencer(lines, code=TRIM_CODE):
     return out
 
 
+def held_program():
+    """A one written to the model's word soon after the supplies are up, for passes that hold the trim code
+    of a calibrated one."""
+    program = Program("model: one column with its row path and the trim code held, a stored one held",
+                      ROW_START_NS)
+    program.write(WORD, 0xFFFF)
+    return program
+
+
+def without_clock(lines):
+    """The sequencer clock held low, for a deck without the sequencer, so its edges set no time steps."""
+    out, skipping = [], False
+    for line in lines:
+        head = line.split()[0].lower() if line.split() else ""
+        if head == "+" and skipping:
+            continue
+        skipping = head == "vclk"
+        out.append("vclk clk_source 0 0" if skipping else line)
+    if "vclk clk_source 0 0" not in out:
+        raise ValueError("the deck has no sequencer clock")
+    return out
+
+
 def row_deck():
     """Write level, read timing and the word line's kick on a zero's bit line, on the column form of the
     retention bench without its sequencer."""

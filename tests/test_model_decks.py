@@ -1,4 +1,5 @@
 import importlib.util
+import itertools
 import sys
 from pathlib import Path
 
@@ -150,17 +151,116 @@ def test_cell_curves_take_the_read_charge_beyond_a_stored_zero(tmp_path):
         bench.cell_curves(tmp_path, log, 1, 2e-9, [0.6, 0.5])
 
 
-def test_hold_schedule_brackets_the_model_finely_and_reaches_beyond():
-    holds = bench.hold_schedule(900.0)
-    assert holds == sorted(holds)
-    fine = [h for h in holds if 0.87 * 900 <= h <= 1.18 * 900]
-    assert len(fine) >= 11
-    assert all(b / a <= bench.FINE_RATIO * (1 + 1e-9) for a, b in zip(fine, fine[1:]))
-    assert holds[0] == bench.FIRST_HOLD_US and holds[-1] == pytest.approx(2.5 * 900.0)
-    cold = bench.hold_schedule(30000.0)
-    assert cold[-1] == pytest.approx(75000.0)
-    with pytest.raises(RuntimeError, match="no room"):
-        bench.hold_schedule(0.01)
+def reader(retention_us):
+    """A read function whose stored one reads right up to retention_us, and the holds of each pass."""
+    passes = []
+
+    def read(name, holds):
+        passes.append((name, list(holds)))
+        return {"right_reads": sum(1 for _ in itertools.takewhile(lambda hold: hold <= retention_us, holds))}
+    return read, passes
+
+
+def bracketed(retention_us):
+    read, passes = reader(retention_us)
+    found = bench.search(read)
+    assert found["retention_us"] <= retention_us < found["first_wrong_us"]
+    assert found["first_wrong_us"] <= found["retention_us"] * bench.RESOLUTION * (1 + 1e-9)
+    assert found["passes"] == len(passes)
+    return found, passes
+
+
+@pytest.mark.parametrize("retention_us", [4.0, 20.0, 894.0, 1300.0, 16383.0, 16385.0, 19935.0, 39481.0, 60000.0])
+def test_search_brackets_the_retention_within_its_resolution(retention_us):
+    found, passes = bracketed(retention_us)
+    assert passes[0] == ("coarse", [4.0 * 4.0 ** k for k in range(8)])
+    assert len(passes) <= 3 and all(len(holds) <= bench.FINE_READS for _, holds in passes[1:])
+    assert all(holds == sorted(holds) for _, holds in passes)
+
+
+@pytest.mark.parametrize("factor", [0.5, 3.0])
+def test_error_against_a_model_far_off_is_the_true_one_within_the_resolution(factor):
+    # An error between 17% and 50% printed 14.5% when the reads were placed around the model's answer.
+    for true_us in (900.0, 1300.0, 20000.0):
+        found, _ = bracketed(true_us)
+        model_us = factor * true_us
+        printed = bench.transistor_figures({"retention_model_us": model_us, "model_cpu_s": 1.0}, dict(
+            found, written_v=1.1, trim_code=18, last_right_v=0.4, gmin_droop_change_pct=0.0),
+            timer())["retention_error_pct"]
+        assert printed == pytest.approx(100 * abs(model_us - found["retention_us"]) / found["retention_us"])
+        assert abs(printed - 100 * abs(factor - 1)) <= 100 * factor * (bench.RESOLUTION - 1) + 1e-9
+
+
+def test_search_reports_nothing_right_and_a_lower_bound():
+    read, _ = reader(3.0)
+    assert bench.search(read)["retention_us"] == 0.0
+    read, passes = reader(1e6)
+    found = bench.search(read)
+    assert found["lower_bound"] and found["first_wrong_us"] is None and len(passes) == 1
+
+
+@pytest.mark.parametrize("garble", [
+    lambda found: found.pop("right_reads"),
+    lambda found: found.update(right_reads=2.5),
+    lambda found: found.update(right_reads=99),
+    lambda found: found.update(right_reads=-1),
+    lambda found: found.update(right_reads="3"),
+])
+def test_a_garbled_pass_fails_the_search(garble):
+    read, _ = reader(1000.0)
+
+    def garbled(name, holds):
+        found = read(name, holds)
+        if name == "fine1":
+            garble(found)
+        return found
+    with pytest.raises(RuntimeError, match="right reads"):
+        bench.search(garbled)
+
+
+def test_a_search_left_open_fails():
+    read, _ = reader(1000.0)
+    with pytest.raises(RuntimeError, match="left the bracket"):
+        bench.search(read, passes=1)
+
+
+def timer():
+    spent = bench.Timer()
+    spent.seconds = {"transistor": 100.0, "gmin": 10.0}
+    return spent
+
+
+def test_error_is_the_same_with_the_model_above_or_below():
+    transistors = {"retention_us": 1000.0, "passes": 2, "first_wrong_us": 1015.0, "written_v": 1.1,
+                   "trim_code": 18, "last_right_v": 0.4, "gmin_droop_change_pct": 0.0}
+    errors = [bench.transistor_figures({"retention_model_us": model_us, "model_cpu_s": 1.0}, transistors,
+                                       timer())["retention_error_pct"] for model_us in (1200.0, 800.0)]
+    assert errors == pytest.approx([20.0, 20.0])
+
+
+def test_a_lower_bound_measures_no_error():
+    transistors = {"retention_us": 65536.0, "lower_bound": True, "passes": 1, "written_v": 1.1, "trim_code": 18}
+    out = bench.transistor_figures({"retention_model_us": 1000.0, "model_cpu_s": 1.0}, transistors, timer())
+    assert "retention_error_pct" not in out
+
+
+def test_bracket_holds_split_evenly_and_stay_inside():
+    holds = bench.bracket_holds(256.0, 1024.0)
+    assert len(holds) == bench.FINE_READS and 256.0 < holds[0] and holds[-1] < 1024.0
+    edges = [256.0, *holds, 1024.0]
+    assert max(b / a for a, b in zip(edges, edges[1:])) <= bench.RESOLUTION ** 8 * (1 + 1e-9)
+    close = bench.bracket_holds(1000.0, 1050.0)
+    assert len(close) == 2 and all(b / a <= bench.RESOLUTION for a, b in zip([1000.0, *close], [*close, 1050.0]))
+
+
+def test_held_deck_stops_the_clock_and_writes_early():
+    lines, write_end_ns = bench.transistor_deck([100.0, 102.0], 1e-17, 1e-16, held_code=18)
+    assert write_end_ns < 100.0
+    assert "vclk clk_source 0 0" in lines and not any(line.startswith("xsequencer") for line in lines)
+    calibrated, calibrated_end_ns = bench.transistor_deck([100.0, 102.0], 1e-17, 1e-16)
+    assert calibrated_end_ns > write_end_ns and any(line.startswith("xsequencer") for line in calibrated)
+    with pytest.raises(ValueError, match="no sequencer clock"):
+        decks.without_clock(["vdd vdd 0 1"])
 
 
 def test_a_bench_mode_that_is_not_known_fails_before_any_run():
