@@ -1,3 +1,4 @@
+import bisect
 import csv
 import math
 import os
@@ -35,6 +36,8 @@ FINE_READS = 8
 FINE_PASSES = 3
 # largest change of the written level between the calibrated pass and one with the code held
 WRITTEN_TOLERANCE_V = 0.005
+# largest shift in time of a held pass's storage node against the calibrated pass's, in % of the hold
+SHIFT_LIMIT_PCT = 100 * (RESOLUTION - 1)
 SAMPLE_READ_SPAN_V = 0.2
 # Hold abstol at a few hundredths of the storage node's leakage at the readable level of the cold
 # corners, about 40 fA, a hundredth of the retention bench's.
@@ -228,7 +231,9 @@ def transistor_deck(holds_us, gmin, abstol, decay_file=None, held_code=None):
         after = after[3:]
         if not after[0].startswith("let trim_code"):
             raise RuntimeError("the calibration lines no longer end with the trim code")
-    lines += ["", *column.step_mark_lines(write_end_ns, stop_ns)]
+    # Mark the held passes finely from one cycle before the write alone, since they run no calibration.
+    first_ns = 0.0 if held_code is None else write_end_ns - PULSE_NS - CYCLE_NS
+    lines += ["", *decks.hold_marks(write_end_ns, stop_ns, fine_from_ns=first_ns)]
     after += [f"wrdata {decay_file} {STORAGE}"] if decay_file else []
     control = column.retention_control(write_end_ns, holds_us, gmin=gmin, abstol=abstol, storage=STORAGE,
                                        after_run=after)
@@ -255,11 +260,39 @@ def held_code(found):
     return code
 
 
+def trace(folder):
+    """(t, v) of the calibrated pass's storage node."""
+    rows = [tuple(float(x) for x in line.split()[:2])
+            for line in (Path(folder) / "decay.txt").read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise RuntimeError("decay.txt holds no rising time scale")
+    return rows
+
+
+def level_at(rows, t):
+    k = bisect.bisect_left([row[0] for row in rows], t)
+    if not 0 < k < len(rows):
+        raise RuntimeError(f"{t:.6g} s lies outside the calibrated pass")
+    (t0, v0), (t1, v1) = rows[k - 1], rows[k]
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+
+def shift_pct(rows, write_end_ns, hold_us, level_v):
+    """Shift in time, in % of the hold, that takes the calibrated pass's storage node to another pass's
+    level at the same hold; positive where the other pass has fallen further."""
+    t = write_end_ns * 1e-9 + hold_us * 1e-6
+    span = 0.01 * hold_us * 1e-6
+    slope = (level_at(rows, t + span) - level_at(rows, t - span)) / (2 * span)
+    if slope >= 0:
+        raise RuntimeError(f"the calibrated pass's storage node does not fall at {hold_us:.6g} us")
+    return 100 * (level_v - level_at(rows, t)) / slope / (hold_us * 1e-6)
+
+
 def transistor_retention(folder, timer):
     """Last right read of the stored one on transistors by the search, then its bracket read again with gmin
     raised. The calibrated pass is the coarse one; the others hold its trim code, because a calibration
     costs as much as the rest of a pass."""
-    calibrated = {}
+    calibrated, passes = {}, []
 
     def read(name, holds):
         if not calibrated:
@@ -270,9 +303,11 @@ def transistor_retention(folder, timer):
         found, _ = transistor_pass(folder, timer, "transistor", f"transistor_{name}", holds, GMIN, ABSTOL,
                                    held_code=held_code(calibrated))
         same_pass(calibrated, found, name)
+        passes.append(found)
         return found
 
     searched = search(read)
+    held = [found for found in passes if found["right_reads"]]
     last = searched["retention_us"]
     result = {"retention_us": last, "lower_bound": searched["lower_bound"], "passes": searched["passes"],
               "written_v": calibrated["sn_written_v"], "write_end_ns": calibrated["write_end_ns"],
@@ -289,6 +324,15 @@ def transistor_retention(folder, timer):
     same_pass(calibrated, check, "gmin")
     if check["right_reads"] != 1:
         raise Disagreement(f"with gmin x{GMIN_FACTOR:g}, {check['right_reads']:.0f} of the 2 bracket reads are right")
+    # Check each held pass's storage node at its last right read against the calibrated pass's, because
+    # the held passes start otherwise.
+    rows = trace(folder)
+    shifts = [shift_pct(rows, calibrated["write_end_ns"], found["t_retention_us"], found["sn_last_right_v"])
+              for found in [*held, check]]
+    result["held_shift_pct"] = max(shifts, key=abs)
+    if abs(result["held_shift_pct"]) > SHIFT_LIMIT_PCT:
+        raise Disagreement(f"a held pass's storage node is {result['held_shift_pct']:.2f}% of the hold off the "
+                           "calibrated pass's")
     droop = right_pass["sn_written_v"] - right_pass["sn_last_right_v"]
     result["gmin_droop_change_pct"] = 100 * (check["sn_last_right_v"] - right_pass["sn_last_right_v"]) / droop
     return result
@@ -382,6 +426,7 @@ def transistor_figures(found, transistors, timer):
         out["transistor_first_wrong_us"] = transistors["first_wrong_us"]
         out["transistor_last_right_v"] = transistors["last_right_v"]
         out["gmin_droop_change_pct"] = transistors["gmin_droop_change_pct"]
+        out["transistor_held_shift_pct"] = transistors["held_shift_pct"]
         out["retention_error_pct"] = 100 * abs(model_us - transistor_us) / transistor_us
     return out
 

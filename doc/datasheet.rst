@@ -196,11 +196,12 @@ at each corner: the leakage of the write device and the gate current of the read
 the storage-node voltage, C_SN, the written level, the capacitance of the bit line, and the read
 charge up to the latch's decision with the storage node released. The same bench then runs the
 extracted column on transistors, writes a one and reads it at growing holds, and compares the
-last right read with the model. The reads do not depend on the model. A calibrated pass reads at
-holds four times apart from 4 us to 65.5 ms, and passes that hold its trim code split the
-bracket around the first wrong read until a right and a wrong read lie at most 2% apart. Where
-every read of the first pass is right, the transistor figure is a lower bound and no error is
-given. The worst of 256 cells comes from 40 mismatch samples of the
+last right read with the model. No figure of the model sets the holds of the reads. A calibrated
+pass reads at holds four times apart from 4 us to 65.5 ms. Passes that hold its trim code then
+split the bracket around the first wrong read with eight reads each, until a right and a wrong
+read lie at most 2% apart. At its last right read, each held pass must find the storage node
+within 2% of the hold of the calibrated pass's level. Where every read of the first pass is
+right, the transistor figure is a lower bound and no error is given. The worst of 256 cells comes from 40 mismatch samples of the
 cell, each with 3 mV of trimmed offset against it, taken as log-normal.
 
 .. list-table:: Retention, whole CI run of aced840
@@ -245,10 +246,8 @@ cell, each with 3 mV of trimmed offset against it, taken as log-normal.
      - 9.0
 
 The table's transistor figures come from the earlier search, whose reads lay 2.5% apart around
-the model's figure. The search now ends with the first wrong read at most 2% after the last right
-one. The gmin and abstol of the transistor run are 1e-17 S and
-1e-16 A, and a tenfold rise of both moves the level of the last right read by at most 0.08%
-of its droop. ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol
+the model's figure. The gmin and abstol of the transistor run are 1e-17 S and 1e-16 A, and a
+tenfold rise of both moves the level of the last right read by at most 0.08% of its droop. ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol
 more than gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which
 both the model and the transistors hold.
 

@@ -334,11 +334,12 @@ Transistor reads placed by the model
 The model bench first read the stored one on transistors at 0.87 to 1.17 times the model's
 retention, 2.5% apart, then at 1.5 and 2.5 times. A true retention between 1.17 and 1.5 times the
 model's had no read, so any error from 17% to 50% printed 14.5% and passed the limit of 15%. The
-transistor retention now comes from a search of its own, which no model figure sets. A calibrated
-pass reads at holds four times apart from 4 us to 65.5 ms. Passes that hold its trim code then
-split the bracket around the first wrong read with eight reads each, until a right and a wrong
-read lie at most 2% apart. The held passes write the one 35 ns after the supplies are up, with the
-sequencer clock stopped.
+transistor retention now comes from a search that no model figure places. A calibrated pass
+reads at holds four times apart from 4 us to 65.5 ms. Passes that hold its trim code then split
+the bracket around the first wrong read with eight reads each, until a right and a wrong read lie
+at most 2% apart. To keep the bench's CPU time, the held passes write the one 35 ns after the
+supplies are up with the sequencer clock stopped, and every pass marks its time steps every 10%
+of the hold instead of 5%.
 
 Operating points of the cold mismatch sweep
 -------------------------------------------

@@ -185,7 +185,7 @@ def test_error_against_a_model_far_off_is_the_true_one_within_the_resolution(fac
         found, _ = bracketed(true_us)
         model_us = factor * true_us
         printed = bench.transistor_figures({"retention_model_us": model_us, "model_cpu_s": 1.0}, dict(
-            found, written_v=1.1, trim_code=18, last_right_v=0.4, gmin_droop_change_pct=0.0),
+            found, written_v=1.1, trim_code=18, last_right_v=0.4, gmin_droop_change_pct=0.0, held_shift_pct=0.1),
             timer())["retention_error_pct"]
         assert printed == pytest.approx(100 * abs(model_us - found["retention_us"]) / found["retention_us"])
         assert abs(printed - 100 * abs(factor - 1)) <= 100 * factor * (bench.RESOLUTION - 1) + 1e-9
@@ -232,7 +232,7 @@ def timer():
 
 def test_error_is_the_same_with_the_model_above_or_below():
     transistors = {"retention_us": 1000.0, "passes": 2, "first_wrong_us": 1015.0, "written_v": 1.1,
-                   "trim_code": 18, "last_right_v": 0.4, "gmin_droop_change_pct": 0.0}
+                   "trim_code": 18, "last_right_v": 0.4, "gmin_droop_change_pct": 0.0, "held_shift_pct": 0.1}
     errors = [bench.transistor_figures({"retention_model_us": model_us, "model_cpu_s": 1.0}, transistors,
                                        timer())["retention_error_pct"] for model_us in (1200.0, 800.0)]
     assert errors == pytest.approx([20.0, 20.0])
@@ -261,6 +261,45 @@ def test_held_deck_stops_the_clock_and_writes_early():
     assert calibrated_end_ns > write_end_ns and any(line.startswith("xsequencer") for line in calibrated)
     with pytest.raises(ValueError, match="no sequencer clock"):
         decks.without_clock(["vdd vdd 0 1"])
+
+
+def test_hold_marks_are_the_retention_benchs_at_its_ratio_and_sparser_at_their_own():
+    column = decks.column
+    assert decks.hold_marks(255.0, 65536265.0, 1.05) == column.step_mark_lines(255.0, 65536265.0)
+    assert len(" ".join(decks.hold_marks(255.0, 65536265.0))) < len(" ".join(column.step_mark_lines(255.0, 65536265.0)))
+    late = decks.hold_marks(35.0, 2000.0, fine_from_ns=20.0)[1]
+    assert late.startswith("vstep step_mark 0 pwl(0.000n 0 20.000n 0.001 20.500n 0 ")
+    held, _ = bench.transistor_deck([1000.0, 1020.0], 1e-17, 1e-16, held_code=18)
+    calibrated, _ = bench.transistor_deck([1000.0, 1020.0], 1e-17, 1e-16)
+    assert sum(line.startswith("+") for line in held) < sum(line.startswith("+") for line in calibrated)
+
+
+def linear_trace(tmp_path, rate_v_per_s=-100.0):
+    (tmp_path / "decay.txt").write_text("".join(f" {k * 1e-5:.6e} {1.0 + rate_v_per_s * k * 1e-5:.6e}\n"
+                                                for k in range(101)))
+    return bench.trace(tmp_path)
+
+
+def test_shift_against_the_calibrated_trace_in_either_direction(tmp_path):
+    rows = linear_trace(tmp_path)
+    # 1 mV below the trace at 0.5 ms on a slope of 0.1 V/ms is 10 us later, 2% of the hold
+    assert bench.shift_pct(rows, 0.0, 500.0, 0.95 - 0.001) == pytest.approx(2.0)
+    assert bench.shift_pct(rows, 0.0, 500.0, 0.95 + 0.001) == pytest.approx(-2.0)
+    with pytest.raises(RuntimeError, match="outside"):
+        bench.shift_pct(rows, 0.0, 2000.0, 0.8)
+    with pytest.raises(RuntimeError, match="does not fall"):
+        bench.shift_pct(linear_trace(tmp_path, 0.0), 0.0, 500.0, 1.0)
+
+
+def test_a_garbled_or_missing_trace_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.trace(tmp_path)
+    (tmp_path / "decay.txt").write_text(" 1e-6 1.0\n 1e-6 0.9\n")
+    with pytest.raises(RuntimeError, match="rising"):
+        bench.trace(tmp_path)
+    (tmp_path / "decay.txt").write_text(" 1e-6 1.0\n 2e-6 volts\n")
+    with pytest.raises(ValueError):
+        bench.trace(tmp_path)
 
 
 def test_a_bench_mode_that_is_not_known_fails_before_any_run():
