@@ -218,8 +218,9 @@ def search(read, first_us=FIRST_HOLD_US, ratio=COARSE_RATIO, count=COARSE_READS,
 
 
 def transistor_deck(holds_us, gmin, abstol, decay_file=None, held_code=None):
-    """The retention bench's column form and reads, with the storage node written out for the decay plot. With held_code, the sequencer is taken out, kit buffers hold its outputs at that
-    trim code, and the write comes soon after the supplies are up."""
+    """The retention bench's column form and reads, with the storage node written out for the decay plot.
+    With held_code, the sequencer is taken out, kit buffers hold its outputs at that trim code, and the
+    write comes soon after the supplies are up."""
     program = column.retention_program() if held_code is None else decks.held_program()
     write_end_ns = program.start_ns + PULSE_NS
     stop_ns = write_end_ns + holds_us[-1] * 1e3 + CYCLE_NS
@@ -288,10 +289,17 @@ def shift_pct(rows, write_end_ns, hold_us, level_v):
     return 100 * (level_v - level_at(rows, t)) / slope / (hold_us * 1e-6)
 
 
+def largest(values):
+    """The value of the largest magnitude, with its sign."""
+    if not values:
+        raise RuntimeError("no value to take the largest of")
+    return max(values, key=abs)
+
+
 def transistor_retention(folder, timer):
     """Last right read of the stored one on transistors by the search, then its bracket read again with gmin
-    raised. The calibrated pass is the coarse one; the others hold its trim code, because a calibration
-    costs as much as the rest of a pass."""
+    raised. The calibrated pass is the coarse one. The others hold its trim code, because a calibration
+    costs more than the rest of a pass."""
     calibrated, passes = {}, []
 
     def read(name, holds):
@@ -319,8 +327,8 @@ def transistor_retention(folder, timer):
     result["last_right_v"] = right_pass["sn_last_right_v"]
 
     # Read the bracket again with gmin and abstol raised tenfold.
-    check, _ = transistor_pass(folder, timer, "gmin", "gmin", [last, searched["first_wrong_us"]], GMIN * GMIN_FACTOR,
-                               ABSTOL * GMIN_FACTOR, held_code=held_code(calibrated))
+    check, _ = transistor_pass(folder, timer, "gmin", "gmin", [last, searched["first_wrong_us"]],
+                               GMIN * GMIN_FACTOR, ABSTOL * GMIN_FACTOR, held_code=held_code(calibrated))
     same_pass(calibrated, check, "gmin")
     if check["right_reads"] != 1:
         raise Disagreement(f"with gmin x{GMIN_FACTOR:g}, {check['right_reads']:.0f} of the 2 bracket reads are right")
@@ -329,7 +337,7 @@ def transistor_retention(folder, timer):
     rows = trace(folder)
     shifts = [shift_pct(rows, calibrated["write_end_ns"], found["t_retention_us"], found["sn_last_right_v"])
               for found in [*held, check]]
-    result["held_shift_pct"] = max(shifts, key=abs)
+    result["held_shift_pct"] = largest(shifts)
     if abs(result["held_shift_pct"]) > SHIFT_LIMIT_PCT:
         raise Disagreement(f"a held pass's storage node is {result['held_shift_pct']:.2f}% of the hold off the "
                            "calibrated pass's")

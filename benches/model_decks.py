@@ -29,8 +29,8 @@ KIT_MOS = set(RATING_V)
 CELL_PORTS = ("sn_write", "sn_read", "sn_store", "wwl", "wbl", "rwl", "rbl", "vss")
 
 ROW_START_NS = 30.0
-# Mark the hold every 10% of its length, twice the retention bench's spacing, because a pass costs about
-# five time points a mark. It moves the storage node at the last right read by 0.14 mV at tt, the fall
+# Mark the hold in steps of 10% of the time since the write, twice the retention bench's, because a pass
+# costs about five time points a mark. It moves the storage node at the last right read by 0.14 mV at tt, the fall
 # of 0.16% of the hold.
 HOLD_MARK_RATIO = 1.10
 TRIM_CODE = 16
@@ -257,7 +257,8 @@ def hold_marks(write_end_ns, stop_ns, ratio=HOLD_MARK_RATIO, fine_from_ns=0.0):
     """The retention bench's step-mark source, every 0.5 ns from fine_from_ns to the end of the write, then
     every 200 ns or the given share of the hold, whichever is longer."""
     step_ns = column.CALIBRATION_STEP_NS
-    marks = [0.0] + [k * step_ns for k in range(max(math.ceil(fine_from_ns / step_ns), 1), int(write_end_ns / step_ns) + 1)]
+    first = max(math.ceil(fine_from_ns / step_ns), 1)
+    marks = [0.0] + [k * step_ns for k in range(first, int(write_end_ns / step_ns) + 1)]
     step = column.FIRST_HOLD_STEP_NS
     while marks[-1] < stop_ns:
         marks.append(min(marks[-1] + step, stop_ns))

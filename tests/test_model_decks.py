@@ -291,6 +291,15 @@ def test_shift_against_the_calibrated_trace_in_either_direction(tmp_path):
         bench.shift_pct(linear_trace(tmp_path, 0.0), 0.0, 500.0, 1.0)
 
 
+def test_largest_shift_keeps_its_sign_in_either_order():
+    for values in ([0.3, -0.8], [-0.8, 0.3]):
+        assert bench.largest(values) == -0.8
+    for values in ([0.8, -0.3], [-0.3, 0.8]):
+        assert bench.largest(values) == 0.8
+    with pytest.raises(RuntimeError, match="no value"):
+        bench.largest([])
+
+
 def test_a_garbled_or_missing_trace_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench.trace(tmp_path)
