@@ -337,9 +337,10 @@ model's had no read, so any error from 17% to 50% printed 14.5% and passed the l
 transistor retention now comes from a search that no model figure places. A calibrated pass
 reads at holds four times apart from 4 us to 65.5 ms. Passes that hold its trim code then split
 the bracket around the first wrong read with eight reads each, until a right and a wrong read lie
-at most 2% apart. To keep the bench's CPU time, the held passes write the one 35 ns after the
-supplies are up with the sequencer clock stopped, and every pass marks its time steps every 10%
-of the hold instead of 5%.
+at most 2% apart. It finds 19917 us at tt and 893 us at ff_hot, where the reads around the model
+found 19935 and 894 us. To keep the bench's CPU time, the held passes write the one 35 ns after
+the supplies are up with the sequencer clock stopped, and every pass marks its time steps at 10%
+of the time since the write instead of 5%.
 
 Operating points of the cold mismatch sweep
 -------------------------------------------
