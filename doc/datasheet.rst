@@ -199,10 +199,11 @@ extracted column on transistors, writes a one and reads it at growing holds, and
 last right read with the model. No figure of the model sets the holds of the reads. A calibrated
 pass reads at holds four times apart from 4 us to 65.5 ms. Passes that hold its trim code then
 split the bracket around the first wrong read with eight reads each, until a right and a wrong
-read lie at most 2% apart. At its last right read, each held pass must find the storage node
-within 2% of the hold of the calibrated pass's level. Where every read of the first pass is
-right, the transistor figure is a lower bound and no error is given. The worst of 256 cells comes from 40 mismatch samples of the
-cell, each with 3 mV of trimmed offset against it, taken as log-normal.
+read lie at most 2% apart. The storage node of each held pass at its last right read must lie
+at a level that the calibrated pass reaches within 2% of that hold. Where every read of the
+first pass is right, the transistor figure is a lower bound and no error is given. The worst of
+256 cells comes from 40 mismatch samples of the cell, each with 3 mV of trimmed offset against
+it, taken as log-normal.
 
 .. list-table:: Retention, whole CI run of aced840
    :header-rows: 1
@@ -246,9 +247,10 @@ cell, each with 3 mV of trimmed offset against it, taken as log-normal.
      - 9.0
 
 The table's transistor figures come from the earlier search, whose reads lay 2.5% apart around
-the model's figure. The gmin and abstol of the transistor run are 1e-17 S and 1e-16 A, and a
-tenfold rise of both moves the level of the last right read by at most 0.08% of its droop. ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol
-more than gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which
+the model's figure. The gmin and abstol of the transistor run are 1e-17 S and 1e-16 A. In that
+run a tenfold rise of both moved the level of the last right read by at most 0.08% of its droop,
+and with the present search it moves it by 0.10% at tt. ngspice's gmin does not reach the
+kit's MOS devices, so that check tests abstol more than gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which
 both the model and the transistors hold.
 
 .. image:: sn_decay.png
