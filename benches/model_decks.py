@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -28,6 +29,10 @@ KIT_MOS = set(RATING_V)
 CELL_PORTS = ("sn_write", "sn_read", "sn_store", "wwl", "wbl", "rwl", "rbl", "vss")
 
 ROW_START_NS = 30.0
+# Mark the hold in steps of 10% of the time since the write, twice the retention bench's, because a pass
+# costs about five time points a mark. It moves the storage node at the last right read by 0.14 mV at tt, the fall
+# of 0.16% of the hold.
+HOLD_MARK_RATIO = 1.10
 TRIM_CODE = 16
 RECORD = re.compile(r"^record (\w+) (.*)$")
 
@@ -245,6 +250,43 @@ def without_sequencer(lines, code=TRIM_CODE):
     for bit in range(5):
         level = "vdd_hold" if (code >> bit) & 1 else "0"
         out.append(f"xtrim_hold{bit} trim{bit} {level} vdd_hold 0 sg13g2_buf_1")
+    return out
+
+
+def hold_marks(write_end_ns, stop_ns, ratio=HOLD_MARK_RATIO, fine_from_ns=0.0):
+    """The retention bench's step-mark source, every 0.5 ns from fine_from_ns to the end of the write, then
+    every 200 ns or the given share of the hold, whichever is longer."""
+    step_ns = column.CALIBRATION_STEP_NS
+    first = max(math.ceil(fine_from_ns / step_ns), 1)
+    marks = [0.0] + [k * step_ns for k in range(first, int(write_end_ns / step_ns) + 1)]
+    step = column.FIRST_HOLD_STEP_NS
+    while marks[-1] < stop_ns:
+        marks.append(min(marks[-1] + step, stop_ns))
+        step = max(column.FIRST_HOLD_STEP_NS, (marks[-1] - write_end_ns) * (ratio - 1))
+    points = " ".join(f"{t:.3f}n {1e-3 * (k % 2):g}" for k, t in enumerate(marks))
+    return ["* time step marks", *column.wrap(f"vstep step_mark 0 pwl({points})"), "rstep step_mark 0 1meg"]
+
+
+def held_program():
+    """A one written to the model's word soon after the supplies are up, for passes that hold the trim code
+    of a calibrated one."""
+    program = Program("model: one column with its row path and the trim code held, a stored one held",
+                      ROW_START_NS)
+    program.write(WORD, 0xFFFF)
+    return program
+
+
+def without_clock(lines):
+    """The sequencer clock held low, for a deck without the sequencer, so its edges set no time steps."""
+    out, skipping = [], False
+    for line in lines:
+        head = line.split()[0].lower() if line.split() else ""
+        if head == "+" and skipping:
+            continue
+        skipping = head == "vclk"
+        out.append("vclk clk_source 0 0" if skipping else line)
+    if "vclk clk_source 0 0" not in out:
+        raise ValueError("the deck has no sequencer clock")
     return out
 
 
