@@ -1,7 +1,8 @@
 write word lines while the supplies ramp
 
 * supply program
-* vdd_first=1 swaps the two ramps, and brownout=1 takes VDD to 0 and back once both are up.
+* vdd_first=1 swaps the two ramps and 0.5 starts them together. brownout=1 takes VDD to 0 and back
+* once both are up.
 .param ramp=1u start=0.1u vdd_first=0 brownout=0
 .param vddh_start={start+vdd_first*ramp} vdd_start={start+(1-vdd_first)*ramp}
 .param drop_start={start+2*ramp+0.5u}
@@ -103,9 +104,19 @@ let peak_time = vecmax(at_peak*time)
 let wwl_max_time_us = peak_time*1e6
 meas tran vdd_at_peak find v(vdd) at=$&peak_time
 meas tran vddh_at_peak find v(vddh) at=$&peak_time
+
+* the same while either supply is low, and once both are first up (the brown-out, if any)
+let either = (window + (v(vddh) lt 0.9*vddh_final)) gt 0
+let wwl_either_max = vecmax(either*top - (1 - either)*10)
+let both = (v(vdd) ge 0.9*vdd_final)*(v(vddh) ge 0.9*vddh_final)
+let both_up = vecmin(both*time + (1 - both))
+let late = time ge both_up
+let wwl_late_max = vecmax(late*top - (1 - late)*10)
 echo "wwl_max_v = $&wwl_max"
 echo "wwl_max_time_us = $&wwl_max_time_us"
 echo "vdd_at_wwl_max_v = $&vdd_at_peak"
 echo "vddh_at_wwl_max_v = $&vddh_at_peak"
+echo "wwl_either_low_max_v = $&wwl_either_max"
+echo "wwl_after_ramps_max_v = $&wwl_late_max"
 .endc
 .end

@@ -22,17 +22,17 @@ xdown_out_n out_n in_late VSS VSS sg13_hv_nmos w=4u l=0.45u  $ minimum length fo
 xdown_out out inb VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * hold without VDD
-* Tie the hold gate to VDD rather than IN. IN is at VDD whenever it is high, so the hold is the same,
-* and a static gate kicks nothing into out_n. With VDD at 0 it must win the race against xpull_out
-* while VDDH ramps.
-xhold out_n VDD VDDH VDDH sg13_hv_pmos w=0.3u l=2u      $ fights the write only, 11.5 uA at sf_cold
-xkeep out out_n VSS VSS sg13_hv_nmos w=0.3u l=1u        $ holds out low with VDD at 0
-xkeep_n out_n out VSS VSS sg13_hv_nmos w=1u l=0.45u     $ holds out_n low while out falls
+* Gate the hold from in_late, not from VDD. A gate on VDD loses its drive when VDD rises with VDDH,
+* and the latch then came up with WWL high.
+xhold out_n in_late VDDH VDDH sg13_hv_pmos w=0.15u l=1u   $ fights the write only, 16 uA at sf_cold; small gate against the kick of in_late
+xkeep out out_n VSS VSS sg13_hv_nmos w=0.3u l=1u          $ holds out low with VDD at 0
+xkeep_n out_n out VSS VSS sg13_hv_nmos w=1u l=0.45u       $ holds out_n low while out falls
 
 * overshoot
 * Add gate capacitance to a static VDD gate, whose channel forms only while the node is high.
-xcap_out out VDD out VDDH sg13_hv_pmos w=0.5u l=2u       $ out above VDDH as inb rises
-xcap_out_n out_n VDD out_n VDDH sg13_hv_pmos w=0.3u l=4u  $ out_n above VDDH as IN rises
+* Tie the well of the out capacitor to out, so that a fast VDDH ramp does not pull out up through it.
+xcap_out out VDD out out sg13_hv_pmos w=0.5u l=2u          $ out above VDDH as inb rises
+xcap_out_n out_n VDD out_n VDDH sg13_hv_pmos w=0.4u l=4u   $ out_n above VDDH as in_late rises
 
 * word-line buffer
 * Take WWL from out through two stages so that the latch nodes carry only small gates.

@@ -61,6 +61,40 @@ The first shifter drove WWL from its latch node through one inverter, so WWL too
 to fall, because the weak latch pull-up had to charge the large driver gate. WWL is now taken
 from the other latch node through a small buffer, which brought the fall to 0.48 to 1.04 ns.
 
+Word lines raised by VDDH without VDD
+-------------------------------------
+
+With VDDH up and VDD at 0, the word lines rose to VDDH. Both pull-downs of the shifter's latch are
+driven from the VDD domain, so with VDD at 0 nothing held either latch node low, and the latch came
+up with WWL high. In the power-up bench at tt, with VDDH ramped over 1 us before VDD, the word lines
+stood at 3.31 V until VDD reached 0.76 V, and every cell was open to its write bit line for that
+time. A loss of VDD with VDDH present would do the same. The shifter now holds its latch with WWL
+low from the VDDH side, through a pMOS from VDDH to out_n gated by the late copy of IN and a keeper
+on out. The highest word line while VDD is below 90% of its value is now 0.040 V at tt and 0.028 V
+at ff_hot, no word line rises above 0.06 V with either supply first or both together over 1 us or 10
+ns, and none rises above 2 uV through a loss of VDD with VDDH held.
+
+A first hold pMOS gated by IN, 4 um long, coupled its channel from IN into out_n and lifted out_n to
+3.96 V at ff_hot in a bench of one shifter. With its gate on VDD instead, it kept the word lines low
+with VDDH first over 1 us, but lost its drive when both supplies rose together, and WWL reached 2.20
+V at tt and 1.75 V at ff_hot. With VDDH over 10 ns, WWL followed VDDH to 3.64 V at ff_hot, with the
+hold gated by VDD or by in_late, as long as the well of the capacitor on out sat at VDDH and coupled
+out up with it. The hold is now gated by in_late, which stays near VSS while VDD is low, with a gate
+of 0.15 by 1 um, and that well is tied to out. A hold pMOS 8 um long, whose capacitance kept out_n
+below 3.72 V, was too weak to win the race at power-up, and WWL followed VDDH to 3.63 V at ff_hot.
+
+Latch nodes of the shifter beyond the rails
+-------------------------------------------
+
+The stress run at ff_hot took the shifter's thick-oxide devices to 4.12 V. Each latch node was moved
+the wrong way at the start of every switch while only a weak device held it. As IN rose, the
+gate-drain capacitance of the 4 um pull-down lifted out_n to 3.84 V. As IN fell, the same pull-down
+and the fall of out took out_n to -0.47 V, and the rise of inb lifted out to 3.75 V. The figure was
+the 4.12 V between out at 3.75 V and out_n at -0.37 V. In a bench of one shifter, slowing the edges
+of inb alone moved the nodes by less than 0.1 V. Each node is now held through its edges, as Row
+path describes under Level shifter, and the stress run at ff_hot gives 3.72 V, within 0.1 V of VDDH.
+WE to WWL at sf_cold grew from 0.92 to 1.22 ns.
+
 Read word line at ss_cold
 -------------------------
 

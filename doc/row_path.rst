@@ -19,7 +19,21 @@ A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V 
 Level shifter
 -------------
 
-The shifter is a cross-coupled pair of thick-oxide pMOS with thick-oxide nMOS pull-downs. IN drives one pull-down and a thin-oxide inverter at VDD drives the other. The pull-downs are ten times wider than the pull-ups, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from the latch node that follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. No current flows from VDDH once the latch has switched. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
+The shifter is a cross-coupled pair of thick-oxide pMOS (out and out_n) with thick-oxide nMOS pull-downs. IN drives the pull-down of out_n through two thin-oxide inverters (in_late), and a thin-oxide inverter at VDD (inb) drives the pull-down of out. The pull-downs are ten times wider than the pull-ups, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from out, which follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. The first inverter has a wide nMOS and a narrow pMOS, so that it trips early on the slow rise of out. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
+
+A thick-oxide pMOS from VDDH to out_n, gated by in_late, and a thick-oxide nMOS keeper on out, gated by out_n, hold the latch with WWL low whenever IN is not driven high. With VDD at 0 no device of the VDD domain can pull a latch node down. The hold pMOS then has all of VDDH as gate drive, pulls out_n up faster than the cross-coupled pMOS pulls out up while VDDH ramps, and the keeper holds out at VSS. While VDD is low the decoder's outputs sit between the rails, about 0.2 V at most, and in_late follows them at a lower level, so the hold keeps most of its drive when both supplies ramp together. The hold pMOS fights the out_n pull-down while IN is high, which costs 16.3 uA from VDDH at sf_cold for the length of a write. Once VDD is up and IN is low, out_n sits at VDDH and no current flows. Its gate is small, 0.15 by 1 um, because in_late's fast rise couples through it into out_n.
+
+Each latch node is held through every edge, so that it stays within 0.1 V of the rails.
+
+- inb falls slowly, so that the out pull-down holds out while out_n swings down beside it.
+- The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen.
+- A second keeper holds out_n low while out falls.
+- Each node carries a thick-oxide pMOS whose gate is on VDD and whose source and drain are on the node. Its channel, and so its capacitance, forms only while the node is high, where the pull-down's gate edge would lift it above VDDH. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction.
+
+Supply order
+------------
+
+Neither supply order writes a cell. With VDDH up first, each shifter holds its WWL low as described above. With VDD up first, IN is low and inb holds out at VSS before VDDH rises. With both ramping together, the hold keeps most of its drive, since in_late stays near VSS. When VDD falls with VDDH held, the latches keep their state, since nothing drives IN high. A stored word therefore survives VDDH before VDD, VDD before VDDH, both together, and a loss of VDD with VDDH held, for as long as the retention time allows. The trim codes of the sequencer are held at VDD and do not survive a loss of VDD, so the macro is calibrated again from reset before the next read. A loss of VDDH with VDD held was not simulated.
 
 Ports
 -----
@@ -133,17 +147,33 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - thin NAND2, two inverters
      - 1u/1u, 1u/2u, 3u/6u
      - about 80 fF
-   * - shifter input inverter
+   * - shifter input inverter (inb)
      - thin
-     - 0.5u/1u
+     - 0.15u l=1u/1u
+     - one pull-down
+   * - shifter late copy of IN
+     - two thin inverters
+     - 0.5u/0.15u, 0.15u l=0.5u/1.5u
      - one pull-down
    * - shifter latch
      - thick nMOS, thick pMOS
      - w=4u l=0.45u, w=0.4u l=0.6u
      - buffer gate
+   * - shifter hold
+     - thick pMOS, gate on in_late
+     - w=0.15u l=1u
+     - out_n
+   * - shifter keepers
+     - thick nMOS
+     - w=0.3u l=1u on out, w=1u l=0.45u on out_n
+     - latch nodes
+   * - shifter node capacitors
+     - thick pMOS, gate on VDD
+     - w=0.5u l=2u on out, w=0.3u l=4u on out_n
+     - latch nodes
    * - shifter buffer
      - thick inverter
-     - 0.4u/0.8u, l=0.45u/0.4u
+     - 0.8u/0.4u, l=0.45u/0.4u
      - driver gate
    * - WWL driver
      - thick inverter
@@ -295,7 +325,7 @@ All figures are from the schematics with estimated wire loads. The testbenches l
 
 With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N at VDD. The bench also prints setup_margin_ns and hold_margin_ns, the datasheet value less the needed one.
 
-.. list-table:: benches/write_hold.sp, a one written to word 0
+.. list-table:: benches/write_hold.sp, a one written to word 0 of the drawn column
    :header-rows: 1
 
    * - Figure
@@ -305,18 +335,71 @@ With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N 
      - 1.200
      - 1.320
    * - sn_after_write_v, 20 ns after WE falls
-     - 1.063
-     - 1.206
+     - 1.103
+     - 1.233
    * - sn_loss_mv
-     - 137.0
-     - 113.7
+     - 97.0
+     - 87.0
    * - wen_hold_ns
-     - 0.841
-     - 0.525
+     - 0.695
+     - 0.413
 
 Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 ns after WWL has reached 0 V and moves SN by 0.1 mV. With the sense inputs tied low, so that WEN falls with WE, the same bench at fast cold ends with SN at -0.12 V.
 
-The figures were made by these commands, one ngspice thread each. The configuration lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics.
+.. list-table:: benches/wordline_powerup.sp, the highest of the sixteen WWLs in V
+   :header-rows: 1
+
+   * - Supply program
+     - Judged while
+     - tt
+     - ff_hot
+     - Limit
+   * - VDDH over 1 us, then VDD over 1 us (wwl_max_v)
+     - VDD below 90% of its value
+     - 0.040
+     - 0.028
+     - 0.3
+   * - the same with the previous shifter
+     - VDD below 90% of its value
+     - 3.31
+     - 3.64
+     -
+   * - VDD first, then VDDH (wwl_either_low_max_v)
+     - either supply below 90% of its value
+     - 0.044
+     - 0.031
+     -
+   * - both together over 1 us (wwl_either_low_max_v)
+     - either supply below 90% of its value
+     - 0.042
+     - 0.031
+     -
+   * - VDDH first, then VDD, over 10 ns each (wwl_either_low_max_v)
+     - either supply below 90% of its value
+     - 0.053
+     - 0.044
+     -
+   * - VDD first, then VDDH, over 10 ns each (wwl_either_low_max_v)
+     - either supply below 90% of its value
+     - 0.057
+     - 0.045
+     -
+   * - both together over 10 ns (wwl_either_low_max_v)
+     - either supply below 90% of its value
+     - 0.057
+     - 0.050
+     -
+   * - VDDH first, then VDD falling to 0 over 1 us and back with VDDH held (wwl_after_ramps_max_v)
+     - from the first point with both supplies up
+     - 5e-7
+     - 1.1e-6
+     -
+
+The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.39 to 0.68 V with VDD still at 0, where every device of the shifter is below threshold. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n`` and ``--at brownout=1``.
+
+In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.72 V, against 4.12 V with the previous shifter.
+
+The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -331,15 +414,19 @@ The figures were made by these commands, one ngspice thread each. The configurat
      - 242 s
    * - ``signoff sim build/scratch/row.toml row_timing --corner ff_hot --at vdd=1.32 --at temp=-40 --at vddh=2.97``
      - 228 s
-   * - ``signoff sim build/scratch/row.toml write_hold --corner tt``
+   * - ``signoff sim signoff/gaincell.toml write_hold --corner tt``
      - 10 s
-   * - ``signoff sim build/scratch/row.toml write_hold --corner ff_hot --at vdd=1.32 --at temp=-40 --at vddh=2.97``
+   * - ``signoff sim signoff/gaincell.toml write_hold --corner ff_hot --at vdd=1.32 --at temp=-40 --at vddh=2.97``
      - 9 s
+   * - ``signoff sim signoff/gaincell.toml wordline_powerup --corner tt``, also with ``--at vdd_first=1`` or ``--at brownout=1``
+     - 18 s
+   * - ``signoff sim signoff/gaincell.toml stress --corner ff_hot``
+     - 30 s
 
 Open items
 ----------
 
-- No stress report was run. Device voltages are within limits by construction only.
 - ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt and fast cold.
 - The static trip of the WWL sense lies above the write device's threshold, as described under Decoder.
 - All wire loads are estimates until the column is drawn.
+- The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
