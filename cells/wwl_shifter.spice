@@ -24,7 +24,7 @@ xdown_out out inb VSS VSS sg13_hv_nmos w=4u l=0.45u
 * hold without VDD
 * Gate the hold from in_late, not from VDD. A gate on VDD loses its drive when VDD rises with VDDH,
 * and the latch then came up with WWL high.
-xhold out_n in_late VDDH VDDH sg13_hv_pmos w=0.15u l=1u   $ fights the write only, 16 uA at sf_cold; small gate against the kick of in_late
+xhold out_n in_late VDDH VDDH sg13_hv_pmos w=0.15u l=1u   $ fights the write only, small gate against the kick of in_late
 xkeep out out_n VSS VSS sg13_hv_nmos w=0.3u l=1u          $ holds out low with VDD at 0
 xkeep_n out_n out VSS VSS sg13_hv_nmos w=1u l=0.45u       $ holds out_n low while out falls
 

@@ -251,16 +251,16 @@ All figures are from the schematics with estimated wire loads. The testbenches l
      - 0.133
      -
    * - wwl_rise_ns, WE to WWL at 50%
-     - 0.833
-     - 1.120
-     - 0.922
-     - 0.615
+     - 1.045
+     - 1.415
+     - 1.343
+     - 0.802
      - 1.5 at sf_cold
    * - wwl_fall_ns, WE falling to WWL at 50%
-     - 0.690
-     - 1.044
-     - 0.929
-     - 0.476
+     - 0.875
+     - 1.287
+     - 1.239
+     - 0.593
      -
    * - wen_rise_ns, WE to WEN
      - 0.229
@@ -269,13 +269,13 @@ All figures are from the schematics with estimated wire loads. The testbenches l
      - 0.160
      -
    * - wen_hold_ns, WWL below 0.5 V to WEN at 50%
-     - 0.843
-     - 1.230
-     - 0.985
-     - 0.526
+     - 0.832
+     - 1.219
+     - 0.979
+     - 0.519
      - above 0
    * - wwl_at_wen_fall_mv
-     - 0.10
+     - 0.11
      - 0.07
      - 0.07
      - 0.13
@@ -287,20 +287,20 @@ All figures are from the schematics with estimated wire loads. The testbenches l
      - 0.207
      -
    * - sense_static_ua, VDD while a WWL is high
-     - 19.1
-     - 13.3
-     - 18.0
+     - 18.9
+     - 12.5
+     - 17.5
      - 32.6
      -
-   * - vddh_static_na
-     - 0.38
-     - 1.17
-     - 0.38
-     - 0.04
+   * - vddh_static_na, VDDH while a WWL is high or idle, the larger
+     - 6786
+     - 5854
+     - 16306
+     - 5505
      -
    * - setup_needed_ns
      - 0.016
-     - -0.063
+     - -0.062
      - -0.047
      - -0.016
      - 0.5
@@ -322,6 +322,8 @@ All figures are from the schematics with estimated wire loads. The testbenches l
      - 0.0005
      - 0.0008
      -
+
+While a WWL is high, the shifter's hold pMOS draws the VDDH current above against the pull-down. With every WWL low, VDDH draws 1.0 nA at tt and sf_cold and 4.3 nA at ss_cold.
 
 With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N at VDD. The bench also prints setup_margin_ns and hold_margin_ns, the datasheet value less the needed one.
 
@@ -399,7 +401,7 @@ The bench drives gc_decoder with its host pins held low through 100 ohm and load
 
 In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.72 V, against 4.12 V with the previous shifter.
 
-The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics.
+The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
 
 .. list-table::
    :header-rows: 1
@@ -422,11 +424,14 @@ The figures were made by these commands, one ngspice thread each. The configurat
      - 18 s
    * - ``signoff sim signoff/gaincell.toml stress --corner ff_hot``
      - 30 s
+   * - ``signoff sim signoff/gaincell.toml standby --corner ff_hot``
+     - 162 s
 
 Open items
 ----------
 
-- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt and fast cold.
+- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt, sf_cold and fast cold. WE to WWL at ss_cold is within 0.09 ns of the 1.5 ns limit.
 - The static trip of the WWL sense lies above the write device's threshold, as described under Decoder.
 - All wire loads are estimates until the column is drawn.
+- The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut.
 - The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
