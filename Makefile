@@ -20,7 +20,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all rtl synth layout layout-picture benches flow drift transfer plots crossings clean
+.PHONY: all rtl synth layout layout-picture benches flow drift transfer energy plots crossings clean
 .DELETE_ON_ERROR:
 
 all: rtl synth layout
@@ -140,6 +140,11 @@ transfer: all
 	$(PYTHON) benches/offset_decks.py --transfer $(TRANSFER_DIR)
 	$(SIGNOFF) sim $(TRANSFER_DIR)/transfer.toml transfer --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 \
 		--out $(TRANSFER_DIR)/run
+
+# energy of a read and of a write by block at tt, outside CI
+ENERGY_DIR = build/energy
+energy: all
+	$(SIGNOFF) sim benches/energy.toml energy --corner tt -j 1 --out $(ENERGY_DIR)
 
 # datasheet plots from a whole run and the transfer run
 PLOT_RUN = build/signoff/gaincell

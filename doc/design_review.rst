@@ -318,3 +318,120 @@ fix made and the test or run that covers it.
      - gc_column has a WE port, and pin WE reaches every column. The latch closes one gate after
        WE.
      - rows write_one_hold and write_one_level
+
+Review of the signed-off macro
+------------------------------
+
+The macro with every binding row met and the column drawn was reviewed by reading its netlists,
+benches, configuration, pending list and datasheet, and by scratch simulations outside the
+project. The revised plan for the repairs, the sleep mode and the dense layout was then read once
+more. Its rows P1, P2 and P5 are here, and P3 and P4 belong to the sleep mode. Rows of parts that
+are not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V14
+     - The calibration strobe rose on the clock edge that opened the short, while minimum drivers
+       inside the latch were still turning the short off. The error and a half-step leg of 1.1 to
+       1.4 steps cancelled only on average, and one sample at fs_hot reached 2.96 mV.
+     - high
+     - The latch drives its short and dummies from larger inverters, the decoder fires the strobe
+       one inverter after SHORT falls, and the half-step leg is resized.
+     - offset_trimmed at five corners with 40 samples, and the decomposition of one sample in the
+       latch notes
+   * - V15
+     - The short residual at ss_cold was taken while the VREF pin was still recovering from the
+       kick of sixteen reference-side dummies.
+     - low
+     - The residual is taken once the pin has recovered.
+     - offset bench figure short_residual_mv
+   * - V16
+     - The access bench loaded SAE_INT with 30 fF for the other columns, against about 100 fF a
+       column of wiring and gates in the extraction, and the whole macro read a zero at ss_cold
+       in 3.20 ns.
+     - high
+     - The access bench takes the wiring and gates of every shared line from the extraction, and
+       SAE_INT is driven by a taper of four stages with fingers of at most 5 um.
+     - read_access and read_access_stretch at five corners, and a test that holds the typed loads
+       to the extraction
+   * - V17
+     - Code 16 was never chosen, because the step across the most significant transition was 0.6
+       to 0.7 step off the mean.
+     - high
+     - See the latch notes for the cause and the redrawn legs.
+     - ``make transfer``, a recorded run outside CI
+   * - V18
+     - A latch with no offset landed on code 18 at tt and 19 at fs_hot, leaving 4 codes upward.
+     - medium
+     - The centring leg is resized so that a latch with no offset lands on code 15 or 16.
+     - trim_range at five corners, and the codes of the calibration bench
+   * - V19
+     - After a read of a one at 100 MHz the reference node of the latch sat 14 to 16 mV above
+       VREF at the next strobe.
+     - medium
+     - The reference node is tied to INN while SAE is low and released as the strobe rises.
+     - rows reference_after_one and zero_after_one_margin of the access bench at ff_hot and
+       fs_hot
+   * - V20
+     - After slow supply ramps the bit lines started calibration near VSS, the first short
+       charged them through the VREF pin, and 16 columns were misplaced.
+     - high
+     - The sequencer requests the precharge through reset and one clock period after it, and the
+       decoder follows that request while CAL is high.
+     - calibration and calibration_power_up at tt, ss_cold and ff_hot from every bit line at VSS,
+       the planted fault precharge_off_in_reset, and the precharge check of the sequencer bench
+   * - V21
+     - With VDDH up and VDD absent every WWL rose to VDDH.
+     - high
+     - Each shifter holds its WWL low from the VDDH side unless its input is driven high, and its
+       latch nodes stay within 0.1 V of the rails.
+     - wordline_powerup at tt and ff_hot, and stress_thick_oxide at ff_hot
+   * - V22
+     - The model bench placed its transistor reads around the model's answer, so an error from
+       17% to 50% printed 14.5%.
+     - medium
+     - The transistor retention comes from a search of its own, to 2%.
+     - model_retention at five corners, and tests of the search with a model off by 0.5 and 3
+       times
+   * - V23
+     - The standby figure left out the sequencer and the VREF pin.
+     - high
+     - The standby bench includes the sequencer's netlist and the pin, and simulates the kit's
+       SRAM bit cell in the same bench. The switched supply belongs to the sleep mode, which is not
+       built yet.
+     - standby_ones, standby_zeros and standby_sram_bit at tt and ff_hot
+   * - V24
+     - No breakdown of the read and write energy existed, and RE with WE was undefined.
+     - medium
+     - ``make energy`` gives the energy of each block for a read and a write, in the datasheet.
+       RE with WE is a write, and a bench holds it.
+     - ``make energy``, a recorded run outside CI, and row read_with_write
+   * - V25
+     - The node between an idle trim leg and its open switch floats and reaches 3.32 V at ff_hot.
+     - medium
+     - Open, on the pending list.
+     - stress_thin_oxide at ff_hot
+   * - P1
+     - The decoder kept the precharge off whenever CAL was high, and CAL is high in reset.
+     - high
+     - As V20.
+     - as V20
+   * - P2
+     - A float of 2 ns before the calibration strobe moves a bit line 8.8 mV when sixteen ones
+       leak into it at ff_hot.
+     - high
+     - The strobe fires one inverter after SHORT falls. The case of a calibration with the data
+       in place belongs to the sleep mode, which is not built yet.
+     - offset_trimmed, and the data-kept sleep bench when it is built
+   * - P5
+     - The CI budget left out the new benches.
+     - medium
+     - The README's table of CPU time from the whole run is the budget.
+     - README, Bench CPU time
