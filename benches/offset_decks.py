@@ -11,8 +11,11 @@ NOMINAL_STEP_MV = 2.7
 # mean step over the whole code range
 RANGE_STEP_MV = 2.7
 
-# calibration strobe, the short open 100 ps before it
-CALIBRATION_STROBE_NS = 0.4
+# calibration strobe, and the short opened as the sequencer opens it before the strobe
+CALIBRATION_STROBE_NS = 0.5
+SHORT_LEAD_NS = 0.3
+# VREF pin recovered from the kick of the sixteen reference-side dummies
+RESIDUAL_AFTER_NS = 1.5
 # read: precharge release, bit line moved down, strobe
 READ_RELEASE_NS = 0.05
 READ_MOVE_NS = 0.25
@@ -20,7 +23,7 @@ READ_STROBE_NS = 0.65
 # Judge each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q.
 # Within 0.5 mV of the flip point the latch takes up to 3 ns at ss_cold, and Q read earlier is
 # still the common fall of both halves, not the decision.
-CALIBRATION_STOP_NS = 5.0
+CALIBRATION_STOP_NS = 5.1
 READ_STOP_NS = 5.25
 
 # searches at the read's operating point: first stride, resolution, most strobes (mV, mV, count)
@@ -28,6 +31,10 @@ SEARCHES = {"trimmed": (1.5, 0.2, 12),
             "untrimmed": (1.0, 0.5, 12),
             "range": (2.0, 0.5, 20),
             "drift": (1.0, 0.25, 20)}
+
+# reference node after a one: strobe period, and the one's bit-line swing
+RECOVERY_PERIOD_NS = 10.0
+RECOVERY_ONE_MV = 200
 
 # drift run: calibration temperatures, and the temperatures read with the code held
 DRIFT_TEMPERATURES = {-40: (-40, 42.5, 125), 125: (125, 42.5, -40)}
@@ -171,11 +178,11 @@ def strobe_result(stop_ns, kind, code, at_ns=None):
 
 
 def calibration(kind="calibration"):
-    lines = ["* calibration strobes: CAL high, precharge off, the short open 100 ps before the strobe",
+    short_open = CALIBRATION_STROBE_NS - SHORT_LEAD_NS
+    lines = [f"* calibration strobes: CAL high, precharge off, the short open {SHORT_LEAD_NS * 1000:.0f} ps before the strobe",
              "alter @vpre[pwl] = [ 0 $&level 1n $&level ]",
              "alter vcal dc = $&level",
-             f"alter @vshort[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.2:.2f}n $&level "
-             f"{CALIBRATION_STROBE_NS - 0.1:.2f}n 0 ]",
+             f"alter @vshort[pwl] = [ 0 $&level {short_open - 0.1:.2f}n $&level {short_open:.2f}n 0 ]",
              f"alter @vsae[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.1:.2f}n $&level "
              f"{CALIBRATION_STROBE_NS:.2f}n 0 ]",
              "alter @vdrop[pwl] = [ 0 0 1n 0 ]",
@@ -291,8 +298,8 @@ def control_head(plant_mv, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd)"):
 
 def residual():
     """Charge that the opened short leaves on the bit line: a calibration cycle at the code found, with no
-    strobe, and RBL less the VREF pin once the reference line has settled from the sixteen switches."""
-    settled = CALIBRATION_STROBE_NS + 0.6
+    strobe, and RBL less the VREF pin once the pin has recovered from the kick of the sixteen dummies."""
+    settled = CALIBRATION_STROBE_NS - SHORT_LEAD_NS + RESIDUAL_AFTER_NS
     return ["* short residual, at the code found, strobe held off",
             "alter @vsae[pwl] = [ 0 $&level 1n $&level ]",
             f"tran 5p {settled + 0.05:.2f}n 0 50p",
@@ -360,7 +367,8 @@ def trim_control():
 
 
 def transfer_control():
-    """Offset at every code, each search aimed from the mid code's point by the nominal step."""
+    """Offset at every code, each search aimed from the mid code's point by the nominal step, then at the mid
+    code with the half-step leg on."""
     lines = control_head(0.0)
     lines += read_setup()
     lines += ["let release = 0", "", "* offset at the mid code", "let code = 16", "let target = 0"]
@@ -373,6 +381,42 @@ def transfer_control():
         lines += set_code("code")
         lines += search("transfer", SEARCHES["range"])
         lines += [f'echo "transfer_point {code} $&trimmed"']
+    lines += ["", "* offset at the mid code with the half-step leg on", "alter vcal dc = $&level", "let code = 16",
+              f"let target = centre - {RANGE_STEP_MV / 2000}"]
+    lines += set_code("code")
+    lines += search("half", SEARCHES["range"])
+    lines += ['echo "half_point 16 $&trimmed"']
+    return lines + [".endc", "", ".end"]
+
+
+def recovery_control():
+    """The latch's reference node against the VREF pin at two strobes 10 ns apart, the first on a bit line pulled
+    down as a one pulls it, the second on a zero."""
+    gap = RECOVERY_PERIOD_NS
+    lines = control_head(0.0, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd) v(xcolumn.xlatch.inn_local)")
+    lines += ["* a one, then a zero one cycle later, the strobe high for half the cycle",
+              f"let fall = -{RECOVERY_ONE_MV / 1000}/0.027",
+              f"alter @vpre[pwl] = [ 0 0 {READ_RELEASE_NS:.2f}n 0 {READ_RELEASE_NS + 0.1:.2f}n $&level "
+              f"{gap / 2 + 0.7:.2f}n $&level {gap / 2 + 0.8:.2f}n 0 {gap + READ_RELEASE_NS:.2f}n 0 "
+              f"{gap + READ_RELEASE_NS + 0.1:.2f}n $&level ]",
+              "alter vcal dc = 0",
+              "alter @vshort[pwl] = [ 0 0 1n 0 ]",
+              f"alter @vsae[pwl] = [ 0 $&level {READ_STROBE_NS - 0.1:.2f}n $&level {READ_STROBE_NS:.2f}n 0 "
+              f"{gap / 2 + 0.6:.2f}n 0 {gap / 2 + 0.7:.2f}n $&level {gap + READ_STROBE_NS - 0.1:.2f}n $&level "
+              f"{gap + READ_STROBE_NS:.2f}n 0 ]",
+              f"alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall "
+              f"{gap / 2 + 0.7:.2f}n $&fall {gap / 2 + 0.8:.2f}n 0 ]",
+              "let code = 16"]
+    lines += set_code("code")
+    lines += [f"tran 5p {gap + READ_STOP_NS}n 0 50p"]
+    for n in (1, 2):
+        lines += [f"meas tran strobe_start when v(sae)=0.1 rise={n}",
+                  "meas tran bitline find v(xcolumn.rbl) at=$&strobe_start",
+                  "meas tran reference find v(vref) at=$&strobe_start",
+                  "meas tran released find v(xcolumn.xlatch.inn_local) at=$&strobe_start",
+                  "let difference = 1000*(released - reference)",
+                  "let release = 1000*(bitline - reference)",
+                  f"echo \"recovery {n} $&difference $&release\""]
     return lines + [".endc", "", ".end"]
 
 
@@ -398,7 +442,8 @@ TITLES = {"offset": "sense latch trim search as the sequencer runs it, then offs
           "sixteen": "sense latch trim search and read offset among sixteen latches on the reference line",
           "trim": "sense latch offset at trim codes 16, 0 and 31 at the read's operating point",
           "drift": "sense latch trimmed at one temperature and read at others with the code held",
-          "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point"}
+          "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point",
+          "recovery": "sense latch reference node at a strobe that follows a read of a one by one cycle"}
 
 
 def deck(variant, plant_mv=0.0):
@@ -414,6 +459,8 @@ def deck(variant, plant_mv=0.0):
         control = transfer_control()
     elif variant == "drift":
         control = drift_control(plant_mv)
+    elif variant == "recovery":
+        control = recovery_control()
     else:
         control = offset_control(plant_mv)
     text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", HEAD, reference,
@@ -421,7 +468,7 @@ def deck(variant, plant_mv=0.0):
     return "\n".join(text)
 
 
-# the drift and transfer decks are written only for the runs outside CI
+# the drift, transfer and recovery decks are written only for the runs outside CI
 DECKS = {"offset": "offset.sp", "sixteen": "offset_sixteen.sp", "trim": "trim.sp"}
 
 

@@ -13,41 +13,44 @@ xcap_n VSS drain_n VSS VSS sg13_lv_nmos w=3u l=0.9u $ matched to drain_p
 * Each leg has its own strobe switch to VSS rather than sharing the tail. Its current then does not follow
 * the input common mode, which differs by 80 mV between a calibration strobe and a read. The legs are
 * drawn as unit strips, so that the load on each inner node follows its weight.
-xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=2u $ unit, minimum width, long for a step of about 2.7 mV with the drawn inner nodes
+xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=1.92u $ unit, minimum width, long for a step of 2.3 to 3 mV with the drawn inner nodes
 xbit0 leg0 trim_gate0 foot0 VSS sg13_lv_nmos w=0.15u l=0.13u $ below the leg, so an idle leg still loads drain_p
 xfoot0 foot0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ own strobe switch, twice the unit width
-xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=2u ng=2 $ two unit fingers
+xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ two unit fingers
 xbit1 leg1 trim_gate1 foot1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two unit fingers
 xfoot1 foot1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit fingers
-xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=2u ng=4 $ four unit fingers
+xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=1.92u ng=4 $ four unit fingers
 xbit2 leg2 trim_gate2 foot2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four unit fingers
 xfoot2 foot2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit fingers
-xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=2u ng=8 $ eight unit fingers
+xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ eight unit fingers
 xbit3 leg3 trim_gate3 foot3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight unit fingers
 xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ eight unit fingers
-xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=2u ng=16 $ sixteen unit fingers
+xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.92u ng=16 $ sixteen unit fingers
 xbit4 leg4 trim_gate4 foot4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
 xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ sixteen unit fingers
-xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=1.75u $ balances the idle half-step leg
+xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=2.65u $ balances the idle half-step leg
 xbit_half_dummy leg_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
 xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
-xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.7u l=2u ng=18 $ two units over the mid code, which takes out the drawn latch's own offset of about two steps
-xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.7u l=0.13u ng=18 $ driven like a trim switch
-xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 $ as the trim strobe switches
-* The idle units are drawn as the trim legs of bits 3, 2 and 0 are, and the centring leg holds the two
-* units of bit 1, so that each side carries 31 unit stacks and a half-step stack.
-xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=2u ng=8 $ mirrors bit 3
+xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.25u l=1.92u ng=15 $ one unit under bit 4, so that a latch with no offset takes code 15 or 16
+xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 $ driven like a trim switch
+xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 $ as the trim strobe switches
+* The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, so that the INN side is the mirror
+* of the INP side, 31 unit stacks and a half-step stack each.
+xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ mirrors bit 3
 xbit_dummy3 leg_dummy3 VSS foot_dummy3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ never on
 xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as bit 3
-xleg_dummy2 drain_n VDD leg_dummy2 VSS sg13_lv_nmos w=0.6u l=2u ng=4 $ mirrors bit 2
+xleg_dummy2 drain_n VDD leg_dummy2 VSS sg13_lv_nmos w=0.6u l=1.92u ng=4 $ mirrors bit 2
 xbit_dummy2 leg_dummy2 VSS foot_dummy2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ never on
 xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as bit 2
-xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.15u l=2u $ mirrors bit 0
-xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
-xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
-xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.75u $ shorter than a unit, sized so that the trimmed offset centres on zero
+xleg_dummy1 drain_n VDD leg_dummy1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 1
+xbit_dummy1 leg_dummy1 VSS foot_dummy1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
+xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 1
+xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 0 and holds the unit that the centring leg lacks
+xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
+xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 0
+xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=2.65u $ half a step, which is not half the unit length, as the leg's channel charge adds to its current
 xbit_half leg_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
 xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switch
 
@@ -84,8 +87,11 @@ xhalf_out_p half_gate cal_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 * kickback
 * The INN device sees VREF through a resistive PMOS and a local capacitor as large as the bit line, so both
 * inputs float alike during the strobe and VREF sees little of the kick. The compensators give back, as SAE rises,
-* about the channel charge that the input devices take.
+* about the channel charge that the input devices take. Between strobes a PMOS gated by SAE ties the local node
+* to INN, so that it does not keep the kick of the last read. Its release charge is the same at a calibration
+* strobe and a read, and the trim takes it out.
 xisolate INN VSS inn_local VDD sg13_lv_pmos w=0.15u l=1u $ long and narrow, slow against the strobe, settled long before the next one
+xtrack INN SAE inn_local VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, ties inn_local to INN until the strobe
 xlocal_cap VSS inn_local VSS VSS sg13_lv_nmos w=3.5u l=0.9u $ about 35 fF, matches the bit line with the INP load
 xcomp_p SAE INP SAE VSS sg13_lv_nmos w=1.1u l=0.25u $ half the input gate area, set for least kick at tt
 xcomp_n SAE inn_local SAE VSS sg13_lv_nmos w=1.1u l=0.25u $ matched to xcomp_p
@@ -121,12 +127,12 @@ xkeep_bp Q q_bar VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ weak
 * input short for calibration
 * The dummies turn on one inverter delay after the switch opens and take back the channel charge that the
 * switch leaves on the floating bit line and on the reference line.
-xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
-xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
+xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ input load kept small on the shared SHORT wire
+xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch off 0.16 ns after SHORT at ss_cold, against 3 fF of wire coupling to SHORT
+xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=1u l=0.13u $ dummies on 0.23 ns after SHORT at ss_cold
+xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ rises while SHORT is high, not timed
 xshort INP short_bar INN VDD sg13_lv_pmos w=0.3u l=0.13u $ settles 25 fF to VREF in well under the 10 ns cycle
-xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.15u l=0.13u $ half the switch width
+xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.2u l=0.13u $ a third over half the switch width, so that the bit line meets inn_local at the calibration strobe
 xshort_dummy_ref INN short_dummy INN VDD sg13_lv_pmos w=0.15u l=0.13u $ same on the reference line, shared by sixteen latches
 
 .ends sa_strongarm

@@ -64,7 +64,8 @@ LATCH_ROWS = [
     # trim, centring and dummy legs as stacks of unit strips, 31 unit legs and a half-step leg on each half
     ("n", (["stack:xlatch.xleg1+xlatch.xbit1+xlatch.xfoot1", "stack:xlatch.xleg0+xlatch.xbit0+xlatch.xfoot0",
             "stack:xlatch.xleg_half_dummy+xlatch.xbit_half_dummy+xlatch.xfoot_half_dummy"],
-           ["stack:xlatch.xleg_dummy0+xlatch.xbit_dummy0+xlatch.xfoot_dummy0",
+           ["stack:xlatch.xleg_dummy1+xlatch.xbit_dummy1+xlatch.xfoot_dummy1",
+            "stack:xlatch.xleg_dummy0+xlatch.xbit_dummy0+xlatch.xfoot_dummy0",
             "stack:xlatch.xleg_half+xlatch.xbit_half+xlatch.xfoot_half"])),
     ("n", (["stack:xlatch.xleg4+xlatch.xbit4+xlatch.xfoot4", "stack:xlatch.xleg3+xlatch.xbit3+xlatch.xfoot3",
             "stack:xlatch.xleg2+xlatch.xbit2+xlatch.xfoot2"],
@@ -85,7 +86,7 @@ LATCH_ROWS = [
            ["xlatch.xlatch_pn", "xlatch.xreset_on", "xlatch.xreset_dn", "xlatch.xset_p",
             "xlatch.xq_up", "xlatch.xkeep_qp"])),
     ("p", (["xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p"],
-           ["xlatch.xisolate", "xlatch.xshort_dummy_ref"])),
+           ["xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref"])),
 ]
 END_ROWS = [
     ("n", ["xdriver.xwe_bar_n", "xdriver.xpass_n", "xdriver.xstore_n", "xdriver.xkeep_n2",
