@@ -30,7 +30,8 @@ READ_STOP_NS = 5.25
 SEARCHES = {"trimmed": (1.5, 0.2, 12),
             "untrimmed": (1.0, 0.5, 12),
             "range": (2.0, 0.5, 20),
-            "drift": (1.0, 0.25, 20)}
+            "drift": (1.0, 0.25, 20),
+            "half": (1.0, 0.05, 16)}
 
 # reference node after a one: strobe period, and the one's bit-line swing
 RECOVERY_PERIOD_NS = 10.0
@@ -135,7 +136,7 @@ xload q_out q vdd 0 sg13g2_buf_1
 
 MIRRORED_LOADS = {"pre": "40f $ estimated wire and the precharge gates of the other 15 columns",
                   "cal": "30f $ estimated wire and the CAL inputs of the other 15 latches",
-                  "short": "30f $ estimated wire and the SHORT inputs of the other 15 latches",
+                  "short": "65f $ estimated wire and the SHORT inputs of the other 15 latches, 3.4 fF each",
                   "sae": "380f $ estimated wire and the strobe inputs of the other 15 latches"}
 SIXTEEN_LOADS = {"pre": "15f $ column shares of the precharge wire for the other 15 columns",
                  "cal": "15f $ column shares of the CAL wire for the other 15 columns",
@@ -160,16 +161,17 @@ def set_code(name):
     return lines
 
 
-def strobe_result(stop_ns, kind, code, at_ns=None):
+def strobe_result(stop_ns, kind, code, at_ns=None, reference="v(vref)"):
     """Runs one strobe and prints its record: kind, code, decision, resolved, difference and release in mV.
-    The difference is RBL less the VREF pin, at at_ns or else 20 ps before the strobe starts."""
+    The difference is RBL less the reference, the VREF pin unless given, at at_ns or else 20 ps before the
+    strobe starts."""
     if at_ns is None:
         when = ["meas tran strobe_start when v(sae)=0.1 rise=1", "let before = strobe_start - 20p"]
     else:
         when = [f"let before = {at_ns:.2f}n"]
     return [f"tran 5p {stop_ns}n 0 50p"] + when + [
             "meas tran bitline find v(xcolumn.rbl) at=$&before",
-            "meas tran reference find v(vref) at=$&before",
+            f"meas tran reference find {reference} at=$&before",
             "let difference = 1000*(bitline - reference)",
             "let final = v(q)[length(v(q)) - 1]",
             "let decision = final gt half",
@@ -215,12 +217,15 @@ def read_setup():
             "let base = 0.06"]
 
 
-def search(kind, setting, stride=None):
+def search(kind, setting, stride=None, timing=None):
     """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
     set from a linear model of the bit line's move, and the second from the model as the first strobe
     corrects it. Then the step doubles until both decisions are seen, then halves, all on the step's own
-    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop."""
+    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop.
+    timing gives the move, the stop, the time of the difference (None for the strobe's start) and the reference
+    node, the read's unless given."""
     first, resolution, most = setting
+    move_ns, stop_ns, at_ns, reference = timing or (READ_MOVE_NS, READ_STOP_NS, READ_STROBE_NS - 0.1, "v(vref)")
     lines = [f"let stride = {stride}" if stride else f"let stride = {first / 1000}",
              f"let resolution = {resolution / 1000}",
              "let have_low = 0",
@@ -234,16 +239,16 @@ def search(kind, setting, stride=None):
              "let amount = (base - target)/gain",
              "while done eq 0",
              "  let fall = -amount",
-             f"  alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall ]"]
-    body = [f"tran 5p {READ_STOP_NS}n 0 50p",
-            f"meas tran released find v(xcolumn.rbl) at={READ_MOVE_NS:.2f}n",
-            f"meas tran released_reference find v(vref) at={READ_MOVE_NS:.2f}n",
+             f"  alter @vdrop[pwl] = [ 0 0 {move_ns:.2f}n 0 {move_ns + 0.1:.2f}n $&fall ]"]
+    body = [f"tran 5p {stop_ns}n 0 50p",
+            f"meas tran released find v(xcolumn.rbl) at={move_ns:.2f}n",
+            f"meas tran released_reference find v(vref) at={move_ns:.2f}n",
             "let release = 1000*(released - v(vdd)[0])",
             "let base = released - released_reference"]
     # Take the read's input as the strobe driver starts to switch. At the 1.08 V corners SAE has already
     # begun to rise 20 ps before it reaches 0.1 V, and its coupling through the compensator has lifted the
     # floating bit line by up to 2.3 mV against the VREF pin, which the calibration strobe sees alike.
-    body += strobe_result(READ_STOP_NS, kind, "code", at_ns=READ_STROBE_NS - 0.1)[1:]
+    body += strobe_result(stop_ns, kind, "code", at_ns=at_ns, reference=reference)[1:]
     body += ["if abs(amount) gt 0.05",
              "  let gain = (base - difference/1000)/amount",
              "end",
@@ -381,11 +386,38 @@ def transfer_control():
         lines += set_code("code")
         lines += search("transfer", SEARCHES["range"])
         lines += [f'echo "transfer_point {code} $&trimmed"']
-    lines += ["", "* offset at the mid code with the half-step leg on", "alter vcal dc = $&level", "let code = 16",
-              f"let target = centre - {RANGE_STEP_MV / 2000}"]
+    lines += ["", "* offset at the mid code with the half-step leg off and on, finer than the transfer",
+              "let code = 16", "let target = centre"]
     lines += set_code("code")
-    lines += search("half", SEARCHES["range"])
+    lines += search("centre", SEARCHES["half"])
+    lines += ['echo "centre_point 16 $&trimmed"', "alter vcal dc = $&level", f"let target = trimmed + {RANGE_STEP_MV / 2000}"]
+    lines += search("half", SEARCHES["half"])
     lines += ['echo "half_point 16 $&trimmed"']
+    return lines + [".endc", "", ".end"]
+
+
+def decomposition_control(plant_mv=0.0):
+    """One sample's calibration against its read: the latch's input at the last calibration strobe, the flip
+    points of a calibration strobe at the code found and the next, and of the read with CAL low and high."""
+    local = "v(xcolumn.xlatch.inn_local)"
+    lines = control_head(plant_mv, saves=f"v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd) {local}")
+    lines += calibration()
+    lines += ["", "* input at a calibration strobe at the code found, against inn_local"]
+    lines += set_code("final_code")
+    lines += strobe_result(CALIBRATION_STOP_NS, "input", "final_code", reference=local)
+    lines += ['echo "decomposition input $&final_code $&difference"']
+    # the bit line moved after the short opens, against inn_local at the strobe
+    timing = (CALIBRATION_STROBE_NS - SHORT_LEAD_NS, CALIBRATION_STOP_NS, None, local)
+    for name, code in (("calibration", "final_code"), ("calibration_next", "final_code + 1 - floor(final_code/31)")):
+        lines += ["", f"* flip point of a calibration strobe, {name.replace('_', ' ')}", f"let code = {code}",
+                  "let gain = 0.027", "let base = 0", "let target = 0"]
+        lines += set_code("code")
+        lines += search(name, SEARCHES["trimmed"], timing=timing)
+        lines += [f'echo "decomposition {name} $&code $&trimmed"']
+    lines += [""] + read_setup() + ["let code = final_code", "let target = 0"] + set_code("code")
+    lines += search("read", SEARCHES["trimmed"]) + ['echo "decomposition read $&code $&trimmed"']
+    lines += ["alter vcal dc = $&level", "let target = trimmed"]
+    lines += search("read_half", SEARCHES["trimmed"]) + ['echo "decomposition read_half $&code $&trimmed"']
     return lines + [".endc", "", ".end"]
 
 
@@ -443,7 +475,8 @@ TITLES = {"offset": "sense latch trim search as the sequencer runs it, then offs
           "trim": "sense latch offset at trim codes 16, 0 and 31 at the read's operating point",
           "drift": "sense latch trimmed at one temperature and read at others with the code held",
           "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point",
-          "recovery": "sense latch reference node at a strobe that follows a read of a one by one cycle"}
+          "recovery": "sense latch reference node at a strobe that follows a read of a one by one cycle",
+          "decomposition": "sense latch calibration flip point against the read's for one sample"}
 
 
 def deck(variant, plant_mv=0.0):
@@ -461,6 +494,8 @@ def deck(variant, plant_mv=0.0):
         control = drift_control(plant_mv)
     elif variant == "recovery":
         control = recovery_control()
+    elif variant == "decomposition":
+        control = decomposition_control(plant_mv)
     else:
         control = offset_control(plant_mv)
     text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", HEAD, reference,
@@ -468,7 +503,7 @@ def deck(variant, plant_mv=0.0):
     return "\n".join(text)
 
 
-# the drift, transfer and recovery decks are written only for the runs outside CI
+# the drift, transfer, recovery and decomposition decks are written only for the runs outside CI
 DECKS = {"offset": "offset.sp", "sixteen": "offset_sixteen.sp", "trim": "trim.sp"}
 
 

@@ -28,8 +28,9 @@ xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ eight unit fingers
 xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.92u ng=16 $ sixteen unit fingers
 xbit4 leg4 trim_gate4 foot4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
 xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ sixteen unit fingers
-xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=2.65u $ balances the idle half-step leg
-xbit_half_dummy leg_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
+xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=1.92u $ balances the idle half-step leg
+xseries_half_dummy leg_half_dummy VDD series_half_dummy VSS sg13_lv_nmos w=0.15u l=0.36u $ as the half-step series device
+xbit_half_dummy series_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
 xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
@@ -50,8 +51,9 @@ xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 1
 xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 0 and holds the unit that the centring leg lacks
 xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
 xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 0
-xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=2.65u $ half a step, which is not half the unit length, as the leg's channel charge adds to its current
-xbit_half leg_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
+xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.92u $ unit leg, so that its channel takes the charge of a unit as it turns on
+xseries_half leg_half VDD series_half VSS sg13_lv_nmos w=0.15u l=0.36u $ series device that halves the unit's current
+xbit_half series_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
 xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switch
 
 * trim switch drivers

@@ -22,16 +22,16 @@ its output Q is held by an SR stage between strobes. A stored one reads as Q = 1
 
 The latch offset is cancelled at power-up by a successive-approximation search on all columns at
 once, described under Calibration. The trim devices are five binary-weighted legs beside the INP
-input device. A fixed centring leg beside INN has two units more than the mid code, which takes
-out the drawn latch's own offset of about two steps, so that the trim reaches about as far in
-both directions. A half-step leg beside INN is on only during calibration, so the residual of the
-search is centred.
+input device. A fixed centring leg of 15 units beside INN, together with the release charge of the
+device that ties the latch's reference node to VREF between strobes, puts the flip point at the
+mid code, so that the trim reaches about as far in both directions. A half-step leg beside INN is
+on only during calibration, so the residual of the search is centred.
 
 Layout
 ------
 
 The column is drawn by a KLayout script with the kit's devices, and the macro benches simulate it
-from its extraction. It is 36.4 um wide and 195.6 um tall. The sixteen cells sit at a pitch of
+from its extraction. It is 36.4 um wide and 196.0 um tall. The sixteen cells sit at a pitch of
 6.215 um above the precharge, the write driver and the latch. Each cell has its write, read and
 read-select devices in one row, with the MIM capacitor above the read devices, and its write and
 read word lines cross the column on Metal3. The write device has SN on its drain, so that SN leaves
@@ -457,5 +457,5 @@ the pending list (power_bench_cpu).
 Area
 ----
 
-The drawn column is 36.4 um wide and 195.6 um tall, 7119 um2. The sequencer's routed block of the flow is 164 um by 164 um. The
+The drawn column is 36.4 um wide and 196.0 um tall, 7133 um2. The sequencer's routed block of the flow is 164 um by 164 um. The
 decoder and the sixteen shifters are not drawn yet.

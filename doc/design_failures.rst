@@ -362,3 +362,43 @@ time step (2 or 5 ns for 0.5 ns) made no difference. The pattern at reltol 2e-3 
 faster on the first 400 ns, but in the next whole run it stopped with a time step too small at
 ss_cold and sf_cold. CI now runs at most four sign-off runs at once, and the pattern keeps
 reltol 1e-3.
+
+Calibration strobe on a closing short
+-------------------------------------
+
+The calibration strobe rose 0.1 ns after SHORT fell, and minimum inverters inside the latch drove
+the short switch and its dummies. At ss_cold and fs_hot the switch was still closing as the latch
+decided, which moved the calibration by about -1.2 to -2.4 mV. The half-step leg of 1.75 um had been
+sized against that error and measured 1.1 to 1.4 steps instead of half a step. The two cancelled only
+on average, and one sample at fs_hot was trimmed to 2.96 mV, 3 mV from its best code. The drivers now
+turn the switch off 0.16 ns and the dummies on 0.23 ns after SHORT falls at ss_cold, and the benches
+strobe 0.3 ns after the short opens, as SAE_INT does in the macro. With the switch settled, the INP
+dummy of half the switch width left the bit line 0.5 mV above inn_local at the strobe at ss_cold and
+fs_hot, and the trimmed offset of 8 samples at fs_hot lay between -0.2 and +2.0 mV. The INP dummy is
+now 0.2 um wide.
+
+Half-step leg over corners
+--------------------------
+
+With the short settled, a half-step leg of twice the unit length (3.84 um) moved the read's flip
+point at code 16 by -0.15 step at tt, the wrong way. One of 2.65 um gave 0.49 step at tt but 0.20 at
+ff_hot and 0.61 at sf_cold, because the charge that its longer channel takes from drain_n as it turns
+on counts for more where the latch regenerates fast. The leg is now a unit leg followed by a series
+device with its gate on VDD, which keeps the channel charge of a unit and lowers its current. A series
+device of 0.5 um gave 0.46 step at tt and 0.28 at ff_hot, 0.2 um gave 0.71 and 0.68, and 0.36 um,
+the size kept, gives the figures of the latch notes.
+
+Centring of the drawn latch
+---------------------------
+
+A latch with no offset calibrated to code 18 at tt and 19 at fs_hot, so only 4 codes remained
+upwards at fs_hot and the trim range there was 31.5 mV. The 18-unit centring leg had been sized with
+the half-step leg and the short error of the first design. With a 16-unit centring leg that mirrors
+bit 4 and the new reference tie, the offset at code 16 was +2.5 mV at tt, because the release charge
+of the tie lifts inn_local by about two steps at the strobe. A pMOS dummy of the tie on INP took out
+more than that charge and moved the offset at code 16 to -5.2 to -8.1 mV. A centring leg of 16 units
+made 2.04 um long, against units of 1.85 um, moved it to -3.9 to -12.4 mV, a spread of three steps
+over the corners, because a longer leg follows temperature and process differently from the units.
+The centring leg now has 15 units of the unit length, with 16 idle units beside it, and the unit leg
+is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip point
+exactly at the middle of the range gave at most 33.5 mV of range.

@@ -8,15 +8,17 @@ Design
 
 While SAE is low, four pMOS hold the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives an inverter and a pull-up of equal size, so the two carry the same load whatever Q holds. Q is driven one gate after the latch resolves and a weak keeper holds it between strobes.
 
-Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that follows VREF through a long, narrow pMOS and carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick. The local node settles in well under the 10 ns cycle.
+Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
 
-Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 13 idle units next to an 18-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is two units over the mid code because the drawn latch has an offset of about two steps of its own, so that the trim range is about equal in both directions.
+Reference node. While SAE is low a minimum pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack lifts inn_local by about two steps at the strobe. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
 
-The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4 and 1 that mirror bits 3, 2 and 0, and the 18-unit centring leg stands where bit 4 stands on the INP side.
+Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 16 idle units next to a 15-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is one unit under the mid code, which together with the kick of xtrack puts the read's flip point at code 16 within 1 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
 
-The half-step leg beside the INN device is on only while CAL is high. It is a single leg 1.75 um long with a unit switch and strobe switch, drawn as a unit strip, so that it loads drain_n as the other legs do. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step. The calibration strobe also sees the latch differently from a read, because of the lower common mode and the charge left by the short, and the leg is sized so that the trimmed offset in the read centres on zero.
+The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 2 that mirror bits 3, 2, 1 and 0, the last holding the unit that the centring leg lacks, and the 15-unit centring leg stands where bit 4 stands on the INP side.
 
-Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a half-width dummy pMOS with both terminals on INP. The dummy turns on one inverter delay after the switch opens and takes back the channel charge that the switch leaves on the floating bit line.
+The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration. A leg of 2.65 um gave 0.20 of a step at ff_hot against 0.61 at sf_cold, and one of 3.84 um moved the flip point the wrong way. The unit leg with the series device keeps the channel charge of a unit and halves its current.
+
+Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a dummy pMOS on each side, with both terminals on INP or on INN. The dummies turn on one inverter delay after the switch opens and take back the channel charge that the switch leaves on the floating bit line and on the reference line. The INP dummy is 0.2 um wide rather than half the switch width, so that the bit line and inn_local are within 0.1 mV of each other at the calibration strobe. The drivers turn the switch off 0.16 ns and the dummies on 0.23 ns after SHORT falls at ss_cold. The calibration strobe rises 0.3 ns after SHORT falls, so the latch decides on settled inputs. It must not come later, because a floating bit line beside sixteen stored ones moves about 4.5 mV a nanosecond at ff_hot.
 
 Ports
 -----
@@ -80,29 +82,35 @@ Sizes
      - 0.6 / 0.13, four
      - Restore the drains and latch nodes within the idle half cycle
    * - Trim leg, unit
-     - 0.15 / 2
-     - Step of about 2.7 mV on the drawn column, weights 1 to 16 built as unit strips
+     - 0.15 / 1.92
+     - Step of 2.3 to 3 mV on the drawn column, trim range above 33 mV at every corner, weights 1 to 16 built as unit strips
    * - Trim switch, strobe switch, unit
      - 0.15 / 0.13, 0.3 / 0.13
      - Small against the leg
    * - Centring leg, idle units
-     - 18 and 13 units
-     - Equal drain loads, trim range about equal both ways
+     - 15 and 16 units
+     - Equal drain loads, flip point of the read at code 16
    * - Half-step leg
-     - 0.15 / 1.75, unit switch and strobe switch
-     - Centres the trimmed offset, on while CAL is high
+     - Unit leg, series device 0.15 / 0.36, unit switch and strobe switch
+     - Half a step at every corner, on while CAL is high
    * - Compensators
      - 1.1 / 0.25 each
      - About half the input gate area, least kick at tt
    * - Isolation pMOS
      - 0.15 / 1
      - Slow against the strobe
+   * - Reference tie pMOS
+     - 0.15 / 0.13
+     - Least release charge, settles inn_local between strobes
    * - Local capacitor on inn_local
      - 3.5 / 0.9
      - About 35 fF, the bit line with its latch load
-   * - Input short, dummy
-     - 0.3 / 0.13, 0.15 / 0.13
-     - Settles the bit line to VREF in the 10 ns cycle, dummy at half width
+   * - Input short, dummies on INP and INN
+     - 0.3 / 0.13, 0.2 / 0.13 and 0.15 / 0.13
+     - Settles the bit line to VREF in the 10 ns cycle, the bit line equal to inn_local at the calibration strobe
+   * - Short drivers, nMOS and pMOS
+     - 0.6 and 2, then 1 and 1 / 0.13
+     - Switch off and dummies on within 0.3 ns of SHORT at ss_cold
 
 Verification
 ------------

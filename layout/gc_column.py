@@ -63,10 +63,10 @@ LATCH_ROWS = [
             "xlatch.xtrim_out2p", "xlatch.xtrim_in3p", "xlatch.xtrim_out3p"])),
     # trim, centring and dummy legs as stacks of unit strips, 31 unit legs and a half-step leg on each half
     ("n", (["stack:xlatch.xleg1+xlatch.xbit1+xlatch.xfoot1", "stack:xlatch.xleg0+xlatch.xbit0+xlatch.xfoot0",
-            "stack:xlatch.xleg_half_dummy+xlatch.xbit_half_dummy+xlatch.xfoot_half_dummy"],
+            "stack:xlatch.xleg_half_dummy+xlatch.xseries_half_dummy+xlatch.xbit_half_dummy+xlatch.xfoot_half_dummy"],
            ["stack:xlatch.xleg_dummy1+xlatch.xbit_dummy1+xlatch.xfoot_dummy1",
             "stack:xlatch.xleg_dummy0+xlatch.xbit_dummy0+xlatch.xfoot_dummy0",
-            "stack:xlatch.xleg_half+xlatch.xbit_half+xlatch.xfoot_half"])),
+            "stack:xlatch.xleg_half+xlatch.xseries_half+xlatch.xbit_half+xlatch.xfoot_half"])),
     ("n", (["stack:xlatch.xleg4+xlatch.xbit4+xlatch.xfoot4", "stack:xlatch.xleg3+xlatch.xbit3+xlatch.xfoot3",
             "stack:xlatch.xleg2+xlatch.xbit2+xlatch.xfoot2"],
            ["stack:xlatch.xleg_centre+xlatch.xbit_centre+xlatch.xfoot_centre",
