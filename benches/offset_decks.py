@@ -441,11 +441,11 @@ def recovery_control():
               "let code = 16"]
     lines += set_code("code")
     lines += [f"tran 5p {gap + READ_STOP_NS}n 0 50p"]
-    for n in (1, 2):
-        lines += [f"meas tran strobe_start when v(sae)=0.1 rise={n}",
-                  "meas tran bitline find v(xcolumn.rbl) at=$&strobe_start",
-                  "meas tran reference find v(vref) at=$&strobe_start",
-                  "meas tran released find v(xcolumn.xlatch.inn_local) at=$&strobe_start",
+    # as the strobe driver starts to switch, as the read's offset is taken
+    for n, start in ((1, READ_STROBE_NS - 0.1), (2, gap + READ_STROBE_NS - 0.1)):
+        lines += [f"meas tran bitline find v(xcolumn.rbl) at={start:.2f}n",
+                  f"meas tran reference find v(vref) at={start:.2f}n",
+                  f"meas tran released find v(xcolumn.xlatch.inn_local) at={start:.2f}n",
                   "let difference = 1000*(released - reference)",
                   "let release = 1000*(bitline - reference)",
                   f"echo \"recovery {n} $&difference $&release\""]

@@ -402,3 +402,25 @@ over the corners, because a longer leg follows temperature and process different
 The centring leg now has 15 units of the unit length, with 16 idle units beside it, and the unit leg
 is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip point
 exactly at the middle of the range gave at most 33.5 mV of range.
+
+Short residual taken during the pin's recovery
+----------------------------------------------
+
+The offset bench read the short residual, the bit line against the VREF pin with the strobe held
+off, 0.6 ns after the short opened. At ss_cold it gave +5.2 to +12.6 mV over 40 samples, but that
+was the pin itself, still recovering from the kick of the sixteen reference-side dummies, while the
+bit line and inn_local stayed within 0.5 mV of each other. By 1.5 ns after the short opens the pin
+has recovered to within 0.3 mV, and the residual is now taken then.
+
+Code 16 lost in the macro's calibration
+---------------------------------------
+
+In three macro runs no column calibrated to code 16. Code 15 covered about 5 mV of offset and code
+16 about 1 to 2 mV at tt and ss_cold. A bias of about 2 mV on the first strobe of the search alone
+gives that, since only that strobe decides between the two codes. The read's transfer of that
+design had no step more than 25% of a step from the mean, so bit 4 weighed sixteen units in the
+read, and the drawn inner nodes, the centring leg and the strobe feet do not explain it. The first strobe
+is the one after power-up or sleep, when the bit lines and the latch's reference node start far from
+VREF and the reference node recovered through the isolation pMOS in about 7 ns. The tie of the
+reference node to INN while SAE is low now brings the node to VREF before every strobe. A macro
+calibration from the power-up state has not been run on the new latch.
