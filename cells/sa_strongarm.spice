@@ -34,9 +34,9 @@ xbit_half_dummy series_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l
 xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
-xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.25u l=1.92u ng=15 $ one unit under bit 4, so that a latch with no offset takes code 15 or 16
-xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 $ driven like a trim switch
-xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 $ as the trim strobe switches
+xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.1u l=1.92u ng=14 $ two units under bit 4, so that a latch with no offset takes code 15 or 16
+xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.1u l=0.13u ng=14 $ driven like a trim switch
+xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14 $ as the trim strobe switches
 * The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, so that the INN side is the mirror
 * of the INP side, 31 unit stacks and a half-step stack each.
 xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ mirrors bit 3
@@ -48,9 +48,9 @@ xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as bit 2
 xleg_dummy1 drain_n VDD leg_dummy1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 1
 xbit_dummy1 leg_dummy1 VSS foot_dummy1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
 xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 1
-xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 0 and holds the unit that the centring leg lacks
-xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
-xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 0
+xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.45u l=1.92u ng=3 $ mirrors bit 0 and holds the two units that the centring leg lacks
+xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.45u l=0.13u ng=3 $ never on
+xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 $ as bit 0
 xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.92u $ unit leg, so that its channel takes the charge of a unit as it turns on
 xseries_half leg_half VDD series_half VSS sg13_lv_nmos w=0.15u l=0.36u $ series device that halves the unit's current
 xbit_half series_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
@@ -93,7 +93,7 @@ xhalf_out_p half_gate cal_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 * to INN, so that it does not keep the kick of the last read. Its release charge is the same at a calibration
 * strobe and a read, and the trim takes it out.
 xisolate INN VSS inn_local VDD sg13_lv_pmos w=0.15u l=1u $ long and narrow, slow against the strobe, settled long before the next one
-xtrack INN SAE inn_local VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, ties inn_local to INN until the strobe
+xtrack INN SAE inn_local VDD sg13_lv_pmos w=0.6u l=0.13u $ ties inn_local to INN until the strobe, wide enough to settle it within 1 mV 5 ns after a one at fs_hot
 xlocal_cap VSS inn_local VSS VSS sg13_lv_nmos w=3.5u l=0.9u $ about 35 fF, matches the bit line with the INP load
 xcomp_p SAE INP SAE VSS sg13_lv_nmos w=1.1u l=0.25u $ half the input gate area, set for least kick at tt
 xcomp_n SAE inn_local SAE VSS sg13_lv_nmos w=1.1u l=0.25u $ matched to xcomp_p

@@ -399,9 +399,12 @@ of the tie lifts inn_local by about two steps at the strobe. A pMOS dummy of the
 more than that charge and moved the offset at code 16 to -5.2 to -8.1 mV. A centring leg of 16 units
 made 2.04 um long, against units of 1.85 um, moved it to -3.9 to -12.4 mV, a spread of three steps
 over the corners, because a longer leg follows temperature and process differently from the units.
-The centring leg now has 15 units of the unit length, with 16 idle units beside it, and the unit leg
-is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip point
-exactly at the middle of the range gave at most 33.5 mV of range.
+A centring leg of 15 units of the unit length put the offset at code 16 at -1.0 to +0.6 mV. The
+unit leg is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip
+point exactly at the middle of the range gave at most 33.5 mV of range. Widening the tie from 0.15 to
+0.6 um for the reference node moved the offset at code 16 by +2.8 mV at tt, and a half-width pMOS
+dummy of the tie on INP by a further -9.2 mV. The tie has no dummy, and the centring leg now has 14
+units with 17 idle units beside it.
 
 Short residual taken during the pin's recovery
 ----------------------------------------------

@@ -10,11 +10,11 @@ While SAE is low, four pMOS hold the input-pair drains (drain_p, drain_n) and th
 
 Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
 
-Reference node. While SAE is low a minimum pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack lifts inn_local by about two steps at the strobe. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
+Reference node. While SAE is low a pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack moves the flip point. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. xtrack is 0.6 um wide, because at 0.15 um the node was still 2.9 mV above the pin at fs_hot at a strobe 10 ns after a one. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
 
-Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 16 idle units next to a 15-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is one unit under the mid code, which together with the kick of xtrack puts the read's flip point at code 16 within 1 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
+Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 17 idle units next to a 14-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is two units under the mid code, which together with the release charge of xtrack puts the read's flip point at code 16 within 1 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
 
-The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 2 that mirror bits 3, 2, 1 and 0, the last holding the unit that the centring leg lacks, and the 15-unit centring leg stands where bit 4 stands on the INP side.
+The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 3 that mirror bits 3, 2, 1 and 0, the last holding the two units that the centring leg lacks, and the 14-unit centring leg stands where bit 4 stands on the INP side.
 
 The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration. A leg of 2.65 um gave 0.20 of a step at ff_hot against 0.61 at sf_cold, and one of 3.84 um moved the flip point the wrong way. The unit leg with the series device keeps the channel charge of a unit and halves its current.
 
@@ -88,7 +88,7 @@ Sizes
      - 0.15 / 0.13, 0.3 / 0.13
      - Small against the leg
    * - Centring leg, idle units
-     - 15 and 16 units
+     - 14 and 17 units
      - Equal drain loads, flip point of the read at code 16
    * - Half-step leg
      - Unit leg, series device 0.15 / 0.36, unit switch and strobe switch
@@ -100,8 +100,8 @@ Sizes
      - 0.15 / 1
      - Slow against the strobe
    * - Reference tie pMOS
-     - 0.15 / 0.13
-     - Least release charge, settles inn_local between strobes
+     - 0.6 / 0.13
+     - Settles inn_local to within 1 mV of VREF in the 5 ns between strobes at fs_hot
    * - Local capacitor on inn_local
      - 3.5 / 0.9
      - About 35 fF, the bit line with its latch load
