@@ -130,8 +130,8 @@ xkeep_bp Q q_bar VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ weak
 * The dummies turn on one inverter delay after the switch opens and take back the channel charge that the
 * switch leaves on the floating bit line and on the reference line.
 xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ input load kept small on the shared SHORT wire
-xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch off 0.16 ns after SHORT at ss_cold, against 3 fF of wire coupling to SHORT
-xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=1u l=0.13u $ dummies on 0.23 ns after SHORT at ss_cold
+xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch off 0.18 ns after SHORT at ss_cold, against 3 fF of wire coupling to SHORT
+xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=1u l=0.13u $ dummies on 0.25 ns after SHORT at ss_cold
 xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ rises while SHORT is high, not timed
 xshort INP short_bar INN VDD sg13_lv_pmos w=0.3u l=0.13u $ settles 25 fF to VREF in well under the 10 ns cycle
 xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.2u l=0.13u $ a third over half the switch width, so that the bit line meets inn_local at the calibration strobe

@@ -31,7 +31,7 @@ Layout
 ------
 
 The column is drawn by a KLayout script with the kit's devices, and the macro benches simulate it
-from its extraction. It is 36.4 um wide and 196.0 um tall. The sixteen cells sit at a pitch of
+from its extraction. It is 36.4 um wide and 196.5 um tall. The sixteen cells sit at a pitch of
 6.215 um above the precharge, the write driver and the latch. Each cell has its write, read and
 read-select devices in one row, with the MIM capacitor above the read devices, and its write and
 read word lines cross the column on Metal3. The write device has SN on its drain, so that SN leaves
@@ -457,5 +457,5 @@ the pending list (power_bench_cpu).
 Area
 ----
 
-The drawn column is 36.4 um wide and 196.0 um tall, 7133 um2. The sequencer's routed block of the flow is 164 um by 164 um. The
+The drawn column is 36.4 um wide and 196.5 um tall, 7151 um2. The sequencer's routed block of the flow is 164 um by 164 um. The
 decoder and the sixteen shifters are not drawn yet.

@@ -371,7 +371,7 @@ the short switch and its dummies. At ss_cold and fs_hot the switch was still clo
 decided, which moved the calibration by about -1.2 to -2.4 mV. The half-step leg of 1.75 um had been
 sized against that error and measured 1.1 to 1.4 steps instead of half a step. The two cancelled only
 on average, and one sample at fs_hot was trimmed to 2.96 mV, 3 mV from its best code. The drivers now
-turn the switch off 0.16 ns and the dummies on 0.23 ns after SHORT falls at ss_cold, and the benches
+turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, and the benches
 strobe 0.3 ns after the short opens, as SAE_INT does in the macro. With the switch settled, the INP
 dummy of half the switch width left the bit line 0.5 mV above inn_local at the strobe at ss_cold and
 fs_hot, and the trimmed offset of 8 samples at fs_hot lay between -0.2 and +2.0 mV. The INP dummy is
@@ -427,3 +427,13 @@ is the one after power-up or sleep, when the bit lines and the latch's reference
 VREF and the reference node recovered through the isolation pMOS in about 7 ns. The tie of the
 reference node to INN while SAE is low now brings the node to VREF before every strobe. A macro
 calibration from the power-up state has not been run on the new latch.
+
+Reference node after a read of a one
+------------------------------------
+
+The latch's reference node inn_local followed VREF only through the isolation pMOS, with a time
+constant of about 7 ns. At 100 MHz a read that followed a read of a one found it 14 to 16 mV above
+VREF, which took 15 mV from a zero's margin at ff_hot, and at 125 C the gate current of the local
+capacitor held it 1.2 mV below VREF. Calibration, with its strobes 30 ns apart, never saw it. A pMOS
+gated by SAE now ties the node to INN while SAE is low. At 0.15 um wide it left the node 2.9 mV above
+the pin at fs_hot at a strobe 10 ns after a one, and at 0.6 um 0.8 mV.

@@ -10,15 +10,15 @@ While SAE is low, four pMOS hold the input-pair drains (drain_p, drain_n) and th
 
 Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
 
-Reference node. While SAE is low a pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack moves the flip point. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. xtrack is 0.6 um wide, because at 0.15 um the node was still 2.9 mV above the pin at fs_hot at a strobe 10 ns after a one. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
+Reference node. While SAE is low a pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack moves the flip point. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. xtrack is 0.6 um wide, so that the node settles to within 1 mV of VREF in the 5 ns between strobes at fs_hot. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
 
 Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 17 idle units next to a 14-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is two units under the mid code, which together with the release charge of xtrack puts the read's flip point at code 16 within 1 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
 
 The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 3 that mirror bits 3, 2, 1 and 0, the last holding the two units that the centring leg lacks, and the 14-unit centring leg stands where bit 4 stands on the INP side.
 
-The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration. A leg of 2.65 um gave 0.20 of a step at ff_hot against 0.61 at sf_cold, and one of 3.84 um moved the flip point the wrong way. The unit leg with the series device keeps the channel charge of a unit and halves its current.
+The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration, which counts for more where the latch regenerates fast. The unit leg with the series device keeps the channel charge of a unit and halves its current.
 
-Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a dummy pMOS on each side, with both terminals on INP or on INN. The dummies turn on one inverter delay after the switch opens and take back the channel charge that the switch leaves on the floating bit line and on the reference line. The INP dummy is 0.2 um wide rather than half the switch width, so that the bit line and inn_local are within 0.1 mV of each other at the calibration strobe. The drivers turn the switch off 0.16 ns and the dummies on 0.23 ns after SHORT falls at ss_cold. The calibration strobe rises 0.3 ns after SHORT falls, so the latch decides on settled inputs. It must not come later, because a floating bit line beside sixteen stored ones moves about 4.5 mV a nanosecond at ff_hot.
+Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a dummy pMOS on each side, with both terminals on INP or on INN. The dummies turn on one inverter delay after the switch opens and take back the channel charge that the switch leaves on the floating bit line and on the reference line. The INP dummy is 0.2 um wide rather than half the switch width, which brings the bit line closer to inn_local at the calibration strobe. The drivers turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, with 65 fF on SHORT. The calibration strobe rises 0.3 ns after SHORT falls, so the latch decides on settled inputs. It must not come later, because a floating bit line beside sixteen stored ones moves about 4.5 mV a nanosecond at ff_hot.
 
 Ports
 -----
@@ -115,9 +115,13 @@ Sizes
 Verification
 ------------
 
-The trim and offset benches drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each after a short of the inputs, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
+The trim and offset benches drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each 0.3 ns after the short of the inputs opens, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-Every figure below comes from the whole CI run of commit e425951, one thread a run.
+The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
+
+Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
+
+The figures below come from runs of these benches on the extracted column of this design, one thread a run.
 
 .. list-table:: Trim bench, offset at codes 0, 16 and 31
    :header-rows: 1
@@ -130,42 +134,42 @@ Every figure below comes from the whole CI run of commit e425951, one thread a r
      - Trim range (mV)
      - Decision at 100 mV (ns)
    * - tt
-     - 43.39
-     - 2.05
-     - -38.03
-     - 2.63
-     - 38.03
+     - 44.05
+     - -0.11
+     - -42.65
+     - 2.80
+     - 42.65
      - 0.30
    * - ss_cold
-     - 43.48
-     - 2.06
-     - -38.71
-     - 2.65
-     - 38.71
+     - 43.87
+     - +0.61
+     - -41.41
+     - 2.75
+     - 41.41
      - 0.46
    * - ff_hot
-     - 34.93
-     - -0.10
-     - -34.53
-     - 2.24
-     - 34.53
+     - 38.49
+     - +0.41
+     - -37.48
+     - 2.45
+     - 37.48
      - 0.26
    * - sf_cold
-     - 47.14
-     - 2.48
-     - -41.00
-     - 2.84
-     - 41.00
+     - 46.90
+     - +0.78
+     - -44.50
+     - 2.95
+     - 44.50
      - 0.39
    * - fs_hot
-     - 35.57
-     - 1.64
-     - -31.48
-     - 2.16
-     - 31.48
+     - 36.34
+     - -0.10
+     - -35.58
+     - 2.32
+     - 35.58
      - 0.40
 
-.. list-table:: Offset bench, 40 mismatch samples at each corner
+.. list-table:: Offset bench, 40 mismatch samples
    :header-rows: 1
 
    * - Corner
@@ -173,30 +177,37 @@ Every figure below comes from the whole CI run of commit e425951, one thread a r
      - Mean (mV)
      - Untrimmed offset, one sigma (mV)
      - Short residual (mV)
-   * - tt
-     - -1.98 to +2.27
-     - +0.08
-     - 8.46
-     - +0.52 to +0.99
+     - Codes found
    * - ss_cold
-     - -1.24 to +2.69
-     - +0.47
-     - 8.24
-     - +5.23 to +12.62
-   * - ff_hot
-     - -1.20 to +1.94
-     - +0.36
-     - 9.81
-     - +0.49 to +0.88
-   * - sf_cold
-     - -2.16 to +1.64
-     - -0.26
-     - 8.27
-     - +0.77 to +3.17
+     - -1.51 to +1.64
+     - -0.24
+     - 7.35
+     - -0.58 to -0.28
+     - 11 to 26
    * - fs_hot
-     - -1.13 to +2.96
-     - +0.42
-     - 8.63
-     - +0.84 to +3.30
+     - -1.04 to +1.20
+     - -0.01
+     - 8.14
+     - -0.86 to -0.54
+     - 10 to 28
 
-The short residual is the bit line against the VREF pin 0.6 ns after the short opens, with the strobe held off. At ss_cold it is larger than at any other corner and has not been looked into.
+The offset bench was run at ss_cold and fs_hot only. At tt, ff_hot and sf_cold the trimmed offset has not been run on this design.
+
+@TRANSFER@
+
+@DECOMPOSITION@
+
+.. list-table:: Recovery deck, inn_local less the VREF pin as the strobe driver starts to switch
+   :header-rows: 1
+
+   * - Corner
+     - First strobe, a one (mV)
+     - Second strobe, 10 ns later (mV)
+   * - ff_hot
+     - -0.71
+     - +0.16
+   * - fs_hot
+     - -1.01
+     - +0.83
+
+The second strobe gives the memory of the read before. At the first the bit line has fallen by 200 mV 0.2 ns before.
