@@ -11,7 +11,7 @@ NOMINAL_STEP_MV = 2.7
 # mean step over the whole code range
 RANGE_STEP_MV = 2.7
 
-# calibration strobe, and the short opened as the sequencer opens it before the strobe
+# calibration strobe, and the lead of the short's opening, as SAE_INT follows SHORT in the macro
 CALIBRATION_STROBE_NS = 0.5
 SHORT_LEAD_NS = 0.3
 # VREF pin recovered from the kick of the sixteen reference-side dummies
@@ -181,7 +181,8 @@ def strobe_result(stop_ns, kind, code, at_ns=None, reference="v(vref)"):
 
 def calibration(kind="calibration"):
     short_open = CALIBRATION_STROBE_NS - SHORT_LEAD_NS
-    lines = [f"* calibration strobes: CAL high, precharge off, the short open {SHORT_LEAD_NS * 1000:.0f} ps before the strobe",
+    lines = ["* calibration strobes: CAL high, precharge off, "
+             f"the short open {SHORT_LEAD_NS * 1000:.0f} ps before the strobe",
              "alter @vpre[pwl] = [ 0 $&level 1n $&level ]",
              "alter vcal dc = $&level",
              f"alter @vshort[pwl] = [ 0 $&level {short_open - 0.1:.2f}n $&level {short_open:.2f}n 0 ]",
@@ -390,7 +391,8 @@ def transfer_control():
               "let code = 16", "let target = centre"]
     lines += set_code("code")
     lines += search("centre", SEARCHES["half"])
-    lines += ['echo "centre_point 16 $&trimmed"', "alter vcal dc = $&level", f"let target = trimmed + {RANGE_STEP_MV / 2000}"]
+    lines += ['echo "centre_point 16 $&trimmed"', "alter vcal dc = $&level",
+              f"let target = trimmed + {RANGE_STEP_MV / 2000}"]
     lines += search("half", SEARCHES["half"])
     lines += ['echo "half_point 16 $&trimmed"']
     return lines + [".endc", "", ".end"]

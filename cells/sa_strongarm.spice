@@ -37,8 +37,8 @@ xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as th
 xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.1u l=1.92u ng=14 $ two units under bit 4, so that a latch with no offset takes code 15 or 16
 xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.1u l=0.13u ng=14 $ driven like a trim switch
 xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14 $ as the trim strobe switches
-* The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, so that the INN side is the mirror
-* of the INP side, 31 unit stacks and a half-step stack each.
+* The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, the last with the two units that
+* the centring leg lacks, so that each side carries 31 unit stacks and a half-step stack.
 xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ mirrors bit 3
 xbit_dummy3 leg_dummy3 VSS foot_dummy3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ never on
 xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as bit 3
@@ -129,12 +129,12 @@ xkeep_bp Q q_bar VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ weak
 * input short for calibration
 * The dummies turn on one inverter delay after the switch opens and take back the channel charge that the
 * switch leaves on the floating bit line and on the reference line.
-xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ input load kept small on the shared SHORT wire
+xshort_in_n short_bar SHORT VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ untimed edge, small for the load on the shared SHORT wire
 xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch off 0.18 ns after SHORT at ss_cold, against 3 fF of wire coupling to SHORT
 xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=1u l=0.13u $ dummies on 0.25 ns after SHORT at ss_cold
 xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ rises while SHORT is high, not timed
 xshort INP short_bar INN VDD sg13_lv_pmos w=0.3u l=0.13u $ settles 25 fF to VREF in well under the 10 ns cycle
-xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.2u l=0.13u $ a third over half the switch width, so that the bit line meets inn_local at the calibration strobe
+xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.2u l=0.13u $ a third over half the switch width, brings the bit line to inn_local at the calibration strobe
 xshort_dummy_ref INN short_dummy INN VDD sg13_lv_pmos w=0.15u l=0.13u $ same on the reference line, shared by sixteen latches
 
 .ends sa_strongarm
