@@ -163,9 +163,10 @@ samples of the offset bench at each corner, with the 3 mV of the specification s
 The trim transfer is the flip point of the latch, the difference of RBL and VREF at which Q
 changes, against the trim code. It comes from ``make transfer``, a run outside CI on the
 extracted column with nominal devices, searched to 0.5 mV at each of the 32 codes. It is
-monotonic at every corner, with a mean step of 2.65 mV at tt, 2.65 mV at ss_cold, 2.23 mV at
-ff_hot, 2.85 mV at sf_cold and 2.16 mV at fs_hot. The largest departure of one step from the
-mean is 25% of a step, about the resolution of the search.
+monotonic at every corner, with a mean step of 2.80 mV at tt, 2.75 mV at ss_cold, 2.44 mV at
+ff_hot, 2.96 mV at sf_cold and 2.33 mV at fs_hot. The largest departure of one step from the
+mean is 30% of a step, at ff_hot between codes 23 and 24, about the resolution of the search, and
+the step from code 15 to 16 departs by at most 14%.
 
 .. image:: trim_transfer.png
 

@@ -119,7 +119,7 @@ The trim and offset benches drive the extracted gc_column in the read configurat
 
 The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
 
-Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
+Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
 
 The figures below come from runs of these benches on the extracted column of this design, one thread a run.
 
@@ -193,9 +193,59 @@ The figures below come from runs of these benches on the extracted column of thi
 
 The offset bench was run at ss_cold and fs_hot only. At tt, ff_hot and sf_cold the trimmed offset has not been run on this design.
 
-@TRANSFER@
+.. list-table:: Transfer run, nominal devices
+   :header-rows: 1
 
-@DECOMPOSITION@
+   * - Corner
+     - Mean step (mV)
+     - Largest step error (steps)
+     - Step 15 to 16, error (steps)
+     - Half-step leg (steps)
+   * - tt
+     - 2.80
+     - +0.13, 29 to 30
+     - +0.03
+     - 0.54
+   * - ss_cold
+     - 2.75
+     - -0.15, 4 to 5
+     - -0.11
+     - 0.61
+   * - ff_hot
+     - 2.44
+     - +0.30, 23 to 24
+     - +0.01
+     - 0.38
+   * - sf_cold
+     - 2.96
+     - +0.23, 27 to 28
+     - -0.14
+     - 0.62
+   * - fs_hot
+     - 2.33
+     - -0.21, 10 to 11
+     - +0.10
+     - 0.51
+
+Each step is against the mean step, from flip points found to 0.5 mV, so a step error below about 0.2 step is within the resolution. The half-step leg is the move of the flip point at code 16 as CAL rises, against the mean step.
+
+.. list-table:: Decomposition of sample 1 at fs_hot
+   :header-rows: 1
+
+   * - Quantity
+     - mV
+   * - Input at the calibration strobe, bit line less inn_local
+     - -0.49
+   * - Calibration flip point at code 18
+     - +1.27
+   * - Calibration flip point at code 19
+     - -1.13
+   * - Read flip point at code 18, CAL high
+     - +1.74
+   * - Read flip point at code 18, the trimmed offset
+     - +0.48
+
+The search kept code 18 because the input at its strobe lay below the flip point at that code, and rejected code 19 because it lay above the next one. The read's flip point lies -0.80 mV from the calibration's at the same code. The half-step leg, off in the read, gives -1.26 mV of that, and the rest, +0.47 mV, is the difference between a calibration strobe and a read that the trim does not take out.
 
 .. list-table:: Recovery deck, inn_local less the VREF pin as the strobe driver starts to switch
    :header-rows: 1
