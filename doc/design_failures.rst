@@ -425,8 +425,9 @@ design had no step more than 25% of a step from the mean, so bit 4 weighed sixte
 read, and the drawn inner nodes, the centring leg and the strobe feet do not explain it. The first strobe
 is the one after power-up or sleep, when the bit lines and the latch's reference node start far from
 VREF and the reference node recovered through the isolation pMOS in about 7 ns. The tie of the
-reference node to INN while SAE is low now brings the node to VREF before every strobe. A macro
-calibration from the power-up state has not been run on the new latch.
+reference node to INN while SAE is low now brings the node to VREF before every strobe. In the
+transfer run of the new latch the step from code 15 to 16 is within 0.14 step of the mean at every
+corner. A macro calibration from the power-up state has not been run on the new latch.
 
 Reference node after a read of a one
 ------------------------------------

@@ -169,6 +169,8 @@ The figures below come from runs of these benches on the extracted column of thi
      - 35.58
      - 0.40
 
+At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim range of 34.08 mV.
+
 .. list-table:: Offset bench, 40 mismatch samples
    :header-rows: 1
 
