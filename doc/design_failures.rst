@@ -438,3 +438,12 @@ VREF, which took 15 mV from a zero's margin at ff_hot, and at 125 C the gate cur
 capacitor held it 1.2 mV below VREF. Calibration, with its strobes 30 ns apart, never saw it. A pMOS
 gated by SAE now ties the node to INN while SAE is low. At 0.15 um wide it left the node 2.9 mV above
 the pin at fs_hot at a strobe 10 ns after a one, and at 0.6 um 0.8 mV.
+
+Trimmed offset at ff_hot
+------------------------
+
+With the half-step leg at 0.38 step at ff_hot, the low end of its corner spread, the trimmed offset
+of 40 samples at ff_hot centres at +0.50 mV and reaches +2.59 mV, against the aim of 2.2 mV and the
+limit of 3 mV. At ss_cold and fs_hot it stays within 1.64 and 1.20 mV. A shorter series device
+raises the leg at ff_hot, but at 0.2 um it gave 0.71 step at tt, and the cold corners already sit at
+0.61 and 0.62 step. It has not been resolved.

@@ -186,6 +186,18 @@ At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim r
      - 7.35
      - -0.58 to -0.28
      - 11 to 26
+   * - ff_hot
+     - -1.46 to +2.59
+     - +0.50
+     - 9.77
+     - -1.12 to -0.68
+     - 7 to 27
+   * - sf_cold
+     - -1.57 to +2.04
+     - +0.11
+     - 7.37
+     - -0.61 to -0.27
+     - 12 to 25
    * - fs_hot
      - -1.04 to +1.20
      - -0.01
@@ -193,7 +205,7 @@ At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim r
      - -0.86 to -0.54
      - 10 to 28
 
-The offset bench was run at ss_cold and fs_hot only. At tt, ff_hot and sf_cold the trimmed offset has not been run on this design.
+The offset bench has not been run at tt on this design.
 
 .. list-table:: Transfer run, nominal devices
    :header-rows: 1
@@ -229,7 +241,7 @@ The offset bench was run at ss_cold and fs_hot only. At tt, ff_hot and sf_cold t
      - +0.10
      - 0.51
 
-Each step is against the mean step, from flip points found to 0.5 mV, so a step error below about 0.2 step is within the resolution. The half-step leg is the move of the flip point at code 16 as CAL rises, against the mean step.
+Each step is against the mean step, from flip points found to 0.5 mV, so a step error below about 0.2 step is within the resolution. Found to 0.1 mV, the step from code 23 to 24 at ff_hot is 0.17 step over the mean. The half-step leg is the move of the flip point at code 16 as CAL rises, against the mean step.
 
 .. list-table:: Decomposition of sample 1 at fs_hot
    :header-rows: 1
