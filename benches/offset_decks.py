@@ -11,8 +11,11 @@ NOMINAL_STEP_MV = 2.7
 # mean step over the whole code range
 RANGE_STEP_MV = 2.7
 
-# calibration strobe, the short open 100 ps before it
-CALIBRATION_STROBE_NS = 0.4
+# calibration strobe, and the lead of the short's opening, as SAE_INT follows SHORT in the macro
+CALIBRATION_STROBE_NS = 0.5
+SHORT_LEAD_NS = 0.3
+# VREF pin recovered from the kick of the sixteen reference-side dummies
+RESIDUAL_AFTER_NS = 1.5
 # read: precharge release, bit line moved down, strobe
 READ_RELEASE_NS = 0.05
 READ_MOVE_NS = 0.25
@@ -20,14 +23,19 @@ READ_STROBE_NS = 0.65
 # Judge each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q.
 # Within 0.5 mV of the flip point the latch takes up to 3 ns at ss_cold, and Q read earlier is
 # still the common fall of both halves, not the decision.
-CALIBRATION_STOP_NS = 5.0
+CALIBRATION_STOP_NS = 5.1
 READ_STOP_NS = 5.25
 
 # searches at the read's operating point: first stride, resolution, most strobes (mV, mV, count)
 SEARCHES = {"trimmed": (1.5, 0.2, 12),
             "untrimmed": (1.0, 0.5, 12),
             "range": (2.0, 0.5, 20),
-            "drift": (1.0, 0.25, 20)}
+            "drift": (1.0, 0.25, 20),
+            "half": (1.0, 0.05, 16)}
+
+# reference node after a one: strobe period, and the one's bit-line swing
+RECOVERY_PERIOD_NS = 10.0
+RECOVERY_ONE_MV = 200
 
 # drift run: calibration temperatures, and the temperatures read with the code held
 DRIFT_TEMPERATURES = {-40: (-40, 42.5, 125), 125: (125, 42.5, -40)}
@@ -128,7 +136,7 @@ xload q_out q vdd 0 sg13g2_buf_1
 
 MIRRORED_LOADS = {"pre": "40f $ estimated wire and the precharge gates of the other 15 columns",
                   "cal": "30f $ estimated wire and the CAL inputs of the other 15 latches",
-                  "short": "30f $ estimated wire and the SHORT inputs of the other 15 latches",
+                  "short": "65f $ estimated wire and the SHORT inputs of the other 15 latches, 3.4 fF each",
                   "sae": "380f $ estimated wire and the strobe inputs of the other 15 latches"}
 SIXTEEN_LOADS = {"pre": "15f $ column shares of the precharge wire for the other 15 columns",
                  "cal": "15f $ column shares of the CAL wire for the other 15 columns",
@@ -153,16 +161,17 @@ def set_code(name):
     return lines
 
 
-def strobe_result(stop_ns, kind, code, at_ns=None):
+def strobe_result(stop_ns, kind, code, at_ns=None, reference="v(vref)"):
     """Runs one strobe and prints its record: kind, code, decision, resolved, difference and release in mV.
-    The difference is RBL less the VREF pin, at at_ns or else 20 ps before the strobe starts."""
+    The difference is RBL less the reference, the VREF pin unless given, at at_ns or else 20 ps before the
+    strobe starts."""
     if at_ns is None:
         when = ["meas tran strobe_start when v(sae)=0.1 rise=1", "let before = strobe_start - 20p"]
     else:
         when = [f"let before = {at_ns:.2f}n"]
     return [f"tran 5p {stop_ns}n 0 50p"] + when + [
             "meas tran bitline find v(xcolumn.rbl) at=$&before",
-            "meas tran reference find v(vref) at=$&before",
+            f"meas tran reference find {reference} at=$&before",
             "let difference = 1000*(bitline - reference)",
             "let final = v(q)[length(v(q)) - 1]",
             "let decision = final gt half",
@@ -171,11 +180,12 @@ def strobe_result(stop_ns, kind, code, at_ns=None):
 
 
 def calibration(kind="calibration"):
-    lines = ["* calibration strobes: CAL high, precharge off, the short open 100 ps before the strobe",
+    short_open = CALIBRATION_STROBE_NS - SHORT_LEAD_NS
+    lines = ["* calibration strobes: CAL high, precharge off, "
+             f"the short open {SHORT_LEAD_NS * 1000:.0f} ps before the strobe",
              "alter @vpre[pwl] = [ 0 $&level 1n $&level ]",
              "alter vcal dc = $&level",
-             f"alter @vshort[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.2:.2f}n $&level "
-             f"{CALIBRATION_STROBE_NS - 0.1:.2f}n 0 ]",
+             f"alter @vshort[pwl] = [ 0 $&level {short_open - 0.1:.2f}n $&level {short_open:.2f}n 0 ]",
              f"alter @vsae[pwl] = [ 0 $&level {CALIBRATION_STROBE_NS - 0.1:.2f}n $&level "
              f"{CALIBRATION_STROBE_NS:.2f}n 0 ]",
              "alter @vdrop[pwl] = [ 0 0 1n 0 ]",
@@ -208,12 +218,15 @@ def read_setup():
             "let base = 0.06"]
 
 
-def search(kind, setting, stride=None):
+def search(kind, setting, stride=None, timing=None):
     """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
     set from a linear model of the bit line's move, and the second from the model as the first strobe
     corrects it. Then the step doubles until both decisions are seen, then halves, all on the step's own
-    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop."""
+    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop.
+    timing gives the move, the stop, the time of the difference (None for the strobe's start) and the reference
+    node, the read's unless given."""
     first, resolution, most = setting
+    move_ns, stop_ns, at_ns, reference = timing or (READ_MOVE_NS, READ_STOP_NS, READ_STROBE_NS - 0.1, "v(vref)")
     lines = [f"let stride = {stride}" if stride else f"let stride = {first / 1000}",
              f"let resolution = {resolution / 1000}",
              "let have_low = 0",
@@ -227,16 +240,16 @@ def search(kind, setting, stride=None):
              "let amount = (base - target)/gain",
              "while done eq 0",
              "  let fall = -amount",
-             f"  alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall ]"]
-    body = [f"tran 5p {READ_STOP_NS}n 0 50p",
-            f"meas tran released find v(xcolumn.rbl) at={READ_MOVE_NS:.2f}n",
-            f"meas tran released_reference find v(vref) at={READ_MOVE_NS:.2f}n",
+             f"  alter @vdrop[pwl] = [ 0 0 {move_ns:.2f}n 0 {move_ns + 0.1:.2f}n $&fall ]"]
+    body = [f"tran 5p {stop_ns}n 0 50p",
+            f"meas tran released find v(xcolumn.rbl) at={move_ns:.2f}n",
+            f"meas tran released_reference find v(vref) at={move_ns:.2f}n",
             "let release = 1000*(released - v(vdd)[0])",
             "let base = released - released_reference"]
     # Take the read's input as the strobe driver starts to switch. At the 1.08 V corners SAE has already
     # begun to rise 20 ps before it reaches 0.1 V, and its coupling through the compensator has lifted the
     # floating bit line by up to 2.3 mV against the VREF pin, which the calibration strobe sees alike.
-    body += strobe_result(READ_STOP_NS, kind, "code", at_ns=READ_STROBE_NS - 0.1)[1:]
+    body += strobe_result(stop_ns, kind, "code", at_ns=at_ns, reference=reference)[1:]
     body += ["if abs(amount) gt 0.05",
              "  let gain = (base - difference/1000)/amount",
              "end",
@@ -291,8 +304,8 @@ def control_head(plant_mv, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd)"):
 
 def residual():
     """Charge that the opened short leaves on the bit line: a calibration cycle at the code found, with no
-    strobe, and RBL less the VREF pin once the reference line has settled from the sixteen switches."""
-    settled = CALIBRATION_STROBE_NS + 0.6
+    strobe, and RBL less the VREF pin once the pin has recovered from the kick of the sixteen dummies."""
+    settled = CALIBRATION_STROBE_NS - SHORT_LEAD_NS + RESIDUAL_AFTER_NS
     return ["* short residual, at the code found, strobe held off",
             "alter @vsae[pwl] = [ 0 $&level 1n $&level ]",
             f"tran 5p {settled + 0.05:.2f}n 0 50p",
@@ -360,7 +373,8 @@ def trim_control():
 
 
 def transfer_control():
-    """Offset at every code, each search aimed from the mid code's point by the nominal step."""
+    """Offset at every code, each search aimed from the mid code's point by the nominal step, then at the mid
+    code with the half-step leg on."""
     lines = control_head(0.0)
     lines += read_setup()
     lines += ["let release = 0", "", "* offset at the mid code", "let code = 16", "let target = 0"]
@@ -373,6 +387,70 @@ def transfer_control():
         lines += set_code("code")
         lines += search("transfer", SEARCHES["range"])
         lines += [f'echo "transfer_point {code} $&trimmed"']
+    lines += ["", "* offset at the mid code with the half-step leg off and on, finer than the transfer",
+              "let code = 16", "let target = centre"]
+    lines += set_code("code")
+    lines += search("centre", SEARCHES["half"])
+    lines += ['echo "centre_point 16 $&trimmed"', "alter vcal dc = $&level",
+              f"let target = trimmed + {RANGE_STEP_MV / 2000}"]
+    lines += search("half", SEARCHES["half"])
+    lines += ['echo "half_point 16 $&trimmed"']
+    return lines + [".endc", "", ".end"]
+
+
+def decomposition_control(plant_mv=0.0):
+    """One sample's calibration against its read: the latch's input at the last calibration strobe, the flip
+    points of a calibration strobe at the code found and the next, and of the read with CAL low and high."""
+    local = "v(xcolumn.xlatch.inn_local)"
+    lines = control_head(plant_mv, saves=f"v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd) {local}")
+    lines += calibration()
+    lines += ["", "* input at a calibration strobe at the code found, against inn_local"]
+    lines += set_code("final_code")
+    lines += strobe_result(CALIBRATION_STOP_NS, "input", "final_code", reference=local)
+    lines += ['echo "decomposition input $&final_code $&difference"']
+    # the bit line moved after the short opens, against inn_local at the strobe
+    timing = (CALIBRATION_STROBE_NS - SHORT_LEAD_NS, CALIBRATION_STOP_NS, None, local)
+    for name, code in (("calibration", "final_code"), ("calibration_next", "final_code + 1 - floor(final_code/31)")):
+        lines += ["", f"* flip point of a calibration strobe, {name.replace('_', ' ')}", f"let code = {code}",
+                  "let gain = 0.027", "let base = 0", "let target = 0"]
+        lines += set_code("code")
+        lines += search(name, SEARCHES["trimmed"], timing=timing)
+        lines += [f'echo "decomposition {name} $&code $&trimmed"']
+    lines += [""] + read_setup() + ["let code = final_code", "let target = 0"] + set_code("code")
+    lines += search("read", SEARCHES["trimmed"]) + ['echo "decomposition read $&code $&trimmed"']
+    lines += ["alter vcal dc = $&level", "let target = trimmed"]
+    lines += search("read_half", SEARCHES["trimmed"]) + ['echo "decomposition read_half $&code $&trimmed"']
+    return lines + [".endc", "", ".end"]
+
+
+def recovery_control():
+    """The latch's reference node against the VREF pin at two strobes 10 ns apart, the first on a bit line pulled
+    down as a one pulls it, the second on a zero."""
+    gap = RECOVERY_PERIOD_NS
+    lines = control_head(0.0, saves="v(q) v(sae) v(xcolumn.rbl) v(vref) v(vdd) v(xcolumn.xlatch.inn_local)")
+    lines += ["* a one, then a zero one cycle later, the strobe high for half the cycle",
+              f"let fall = -{RECOVERY_ONE_MV / 1000}/0.027",
+              f"alter @vpre[pwl] = [ 0 0 {READ_RELEASE_NS:.2f}n 0 {READ_RELEASE_NS + 0.1:.2f}n $&level "
+              f"{gap / 2 + 0.7:.2f}n $&level {gap / 2 + 0.8:.2f}n 0 {gap + READ_RELEASE_NS:.2f}n 0 "
+              f"{gap + READ_RELEASE_NS + 0.1:.2f}n $&level ]",
+              "alter vcal dc = 0",
+              "alter @vshort[pwl] = [ 0 0 1n 0 ]",
+              f"alter @vsae[pwl] = [ 0 $&level {READ_STROBE_NS - 0.1:.2f}n $&level {READ_STROBE_NS:.2f}n 0 "
+              f"{gap / 2 + 0.6:.2f}n 0 {gap / 2 + 0.7:.2f}n $&level {gap + READ_STROBE_NS - 0.1:.2f}n $&level "
+              f"{gap + READ_STROBE_NS:.2f}n 0 ]",
+              f"alter @vdrop[pwl] = [ 0 0 {READ_MOVE_NS:.2f}n 0 {READ_MOVE_NS + 0.1:.2f}n $&fall "
+              f"{gap / 2 + 0.7:.2f}n $&fall {gap / 2 + 0.8:.2f}n 0 ]",
+              "let code = 16"]
+    lines += set_code("code")
+    lines += [f"tran 5p {gap + READ_STOP_NS}n 0 50p"]
+    # as the strobe driver starts to switch, as the read's offset is taken
+    for n, start in ((1, READ_STROBE_NS - 0.1), (2, gap + READ_STROBE_NS - 0.1)):
+        lines += [f"meas tran bitline find v(xcolumn.rbl) at={start:.2f}n",
+                  f"meas tran reference find v(vref) at={start:.2f}n",
+                  f"meas tran released find v(xcolumn.xlatch.inn_local) at={start:.2f}n",
+                  "let difference = 1000*(released - reference)",
+                  "let release = 1000*(bitline - reference)",
+                  f"echo \"recovery {n} $&difference $&release\""]
     return lines + [".endc", "", ".end"]
 
 
@@ -398,7 +476,9 @@ TITLES = {"offset": "sense latch trim search as the sequencer runs it, then offs
           "sixteen": "sense latch trim search and read offset among sixteen latches on the reference line",
           "trim": "sense latch offset at trim codes 16, 0 and 31 at the read's operating point",
           "drift": "sense latch trimmed at one temperature and read at others with the code held",
-          "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point"}
+          "transfer": "sense latch offset at each of the 32 trim codes at the read's operating point",
+          "recovery": "sense latch reference node at a strobe that follows a read of a one by one cycle",
+          "decomposition": "sense latch calibration flip point against the read's for one sample"}
 
 
 def deck(variant, plant_mv=0.0):
@@ -414,6 +494,10 @@ def deck(variant, plant_mv=0.0):
         control = transfer_control()
     elif variant == "drift":
         control = drift_control(plant_mv)
+    elif variant == "recovery":
+        control = recovery_control()
+    elif variant == "decomposition":
+        control = decomposition_control(plant_mv)
     else:
         control = offset_control(plant_mv)
     text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", HEAD, reference,
@@ -421,7 +505,7 @@ def deck(variant, plant_mv=0.0):
     return "\n".join(text)
 
 
-# the drift and transfer decks are written only for the runs outside CI
+# the drift, transfer, recovery and decomposition decks are written only for the runs outside CI
 DECKS = {"offset": "offset.sp", "sixteen": "offset_sixteen.sp", "trim": "trim.sp"}
 
 

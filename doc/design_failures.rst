@@ -455,3 +455,88 @@ The access bench loaded SAE_INT with 30 fF for the other fifteen columns. The ex
 wiring and the gates of each line that the columns share from the extraction (a test holds the
 typed values to the build's extraction within 5%), and SAE_INT is driven by a taper of four
 stages, one inverter after SHORT in calibration.
+
+Calibration strobe on a closing short
+-------------------------------------
+
+The calibration strobe rose 0.1 ns after SHORT fell, and minimum inverters inside the latch drove
+the short switch and its dummies. At ss_cold and fs_hot the switch was still closing as the latch
+decided, which moved the calibration by about -1.2 to -2.4 mV. The half-step leg of 1.75 um had been
+sized against that error and measured 1.1 to 1.4 steps instead of half a step. The two cancelled only
+on average, and one sample at fs_hot was trimmed to 2.96 mV, 3 mV from its best code. The drivers now
+turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, and the benches
+strobe 0.3 ns after the short opens, as SAE_INT does in the macro. With the switch settled, the INP
+dummy of half the switch width left the bit line 0.5 mV above inn_local at the strobe at ss_cold and
+fs_hot, and the trimmed offset of 8 samples at fs_hot lay between -0.2 and +2.0 mV. The INP dummy is
+now 0.2 um wide.
+
+Half-step leg over corners
+--------------------------
+
+With the short settled, a half-step leg of twice the unit length (3.84 um) moved the read's flip
+point at code 16 by -0.15 step at tt, the wrong way. One of 2.65 um gave 0.49 step at tt but 0.20 at
+ff_hot and 0.61 at sf_cold, because the charge that its longer channel takes from drain_n as it turns
+on counts for more where the latch regenerates fast. The leg is now a unit leg followed by a series
+device with its gate on VDD, which keeps the channel charge of a unit and lowers its current. A series
+device of 0.5 um gave 0.46 step at tt and 0.28 at ff_hot, 0.2 um gave 0.71 and 0.68, and 0.36 um,
+the size kept, gives the figures of the latch notes.
+
+Centring of the drawn latch
+---------------------------
+
+A latch with no offset calibrated to code 18 at tt and 19 at fs_hot, so only 4 codes remained
+upwards at fs_hot and the trim range there was 31.5 mV. The 18-unit centring leg had been sized with
+the half-step leg and the short error of the first design. With a 16-unit centring leg that mirrors
+bit 4 and the new reference tie, the offset at code 16 was +2.5 mV at tt, because the release charge
+of the tie lifts inn_local by about two steps at the strobe. A pMOS dummy of the tie on INP took out
+more than that charge and moved the offset at code 16 to -5.2 to -8.1 mV. A centring leg of 16 units
+made 2.04 um long, against units of 1.85 um, moved it to -3.9 to -12.4 mV, a spread of three steps
+over the corners, because a longer leg follows temperature and process differently from the units.
+A centring leg of 15 units of the unit length put the offset at code 16 at -1.0 to +0.6 mV. The
+unit leg is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip
+point exactly at the middle of the range gave at most 33.5 mV of range. Widening the tie from 0.15 to
+0.6 um for the reference node moved the offset at code 16 by +2.8 mV at tt, and a half-width pMOS
+dummy of the tie on INP by a further -9.2 mV. The tie has no dummy, and the centring leg now has 14
+units with 17 idle units beside it.
+
+Short residual taken during the pin's recovery
+----------------------------------------------
+
+The offset bench read the short residual, the bit line against the VREF pin with the strobe held
+off, 0.6 ns after the short opened. At ss_cold it gave +5.2 to +12.6 mV over 40 samples, but that
+was the pin itself, still recovering from the kick of the sixteen reference-side dummies, while the
+bit line and inn_local stayed within 0.5 mV of each other. By 1.5 ns after the short opens the pin
+has recovered to within 0.3 mV, and the residual is now taken then.
+
+Code 16 lost in the macro's calibration
+---------------------------------------
+
+In three macro runs no column calibrated to code 16. Code 15 covered about 5 mV of offset and code
+16 about 1 to 2 mV at tt and ss_cold. A bias of about 2 mV on the first strobe of the search alone
+gives that, since only that strobe decides between the two codes. The read's transfer of that
+design had no step more than 25% of a step from the mean, so bit 4 weighed sixteen units in the
+read, and the drawn inner nodes, the centring leg and the strobe feet do not explain it. The first strobe
+is the one after power-up or sleep, when the bit lines and the latch's reference node start far from
+VREF and the reference node recovered through the isolation pMOS in about 7 ns. The tie of the
+reference node to INN while SAE is low now brings the node to VREF before every strobe. In the
+transfer run of the new latch the step from code 15 to 16 is within 0.14 step of the mean at every
+corner. A macro calibration from the power-up state has not been run on the new latch.
+
+Reference node after a read of a one
+------------------------------------
+
+The latch's reference node inn_local followed VREF only through the isolation pMOS, with a time
+constant of about 7 ns. At 100 MHz a read that followed a read of a one found it 14 to 16 mV above
+VREF, which took 15 mV from a zero's margin at ff_hot, and at 125 C the gate current of the local
+capacitor held it 1.2 mV below VREF. Calibration, with its strobes 30 ns apart, never saw it. A pMOS
+gated by SAE now ties the node to INN while SAE is low. At 0.15 um wide it left the node 2.9 mV above
+the pin at fs_hot at a strobe 10 ns after a one, and at 0.6 um 0.8 mV.
+
+Trimmed offset at ff_hot
+------------------------
+
+With the half-step leg at 0.38 step at ff_hot, the low end of its corner spread, the trimmed offset
+of 40 samples at ff_hot centres at +0.50 mV and reaches +2.59 mV, against the aim of 2.2 mV and the
+limit of 3 mV. At ss_cold and fs_hot it stays within 1.64 and 1.20 mV. A shorter series device
+raises the leg at ff_hot, but at 0.2 um it gave 0.71 step at tt, and the cold corners already sit at
+0.61 and 0.62 step. It has not been resolved.
