@@ -50,12 +50,12 @@ def clock_waveform(stop_ns=CLOCK_STOP_NS):
 # Wiring of one drawn column on each line that it shares with the others, in fF, from the extraction of
 # gc_column (every capacitor on the net, coupling included, taken to ground). tests/test_column_benches.py
 # holds these to the extraction that the build makes.
-COLUMN_WIRE_FF = {"SAE": 65.6, "RWL": 4.9, "WWL": 8.6, "VREF": 6.9, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
-                  "CAL": 3.4, "SHORT": 7.5}
+COLUMN_WIRE_FF = {"SAE": 70.5, "RWL": 4.9, "WWL": 8.6, "VREF": 9.8, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
+                  "CAL": 3.4, "SHORT": 8.0}
 # gates of one column on the shared lines, in um, lv devices at l=0.13u unless named
-COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 2.4}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
+COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
                    "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.3},
-                  "SHORT": {"n": 0.3, "p": 0.6}}
+                  "SHORT": {"n": 0.6, "p": 2.0}}
 
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -139,18 +139,19 @@ def other_column_loads():
         "* SHORT: short drivers of 15 latches",
         f"xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w={n * gates['SHORT']['n']:g}u l=0.13u",
         f"xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w={n * gates['SHORT']['p']:g}u l=0.13u",
-        f"xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w={n * 0.3:g}u l=0.13u",
-        f"xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
+        f"xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w={n * 1.0:g}u l=0.13u",
+        f"xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w={n * 1.0:g}u l=0.13u",
         wire("SHORT", "short"),
         "* The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,",
         "* so the reference settles and kicks as in the macro. Their precharges hold them between strobes.",
         f"xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w={n * 0.3:g}u l=0.13u",
-        f"xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w={n * 0.15:g}u l=0.13u",
+        f"xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w={n * 0.2:g}u l=0.13u",
         f"xvref_dummy vref short_dummy_others vref vdd sg13_lv_pmos w={n * 0.15:g}u l=0.13u",
         f"xrbl_precharge rbl_others pre_n vdd vdd sg13_lv_pmos w={n * 0.5:g}u l=0.13u",
         f"crbl_others rbl_others 0 {n * 25}f",
-        "* VREF: 15 isolation devices into the local capacitors, INN gates and compensators they carry",
+        "* VREF: 15 isolation and tracking devices into the local capacitors, INN gates and compensators",
         f"xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w={n * 0.15:g}u l=1u",
+        f"xvref_track vref sae_int vref_others vdd sg13_lv_pmos w={n * 0.6:g}u l=0.13u",
         f"xvref_local 0 vref_others 0 0 sg13_lv_nmos w={n * 3.5:g}u l=0.9u",
         f"xvref_input 0 vref_others 0 0 sg13_lv_nmos w={n * 4.0:g}u l=0.13u",
         f"xvref_comp 0 vref_others 0 0 sg13_lv_nmos w={n * 1.1:g}u l=0.25u",

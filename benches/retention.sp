@@ -192,32 +192,33 @@ xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
 cpre_n_wire pre_n 0 64.5f
 * SAE_INT: 15 latch tails, strobe feet and resets, the compensators, and the extracted wiring
 xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u l=0.13u
-xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=36u l=0.13u
+xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=45u l=0.13u
 xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
-csae_int_wire sae_int 0 984.0f
+csae_int_wire sae_int 0 1057.5f
 * CAL: half-step drivers of 15 latches
 xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
 xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 ccal_wire cal 0 51.0f
 * SHORT: short drivers of 15 latches
-xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=9u l=0.13u
-xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=9u l=0.13u
-cshort_wire short 0 112.5f
+xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=9u l=0.13u
+xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=30u l=0.13u
+xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=15u l=0.13u
+xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=15u l=0.13u
+cshort_wire short 0 120.0f
 * The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,
 * so the reference settles and kicks as in the macro. Their precharges hold them between strobes.
 xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w=4.5u l=0.13u
-xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w=2.25u l=0.13u
+xrbl_dummy rbl_others short_dummy_others rbl_others vdd sg13_lv_pmos w=3u l=0.13u
 xvref_dummy vref short_dummy_others vref vdd sg13_lv_pmos w=2.25u l=0.13u
 xrbl_precharge rbl_others pre_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u
 crbl_others rbl_others 0 375f
-* VREF: 15 isolation devices into the local capacitors, INN gates and compensators they carry
+* VREF: 15 isolation and tracking devices into the local capacitors, INN gates and compensators
 xvref_isolate vref 0 vref_others vdd sg13_lv_pmos w=2.25u l=1u
+xvref_track vref sae_int vref_others vdd sg13_lv_pmos w=9u l=0.13u
 xvref_local 0 vref_others 0 0 sg13_lv_nmos w=52.5u l=0.9u
 xvref_input 0 vref_others 0 0 sg13_lv_nmos w=60u l=0.13u
 xvref_comp 0 vref_others 0 0 sg13_lv_nmos w=16.5u l=0.25u
-cvref_wire vref 0 103.5f
+cvref_wire vref 0 147.0f
 
 * Q and BUSY into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}
