@@ -5,15 +5,15 @@ from host import BITS, WORDS, Cycle, Program, checkerboard, netlist, read_checks
 
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
-PATTERN_START_NS = 180.0
-CALIBRATION_STOP_NS = 190.0
+PATTERN_START_NS = 140.0
+CALIBRATION_STOP_NS = 150.0
 
 
 def pattern_program():
     program = Program("pattern: calibration from power-up, checkerboard and inverse on all bits", PATTERN_START_NS)
 
     # host accesses during calibration must change nothing
-    for k, start in enumerate(range(20, 160, 20)):
+    for k, start in enumerate(range(20, 120, 20)):
         kind = "read" if k % 2 else "write"
         program.early.append((float(start), Cycle(kind, 3, 0xFFFF)))
 

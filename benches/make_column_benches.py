@@ -9,8 +9,8 @@ from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS,
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-START_NS = 250.0
-CLOCK_STOP_NS = 240.0
+START_NS = 190.0
+CLOCK_STOP_NS = 180.0
 OTHER_COLUMNS = 15
 
 ACCESS_WORD = 7
@@ -32,7 +32,7 @@ POWER_START_NS = 30.0
 POWER_CYCLES = 20
 TRIM_CODE = 16
 SYNTHESISED = "$ROOT/build/synth/cal_sequencer.spice"
-IDLE_FROM_NS = 230.0
+IDLE_FROM_NS = 180.0
 IDLE_CYCLES = 10
 
 

@@ -27,50 +27,47 @@ vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.
 + {vdd} 120.000n {vdd} 120.100n 0 125.000n 0 125.100n {vdd} 130.000n {vdd} 130.100n 0 135.000n 0
 + 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
 + 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n {vdd} 170.000n {vdd}
-+ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0 185.100n {vdd} 190.000n
-+ {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0 205.000n 0 205.100n {vdd}
-+ 210.000n {vdd} 210.100n 0 215.000n 0 215.100n {vdd} 220.000n {vdd} 220.100n 0 225.000n 0 225.100n
-+ {vdd} 230.000n {vdd} 230.100n 0 235.000n 0 235.100n {vdd} 240.000n {vdd} 240.100n 0)
++ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0.000n 0 4255.000n 0 4255.100n {vdd} 4260.000n {vdd} 4260.100n 0 6255.000n 0
-+ 6255.100n {vdd} 6260.000n {vdd} 6260.100n 0 9255.000n 0 9255.100n {vdd} 9260.000n {vdd} 9260.100n
-+ 0 13755.000n 0 13755.100n {vdd} 13760.000n {vdd} 13760.100n 0 20505.000n 0 20505.100n {vdd}
-+ 20510.000n {vdd} 20510.100n 0 30630.000n 0 30630.100n {vdd} 30635.000n {vdd} 30635.100n 0
-+ 45817.500n 0 45817.600n {vdd} 45822.500n {vdd} 45822.600n 0 68598.750n 0 68598.850n {vdd}
-+ 68603.750n {vdd} 68603.850n 0 102770.625n 0 102770.725n {vdd} 102775.625n {vdd} 102775.725n 0
-+ 154028.438n 0 154028.538n {vdd} 154033.438n {vdd} 154033.538n 0 230915.156n 0 230915.256n {vdd}
-+ 230920.156n {vdd} 230920.256n 0 346245.234n 0 346245.334n {vdd} 346250.234n {vdd} 346250.334n 0
-+ 519240.352n 0 519240.452n {vdd} 519245.352n {vdd} 519245.452n 0 778733.027n 0 778733.127n {vdd}
-+ 778738.027n {vdd} 778738.127n 0 1167972.041n 0 1167972.141n {vdd} 1167977.041n {vdd} 1167977.141n
+vre re_source 0 pwl(0.000n 0 4195.000n 0 4195.100n {vdd} 4200.000n {vdd} 4200.100n 0 6195.000n 0
++ 6195.100n {vdd} 6200.000n {vdd} 6200.100n 0 9195.000n 0 9195.100n {vdd} 9200.000n {vdd} 9200.100n
++ 0 13695.000n 0 13695.100n {vdd} 13700.000n {vdd} 13700.100n 0 20445.000n 0 20445.100n {vdd}
++ 20450.000n {vdd} 20450.100n 0 30570.000n 0 30570.100n {vdd} 30575.000n {vdd} 30575.100n 0
++ 45757.500n 0 45757.600n {vdd} 45762.500n {vdd} 45762.600n 0 68538.750n 0 68538.850n {vdd}
++ 68543.750n {vdd} 68543.850n 0 102710.625n 0 102710.725n {vdd} 102715.625n {vdd} 102715.725n 0
++ 153968.438n 0 153968.538n {vdd} 153973.438n {vdd} 153973.538n 0 230855.156n 0 230855.256n {vdd}
++ 230860.156n {vdd} 230860.256n 0 346185.234n 0 346185.334n {vdd} 346190.234n {vdd} 346190.334n 0
++ 519180.352n 0 519180.452n {vdd} 519185.352n {vdd} 519185.452n 0 778673.027n 0 778673.127n {vdd}
++ 778678.027n {vdd} 778678.127n 0 1167912.041n 0 1167912.141n {vdd} 1167917.041n {vdd} 1167917.141n
 + 0)
 rre re_source re 100
-vwe we_source 0 pwl(0.000n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0)
+vwe we_source 0 pwl(0.000n 0 190.000n 0 190.100n {vdd} 195.000n {vdd} 195.100n 0)
 rwe we_source we 100
-vsae sae_source 0 pwl(0.000n 0 4256.200n 0 4256.300n {vdd} 4260.000n {vdd} 4260.100n 0 6256.200n 0
-+ 6256.300n {vdd} 6260.000n {vdd} 6260.100n 0 9256.200n 0 9256.300n {vdd} 9260.000n {vdd} 9260.100n
-+ 0 13756.200n 0 13756.300n {vdd} 13760.000n {vdd} 13760.100n 0 20506.200n 0 20506.300n {vdd}
-+ 20510.000n {vdd} 20510.100n 0 30631.200n 0 30631.300n {vdd} 30635.000n {vdd} 30635.100n 0
-+ 45818.700n 0 45818.800n {vdd} 45822.500n {vdd} 45822.600n 0 68599.950n 0 68600.050n {vdd}
-+ 68603.750n {vdd} 68603.850n 0 102771.825n 0 102771.925n {vdd} 102775.625n {vdd} 102775.725n 0
-+ 154029.638n 0 154029.738n {vdd} 154033.438n {vdd} 154033.538n 0 230916.356n 0 230916.456n {vdd}
-+ 230920.156n {vdd} 230920.256n 0 346246.434n 0 346246.534n {vdd} 346250.234n {vdd} 346250.334n 0
-+ 519241.552n 0 519241.652n {vdd} 519245.352n {vdd} 519245.452n 0 778734.227n 0 778734.327n {vdd}
-+ 778738.027n {vdd} 778738.127n 0 1167973.241n 0 1167973.341n {vdd} 1167977.041n {vdd} 1167977.141n
+vsae sae_source 0 pwl(0.000n 0 4196.200n 0 4196.300n {vdd} 4200.000n {vdd} 4200.100n 0 6196.200n 0
++ 6196.300n {vdd} 6200.000n {vdd} 6200.100n 0 9196.200n 0 9196.300n {vdd} 9200.000n {vdd} 9200.100n
++ 0 13696.200n 0 13696.300n {vdd} 13700.000n {vdd} 13700.100n 0 20446.200n 0 20446.300n {vdd}
++ 20450.000n {vdd} 20450.100n 0 30571.200n 0 30571.300n {vdd} 30575.000n {vdd} 30575.100n 0
++ 45758.700n 0 45758.800n {vdd} 45762.500n {vdd} 45762.600n 0 68539.950n 0 68540.050n {vdd}
++ 68543.750n {vdd} 68543.850n 0 102711.825n 0 102711.925n {vdd} 102715.625n {vdd} 102715.725n 0
++ 153969.638n 0 153969.738n {vdd} 153973.438n {vdd} 153973.538n 0 230856.356n 0 230856.456n {vdd}
++ 230860.156n {vdd} 230860.256n 0 346186.434n 0 346186.534n {vdd} 346190.234n {vdd} 346190.334n 0
++ 519181.552n 0 519181.652n {vdd} 519185.352n {vdd} 519185.452n 0 778674.227n 0 778674.327n {vdd}
++ 778678.027n {vdd} 778678.127n 0 1167913.241n 0 1167913.341n {vdd} 1167917.041n {vdd} 1167917.141n
 + 0)
 rsae sae_source sae 100
-va0 a0_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
+va0 a0_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
 ra0 a0_source a0 100
 va1 a1_source 0 pwl(0.000n 0)
 ra1 a1_source a1 100
-va2 a2_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
+va2 a2_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
 ra2 a2_source a2 100
 va3 a3_source 0 pwl(0.000n 0)
 ra3 a3_source a3 100
-vd d_source 0 pwl(0.000n 0 249.500n 0 249.600n {vdd})
+vd d_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
 rd d_source d 100
 
 * sequencer, the other fifteen latch outputs held low
@@ -277,45 +274,29 @@ vstep step_mark 0 pwl(0.000n 0 0.500n 0.001 1.000n 0 1.500n 0.001 2.000n 0 2.500
 + 184.500n 0.001 185.000n 0 185.500n 0.001 186.000n 0 186.500n 0.001 187.000n 0 187.500n 0.001
 + 188.000n 0 188.500n 0.001 189.000n 0 189.500n 0.001 190.000n 0 190.500n 0.001 191.000n 0 191.500n
 + 0.001 192.000n 0 192.500n 0.001 193.000n 0 193.500n 0.001 194.000n 0 194.500n 0.001 195.000n 0
-+ 195.500n 0.001 196.000n 0 196.500n 0.001 197.000n 0 197.500n 0.001 198.000n 0 198.500n 0.001
-+ 199.000n 0 199.500n 0.001 200.000n 0 200.500n 0.001 201.000n 0 201.500n 0.001 202.000n 0 202.500n
-+ 0.001 203.000n 0 203.500n 0.001 204.000n 0 204.500n 0.001 205.000n 0 205.500n 0.001 206.000n 0
-+ 206.500n 0.001 207.000n 0 207.500n 0.001 208.000n 0 208.500n 0.001 209.000n 0 209.500n 0.001
-+ 210.000n 0 210.500n 0.001 211.000n 0 211.500n 0.001 212.000n 0 212.500n 0.001 213.000n 0 213.500n
-+ 0.001 214.000n 0 214.500n 0.001 215.000n 0 215.500n 0.001 216.000n 0 216.500n 0.001 217.000n 0
-+ 217.500n 0.001 218.000n 0 218.500n 0.001 219.000n 0 219.500n 0.001 220.000n 0 220.500n 0.001
-+ 221.000n 0 221.500n 0.001 222.000n 0 222.500n 0.001 223.000n 0 223.500n 0.001 224.000n 0 224.500n
-+ 0.001 225.000n 0 225.500n 0.001 226.000n 0 226.500n 0.001 227.000n 0 227.500n 0.001 228.000n 0
-+ 228.500n 0.001 229.000n 0 229.500n 0.001 230.000n 0 230.500n 0.001 231.000n 0 231.500n 0.001
-+ 232.000n 0 232.500n 0.001 233.000n 0 233.500n 0.001 234.000n 0 234.500n 0.001 235.000n 0 235.500n
-+ 0.001 236.000n 0 236.500n 0.001 237.000n 0 237.500n 0.001 238.000n 0 238.500n 0.001 239.000n 0
-+ 239.500n 0.001 240.000n 0 240.500n 0.001 241.000n 0 241.500n 0.001 242.000n 0 242.500n 0.001
-+ 243.000n 0 243.500n 0.001 244.000n 0 244.500n 0.001 245.000n 0 245.500n 0.001 246.000n 0 246.500n
-+ 0.001 247.000n 0 247.500n 0.001 248.000n 0 248.500n 0.001 249.000n 0 249.500n 0.001 250.000n 0
-+ 250.500n 0.001 251.000n 0 251.500n 0.001 252.000n 0 252.500n 0.001 253.000n 0 253.500n 0.001
-+ 254.000n 0 254.500n 0.001 255.000n 0 455.000n 0.001 655.000n 0 855.000n 0.001 1055.000n 0
-+ 1255.000n 0.001 1455.000n 0 1655.000n 0.001 1855.000n 0 2055.000n 0.001 2255.000n 0 2455.000n
-+ 0.001 2655.000n 0 2855.000n 0.001 3055.000n 0 3255.000n 0.001 3455.000n 0 3655.000n 0.001
-+ 3855.000n 0 4055.000n 0.001 4255.000n 0 4455.000n 0.001 4665.000n 0 4885.500n 0.001 5117.025n 0
-+ 5360.126n 0.001 5615.383n 0 5883.402n 0.001 6164.822n 0 6460.313n 0.001 6770.579n 0 7096.357n
-+ 0.001 7438.425n 0 7797.597n 0.001 8174.726n 0 8570.713n 0.001 8986.498n 0 9423.073n 0.001
-+ 9881.477n 0 10362.801n 0.001 10868.191n 0 11398.850n 0.001 11956.043n 0 12541.095n 0.001
-+ 13155.400n 0 13800.420n 0.001 14477.691n 0 15188.825n 0.001 15935.517n 0 16719.542n 0.001
-+ 17542.770n 0 18407.158n 0.001 19314.766n 0 20267.754n 0.001 21268.392n 0 22319.061n 0.001
-+ 23422.265n 0 24580.628n 0.001 25796.909n 0 27074.005n 0.001 28414.955n 0 29822.953n 0.001
-+ 31301.350n 0 32853.668n 0.001 34483.601n 0 36195.031n 0.001 37992.033n 0 39878.884n 0.001
-+ 41860.079n 0 43940.333n 0.001 46124.599n 0 48418.079n 0.001 50826.233n 0 53354.795n 0.001
-+ 56009.784n 0 58797.524n 0.001 61724.650n 0 64798.132n 0.001 68025.289n 0 71413.803n 0.001
-+ 74971.744n 0 78707.581n 0.001 82630.210n 0 86748.970n 0.001 91073.669n 0 95614.602n 0.001
-+ 100382.582n 0 105388.961n 0.001 110645.660n 0 116165.193n 0.001 121960.702n 0 128045.987n 0.001
-+ 134435.537n 0 141144.563n 0.001 148189.042n 0 155585.744n 0.001 163352.281n 0 171507.145n 0.001
-+ 180069.752n 0 189060.490n 0.001 198500.764n 0 208413.052n 0.001 218820.955n 0 229749.253n 0.001
-+ 241223.966n 0 253272.414n 0.001 265923.284n 0 279206.699n 0.001 293154.284n 0 307799.248n 0.001
-+ 323176.460n 0 339322.533n 0.001 356275.910n 0 374076.955n 0.001 392768.053n 0 412393.706n 0.001
-+ 433000.641n 0 454637.923n 0.001 477357.069n 0 501212.173n 0.001 526260.031n 0 552560.283n 0.001
-+ 580175.547n 0 609171.574n 0.001 639617.403n 0 671585.523n 0.001 705152.050n 0 740396.902n 0.001
-+ 777403.997n 0 816261.447n 0.001 857061.769n 0 899902.108n 0.001 944884.463n 0 992115.936n 0.001
-+ 1041708.983n 0 1093781.682n 0.001 1148458.016n 0 1167982.041n 0.001)
++ 395.000n 0.001 595.000n 0 795.000n 0.001 995.000n 0 1195.000n 0.001 1395.000n 0 1595.000n 0.001
++ 1795.000n 0 1995.000n 0.001 2195.000n 0 2395.000n 0.001 2595.000n 0 2795.000n 0.001 2995.000n 0
++ 3195.000n 0.001 3395.000n 0 3595.000n 0.001 3795.000n 0 3995.000n 0.001 4195.000n 0 4395.000n
++ 0.001 4605.000n 0 4825.500n 0.001 5057.025n 0 5300.126n 0.001 5555.383n 0 5823.402n 0.001
++ 6104.822n 0 6400.313n 0.001 6710.579n 0 7036.357n 0.001 7378.425n 0 7737.597n 0.001 8114.726n 0
++ 8510.713n 0.001 8926.498n 0 9363.073n 0.001 9821.477n 0 10302.801n 0.001 10808.191n 0 11338.850n
++ 0.001 11896.043n 0 12481.095n 0.001 13095.400n 0 13740.420n 0.001 14417.691n 0 15128.825n 0.001
++ 15875.517n 0 16659.542n 0.001 17482.770n 0 18347.158n 0.001 19254.766n 0 20207.754n 0.001
++ 21208.392n 0 22259.061n 0.001 23362.265n 0 24520.628n 0.001 25736.909n 0 27014.005n 0.001
++ 28354.955n 0 29762.953n 0.001 31241.350n 0 32793.668n 0.001 34423.601n 0 36135.031n 0.001
++ 37932.033n 0 39818.884n 0.001 41800.079n 0 43880.333n 0.001 46064.599n 0 48358.079n 0.001
++ 50766.233n 0 53294.795n 0.001 55949.784n 0 58737.524n 0.001 61664.650n 0 64738.132n 0.001
++ 67965.289n 0 71353.803n 0.001 74911.744n 0 78647.581n 0.001 82570.210n 0 86688.970n 0.001
++ 91013.669n 0 95554.602n 0.001 100322.582n 0 105328.961n 0.001 110585.660n 0 116105.193n 0.001
++ 121900.702n 0 127985.987n 0.001 134375.537n 0 141084.563n 0.001 148129.042n 0 155525.744n 0.001
++ 163292.281n 0 171447.145n 0.001 180009.752n 0 189000.490n 0.001 198440.764n 0 208353.052n 0.001
++ 218760.955n 0 229689.253n 0.001 241163.966n 0 253212.414n 0.001 265863.284n 0 279146.699n 0.001
++ 293094.284n 0 307739.248n 0.001 323116.460n 0 339262.533n 0.001 356215.910n 0 374016.955n 0.001
++ 392708.053n 0 412333.706n 0.001 432940.641n 0 454577.923n 0.001 477297.069n 0 501152.173n 0.001
++ 526200.031n 0 552500.283n 0.001 580115.547n 0 609111.574n 0.001 639557.403n 0 671525.523n 0.001
++ 705092.050n 0 740336.902n 0.001 777343.997n 0 816201.447n 0.001 857001.769n 0 899842.108n 0.001
++ 944824.463n 0 992055.936n 0.001 1041648.983n 0 1093721.682n 0.001 1148398.016n 0 1167922.041n
++ 0.001)
 rstep step_mark 0 1meg
 
 .control
@@ -324,9 +305,9 @@ set num_threads=1
 option klu reltol=1e-3 gmin=1e-15 abstol=1e-14 noinit
 set xtrtol=7
 save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcolumn.xcell5.sn)
-tran 20p 1167982.041n 0 23359.641n
+tran 20p 1167922.041n 0 23358.441n
 let half = vecmax(v(vdd))/2
-meas tran busy_fall when v(busy)=$&half fall=1 to=240.0n
+meas tran busy_fall when v(busy)=$&half fall=1 to=180.0n
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
@@ -336,7 +317,7 @@ let right_reads = 0
 let failed = 0
 let missing = 0
 let read0 = -1
-meas tran read0 find v(q0) at=4264.000n
+meas tran read0 find v(q0) at=4204.000n
 let missing = missing + (read0 lt -0.5)
 if read0 lt half
   let failed = 1
@@ -346,7 +327,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read1 = -1
-meas tran read1 find v(q0) at=6264.000n
+meas tran read1 find v(q0) at=6204.000n
 let missing = missing + (read1 lt -0.5)
 if read1 lt half
   let failed = 1
@@ -356,7 +337,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read2 = -1
-meas tran read2 find v(q0) at=9264.000n
+meas tran read2 find v(q0) at=9204.000n
 let missing = missing + (read2 lt -0.5)
 if read2 lt half
   let failed = 1
@@ -366,7 +347,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read3 = -1
-meas tran read3 find v(q0) at=13764.000n
+meas tran read3 find v(q0) at=13704.000n
 let missing = missing + (read3 lt -0.5)
 if read3 lt half
   let failed = 1
@@ -376,7 +357,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read4 = -1
-meas tran read4 find v(q0) at=20514.000n
+meas tran read4 find v(q0) at=20454.000n
 let missing = missing + (read4 lt -0.5)
 if read4 lt half
   let failed = 1
@@ -386,7 +367,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read5 = -1
-meas tran read5 find v(q0) at=30639.000n
+meas tran read5 find v(q0) at=30579.000n
 let missing = missing + (read5 lt -0.5)
 if read5 lt half
   let failed = 1
@@ -396,7 +377,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read6 = -1
-meas tran read6 find v(q0) at=45826.500n
+meas tran read6 find v(q0) at=45766.500n
 let missing = missing + (read6 lt -0.5)
 if read6 lt half
   let failed = 1
@@ -406,7 +387,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read7 = -1
-meas tran read7 find v(q0) at=68607.750n
+meas tran read7 find v(q0) at=68547.750n
 let missing = missing + (read7 lt -0.5)
 if read7 lt half
   let failed = 1
@@ -416,7 +397,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read8 = -1
-meas tran read8 find v(q0) at=102779.625n
+meas tran read8 find v(q0) at=102719.625n
 let missing = missing + (read8 lt -0.5)
 if read8 lt half
   let failed = 1
@@ -426,7 +407,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read9 = -1
-meas tran read9 find v(q0) at=154037.438n
+meas tran read9 find v(q0) at=153977.438n
 let missing = missing + (read9 lt -0.5)
 if read9 lt half
   let failed = 1
@@ -436,7 +417,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read10 = -1
-meas tran read10 find v(q0) at=230924.156n
+meas tran read10 find v(q0) at=230864.156n
 let missing = missing + (read10 lt -0.5)
 if read10 lt half
   let failed = 1
@@ -446,7 +427,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read11 = -1
-meas tran read11 find v(q0) at=346254.234n
+meas tran read11 find v(q0) at=346194.234n
 let missing = missing + (read11 lt -0.5)
 if read11 lt half
   let failed = 1
@@ -456,7 +437,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read12 = -1
-meas tran read12 find v(q0) at=519249.352n
+meas tran read12 find v(q0) at=519189.352n
 let missing = missing + (read12 lt -0.5)
 if read12 lt half
   let failed = 1
@@ -466,7 +447,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read13 = -1
-meas tran read13 find v(q0) at=778742.027n
+meas tran read13 find v(q0) at=778682.027n
 let missing = missing + (read13 lt -0.5)
 if read13 lt half
   let failed = 1
@@ -476,7 +457,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read14 = -1
-meas tran read14 find v(q0) at=1167981.041n
+meas tran read14 find v(q0) at=1167921.041n
 let missing = missing + (read14 lt -0.5)
 if read14 lt half
   let failed = 1
@@ -492,10 +473,10 @@ if missing eq 0
 else
   echo "$&missing measures failed, so no figure"
 end
-meas tran sn_written find v(xcolumn.xcell5.sn) at=275.000n
+meas tran sn_written find v(xcolumn.xcell5.sn) at=215.000n
 echo "sn_written_v = $&sn_written"
 if last_good_us gt 0
-  let sn_time = last_good_us*1e-6 + 2.55e-07
+  let sn_time = last_good_us*1e-6 + 1.95e-07
   meas tran sn_last_right find v(xcolumn.xcell5.sn) at=$&sn_time
   echo "sn_last_right_v = $&sn_last_right"
 end

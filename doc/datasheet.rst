@@ -22,7 +22,7 @@ its output Q is held by an SR stage between strobes. A stored one reads as Q = 1
 
 The latch offset is cancelled at power-up by a successive-approximation search on all columns at
 once, described under Calibration. The trim devices are five binary-weighted legs beside the INP
-input device. A fixed centring leg of 15 units beside INN, together with the release charge of the
+input device. A fixed centring leg of 14 units beside INN, together with the release charge of the
 device that ties the latch's reference node to VREF between strobes, puts the flip point at the
 mid code, so that the trim reaches about as far in both directions. A half-step leg beside INN is
 on only during calibration, so the residual of the search is centred.
@@ -100,7 +100,9 @@ Operation
 ---------
 
 A read cycle starts when RE rises. The host raises SAE 1.2 ns after RE and lowers RE and SAE
-together 5 ns after RE. Q is valid 0.6 ns after SAE and stays until the next strobe.
+together 5 ns after RE. Q is valid within the read access time given under Electrical
+characteristics, taken from the read word line at 50%, which rises within 0.5 ns of RE, and Q
+stays until the next strobe.
 
 A write cycle starts when WE rises. WE stays high for 5 ns. The write bit lines follow D while WE
 is high. As WE falls, a latch in each column's write driver keeps the last value of D, so that D
@@ -135,6 +137,11 @@ which stays high until the word line has fallen.
      - 250 (at most)
      - ns
 
+RE and WE high together in one cycle make a write of D to the addressed word, and the other words
+keep their data. Q of that cycle is not defined. The access bench writes a zero over a one this
+way and reads both that word and the word below it afterwards at every corner (row
+read_with_write).
+
 Refresh is the host's. It reads each word and writes the data read back within the refresh
 interval given under Retention and refresh.
 
@@ -146,14 +153,22 @@ Calibration
 -----------
 
 Calibration starts when RST_N is released and ends when BUSY falls. While BUSY is high the
-sequencer holds CAL high, which keeps the precharge off and blocks host accesses. For each of the
-five trim bits, from the most significant, it sets the bit in all columns and shorts each bit
-line to VREF for one cycle, then opens the short and strobes on the same clock edge. A column
-keeps the bit if its latch still reads Q = 1. Each bit takes three cycles, and BUSY falls on the
-17th rising clock edge after RST_N is released. The clock is then gated off inside the sequencer.
-The codes are kept while CLK is stopped, and a new reset starts a new calibration from the mid
-code. In the calibration bench of the whole CI run of aced840, BUSY falls 163 ns after RST_N
-is released, against the 250 ns of the host timing.
+sequencer holds CAL high, which blocks host accesses. The sequencer also requests the precharge
+(its output PRECHARGE) through reset and until its reset synchroniser releases, at least one clock
+period after RST_N rises, and the decoder follows that request alone while CAL is high. Bit lines
+left near VSS by a slow supply ramp are therefore at VDD before the first short. For each of the
+five trim bits, from the most significant, the sequencer sets the bit in all columns and shorts
+each bit line to VREF for one cycle. It then lowers SHORT and raises SAE_CAL on the same clock
+edge, and the decoder fires the strobe one inverter after SHORT is low, once the latch's own
+drivers have turned the short off and its dummies on. A column keeps the bit if its latch still
+reads Q = 1. The edge that ends a strobe also sets the next bit and closes the short again, so
+each bit takes two cycles, and BUSY falls on the 13th rising clock edge after RST_N is released. The clock is then gated off inside the sequencer. The codes are kept while CLK is
+stopped, and a new reset starts a new calibration from the mid code.
+
+The calibration bench starts from the state that slow supply ramps leave: supplies up, every read
+bit line at VSS and reset released at once. In its run at tt in the whole CI run named under
+Electrical characteristics, BUSY falls CALIBRATION_BUSY ns after RST_N is released, against the
+250 ns of the host timing.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
 samples of the offset bench at each corner, with the 3 mV of the specification shaded.
@@ -269,45 +284,63 @@ samples' spread holds out to the tail.
 Standby current
 ---------------
 
-The standby current is the supply current of the idle core, with RBL precharged, every word
-line low, the calibration outputs held as the sequencer leaves them and the clock stopped. It is
+The standby current is the current of the idle macro, with RBL precharged, every word line low,
+the calibration outputs held as the sequencer leaves them and the clock stopped. The core is
 taken from a transient of the whole core from DC supplies, averaged from 40 to 60 ns, with every
-word holding ones and then zeros. The stored levels are set on each storage node at the start,
-so no write cycle runs before the window. A stored one draws the off current of its read-select
-device from the precharged bit line, because the one turns its read device on, and a stored zero
-does not. The difference, 0.02 nA a bit at tt and 6.1 nA a bit at ff_hot, is the cost of a
-stored one. The idle sequencer, with its clock gated and CLK running at 100 MHz, draws 1.4 uW more
-(power bench at tt).
+word holding ones and then zeros. The stored levels are set on each storage node at the start, so
+no write cycle runs before the window. The VREF pin's current is taken in the same run. The
+sequencer's synthesised netlist runs in a deck of its own, held in reset with its clock stopped,
+because a calibration on transistors to reach its idle state would cost about eight minutes of
+CPU a corner. The kit's 6T SRAM bit cell, read from the kit's netlist at run time, runs in the same
+deck with its bit lines at VDD and its word line low, one cell holding a one and one a zero. A
+stored one in the macro draws the off current of its read-select device from the precharged bit
+line, and a stored zero does not.
 
-.. list-table:: Standby current, whole CI run of aced840, extracted column
+STANDBY_TABLE
+
+The idle macro leaks far more than the kit's SRAM bit cell when hot, and most of it is the
+periphery and the sequencer, not the cells. The sleep mode that cuts them off is not built yet.
+
+Energy
+------
+
+The energy of a read and of a write by block comes from ``make energy``, a run outside CI at tt of
+the power bench's alternating reads and writes with the decoder, the shifters and the columns each
+on a supply of its own. The strobe driver is part of the decoder, and the latches, precharges and
+write drivers are part of the columns.
+
+.. list-table:: Energy a cycle, ``make energy`` on commit 288e030 at tt, extracted column
    :header-rows: 1
-   :widths: 16 14 18 18 18
+   :widths: 40 20 20
 
-   * - Corner
-     - Data
-     - VDD
-     - VDDH
-     - Per bit, both supplies
-   * - tt
-     - ones
-     - 84.5 nA
-     - 0.02 nA
-     - 0.330 nA
-   * - tt
-     - zeros
-     - 78.8 nA
-     - 0.02 nA
-     - 0.308 nA
-   * - ff_hot
-     - ones
-     - 10.59 uA
-     - 22.2 nA
-     - 41.5 nA
-   * - ff_hot
-     - zeros
-     - 9.04 uA
-     - 22.2 nA
-     - 35.4 nA
+   * - Block and supply
+     - Read
+     - Write
+   * - Decoder and strobe driver, VDD
+     - 4.26 pJ
+     - 0.46 pJ
+   * - Shifters, VDD
+     - 0.00 pJ
+     - 0.04 pJ
+   * - Shifters, VDDH
+     - 0.00 pJ
+     - 2.41 pJ
+   * - Columns, VDD
+     - 10.77 pJ
+     - 0.93 pJ
+   * - VREF pin
+     - 0.00 pJ
+     - 0.00 pJ
+   * - Total
+     - 15.03 pJ
+     - 3.84 pJ
+
+Alternating reads and writes at 100 MHz therefore take 0.94 mW in this run.
+
+The latches take most of a read. Each strobe discharges both drain nodes of every latch, and each
+drain node carries the channels of its trim, centring and dummy legs, 32 units of 1.92 um. The
+strobe driver charges about 1.9 pF of strobe wiring and gates. A write spends most of its energy
+on the word line's swing to VDDH.
 
 Electrical characteristics
 --------------------------

@@ -41,7 +41,9 @@ module cal_sequencer (
         else
             reset_sync <= {reset_sync[0], 1'b1};
 
-    // successive approximation, three cycles a bit
+    // successive approximation, two cycles a bit
+    // The edge that ends a strobe takes each column's decision, sets the next bit and closes the
+    // short again, so the latch resets while the bit lines settle.
     always_ff @(posedge gated_clock or negedge RST_N)
         if (!RST_N) begin
             busy         <= 1'b1;
@@ -56,12 +58,18 @@ module cal_sequencer (
             end else if (strobe_phase) begin
                 strobe_phase <= 1'b0;
                 for (int c = 0; c < COLUMNS; c++)
-                    for (int b = 0; b < BITS; b++)
+                    for (int b = 0; b < BITS; b++) begin
                         if (test_bit[b])
                             trim[BITS*c+b] <= Q[c];
+                        if (b < BITS - 1)
+                            if (test_bit[b+1])
+                                trim[BITS*c+b] <= 1'b1;
+                    end
                 test_bit <= test_bit >> 1;
                 if (test_bit[0])
                     busy <= 1'b0;
+                else
+                    short_phase <= 1'b1;
             end else begin
                 short_phase <= 1'b1;
                 for (int c = 0; c < COLUMNS; c++)

@@ -15,7 +15,7 @@ import retention  # noqa: E402
 import spice_run  # noqa: E402
 
 
-def fake_column(program, flips=(), busy_fall_ns=210.0):
+def fake_column(program, flips=(), busy_fall_ns=165.0):
     """Bench-side nets driven as a perfect column would, with chosen reads made wrong."""
     wave = [(0.0, 0)]
     for n, (t, bit, _) in enumerate(column.column_checks(program)):
@@ -68,7 +68,7 @@ def test_access_takes_the_slower_of_one_and_zero(tmp_path, one, zero):
     assert figures["read_with_write_errors"] == 0
     assert figures["zero_margin_mv"] == pytest.approx(60.0, abs=0.01)
     assert figures["reference_after_one_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["busy_fall_ns"] == pytest.approx(210.05, abs=0.01)
+    assert figures["busy_fall_ns"] == pytest.approx(165.05, abs=0.01)
     assert figures["trim_code"] == 13
 
 
@@ -352,14 +352,14 @@ def test_power_fails_when_a_supply_is_missing(tmp_path):
 
 def test_sequencer_idle_power_is_taken_after_busy(tmp_path):
     stop_ns = column.IDLE_FROM_NS + column.IDLE_CYCLES * host.CYCLE_NS
-    busy = logic_source("busy", "busy", [(0, 1), (200, 1), (200.1, 0)])
+    busy = logic_source("busy", "busy", [(0, 1), (170, 1), (170.1, 0)])
     # draw 1 mA until BUSY falls and 10 uA after it
     load = f"ivdd vdd 0 pwl(0 1m {column.IDLE_FROM_NS - 5}n 1m {column.IDLE_FROM_NS - 4}n 10u)"
     lines = ["fake sequencer", "vvdd vdd 0 1.2", busy, "rbusy busy 0 1meg", load]
     result, figures = run_ngspice(lines + column.power_sequencer_control(stop_ns) + [".end"], tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["sequencer_idle_mw"] == pytest.approx(1.2e-2, rel=1e-3)
-    assert figures["busy_fall_ns"] == pytest.approx(200.05, abs=0.01)
+    assert figures["busy_fall_ns"] == pytest.approx(170.05, abs=0.01)
 
     late = logic_source("busy", "busy", [(0, 1), (column.IDLE_FROM_NS + 5, 1), (column.IDLE_FROM_NS + 5.1, 0)])
     lines = ["fake sequencer", "vvdd vdd 0 1.2", late, "rbusy busy 0 1meg", load]

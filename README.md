@@ -12,7 +12,7 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
   | RWL drivers,    |<------ WWL sense (WEN hold) ---+              16 gc_bitcell    |
   | access gating   |--PRE_N, WEN, SAE_INT------------------------>  rbl_precharge   |
   +-----------------+                                              wbl_driver      |
-        ^  CAL, SHORT, SAE_CAL                                     sa_strongarm    |
+        ^  CAL, SHORT, SAE_CAL, PRECHARGE                          sa_strongarm    |
   CLK, RST_N --> cal_sequencer --CAL, SHORT, TRIM[16][5]---------> (5-bit trim)     |
         BUSY <----------------------- Q[15:0] <--------------------+---------------+
                                           D[15:0], VREF ---------->
@@ -52,7 +52,7 @@ signoff/column.toml, the configuration of the drawn column, ends in SIGNOFF PASS
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with the klayout module and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. The tests install pytest and cocotb 2.1.0 into build/venv, and `make plots` adds matplotlib there. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys with read_slang, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with the klayout module and GNU Make, with the IHP SG13G2 kit under $PDK_ROOT. The standby bench reads the kit's SRAM bit cell from the kit's own netlist there at run time. The tests install pytest and cocotb 2.1.0 into build/venv, and `make plots` adds matplotlib there. Sign-off is made by `signoff`, the workplace's sign-off command, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
 ## Use
 
@@ -64,6 +64,7 @@ The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Ve
 | `make drift` | Trims the latch at -40 C and reads it at 125 C with the code held, and the reverse, over 40 samples at the tt, ss and ff processes. It is a recorded run outside CI. |
 | `make crossings` | Runs the shortest bench of each block at the corners that the specified ranges allow beyond the five of the sign-off. It runs outside CI. |
 | `make transfer` | Finds the flip point of the latch at each of the 32 trim codes at the five corners, on the extracted column with nominal devices. It is a recorded run outside CI, for the datasheet's plot of the trim transfer. |
+| `make energy` | Gives the energy of a read and of a write at tt for the decoder, the shifters and the columns, each on a supply of its own. It is a recorded run outside CI, for the datasheet. |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist as SPICE. The sign-off's flow bench runs the same script in its own folder. |
 | `make plots` | Redraws the datasheet's plots from a whole sign-off run in build/signoff/gaincell and the run of `make transfer` (doc/plots.py). |
 | `make layout-picture` | Redraws doc/gc_column_layout.png from the layout script. |
