@@ -67,7 +67,14 @@ def first_strobe_lines():
                     'echo "reference_error_mv = $&reference_error_mv"']
 
 
-def read_control(program, stop_ns, extra_saves=(), reltol="1e-3"):
+# Loosen abstol and vntol a hundredfold and chgtol tenfold in the pattern bench alone. It cuts at least a
+# quarter of the run at tt, which otherwise passes its 20 minutes, and moved one trim code by one step in
+# five of sixteen columns at tt against the defaults. Reads there are judged against 12 mV or more,
+# and the calibration bench, which judges the codes, keeps the defaults.
+PATTERN_TOLERANCES = "reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-13"
+
+
+def read_control(program, stop_ns, extra_saves=(), tolerances="reltol=1e-3"):
     """Control lines that run the transient and count right reads under each check name."""
     saves = ["v(vdd)", "v(busy)"] + [f"v(q{b})" for b in range(BITS)] + list(extra_saves)
     checks = read_checks(program)
@@ -77,7 +84,7 @@ def read_control(program, stop_ns, extra_saves=(), reltol="1e-3"):
         "set num_threads=1",
         "* KLU runs the macro about five times faster than Sparse. Default reltol and trtol",
         "* halve the time again, with reads judged against 12 mV or more of margin.",
-        f"option klu reltol={reltol}",
+        f"option klu {tolerances}",
         "set xtrtol=7",
         "save " + " ".join(saves),
         f"tran 20p {stop_ns:.1f}n 0 0.5n",
@@ -126,7 +133,7 @@ def offset_and_code_lines(control):
 
 
 def pattern_control(program, stop_ns):
-    lines, counts = read_control(program, stop_ns)
+    lines, counts = read_control(program, stop_ns, tolerances=PATTERN_TOLERANCES)
     return lines + [
         "let bits_correct = pattern_right",
         "if missing eq 0",

@@ -8,9 +8,11 @@ Decoder
 
 A3 and A2 are predecoded by four NOR3 gates, whose third input is CAL, so that every word line is held low during calibration. A1 and A0 are predecoded twice by NAND3 gates and inverters, once with RE and once with WE. RE and WE drive the NAND3 input nearest the output directly, so that the enable path has four stages from pin to word line. Each row has a NAND2 and an inverter driver for RWL, and a NAND2 and an inverter for WWL_IN, its shifter's input.
 
-PRE_N is RE or CAL, taken through a NOR2 and an inverter. It has two stages against four on RWL, so the precharge is released before the word line opens.
+PRE_N is RE while CAL is low, and the inverse of the sequencer's PRECHARGE request while CAL is high, taken through an AOI21 and an inverter. It has two stages against four on RWL, so the precharge is released before the word line opens. The request holds the precharge on through calibration's reset and one clock after it, so bit lines left near VSS by a slow power-up are at VDD before the first short, and a host RE in that time does not release it.
 
-SAE_INT is an AOI22 and an inverter sized for the 16 latch tails. One product is SAE with CAL low, the other is SAE_CAL with SHORT low. SHORT passes three small inverters first, so that the calibration strobe cannot start before the latch's input short has opened.
+SAE_INT is an AOI22 and a taper of three inverters sized for the strobe wiring and gates of the 16 latches, about 1.9 pF in the extraction. The last stage is 40 um and 80 um wide in fingers of at most 5 um, because the kit's model gives a wide single finger much less current. One product is SAE with CAL low, the other is SAE_CAL with SHORT low. SHORT passes one inverter, so the calibration strobe starts as soon as the taper allows once SHORT is low, by which time the latch's own drivers have turned its short off and its dummies on.
+
+The address buffers' inner nets are address0 to address3 and their complements. ngspice reads names without regard to case, so inner nets named a0 to a3 would be the address ports themselves.
 
 WEN is the gated WE (WE with CAL low) or any WWL still high. Every WWL drives the gate of a thick-oxide nMOS (w=0.5u l=0.45u) on a common node, which a thin-oxide pMOS (w=0.3u l=0.5u) pulls up to VDD. A NAND2 of that node and the inverted gated WE drives WEN through two inverters. WEN therefore rises with WE and falls only after the selected WWL has fallen. A core-supply delay was not used, because it is shortest at VDD 1.32 V, where the shifter's fall is slowest at VDDH 2.97 V. Only thick-oxide gates see the word lines.
 
@@ -132,13 +134,13 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - 0.6u/0.6u, 1u/2u
      - one shifter input, about 12 fF
    * - PRE_N
-     - thin NOR2, inverter
-     - 1u/4u, 3u/6u
+     - thin AOI21, inverter
+     - 2u/4u, 3u/6u
      - about 80 fF
    * - SAE_INT
-     - thin AOI22, inverter
-     - 2u/4u, 5u/10u
-     - about 160 fF
+     - thin AOI22, three inverters
+     - 2u/4u, 4u/8u, 12u/24u, 40u/80u
+     - about 1.9 pF
    * - WWL sense
      - 16 thick nMOS, thin pMOS
      - w=0.5u l=0.45u, w=0.3u l=0.5u
@@ -203,7 +205,7 @@ The needed value is the smallest for which no unselected RWL or WWL rises above 
 Results
 -------
 
-All figures are from the schematics with estimated wire loads. The testbenches load each RWL with 16 read-select gates (w=1u l=0.13u) and 16 fF, each WWL with 16 write gates (w=0.3u l=1u) and 16 fF, SAE_INT with 16 latch tails (w=4u l=0.13u) and 30 fF, PRE_N with 16 precharge gates (w=2u l=0.13u) and 16 fF, and WEN with 16 write-driver inputs and 16 fF, lumped by width. Host inputs have 100 ohm and 100 ps edges. The column "fast cold" is process ff at VDD 1.32 V, VDDH 2.97 V and -40 C.
+All figures are from the schematics with estimated wire loads. The rows of PRE_N and SAE_INT were taken with the earlier NOR2 and single strobe inverter and were not run again after the AOI21 and the taper, whose timing the access bench covers with the extracted loads. The testbenches load each RWL with 16 read-select gates (w=1u l=0.13u) and 16 fF, each WWL with 16 write gates (w=0.3u l=1u) and 16 fF, SAE_INT with 16 latch tails (w=4u l=0.13u) and 30 fF, PRE_N with 16 precharge gates (w=2u l=0.13u) and 16 fF, and WEN with 16 write-driver inputs and 16 fF, lumped by width. Host inputs have 100 ohm and 100 ps edges. The column "fast cold" is process ff at VDD 1.32 V, VDDH 2.97 V and -40 C.
 
 .. list-table:: benches/row_timing.sp
    :header-rows: 1
