@@ -67,11 +67,11 @@ def first_strobe_lines():
                     'echo "reference_error_mv = $&reference_error_mv"']
 
 
-# Loosen abstol and vntol a hundredfold and chgtol tenfold in the pattern bench alone. It cuts at least a
-# quarter of the run at tt, which otherwise passes its 20 minutes, and moved one trim code by one step in
-# five of sixteen columns at tt against the defaults. Reads there are judged against 12 mV or more,
-# and the calibration bench, which judges the codes, keeps the defaults.
-PATTERN_TOLERANCES = "reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-13"
+# Loosen abstol and vntol a hundredfold and chgtol fivefold in the pattern bench alone, or it runs past
+# its 20 minutes with four sign-off runs at once. Reads there are judged against 12 mV or more, and the
+# calibration bench, which judges the codes, keeps the defaults. chgtol tenfold looser stopped with a
+# time step too small at ss_cold.
+PATTERN_TOLERANCES = "reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=5e-14"
 
 
 def read_control(program, stop_ns, extra_saves=(), tolerances="reltol=1e-3"):

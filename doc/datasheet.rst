@@ -176,12 +176,14 @@ samples of the offset bench at each corner, with the 3 mV of the specification s
 .. image:: offset_trim.png
 
 The trim transfer is the flip point of the latch, the difference of RBL and VREF at which Q
-changes, against the trim code. It comes from ``make transfer``, a run outside CI on the
-extracted column with nominal devices, searched to 0.5 mV at each of the 32 codes. It is
+changes, against the trim code. It comes from ``make transfer`` on commit 6115b26, a run outside CI
+on the extracted column with nominal devices, searched to 0.5 mV at each of the 32 codes. It is
 monotonic at every corner, with a mean step of 2.80 mV at tt, 2.75 mV at ss_cold, 2.44 mV at
-ff_hot, 2.96 mV at sf_cold and 2.33 mV at fs_hot. The largest departure of one step from the
-mean is 30% of a step, at ff_hot between codes 23 and 24, about the resolution of the search, and
-the step from code 15 to 16 departs by at most 14%.
+ff_hot, 2.96 mV at sf_cold and 2.33 mV at fs_hot. The step from code 15 to 16 departs from the mean
+by at most 14% of a step, and the largest departure of any step is 30% of a step, at ff_hot between
+codes 23 and 24, where the search's 0.5 mV is a fifth of a step. At code 16 the latch flips at
+-0.11 to +0.78 mV over the corners, and the half-step leg moves the flip point by 0.54 step at tt,
+0.61 at ss_cold, 0.38 at ff_hot, 0.62 at sf_cold and 0.51 at fs_hot.
 
 .. image:: trim_transfer.png
 

@@ -540,3 +540,15 @@ of 40 samples at ff_hot centres at +0.50 mV and reaches +2.59 mV, against the ai
 limit of 3 mV. At ss_cold and fs_hot it stays within 1.64 and 1.20 mV. A shorter series device
 raises the leg at ff_hot, but at 0.2 um it gave 0.71 step at tt, and the cold corners already sit at
 0.61 and 0.62 step. It has not been resolved.
+
+Pattern bench past its time limit with the repaired blocks
+----------------------------------------------------------
+
+With the strobe taper, the redrawn latch and the new shifter, the pattern bench at tt ran past its
+20 minutes in a whole CI run with four sign-off runs at once, as did the other corners. The
+sequencer now decides a bit in two cycles instead of three, which takes 40 ns off every
+calibration. The pattern bench alone also runs with abstol and vntol a hundredfold looser and
+chgtol fivefold looser than the defaults, since its reads are judged against 12 mV or more of
+margin and the calibration bench, which judges the codes, keeps the defaults. A chgtol tenfold
+looser made the run at tt at least a quarter shorter, but at ss_cold it stopped with a time step
+too small at 57 ns, during calibration. With chgtol fivefold looser that point passed.
