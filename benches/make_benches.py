@@ -67,13 +67,6 @@ def first_strobe_lines():
                     'echo "reference_error_mv = $&reference_error_mv"']
 
 
-# Loosen abstol and vntol a hundredfold and chgtol fivefold in the pattern bench alone, or it runs past
-# its 20 minutes with four sign-off runs at once. Reads there are judged against 12 mV or more, and the
-# calibration bench, which judges the codes, keeps the defaults. chgtol tenfold looser stopped with a
-# time step too small at ss_cold.
-PATTERN_TOLERANCES = "reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=5e-14"
-
-
 def read_control(program, stop_ns, extra_saves=(), tolerances="reltol=1e-3"):
     """Control lines that run the transient and count right reads under each check name."""
     saves = ["v(vdd)", "v(busy)"] + [f"v(q{b})" for b in range(BITS)] + list(extra_saves)
@@ -133,7 +126,7 @@ def offset_and_code_lines(control):
 
 
 def pattern_control(program, stop_ns):
-    lines, counts = read_control(program, stop_ns, tolerances=PATTERN_TOLERANCES)
+    lines, counts = read_control(program, stop_ns)
     return lines + [
         "let bits_correct = pattern_right",
         "if missing eq 0",

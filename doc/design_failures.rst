@@ -544,11 +544,12 @@ raises the leg at ff_hot, but at 0.2 um it gave 0.71 step at tt, and the cold co
 Pattern bench past its time limit with the repaired blocks
 ----------------------------------------------------------
 
-With the strobe taper, the redrawn latch and the new shifter, the pattern bench at tt ran past its
-20 minutes in a whole CI run with four sign-off runs at once, as did the other corners. The
-sequencer now decides a bit in two cycles instead of three, which takes 40 ns off every
-calibration. The pattern bench alone also runs with abstol and vntol a hundredfold looser and
-chgtol fivefold looser than the defaults, since its reads are judged against 12 mV or more of
-margin and the calibration bench, which judges the codes, keeps the defaults. A chgtol tenfold
-looser made the run at tt at least a quarter shorter, but at ss_cold it stopped with a time step
-too small at 57 ns, during calibration. With chgtol fivefold looser that point passed.
+With the strobe taper, the redrawn latch and the new shifter, the pattern bench ran past its 20
+minutes in a whole CI run with four sign-off runs at once. The sequencer now decides a bit in two
+cycles instead of three, which takes 40 ns off every calibration. Looser solver tolerances were
+tried on the pattern bench alone. With abstol and vntol a hundredfold and chgtol tenfold looser
+than the defaults, the runs at tt, sf_cold and fs_hot took 755 to 821 s and read all 512 bits,
+but ss_cold stopped with a time step too small at 57 ns and ff_hot still passed 20 minutes. With
+chgtol fivefold looser ss_cold read all 512 bits in 878 s, but ff_hot stopped with a time step too
+small at 116 ns. The pattern bench keeps the default tolerances and is allowed 30 minutes, and the
+pending list records it.
