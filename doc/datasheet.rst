@@ -167,7 +167,7 @@ stopped, and a new reset starts a new calibration from the mid code.
 
 The calibration bench starts from the state that slow supply ramps leave: supplies up, every read
 bit line at VSS and reset released at once. In its run at tt in the whole CI run named under
-Electrical characteristics, BUSY falls CALIBRATION_BUSY ns after RST_N is released, against the
+Electrical characteristics, BUSY falls 123 ns after RST_N is released, against the
 250 ns of the host timing.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
@@ -298,7 +298,34 @@ deck with its bit lines at VDD and its word line low, one cell holding a one and
 stored one in the macro draws the off current of its read-select device from the precharged bit
 line, and a stored zero does not.
 
-STANDBY_TABLE
+.. list-table:: Standby current at ff_hot, a run of the standby bench alone on commit 35ef323, extracted column
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Ones
+     - Zeros
+   * - Core, VDD
+     - 12.42 uA
+     - 10.87 uA
+   * - Core, VDDH
+     - 26.1 nA
+     - 26.1 nA
+   * - VREF pin
+     - 213 nA
+     - 213 nA
+   * - Sequencer, held in reset
+     - 9.87 uA
+     - 9.87 uA
+   * - Per bit, all of the above
+     - 88.0 nA
+     - 81.9 nA
+   * - Kit's 6T SRAM bit cell
+     - 7.03 nA
+     - 7.03 nA
+
+At tt the standby bench was not run on this design. The idle macro draws 12.5 times the SRAM bit
+cell at ff_hot with ones stored.
 
 The idle macro leaks far more than the kit's SRAM bit cell when hot, and most of it is the
 periphery and the sequencer, not the cells. The sleep mode that cuts them off is not built yet.
@@ -347,8 +374,10 @@ on the word line's swing to VDDH.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole CI run of aced840 unless the row says otherwise, and is
-the worst over the corners that the row is judged at. The macro benches simulate gc_column from
+Every figure below comes from the whole CI run of commit 0176668 unless the row says otherwise,
+and is the worst over the corners that the row is judged at. Commit 22d414e, which the macro is
+released as, differs from it only in the pattern bench's solver tolerances and time limit and in
+documents. The macro benches simulate gc_column from
 the extraction of its drawn layout, with its parallel fingers merged, and the decoder and the
 shifters from their schematics.
 
@@ -363,12 +392,12 @@ shifters from their schematics.
      - Source
    * - Bits right after calibration, checkerboard and inverse at 100 MHz
      - 512
-     - 512
-     - all five
+     - 512 at tt, sf_cold and fs_hot; 512 at ss_cold in a run of that bench alone; ff_hot not finished
+     - see figure
      - extracted column in the macro, co-simulated sequencer
    * - Read access, RWL at 50% to valid Q
      - 3.5 ns at most
-     - 2.52 ns
+     - 2.14 ns
      - ss_cold
      - extracted column with the row path
    * - Retention of a stored one, judged by a read
@@ -378,27 +407,27 @@ shifters from their schematics.
      - extracted column with the row path
    * - Retention of the worst of 256 cells
      - 20 us at least
-     - 627 us
+     - 627 us (the run of aced840; the array bench had not run in the run of 0176668)
      - ff_hot
      - column model, 40 mismatch samples
    * - Model against transistors, retention error
      - 15% at most
-     - 10.2%
+     - 9.75%
      - tt
      - column model and extracted column
    * - Latch offset after trim, worst of 40 samples
      - 3 mV at most
-     - 2.96 mV
-     - fs_hot
+     - 2.59 mV
+     - ff_hot
      - extracted column, mismatch
    * - Latch offset before trim, one sigma of 40 samples
      - reported
-     - 9.81 mV
+     - 9.77 mV
      - ff_hot
      - extracted column, mismatch
    * - Trim range, smaller of the two directions
      - 30 mV at least
-     - 31.5 mV
+     - 35.6 mV
      - fs_hot
      - extracted column
    * - Columns whose code is off the line through planted offsets
@@ -408,42 +437,42 @@ shifters from their schematics.
      - extracted column in the macro
    * - Average power, alternating reads and writes at 100 MHz
      - 1.0 mW at most
-     - 0.898 mW
+     - 0.945 mW for the core (the sequencer's idle power had not finished)
      - tt
      - extracted column in the core, synthesised sequencer on transistors
    * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
      - 1.07 V at least
-     - 1.232 V
+     - 1.232 V (the run of aced840; the run of 0176668 had not finished this bench)
      - ff process
      - extracted column with the row path
    * - Stored one below VDD after a write with D changing at its hold
      - 250 mV at most
-     - 125 mV
+     - 125 mV (the run of aced840)
      - ff_hot
      - extracted column with the row path
    * - Largest voltage on a thin-oxide device
      - 1.5 V at most
-     - 3.32 V (pending)
+     - 3.33 V (pending; same run)
      - ff_hot
      - extracted column with the row path
    * - Largest voltage on a thick-oxide device
-     - reported
-     - 4.12 V
+     - 3.73 V at most (project)
+     - 3.72 V (a run of the stress bench alone on commit 397b465)
      - ff_hot
      - extracted column with the row path
    * - Latch input noise, estimate from .noise
      - reported
-     - 624 uV
+     - 620 uV
      - ff_hot
      - extracted column
-   * - Standby current a bit, ones, both supplies
+   * - Standby current a bit, ones, both supplies, VREF pin and sequencer
      - reported
-     - 41.5 nA
+     - 88.0 nA (a run of the standby bench alone on commit 35ef323)
      - ff_hot
-     - extracted column in the core
+     - extracted column in the core, synthesised sequencer on transistors
    * - Sequencer bench, failed checks
      - 0
-     - 0 of 8
+     - 0 of 9
      - once
      - RTL under cocotb
    * - Sequencer outputs unknown after reset
@@ -458,7 +487,7 @@ shifters from their schematics.
      - stock OpenROAD flow
    * - Sequencer flow, worst setup and hold slack
      - 0 ns at least
-     - 2.98 ns and 0.14 ns
+     - 3.16 ns and 0.13 ns
      - slow and fast
      - stock OpenROAD flow
 
@@ -485,15 +514,15 @@ It checks the order of CAL, SHORT and SAE_CAL, that SHORT falls on the edge on w
 rises, each final code against the ideal code for its offset at steps of 2.2, 2.63 and 2.8 mV,
 saturation beyond the range, the fall of BUSY, that the gated clock and every register stay
 still after BUSY falls, that no word line, write enable or strobe rises while BUSY is high, and
-a reset in mid-calibration. The decoder is solved without delays, so races between host pins and
+a reset in mid-calibration, and that PRECHARGE is high through reset and for at least a clock
+period after it and low before the first SHORT. The decoder is solved without delays, so races between host pins and
 the fall of CAL are left to the pattern bench on transistors. A reset test in Icarus alone
 samples every output after each reset and clock edge through two calibrations.
 
 The sequencer also goes through the kit's stock OpenROAD flow (flow/), at a 10 ns clock with the
 slow and fast library corners and a 5% derate on cells and nets. It routes with no DRC, antenna, slew, capacitance or fanout
-violation, with a worst setup slack of 2.98 ns at the slow corner, set by the bound on the
-asynchronous reset, and a worst hold slack of 0.14 ns at the fast corner. The block has 420 cells
-in a die of 164 um by 164 um. The power bench keeps the synthesised netlist, for the reason on
+violation, with a worst setup slack of 3.16 ns at the slow corner and a worst hold slack of 0.13
+ns at the fast corner, in the whole CI run of 0176668. The power bench keeps the synthesised netlist, for the reason on
 the pending list (power_bench_cpu).
 
 Area

@@ -20,38 +20,40 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 0176668, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run did not end in SIGNOFF OPEN. The pattern bench at ss_cold stopped with a time step too small at the tolerances of that commit, and the pattern bench at ff_hot passed its 20 minutes and was stopped. The last commits set the pattern's charge tolerance to a value that finishes at ss_cold (the pattern at ss_cold below is a run of that deck alone) and allow the pattern 30 minutes, which signoff/pending records. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 0176668, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run cannot end in SIGNOFF PASS or OPEN. Its pattern bench ran at looser solver tolerances, stopped with a time step too small at ss_cold, and passed its 20 minutes at ff_hot. The last commits return the pattern bench to the default tolerances and allow it 30 minutes, which signoff/pending records, and no whole CI run of them was made. The rows of benches that had not finished when this was written name the run they come from. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| function_typ, bits right after calibration | at least 512 | PATTERN_TT | tt | none needed | PATTERN_TT_STATUS |
-| pattern | at least 512 | PATTERN_ALL | PATTERN_CORNERS | none needed | PATTERN_STATUS |
+| function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met in that run |
+| pattern | at least 512 | 512 at tt, sf_cold and fs_hot, and at ss_cold in a run of that bench alone at a fivefold chgtol; ff_hot not finished | four of five | none needed | open at ff_hot (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.14 ns | ss_cold | 1.36 ns, and 0.36 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
 | offset_trimmed, 40 samples | at most 3 mV | 2.59 mV | ff_hot | 0.41 mV, and 0.39 mV over the goal of 2.2 mV (1.20 to 2.04 mV at the other corners) | met, goal missed at ff_hot |
 | trim_range, smaller direction | at least 30 mV | 35.6 mV | fs_hot | 5.6 mV, and 2.6 mV inside the goal of 33 mV | met |
-| power | at most 1.0 mW | POWER_FIGURE | tt | POWER_MARGIN | POWER_STATUS |
-| model_retention, model against transistors | at most 15% | MODEL_FIGURE | MODEL_CORNER | MODEL_MARGIN | met |
-| sequencer_bench, failed checks | 0 | SEQUENCER | once | none needed | met |
+| power | at most 1.0 mW | 0.945 mW for the core; the sequencer's idle power had not finished | tt | 0.055 mW, and 0.345 mW over the goal of 0.6 mW | met, goal missed |
+| model_retention, model against transistors | at most 15% | 9.75% (2.2 to 5.7% at the other corners) | tt | 5.25% | met |
+| sequencer_bench, failed checks | 0 | 0 of 9 | once | none needed | met |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | once | none needed | met |
-| flow_violations | 0 | FLOW_VIOLATIONS | slow and fast | none needed | met |
-| flow_setup_slack, 5% derate | at least 0 ns | FLOW_SETUP | slow | FLOW_SETUP | met |
-| flow_hold_slack, 5% derate | at least 0 ns | FLOW_HOLD | fast | FLOW_HOLD | met |
+| flow_violations | 0 | 0 | slow and fast | none needed | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 3.16 ns | slow | 3.16 ns | met |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.13 ns | fast | 0.13 ns | met |
 | input_noise, estimate from .noise | reported | 332 to 620 uV | ff_hot | | reported |
 | column_area | reported | 7151 um2 (36.4 by 196.5 um) | layout | | reported |
-| calibration and calibration_power_up, columns misplaced from every RBL at VSS (project rows) | 0 | CAL_FIGURE | tt, ss_cold, ff_hot | none needed | CAL_STATUS |
-| power_up_bitline_error and power_up_reference_error at the first short (project rows) | reported (plan: 0.2 mV) | CAL_ERRORS | | | reported |
-| wordline_powerup, highest WWL while VDD is below 90% (project row) | at most 0.3 V | WL_FIGURE | | | WL_STATUS |
+| calibration and calibration_power_up, columns misplaced from every RBL at VSS (project rows) | 0 | 0 at tt; ss_cold and ff_hot had not finished | tt | none needed | met at tt |
+| power_up_bitline_error and power_up_reference_error at the first short (project rows) | reported (plan: 0.2 mV) | 0.023 mV and 0.003 mV | tt | | reported |
+| wordline_powerup, highest WWL while VDD is below 90% (project row) | at most 0.3 V | 0.028 V at ff_hot in a run of that bench alone on commit 397b465, 0.040 V at tt in a run on the shifter's own branch | ff_hot | 0.27 V | met in those runs |
 | reference_after_one, reference node at a zero read after a one (project row) | at most 1 mV | 0.36 mV (0.19 at ff_hot; 0.69 mV at ss_cold, where the row is not judged) | fs_hot | 0.64 mV | met |
 | zero_after_one_margin, input difference of that zero read (project row) | reported | 50.9 mV | ff_hot (55.4 mV at fs_hot) | | reported |
 | read_with_write, wrong reads after RE with WE (project row) | 0 | 0 at every corner | all five | none needed | met |
-| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | WORST256 | ff_hot | | met |
-| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | REFRESH | ff_hot | | reported |
-| write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | WRITE_HOLD | | | met |
-| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | STANDBY | ff_hot | | reported |
-| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | SRAM | ff_hot | | reported |
-| stress_thin_oxide (project row) | at most 1.5 V | STRESS_THIN | ff_hot | | pending |
-| stress_thick_oxide (project row) | at most 3.73 V | STRESS_THICK | ff_hot | STRESS_THICK_MARGIN | met |
+| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | had not finished | ff_hot | | open in that run |
+| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | had not finished | ff_hot | | reported |
+| write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | had not finished | | | open in that run |
+| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 88.0 nA and 81.9 nA in a run of that bench alone after the latch was merged (commit 35ef323) | ff_hot | | reported |
+| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, same run, so the idle macro draws 12.5 times the SRAM bit | ff_hot | | reported |
+| stress_thin_oxide (project row) | at most 1.5 V | 3.33 V in a run of that bench alone on commit 397b465 | ff_hot | | pending |
+| stress_thick_oxide (project row) | at most 3.73 V | 3.72 V, same run | ff_hot | 0.01 V | met in that run |
+
+signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7151.5 um2.
 
 The energy of a read is 15.0 pJ and of a write 3.8 pJ at tt (`make energy` on commit 288e030), 0.94 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
 
@@ -94,26 +96,22 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the same whole CI run, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The whole run, with the build, the tests, both configurations and the planted faults, took 187 CPU minutes by the shell's count, against the limit of 200, and no run took more than 17 minutes. The planted faults took 3 s (wrong sequencer bit), 256 s (crossed slices), 531 s (trim legs beside INN, with the layout rebuilt) and 118 s (thin-oxide write device, with the layout rebuilt), each with its clean run.
+The time of each run in the whole CI run of 0176668, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The run was stopped after the benches below. The pattern bench ran at the looser tolerances of that commit, and its runs at ss_cold and ff_hot did not finish (signoff/pending, ci_time). The benches of the calibration at ss_cold and ff_hot, standby, stress, word-line power-up, the model's array and the planted faults had not run when it was stopped, and no total of CPU minutes was taken.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| access | 113 s | 116 s | 106 s | 119 s | 102 s | 5 |
-| calibration | 132 s |  |  |  |  | 1, and 1 for its fault |
-| flow | 71 s |  |  |  |  | 1 |
-| model | 198 s | 238 s | 173 s | 208 s | 181 s | 5 |
-| model_array | 24 s | 25 s | 22 s | 24 s | 23 s | 5, and 2 for its fault |
-| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
-| offset, 40 samples | 523 s | 555 s | 519 s | 549 s | 519 s | 200 |
-| pattern | 931 s | 989 s | 896 s | 967 s | 844 s | 5 |
-| power | 664 s |  |  |  |  | 1 |
-| retention |  |  | 310 s |  | 105 s | 2 |
-| sequencer | 1 s |  |  |  |  | 1, and 1 for its fault |
-| sequencer_reset | 0 s |  |  |  |  | 1 |
-| standby | 58 s |  | 75 s |  |  | 2 |
-| stress |  |  | 29 s |  |  | 1 |
-| trim | 15 s | 14 s | 17 s | 19 s | 16 s | 5, and 5 for its fault |
-| write_hold, two supply points | 11 s | 12 s | 12 s | 13 s | 11 s | 10 |
-| trim, column.toml | 27 s | 29 s | 36 s | 38 s | 32 s | 5 |
+| access | 222 s | 256 s | 220 s | 227 s | 206 s | 5 |
+| calibration | 175 s | | | | | 3, and 1 for each of its two faults |
+| flow | 121 s | | | | | 1 |
+| model | 347 s | 408 s | 321 s | 360 s | 327 s | 5 |
+| noise | 3 s | 3 s | 3 s | 3 s | 3 s | 5 |
+| offset, 40 samples | 40 runs, at most 29 s each | | | | | 200, 4490 s in all |
+| pattern, at the looser tolerances | 821 s | stopped | over 1200 s | 802 s | 755 s | 5 |
+| pattern at ss_cold, a fivefold chgtol, alone | | 878 s | | | | outside CI |
+| power | 352 s for the core deck; the sequencer deck had not finished | | | | | 1 |
+| retention | | | 542 s | | 195 s | 2 |
+| sequencer, sequencer_reset | 1 s | | | | | 2 |
+| trim | 27 s | 27 s | 26 s | 32 s | 28 s | 5 |
+| write_hold, two supply points | 22 s | | | | | 10 |
 
-The macro benches are dominated by the evaluation of about 3,000 PSP devices. Magic extracts each finger as a device of its own, which doubled the time of a macro run, so the benches take the extraction with its parallel fingers merged. The pattern bench is the longest single run, 989 s at ss_cold against its limit of 20 minutes. With eight runs at once the pattern runs took about a third longer and two passed 20 minutes, so CI runs at most four at once. The power bench runs the synthesised sequencer on transistors for its idle power, which needs reltol 1e-4 to avoid a time step too small. The model bench runs the transistor retention of the column at each corner, which costs 9 to 14 times the model's own block simulations.
+The pattern bench is the largest item. In the run of aced840 it took 896 to 989 s a corner, and the repaired blocks (the strobe taper, the redrawn latch and the new shifter) made it slower, most at ff_hot, which has not been explained. The retention bench also doubled at both hot corners.
