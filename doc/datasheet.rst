@@ -496,13 +496,19 @@ line, the strobe is SAE_INT as the decoder passes it to the latch, and Q is the 
 
 .. image:: read_slowest.png
 
-In the trim bench of the same run the step is 2.63 mV at tt, 2.65 mV at ss_cold, 2.84 mV at sf_cold, 2.24 mV at ff_hot and 2.16 mV at
-fs_hot, and the offset at code 16 lies between -0.10 and +2.48 mV. At the four crossings of the specified
+The plot is from the access bench of the same run. In a read of a zero after a one, Q rises about
+0.15 V above VDD at the strobe before it falls, which no bench has judged yet.
+
+In the trim bench of the same run the step is 2.80 mV at tt, 2.75 mV at ss_cold, 2.95 mV at
+sf_cold, 2.45 mV at ff_hot and 2.32 mV at fs_hot, and the offset at code 16 lies between -0.11
+and +0.78 mV. At the four crossings of the specified
 ranges that ``make crossings`` runs outside CI (ff and 125 C at 1.08 V, ss and -40 C at 1.32 V
 and VDDH 3.63 V, and the fast and slow corners against the opposite passives), on the layout of
 ef66734, a stored one ends 85 to 113 mV below VDD after a write with D changing at its hold, the
 trim range is 30.7 mV at least (ff at 125 C and 1.08 V), and the read access is 2.52 ns at most
-(ss, -40 C, fast passives).
+(ss, -40 C, fast passives). On the redrawn latch the trim range at ff and 125 C at 1.08 V is
+34.1 mV, in a run of the trim bench alone on the latch's branch before it was merged, and the
+other crossings were not run again.
 
 Sequencer logic
 ---------------
