@@ -407,7 +407,7 @@ shifters from their schematics.
      - extracted column with the row path
    * - Retention of the worst of 256 cells
      - 20 us at least
-     - 627 us (the run of aced840; the array bench had not run in the run of 0176668)
+     - 617 us
      - ff_hot
      - column model, 40 mismatch samples
    * - Model against transistors, retention error
@@ -442,22 +442,22 @@ shifters from their schematics.
      - extracted column in the core, synthesised sequencer on transistors
    * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
      - 1.07 V at least
-     - 1.232 V (the run of aced840; the run of 0176668 had not finished this bench)
+     - 1.233 V
      - ff process
      - extracted column with the row path
    * - Stored one below VDD after a write with D changing at its hold
      - 250 mV at most
-     - 125 mV (the run of aced840)
+     - 122 mV
      - ff_hot
      - extracted column with the row path
    * - Largest voltage on a thin-oxide device
      - 1.5 V at most
-     - 3.33 V (pending; same run)
+     - 3.17 V (pending)
      - ff_hot
      - extracted column with the row path
    * - Largest voltage on a thick-oxide device
      - 3.73 V at most (project)
-     - 3.72 V (a run of the stress bench alone on commit 397b465)
+     - 3.72 V
      - ff_hot
      - extracted column with the row path
    * - Latch input noise, estimate from .noise
@@ -467,7 +467,7 @@ shifters from their schematics.
      - extracted column
    * - Standby current a bit, ones, both supplies, VREF pin and sequencer
      - reported
-     - 88.0 nA (a run of the standby bench alone on commit 35ef323)
+     - 90.6 nA (0.67 nA at tt)
      - ff_hot
      - extracted column in the core, synthesised sequencer on transistors
    * - Sequencer bench, failed checks
