@@ -386,7 +386,8 @@ are not built yet say so.
      - The sequencer requests the precharge through reset and one clock period after it, and the
        decoder follows that request while CAL is high.
      - calibration and calibration_power_up at tt, ss_cold and ff_hot from every bit line at VSS,
-       the planted fault precharge_off_in_reset, and the precharge check of the sequencer bench
+       and the precharge check of the sequencer bench. The planted fault precharge_off_in_reset is
+       no longer caught once the reference node is tied until the strobe, and is a listed miss
    * - V21
      - With VDDH up and VDD absent every WWL rose to VDDH.
      - high
