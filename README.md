@@ -20,7 +20,7 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 0176668, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run cannot end in SIGNOFF PASS or OPEN. Its pattern bench ran at looser solver tolerances, stopped with a time step too small at ss_cold, and passed its 20 minutes at ff_hot. The last commits return the pattern bench to the default tolerances and allow it 30 minutes, which signoff/pending records, and no whole CI run of them was made. The rows of benches that had not finished when this was written name the run they come from. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 0176668, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL (see Bench CPU time). Its pattern bench ran at looser solver tolerances, stopped with a time step too small at ss_cold, and passed its 20 minutes at ff_hot. The last commits return the pattern bench to the default tolerances and allow it 30 minutes, which signoff/pending records, and no whole CI run of them was made. The rows of benches that had not finished when this was written name the run they come from. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 0176668, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The run was stopped after the benches below. The pattern bench ran at the looser tolerances of that commit, and its runs at ss_cold and ff_hot did not finish (signoff/pending, ci_time). The planted faults and some runs of the model's array had not run when it was stopped, and no total of CPU minutes was taken.
+The time of each run in the whole CI run of 0176668, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The pattern bench ran at the looser tolerances of that commit, and its runs at ss_cold and ff_hot did not finish (signoff/pending, ci_time). The whole run took 67.6 minutes and 236 CPU minutes by the shell's count, over the budget of 200, with the pattern at ff_hot stopped at 20 minutes, and ended in SIGNOFF FAIL: besides the pattern, the planted fault precharge_off_in_reset was not caught and the wrong-bit fault's patch had lost its opening lines. The last commits put the fault on the pending list and restore the patch.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
