@@ -392,7 +392,7 @@ shifters from their schematics.
      - Source
    * - Bits right after calibration, checkerboard and inverse at 100 MHz
      - 512
-     - 512 at tt, sf_cold and fs_hot; 512 at ss_cold in a run of that bench alone; ff_hot not finished
+     - 512 at tt, sf_cold and fs_hot; 512 at ss_cold and ff_hot in runs of that bench alone
      - see figure
      - extracted column in the macro, co-simulated sequencer
    * - Read access, RWL at 50% to valid Q

@@ -25,7 +25,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met in that run |
-| pattern | at least 512 | 512 at tt, sf_cold and fs_hot, and at ss_cold in a run of that bench alone at a fivefold chgtol; ff_hot not finished | four of five | none needed | open at ff_hot (pending, ci_time) |
+| pattern | at least 512 | 512 at tt, sf_cold and fs_hot; 512 at ss_cold in a run of that bench alone at a fivefold chgtol, and at ff_hot in a run of the final deck alone at the default tolerances, 1359 s | all five | none needed | met, over 20 minutes at ff_hot (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.14 ns | ss_cold | 1.36 ns, and 0.36 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
 | offset_trimmed, 40 samples | at most 3 mV | 2.59 mV | ff_hot | 0.41 mV, and 0.39 mV over the goal of 2.2 mV (1.20 to 2.04 mV at the other corners) | met, goal missed at ff_hot |
@@ -108,6 +108,7 @@ The time of each run in the whole CI run of 0176668, from the files of its run f
 | offset, 40 samples | 40 runs, at most 29 s each | | | | | 200, 4490 s in all |
 | pattern, at the looser tolerances | 821 s | stopped | over 1200 s | 802 s | 755 s | 5 |
 | pattern at ss_cold, a fivefold chgtol, alone | | 878 s | | | | outside CI |
+| pattern at ff_hot, default tolerances, alone | | | 1359 s | | | outside CI |
 | power | 352 s for the core deck; the sequencer deck had not finished | | | | | 1 |
 | retention | | | 542 s | | 195 s | 2 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
