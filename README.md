@@ -53,6 +53,10 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | stress_thin_oxide (project row) | at most 1.5 V | 3.17 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.72 V | ff_hot | 0.01 V | met |
 
+Rows met by less than a tenth of their limit, which are not called done:
+- power, 0.945 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the larger strobe driver added to it (signoff/pending, power_margin).
+- stress_thick_oxide, 3.72 V against 3.73 V at ff_hot: the shifter's latch nodes still overshoot VDDH by 0.09 V as they switch, held down only by the small capacitors and keepers added to them.
+
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7151.5 um2.
 
 The energy of a read is 15.0 pJ and of a write 3.8 pJ at tt (`make energy` on commit 288e030), 0.94 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
