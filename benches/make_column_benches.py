@@ -7,6 +7,8 @@ from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS,
                   read_checks, reference_lines, reset_lines, supply_lines, vref_expression, wrap)
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "layout"))
+from merge_fingers import value  # noqa: E402
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 START_NS = 190.0
@@ -58,17 +60,6 @@ COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_
                   "SHORT": {"n": 0.6, "p": 2.0}}
 
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-VALUE = re.compile(r"^([-+0-9.eE]+)([fpnu]?)$")
-
-
-def size(word):
-    match = VALUE.match(word)
-    if not match:
-        raise ValueError(f"cannot read the value {word!r}")
-    return float(match[1]) * SCALE[match[2]]
-
-
 def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
     """Wiring (fF) and gate widths (um, by kind) on each shared line of an extracted gc_column."""
     wiring = {net: 0.0 for net in nets}
@@ -84,7 +75,7 @@ def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
         if words[0][0] in "Cc":
             for node in words[1:3]:
                 if node in ends:
-                    wiring[ends[node]] += size(words[3]) * 1e15
+                    wiring[ends[node]] += value(words[3]) * 1e15
         elif words[0][0] in "Xx" and len(words) > 5 and words[2] in ends:
             model = words[5]
             kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "hv_n", "sg13_hv_pmos": "hv_p"}.get(model)
@@ -92,7 +83,7 @@ def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
             if kind is None or width is None:
                 raise ValueError(f"cannot read the device {words[0]}")
             net = ends[words[2]]
-            gates[net][kind] = gates[net].get(kind, 0.0) + size(width[1]) * 1e6
+            gates[net][kind] = gates[net].get(kind, 0.0) + value(width[1]) * 1e6
     if not found:
         raise ValueError("the netlist holds no element")
     return wiring, gates
