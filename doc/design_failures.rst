@@ -520,7 +520,15 @@ is the one after power-up or sleep, when the bit lines and the latch's reference
 VREF and the reference node recovered through the isolation pMOS in about 7 ns. The tie of the
 reference node to INN while SAE is low now brings the node to VREF before every strobe. In the
 transfer run of the new latch the step from code 15 to 16 is within 0.14 step of the mean at every
-corner. A macro calibration from the power-up state has not been run on the new latch.
+corner.
+
+In a calibration run at tt of the new latch from the power-up state, the columns planted at -1.5 and
++1.5 mV still took codes 15 and 17. The transfer run of commit 6115b26 accounts for it. There the
+read flips at -0.11 mV at code 16 and at -2.56 mV at code 17, and the half-step leg moves the
+calibration's flip point by +1.55 mV at code 16. Code 16 therefore takes the offsets between about
+-1.0 and +1.4 mV at tt, a window of 2.45 mV, which is narrower than the 3 mV between the two planted
+offsets and holds neither of them, so the calibration is right to skip it. In a run of the pattern
+bench alone at ff_hot on commit 1b3782e the column planted at -1.5 mV took code 16.
 
 Reference node after a read of a one
 ------------------------------------
@@ -553,3 +561,19 @@ but ss_cold stopped with a time step too small at 57 ns and ff_hot still passed 
 chgtol fivefold looser ss_cold read all 512 bits in 878 s, but ff_hot stopped with a time step too
 small at 116 ns. The pattern bench keeps the default tolerances and is allowed 30 minutes, and the
 pending list records it.
+
+The hot corners are not slower. In runs of the deck alone at the default tolerances on commit
+1b3782e, with rusage at the end, the whole 780 ns took 1371 s at tt and 1368 s at ff_hot, and the
+runs of the bench at ss_cold and ff_hot read all 512 bits in 23.5 and 22.5 minutes with other runs
+beside them. The earlier figures compared tt at the looser tolerances with ff_hot at the default
+ones. Each run takes about 41,700 Newton iterations over 10,400 time points, 104 to 130 points a
+cycle, most of them at the host's edges, the strobe and the precharge. Device evaluation takes
+1193 of the 1350 s, 28.5 ms an iteration for the 3379 devices of the macro (2720 in the columns,
+355 in the decoder and 304 in the shifters), about 8.4 us a device. Two more settings were tried
+on the first 300 ns at tt. Trapezoidal integration took 24% fewer iterations, but it moved the trim
+code by one in 7 of the 16 columns against gear at the same tolerances, so it was not kept. An
+option trtol of 14 gave the same 13,401 iterations as the default, vntol of 10 uV took 1% fewer,
+and vntol of 10 uV with abstol of 10 pA 2% fewer, with the same codes. The iterations follow reltol
+on the large nodes, and the devices are all the macro's own, so the bench keeps its settings. The
+runs at sf_cold and fs_hot took 25.4 and 23.5 minutes with other runs beside them, close to the 30
+minutes allowed, and the bench is now allowed 40.
