@@ -70,8 +70,8 @@ up with WWL high. In the power-up bench at tt, with VDDH ramped over 1 us before
 stood at 3.31 V until VDD reached 0.76 V, and every cell was open to its write bit line for that
 time. A loss of VDD with VDDH present would do the same. The shifter now holds its latch with WWL
 low from the VDDH side, through a pMOS from VDDH to out_n gated by the late copy of IN and a keeper
-on out. The highest word line while VDD is below 90% of its value is now 0.040 V at tt and 0.028 V
-at ff_hot, no word line rises above 0.06 V with either supply first or both together over 1 us or 10
+on out. With that shifter the highest word line while VDD is below 90% of its value was 0.040 V at tt
+and 0.028 V at ff_hot, no word line rises above 0.06 V with either supply first or both together over 1 us or 10
 ns, and none rises above 2 uV through a loss of VDD with VDDH held.
 
 A first hold pMOS gated by IN, 4 um long, coupled its channel from IN into out_n and lifted out_n to
@@ -94,6 +94,41 @@ the 4.12 V between out at 3.75 V and out_n at -0.37 V. In a bench of one shifter
 of inb alone moved the nodes by less than 0.1 V. Each node is now held through its edges, as Row
 path describes under Level shifter, and the stress run at ff_hot gives 3.72 V, within 0.1 V of VDDH.
 WE to WWL at sf_cold grew from 0.92 to 1.34 ns.
+
+Shifter nodes kicked past the rails
+-----------------------------------
+
+With the node capacitors, the stress run at ff_hot still gave 3.72 V, on the cross-coupled pMOS
+whose gate is out: as in_late turned the out_n pull-down on at the start of a write, its gate-drain
+capacitance lifted out_n to 3.72 V while out sat at VSS. The same run found out at 3.70 V as inb
+rose, out at -0.055 V as out_n fell, inb at -0.085 V and in_late at -0.062 V below the gates of the
+out pull-down and the hold, mid at -0.043 V, and WWL at 3.674 V as its fall began and at -0.066 V as
+the row's RWL fell. Each was a fast edge against a weak or long device. The kicks on out and out_n
+are now cancelled by earlier edges of the opposite sense, the long devices of inb and in_late sit
+above short switches, the pull-ups and the keeper on out are shorter, and WWL has a wider driver and
+a capacitor, as Row path describes under Level shifter. The stress run at ff_hot gives 3.656 V, at
+WWL as RWL falls.
+
+The attempts below were not kept. Unless a figure names the stress run or a sign-off bench, it
+comes from a bench of one shifter at ff_hot that replays IN and RWL0 of the stress run, with WWL
+loaded by the column's 6 fF to VSS, 1.7 fF to RWL, one write gate and one sense gate. That bench
+gave 3.727 V for the shifter with node capacitors, 0.005 V above the stress run, and IN to WWL at
+50% took 1013 ps in the same bench at sf_cold.
+
+- The pMOS capacitor on out_n gated by in_late_n instead of VDD held out_n at 3.647 V, but the fall
+  of out_n through its channel took in_late_n to -0.158 V, 3.79 V from the capacitor's gate to its
+  well, and the load on in_late_n made IN to WWL 1194 ps.
+- A fast pull-up of in_late 0.6 um wide instead of 1.5 um left out_n at 3.701 V, with IN to WWL
+  1116 ps.
+- A driver of a 7 um pMOS and a 5 um nMOS with no capacitor on WWL gave 3.655 V in the stress run and 1.345 ns from
+  WE to WWL at sf_cold in the row-timing bench. While VDDH ramped with VDD at 0, the drain junctions
+  of the driver coupled WWL up to 0.098 V at tt and 0.089 V at ff_hot in the power-up bench, and to
+  0.171 V at tt with 10 ns ramps.
+- A capacitor on WWL made as an nMOS with its gate on VDD, beside a driver of 5 and 3 um, gave 3.660 V
+  in the stress run, and with VDD ramped first its channel coupled WWL up to 0.18 V at tt while
+  VDDH was still at 0.
+- A keeper nMOS from WWL to VSS gated by out_n made IN to WWL 1157 ps against 1019 ps without it, and
+  left the power-up figure as it was.
 
 Read word line at ss_cold
 -------------------------

@@ -21,16 +21,19 @@ A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V 
 Level shifter
 -------------
 
-The shifter is a cross-coupled pair of thick-oxide pMOS (out and out_n) with thick-oxide nMOS pull-downs. IN drives the pull-down of out_n through two thin-oxide inverters (in_late), and a thin-oxide inverter at VDD (inb) drives the pull-down of out. The pull-downs are ten times wider than the pull-ups, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from out, which follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. The first inverter has a wide nMOS and a narrow pMOS, so that it trips early on the slow rise of out. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
+The shifter is a cross-coupled pair of thick-oxide pMOS (out and out_n) with thick-oxide nMOS pull-downs. IN drives the pull-down of out_n through two thin-oxide inverters (in_late), and a thin-oxide inverter at VDD (inb) drives the pull-down of out. The pull-downs are 4 um wide against pull-ups of 0.3 um, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from out, which follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. The first inverter has a wide nMOS and a narrow pMOS, so that it trips early on the slow rise of out. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
 
 A thick-oxide pMOS from VDDH to out_n, gated by in_late, and a thick-oxide nMOS keeper on out, gated by out_n, hold the latch with WWL low whenever IN is not driven high. With VDD at 0 no device of the VDD domain can pull a latch node down. The hold pMOS then has all of VDDH as gate drive, pulls out_n up faster than the cross-coupled pMOS pulls out up while VDDH ramps, and the keeper holds out at VSS. While VDD is low the decoder's outputs sit between the rails, about 0.2 V at most, and in_late follows them at a lower level, so the hold keeps most of its drive when both supplies ramp together. The hold pMOS fights the out_n pull-down while IN is high, which costs 16.3 uA from VDDH at sf_cold for the length of a write. Once VDD is up and IN is low, out_n sits at VDDH and no current flows. Its gate is small, 0.15 by 1 um, because in_late's fast rise couples through it into out_n.
 
-Each latch node is held through every edge, so that it stays within 0.1 V of the rails.
+Every node of the shifter that a thick-oxide gate or drain sees is held within 0.03 V of the rails through every edge. A fast gate edge of a pull-down moves its drain the wrong way before the device conducts, and a weak device that holds the node cannot take that charge away in time.
 
-- inb falls slowly, so that the out pull-down holds out while out_n swings down beside it.
-- The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen.
+- inb falls slowly, so that the out pull-down holds out while out_n swings down beside it. The slow device is a long nMOS with its gate on VDD, above a short switch on IN, so that its channel charge does not kick inb below VSS as IN falls. The slow fall of in_late is made the same way.
+- The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen. A thin-oxide nMOS capacitor from IN to in_late cancels the kick that the fast pull-up gives in_late as it turns on.
 - A second keeper holds out_n low while out falls.
-- Each node carries a thick-oxide pMOS whose gate is on VDD and whose source and drain are on the node. Its channel, and so its capacitance, forms only while the node is high, where the pull-down's gate edge would lift it above VDDH. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction.
+- Each pull-down's gate edge follows an edge of the opposite sense on the same node. IN falls just before inb rises and couples into out through a thick-oxide pMOS, whose channel forms only while out is high. in_late_n falls just before in_late rises and couples into out_n through the overlap of a 2 um thick-oxide nMOS, whose channel cannot form while out_n is high. The two kicks cancel. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction. out_n also carries a thick-oxide pMOS with its gate on VDD, whose channel forms only while out_n is high.
+- The cross-coupled pMOS and the keeper on out are 0.45 um long, because the channel charge that they take or give up as out_n falls kicks out below VSS.
+- inb rises just before out falls and couples into mid through a thick-oxide nMOS, against the channel charge of the buffer that kicks mid below VSS.
+- The WWL driver is wide, so that it holds WWL at VDDH against the kick of mid as the fall starts, and at VSS against the row's RWL, whose wiring couples 1.7 fF into WWL in each column. A thick-oxide pMOS from WWL to VSS, in a well of its own on VSS, adds 17 fF near VSS and 43 fF at VDDH. It takes the kick of RWL, and holds WWL down while VDDH ramps with VDD at 0, when the drain junctions of the wide driver couple WWL up.
 
 Supply order
 ------------
@@ -150,16 +153,16 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - 1u/1u, 1u/2u, 3u/6u
      - about 80 fF
    * - shifter input inverter (inb)
-     - thin
-     - 0.15u l=1u/1u
+     - thin, nMOS as a switch below a device gated by VDD
+     - 0.15u and 0.15u l=1u/1u
      - one pull-down
    * - shifter late copy of IN
-     - two thin inverters
-     - 0.5u/0.15u, 0.15u l=0.5u/1.5u
+     - two thin inverters, the second nMOS as for inb
+     - 1u/0.3u, 0.15u and 0.15u l=0.5u/1.5u
      - one pull-down
    * - shifter latch
      - thick nMOS, thick pMOS
-     - w=4u l=0.45u, w=0.4u l=0.6u
+     - w=4u l=0.45u, w=0.3u l=0.45u
      - buffer gate
    * - shifter hold
      - thick pMOS, gate on in_late
@@ -167,20 +170,28 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - out_n
    * - shifter keepers
      - thick nMOS
-     - w=0.3u l=1u on out, w=1u l=0.45u on out_n
+     - w=0.15u l=0.45u on out, w=1u l=0.45u on out_n
      - latch nodes
    * - shifter node capacitors
-     - thick pMOS, gate on VDD
-     - w=0.5u l=2u on out, w=0.3u l=4u on out_n
+     - thick pMOS, gate on IN and on VDD
+     - w=0.5u l=2u on out, w=0.4u l=4u on out_n
      - latch nodes
+   * - shifter cancelling capacitors
+     - thin nMOS from IN to in_late, thick nMOS from in_late_n to out_n and from inb to mid
+     - w=0.3u, w=2u l=0.45u, w=1u l=0.45u
+     - in_late, out_n, mid
    * - shifter buffer
      - thick inverter
-     - 0.8u/0.4u, l=0.45u/0.4u
+     - 1.2u/0.4u, l=0.45u/0.4u
      - driver gate
    * - WWL driver
      - thick inverter
-     - 1.5u/3u, l=0.45u/0.4u
+     - 4u/5u, l=0.45u/0.4u
      - about 50 fF
+   * - WWL capacitor
+     - thick pMOS, well on VSS
+     - w=3u l=3u
+     - WWL
 
 Address timing
 --------------
