@@ -14,11 +14,11 @@ xlate1p in_late_n IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ slow rise, holds ag
 xlate1n in_late_n IN VSS VSS sg13_lv_nmos w=1u l=0.13u     $ drives the canceller on out_n
 xlate2p in_late in_late_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u   $ fast rise into the 4 um gate
 xlate2n in_late VDD late_foot VSS sg13_lv_nmos w=0.15u l=0.5u   $ slow fall
-xlate2s late_foot in_late_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xcancel_late in_late IN in_late VSS sg13_lv_nmos w=0.3u l=0.13u   $ in_late below VSS as xlate2p turns on
+xlate2s late_foot in_late_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ short switch, small kick
+xcancel_late in_late IN in_late VSS sg13_lv_nmos w=0.3u l=0.13u   $ lifted by IN as xlate2p turns on and pulls in_late down
 
 * cross-coupled latch
-* Keep the pull-downs ten times wider than the pull-ups, because at sf_cold they
+* Keep the pull-downs more than ten times wider than the pull-ups, because at sf_cold they
 * see only 1.08 V of gate drive against pMOS with 3.63 V.
 xpull_out_n out_n out VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u   $ weak, loses to the pull-down at sf_cold
 xpull_out out out_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u     $ short, small channel kick into out as out_n falls
@@ -45,7 +45,7 @@ xcancel_n out_n in_late_n out_n VSS sg13_hv_nmos w=2u l=0.45u   $ in_late_n fall
 * Take WWL from out through two stages so that the latch nodes carry only small gates.
 xbufp mid out VDDH VDDH sg13_hv_pmos w=0.4u l=0.4u           $ low threshold, trips early on the slow rise of out
 xbufn mid out VSS VSS sg13_hv_nmos w=1.2u l=0.45u            $ against the 9 um of driver gates
-xcancel_mid mid inb mid VSS sg13_hv_nmos w=1u l=0.45u        $ inb rises before out falls and kicks mid below VSS
+xcancel_mid mid inb mid VSS sg13_hv_nmos w=1u l=0.45u        $ lifted by inb before the fall of out pulls mid down
 xdrvp WWL mid VDDH VDDH sg13_hv_pmos w=5u l=0.4u             $ holds WWL at VDDH against the kick of mid
 xdrvn WWL mid VSS VSS sg13_hv_nmos w=4u l=0.45u              $ holds WWL at VSS as the row's RWL falls
 

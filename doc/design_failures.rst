@@ -91,9 +91,9 @@ the wrong way at the start of every switch while only a weak device held it. As 
 gate-drain capacitance of the 4 um pull-down lifted out_n to 3.84 V. As IN fell, the same pull-down
 and the fall of out took out_n to -0.47 V, and the rise of inb lifted out to 3.75 V. The figure was
 the 4.12 V between out at 3.75 V and out_n at -0.37 V. In a bench of one shifter, slowing the edges
-of inb alone moved the nodes by less than 0.1 V. Each node is now held through its edges, as Row
-path describes under Level shifter, and the stress run at ff_hot gives 3.72 V, within 0.1 V of VDDH.
-WE to WWL at sf_cold grew from 0.92 to 1.34 ns.
+of inb alone moved the nodes by less than 0.1 V. Each node was then held through its edges by
+slower inputs, keepers and capacitors on the nodes, and the stress run at ff_hot gave 3.72 V, within
+0.1 V of VDDH. WE to WWL at sf_cold grew from 0.92 to 1.34 ns.
 
 Shifter nodes kicked past the rails
 -----------------------------------

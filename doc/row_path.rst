@@ -350,14 +350,14 @@ With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N 
      - 1.200
      - 1.320
    * - sn_after_write_v, 20 ns after WE falls
-     - 1.103
-     - 1.233
+     - 1.102
+     - 1.242
    * - sn_loss_mv
-     - 97.0
-     - 87.0
+     - 97.7
+     - 78.3
    * - wen_hold_ns
-     - 0.695
-     - 0.413
+     - 0.787
+     - 0.555
 
 Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 ns after WWL has reached 0 V and moves SN by 0.1 mV. With the sense inputs tied low, so that WEN falls with WE, the same bench at fast cold ends with SN at -0.12 V.
 
@@ -371,8 +371,8 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
      - Limit
    * - VDDH over 1 us, then VDD over 1 us (wwl_max_v)
      - VDD below 90% of its value
-     - 0.040
-     - 0.028
+     - 0.051
+     - 0.049
      - 0.3
    * - the same with the previous shifter
      - VDD below 90% of its value
@@ -381,38 +381,38 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
      -
    * - VDD first, then VDDH (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.044
-     - 0.031
+     - 0.046
+     - 0.026
      -
    * - both together over 1 us (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.042
-     - 0.031
+     - 0.055
+     - 0.056
      -
    * - VDDH first, then VDD, over 10 ns each (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.053
-     - 0.044
+     - 0.095
+     - 0.101
      -
    * - VDD first, then VDDH, over 10 ns each (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.057
-     - 0.045
+     - 0.064
+     - 0.049
      -
    * - both together over 10 ns (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.057
-     - 0.050
+     - 0.109
+     - 0.119
      -
    * - VDDH first, then VDD falling to 0 over 1 us and back with VDDH held (wwl_after_ramps_max_v)
      - from the first point with both supplies up
-     - 5e-7
-     - 1.1e-6
+     - 1.7e-7
+     - 5.2e-7
      -
 
-The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.39 to 0.68 V with VDD still at 0, where every device of the shifter is below threshold. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n`` and ``--at brownout=1``.
+The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.48 to 0.77 V with VDD still at 0 (1.14 to 1.28 V with 10 ns ramps), where every device of the shifter is below threshold and the drain junctions of the WWL driver couple the ramp into WWL. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n``, alone and with the other two, and ``--at brownout=1``.
 
-In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.72 V, against 4.12 V with the previous shifter.
+In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.656 V, at WWL as the row's RWL falls, against 3.72 V with the node capacitors alone and 4.12 V with the first shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
 
 The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
 
@@ -448,3 +448,5 @@ Open items
 - All wire loads are estimates until the column is drawn.
 - The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut.
 - The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
+- The stress bench drives one column, so each WWL carries about 12 fF, 1.7 fF of it to its RWL. In the macro a WWL carries the RWL coupling of sixteen columns, and its excursion below VSS as RWL falls has not been simulated.
+- The WWL capacitor needs an n-well of its own on VSS, apart from the wells on VDDH, when the shifter is drawn.
