@@ -16,7 +16,7 @@ The address buffers' inner nets are address0 to address3 and their complements. 
 
 WEN is the gated WE (WE with CAL low) or any WWL still high. Every WWL drives the gate of a thick-oxide nMOS (w=0.5u l=0.45u) on a common node, which a thin-oxide pMOS (w=0.3u l=0.5u) pulls up to VDD. A NAND2 of that node and the inverted gated WE drives WEN through two inverters. WEN therefore rises with WE and falls only after the selected WWL has fallen. A core-supply delay was not used, because it is shortest at VDD 1.32 V, where the shifter's fall is slowest at VDDH 2.97 V. Only thick-oxide gates see the word lines.
 
-A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V over the five corners, above the 0.5 to 0.7 V threshold of the cell's write device. The cell is kept safe by the dynamic behaviour instead. The shifter's driver takes WWL from 1.1 V to 0.3 V in well under 0.1 ns, while the pull-up needs about 0.5 ns or more to lift the sense node to the NAND2's threshold. In every run WEN fell at least 0.52 ns after WWL passed 0.5 V, with WWL then below 0.2 mV. A word line that stalled between 0.7 and 1.1 V would not be caught. The pull-up draws 13 to 33 uA from VDD while any WWL is high, and nothing otherwise.
+A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V over the five corners, above the 0.5 to 0.7 V threshold of the cell's write device. The cell is kept safe by the dynamic behaviour instead. The shifter's driver takes WWL from 1.1 V to 0.3 V in about 0.1 ns, while the pull-up needs about 0.5 ns or more to lift the sense node to the NAND2's threshold. In every run WEN fell at least 0.50 ns after WWL passed 0.5 V, with WWL then below 0.5 mV. A word line that stalled between 0.7 and 1.1 V would not be caught. The pull-up draws 11 to 33 uA from VDD while any WWL is high, and nothing otherwise.
 
 Level shifter
 -------------
@@ -30,7 +30,7 @@ Every node of the shifter that a thick-oxide gate or drain sees is held within 0
 - inb falls slowly, so that the out pull-down holds out while out_n swings down beside it. The slow device is a long nMOS with its gate on VDD, above a short switch on IN, so that its channel charge does not kick inb below VSS as IN falls. The slow fall of in_late is made the same way.
 - The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen. A thin-oxide nMOS capacitor from IN to in_late cancels the kick that the fast pull-up gives in_late as it turns on.
 - A second keeper holds out_n low while out falls.
-- Each pull-down's gate edge follows an edge of the opposite sense on the same node. IN falls just before inb rises and couples into out through a thick-oxide pMOS, whose channel forms only while out is high. in_late_n falls just before in_late rises and couples into out_n through the overlap of a 2 um thick-oxide nMOS, whose channel cannot form while out_n is high. The two kicks cancel. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction. out_n also carries a thick-oxide pMOS with its gate on VDD, whose channel forms only while out_n is high.
+- Each latch node takes a kick of the opposite sense just before the gate edge of its pull-down. IN falls just before inb rises and couples into out through a thick-oxide pMOS, whose channel forms only while out is high. in_late_n falls just before in_late rises and couples into out_n through the overlap of a 2 um thick-oxide nMOS, whose channel cannot form while out_n is high. The two kicks cancel. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction. out_n also carries a thick-oxide pMOS with its gate on VDD, whose channel forms only while out_n is high.
 - The cross-coupled pMOS and the keeper on out are 0.45 um long, because the channel charge that they take or give up as out_n falls kicks out below VSS.
 - inb rises just before out falls and couples into mid through a thick-oxide nMOS, against the channel charge of the buffer that kicks mid below VSS.
 - The WWL driver is wide, so that it holds WWL at VDDH against the kick of mid as the fall starts, and at VSS against the row's RWL, whose wiring couples 1.7 fF into WWL in each column. A thick-oxide pMOS from WWL to VSS, in a well of its own on VSS, adds 17 fF near VSS and 43 fF at VDDH. It takes the kick of RWL, and holds WWL down while VDDH ramps with VDD at 0, when the drain junctions of the wide driver couple WWL up.
@@ -206,7 +206,7 @@ A cycle starts with RE or WE. The address must be stable from the setup time bef
      - Needed, worst corner
    * - Setup of A3 to A0 before RE or WE rises
      - 0.5 ns
-     - 0.02 ns (tt)
+     - 0.19 ns (ss_cold)
    * - Hold of A3 to A0 after RE or WE falls
      - 0.5 ns
      - -0.13 ns (ff, 1.32 V, 2.97 V, -40 C)
@@ -264,16 +264,16 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.133
      -
    * - wwl_rise_ns, WE to WWL at 50%
-     - 1.045
-     - 1.415
-     - 1.343
-     - 0.802
+     - 1.144
+     - 1.472
+     - 1.366
+     - 0.890
      - 1.5 at sf_cold
    * - wwl_fall_ns, WE falling to WWL at 50%
-     - 0.875
-     - 1.287
-     - 1.239
-     - 0.593
+     - 1.080
+     - 1.541
+     - 1.433
+     - 0.757
      -
    * - wen_rise_ns, WE to WEN
      - 0.229
@@ -282,16 +282,16 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.160
      -
    * - wen_hold_ns, WWL below 0.5 V to WEN at 50%
-     - 0.832
-     - 1.219
-     - 0.979
-     - 0.519
+     - 0.820
+     - 1.206
+     - 0.971
+     - 0.509
      - above 0
    * - wwl_at_wen_fall_mv
-     - 0.11
-     - 0.07
-     - 0.07
-     - 0.13
+     - 0.23
+     - 0.06
+     - 0.03
+     - 0.49
      -
    * - sae_cal_ns, SAE_CAL and SHORT to SAE_INT
      - 0.305
@@ -300,9 +300,9 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.207
      -
    * - sense_static_ua, VDD while a WWL is high
-     - 18.9
-     - 12.5
-     - 17.5
+     - 18.6
+     - 10.8
+     - 16.9
      - 32.6
      -
    * - vddh_static_na, VDDH while a WWL is high or idle, the larger
@@ -312,22 +312,22 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 5505
      -
    * - setup_needed_ns
-     - 0.016
-     - -0.062
-     - -0.047
-     - -0.016
+     - 0.125
+     - 0.188
+     - 0.172
+     - 0.094
      - 0.5
    * - hold_needed_ns
      - -0.172
-     - -0.266
-     - -0.219
+     - -0.250
+     - -0.203
      - -0.125
      - 0.5
    * - glitch_at_datasheet_pct
-     - 0.056
-     - 0.046
-     - 0.049
-     - 0.061
+     - 0.055
+     - 0.051
+     - 0.050
+     - 0.059
      - 10
    * - line_during_cal_v
      - 0.0007
@@ -336,7 +336,9 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.0008
      -
 
-While a WWL is high, the shifter's hold pMOS draws the VDDH current above against the pull-down. With every WWL low, VDDH draws 1.0 nA at tt and sf_cold and 4.3 nA at ss_cold.
+The rows of WWL, WEN hold, the sense current, setup, hold and glitch were taken again with the present shifter. The other rows were not.
+
+While a WWL is high, the shifter's hold pMOS draws the VDDH current above against the pull-down. With every WWL low, averaged from 21 to 21.9 ns of the bench, VDDH draws 2.5 nA at tt, 1.6 nA at sf_cold and 42 nA at ss_cold.
 
 With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N at VDD. The bench also prints setup_margin_ns and hold_margin_ns, the datasheet value less the needed one.
 
@@ -443,10 +445,10 @@ The figures were made by these commands, one ngspice thread each. The configurat
 Open items
 ----------
 
-- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt, sf_cold and fast cold. WE to WWL at ss_cold is within 0.09 ns of the 1.5 ns limit.
+- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt, sf_cold and fast cold. WE to WWL at ss_cold is within 0.03 ns of the 1.5 ns limit, which holds at sf_cold.
 - The static trip of the WWL sense lies above the write device's threshold, as described under Decoder.
 - All wire loads are estimates until the column is drawn.
-- The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut.
+- The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut. In a deck of one idle shifter at ff_hot, the present shifter draws 31.4 nA from VDD and 2.09 nA from VDDH, against 43.5 and 1.63 nA with the shifter before it, and the standby bench was not run again.
 - The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
 - The stress bench drives one column, so each WWL carries about 12 fF, 1.7 fF of it to its RWL. In the macro a WWL carries the RWL coupling of sixteen columns, and its excursion below VSS as RWL falls has not been simulated.
 - The WWL capacitor needs an n-well of its own on VSS, apart from the wells on VDDH, when the shifter is drawn.
