@@ -16,21 +16,24 @@ The address buffers' inner nets are address0 to address3 and their complements. 
 
 WEN is the gated WE (WE with CAL low) or any WWL still high. Every WWL drives the gate of a thick-oxide nMOS (w=0.5u l=0.45u) on a common node, which a thin-oxide pMOS (w=0.3u l=0.5u) pulls up to VDD. A NAND2 of that node and the inverted gated WE drives WEN through two inverters. WEN therefore rises with WE and falls only after the selected WWL has fallen. A core-supply delay was not used, because it is shortest at VDD 1.32 V, where the shifter's fall is slowest at VDDH 2.97 V. Only thick-oxide gates see the word lines.
 
-A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V over the five corners, above the 0.5 to 0.7 V threshold of the cell's write device. The cell is kept safe by the dynamic behaviour instead. The shifter's driver takes WWL from 1.1 V to 0.3 V in well under 0.1 ns, while the pull-up needs about 0.5 ns or more to lift the sense node to the NAND2's threshold. In every run WEN fell at least 0.52 ns after WWL passed 0.5 V, with WWL then below 0.2 mV. A word line that stalled between 0.7 and 1.1 V would not be caught. The pull-up draws 13 to 33 uA from VDD while any WWL is high, and nothing otherwise.
+A DC sweep of one WWL puts the static trip of the sense between 1.00 and 1.15 V over the five corners, above the 0.5 to 0.7 V threshold of the cell's write device. The cell is kept safe by the dynamic behaviour instead. The shifter's driver takes WWL from 1.1 V to 0.3 V in about 0.1 ns, while the pull-up needs about 0.5 ns or more to lift the sense node to the NAND2's threshold. In every run WEN fell at least 0.50 ns after WWL passed 0.5 V, with WWL then below 0.5 mV. A word line that stalled between 0.7 and 1.1 V would not be caught. The pull-up draws 11 to 33 uA from VDD while any WWL is high, and nothing otherwise.
 
 Level shifter
 -------------
 
-The shifter is a cross-coupled pair of thick-oxide pMOS (out and out_n) with thick-oxide nMOS pull-downs. IN drives the pull-down of out_n through two thin-oxide inverters (in_late), and a thin-oxide inverter at VDD (inb) drives the pull-down of out. The pull-downs are ten times wider than the pull-ups, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from out, which follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. The first inverter has a wide nMOS and a narrow pMOS, so that it trips early on the slow rise of out. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
+The shifter is a cross-coupled pair of thick-oxide pMOS (out and out_n) with thick-oxide nMOS pull-downs. IN drives the pull-down of out_n through two thin-oxide inverters (in_late), and a thin-oxide inverter at VDD (inb) drives the pull-down of out. The pull-downs are 4 um wide against pull-ups of 0.3 um, because at sf_cold they see 1.08 V of gate drive against pMOS with 3.63 V. WWL is taken from out, which follows IN, through two thick-oxide inverters, so that the latch nodes carry only small gates. The first inverter has a wide nMOS and a narrow pMOS, so that it trips early on the slow rise of out. Thin-oxide devices see at most VDD, and thick-oxide devices at most VDDH.
 
 A thick-oxide pMOS from VDDH to out_n, gated by in_late, and a thick-oxide nMOS keeper on out, gated by out_n, hold the latch with WWL low whenever IN is not driven high. With VDD at 0 no device of the VDD domain can pull a latch node down. The hold pMOS then has all of VDDH as gate drive, pulls out_n up faster than the cross-coupled pMOS pulls out up while VDDH ramps, and the keeper holds out at VSS. While VDD is low the decoder's outputs sit between the rails, about 0.2 V at most, and in_late follows them at a lower level, so the hold keeps most of its drive when both supplies ramp together. The hold pMOS fights the out_n pull-down while IN is high, which costs 16.3 uA from VDDH at sf_cold for the length of a write. Once VDD is up and IN is low, out_n sits at VDDH and no current flows. Its gate is small, 0.15 by 1 um, because in_late's fast rise couples through it into out_n.
 
-Each latch node is held through every edge, so that it stays within 0.1 V of the rails.
+Every node of the shifter that a thick-oxide gate or drain sees is held within 0.03 V of the rails through every edge. A fast gate edge of a pull-down moves its drain the wrong way before the device conducts, and a weak device that holds the node cannot take that charge away in time.
 
-- inb falls slowly, so that the out pull-down holds out while out_n swings down beside it.
-- The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen.
+- inb falls slowly, so that the out pull-down holds out while out_n swings down beside it. The slow device is a long nMOS with its gate on VDD, above a short switch on IN, so that its channel charge does not kick inb below VSS as IN falls. The slow fall of in_late is made the same way.
+- The out_n pull-down takes a copy of IN that rises fast and falls slowly, so that it holds out_n until out has fallen. A thin-oxide nMOS capacitor from IN to in_late cancels the kick that the fast pull-up gives in_late as it turns on.
 - A second keeper holds out_n low while out falls.
-- Each node carries a thick-oxide pMOS whose gate is on VDD and whose source and drain are on the node. Its channel, and so its capacitance, forms only while the node is high, where the pull-down's gate edge would lift it above VDDH. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction.
+- Each latch node takes a kick of the opposite sense just before the gate edge of its pull-down. IN falls just before inb rises and couples into out through a thick-oxide pMOS, whose channel forms only while out is high. in_late_n falls just before in_late rises and couples into out_n through the overlap of a 2 um thick-oxide nMOS, whose channel cannot form while out_n is high. The two kicks cancel. The well of the capacitor on out is tied to out and not to VDDH, so that a fast VDDH ramp does not pull out up through the well's junction. out_n also carries a thick-oxide pMOS with its gate on VDD, whose channel forms only while out_n is high.
+- The cross-coupled pMOS and the keeper on out are 0.45 um long, because the channel charge that they take or give up as out_n falls kicks out below VSS.
+- inb rises just before out falls and couples into mid through a thick-oxide nMOS, against the channel charge of the buffer that kicks mid below VSS.
+- The WWL driver is wide, so that it holds WWL at VDDH against the kick of mid as the fall starts, and at VSS against the row's RWL, whose wiring couples 1.7 fF into WWL in each column. A thick-oxide pMOS from WWL to VSS, in a well of its own on VSS, adds 17 fF near VSS and 43 fF at VDDH. It takes the kick of RWL, and holds WWL down while VDDH ramps with VDD at 0, when the drain junctions of the wide driver couple WWL up.
 
 Supply order
 ------------
@@ -150,16 +153,16 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - 1u/1u, 1u/2u, 3u/6u
      - about 80 fF
    * - shifter input inverter (inb)
-     - thin
-     - 0.15u l=1u/1u
+     - thin, nMOS as a switch below a device gated by VDD
+     - 0.15u and 0.15u l=1u/1u
      - one pull-down
    * - shifter late copy of IN
-     - two thin inverters
-     - 0.5u/0.15u, 0.15u l=0.5u/1.5u
+     - two thin inverters, the second nMOS as for inb
+     - 1u/0.3u, 0.15u and 0.15u l=0.5u/1.5u
      - one pull-down
    * - shifter latch
      - thick nMOS, thick pMOS
-     - w=4u l=0.45u, w=0.4u l=0.6u
+     - w=4u l=0.45u, w=0.3u l=0.45u
      - buffer gate
    * - shifter hold
      - thick pMOS, gate on in_late
@@ -167,20 +170,28 @@ Thin-oxide devices have l=0.13u. Widths are given as nMOS/pMOS.
      - out_n
    * - shifter keepers
      - thick nMOS
-     - w=0.3u l=1u on out, w=1u l=0.45u on out_n
+     - w=0.15u l=0.45u on out, w=1u l=0.45u on out_n
      - latch nodes
    * - shifter node capacitors
-     - thick pMOS, gate on VDD
-     - w=0.5u l=2u on out, w=0.3u l=4u on out_n
+     - thick pMOS, gate on IN and on VDD
+     - w=0.5u l=2u on out, w=0.4u l=4u on out_n
      - latch nodes
+   * - shifter cancelling capacitors
+     - thin nMOS from IN to in_late, thick nMOS from in_late_n to out_n and from inb to mid
+     - w=0.3u, w=2u l=0.45u, w=1u l=0.45u
+     - in_late, out_n, mid
    * - shifter buffer
      - thick inverter
-     - 0.8u/0.4u, l=0.45u/0.4u
+     - 1.2u/0.4u, l=0.45u/0.4u
      - driver gate
    * - WWL driver
      - thick inverter
-     - 1.5u/3u, l=0.45u/0.4u
+     - 4u/5u, l=0.45u/0.4u
      - about 50 fF
+   * - WWL capacitor
+     - thick pMOS, well on VSS
+     - w=3u l=3u
+     - WWL
 
 Address timing
 --------------
@@ -195,7 +206,7 @@ A cycle starts with RE or WE. The address must be stable from the setup time bef
      - Needed, worst corner
    * - Setup of A3 to A0 before RE or WE rises
      - 0.5 ns
-     - 0.02 ns (tt)
+     - 0.19 ns (ss_cold)
    * - Hold of A3 to A0 after RE or WE falls
      - 0.5 ns
      - -0.13 ns (ff, 1.32 V, 2.97 V, -40 C)
@@ -253,16 +264,16 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.133
      -
    * - wwl_rise_ns, WE to WWL at 50%
-     - 1.045
-     - 1.415
-     - 1.343
-     - 0.802
+     - 1.144
+     - 1.472
+     - 1.366
+     - 0.890
      - 1.5 at sf_cold
    * - wwl_fall_ns, WE falling to WWL at 50%
-     - 0.875
-     - 1.287
-     - 1.239
-     - 0.593
+     - 1.080
+     - 1.541
+     - 1.433
+     - 0.757
      -
    * - wen_rise_ns, WE to WEN
      - 0.229
@@ -271,16 +282,16 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.160
      -
    * - wen_hold_ns, WWL below 0.5 V to WEN at 50%
-     - 0.832
-     - 1.219
-     - 0.979
-     - 0.519
+     - 0.820
+     - 1.206
+     - 0.971
+     - 0.509
      - above 0
    * - wwl_at_wen_fall_mv
-     - 0.11
-     - 0.07
-     - 0.07
-     - 0.13
+     - 0.23
+     - 0.06
+     - 0.03
+     - 0.49
      -
    * - sae_cal_ns, SAE_CAL and SHORT to SAE_INT
      - 0.305
@@ -289,9 +300,9 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.207
      -
    * - sense_static_ua, VDD while a WWL is high
-     - 18.9
-     - 12.5
-     - 17.5
+     - 18.6
+     - 10.8
+     - 16.9
      - 32.6
      -
    * - vddh_static_na, VDDH while a WWL is high or idle, the larger
@@ -301,22 +312,22 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 5505
      -
    * - setup_needed_ns
-     - 0.016
-     - -0.062
-     - -0.047
-     - -0.016
+     - 0.125
+     - 0.188
+     - 0.172
+     - 0.094
      - 0.5
    * - hold_needed_ns
      - -0.172
-     - -0.266
-     - -0.219
+     - -0.250
+     - -0.203
      - -0.125
      - 0.5
    * - glitch_at_datasheet_pct
-     - 0.056
-     - 0.046
-     - 0.049
-     - 0.061
+     - 0.055
+     - 0.051
+     - 0.050
+     - 0.059
      - 10
    * - line_during_cal_v
      - 0.0007
@@ -325,7 +336,9 @@ All figures are from the schematics with estimated wire loads. The rows of PRE_N
      - 0.0008
      -
 
-While a WWL is high, the shifter's hold pMOS draws the VDDH current above against the pull-down. With every WWL low, VDDH draws 1.0 nA at tt and sf_cold and 4.3 nA at ss_cold.
+The rows of WWL, WEN hold, the sense current, setup, hold and glitch were taken again with the present shifter. The other rows were not.
+
+While a WWL is high, the shifter's hold pMOS draws the VDDH current above against the pull-down. With every WWL low, averaged from 21 to 21.9 ns of the bench, VDDH draws 2.5 nA at tt, 1.6 nA at sf_cold and 42 nA at ss_cold.
 
 With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N at VDD. The bench also prints setup_margin_ns and hold_margin_ns, the datasheet value less the needed one.
 
@@ -339,14 +352,14 @@ With CAL high, RE, WE and SAE pulses leave WEN and SAE_INT below 1 mV and PRE_N 
      - 1.200
      - 1.320
    * - sn_after_write_v, 20 ns after WE falls
-     - 1.103
-     - 1.233
+     - 1.102
+     - 1.242
    * - sn_loss_mv
-     - 97.0
-     - 87.0
+     - 97.7
+     - 78.3
    * - wen_hold_ns
-     - 0.695
-     - 0.413
+     - 0.787
+     - 0.555
 
 Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 ns after WWL has reached 0 V and moves SN by 0.1 mV. With the sense inputs tied low, so that WEN falls with WE, the same bench at fast cold ends with SN at -0.12 V.
 
@@ -360,8 +373,8 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
      - Limit
    * - VDDH over 1 us, then VDD over 1 us (wwl_max_v)
      - VDD below 90% of its value
-     - 0.040
-     - 0.028
+     - 0.051
+     - 0.049
      - 0.3
    * - the same with the previous shifter
      - VDD below 90% of its value
@@ -370,38 +383,38 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
      -
    * - VDD first, then VDDH (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.044
-     - 0.031
+     - 0.046
+     - 0.026
      -
    * - both together over 1 us (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.042
-     - 0.031
+     - 0.055
+     - 0.056
      -
    * - VDDH first, then VDD, over 10 ns each (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.053
-     - 0.044
+     - 0.095
+     - 0.101
      -
    * - VDD first, then VDDH, over 10 ns each (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.057
-     - 0.045
+     - 0.064
+     - 0.049
      -
    * - both together over 10 ns (wwl_either_low_max_v)
      - either supply below 90% of its value
-     - 0.057
-     - 0.050
+     - 0.109
+     - 0.119
      -
    * - VDDH first, then VDD falling to 0 over 1 us and back with VDDH held (wwl_after_ramps_max_v)
      - from the first point with both supplies up
-     - 5e-7
-     - 1.1e-6
+     - 1.7e-7
+     - 5.2e-7
      -
 
-The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.39 to 0.68 V with VDD still at 0, where every device of the shifter is below threshold. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n`` and ``--at brownout=1``.
+The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.48 to 0.77 V with VDD still at 0 (1.14 to 1.28 V with 10 ns ramps), where every device of the shifter is below threshold and the drain junctions of the WWL driver couple the ramp into WWL. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n``, alone and with the other two, and ``--at brownout=1``.
 
-In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.72 V, against 4.12 V with the previous shifter.
+In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.656 V, at WWL as the row's RWL falls, against 3.72 V with the node capacitors alone and 4.12 V with the first shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
 
 The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
 
@@ -432,8 +445,10 @@ The figures were made by these commands, one ngspice thread each. The configurat
 Open items
 ----------
 
-- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt, sf_cold and fast cold. WE to WWL at ss_cold is within 0.09 ns of the 1.5 ns limit.
+- ff_hot and fs_hot were not run with row_timing, and write_hold was run only at tt, sf_cold and fast cold. WE to WWL at ss_cold is within 0.03 ns of the 1.5 ns limit, which holds at sf_cold.
 - The static trip of the WWL sense lies above the write device's threshold, as described under Decoder.
 - All wire loads are estimates until the column is drawn.
-- The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut.
+- The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut. In a deck of one idle shifter at ff_hot, the present shifter draws 31.4 nA from VDD and 2.09 nA from VDDH, against 43.5 and 1.63 nA with the shifter before it, and the standby bench was not run again.
 - The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
+- The stress bench drives one column, so each WWL carries about 12 fF, 1.7 fF of it to its RWL. In the macro a WWL carries the RWL coupling of sixteen columns, and its excursion below VSS as RWL falls has not been simulated.
+- The WWL capacitor needs an n-well of its own on VSS, apart from the wells on VDDH, when the shifter is drawn.
