@@ -55,7 +55,7 @@ def clock_waveform(stop_ns=CLOCK_STOP_NS):
 COLUMN_WIRE_FF = {"SAE": 70.5, "RWL": 4.9, "WWL": 8.6, "VREF": 9.8, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
                   "CAL": 3.7, "SHORT": 8.0}
 # gates of one column on the shared lines, in um, lv devices at l=0.13u but the CAL pMOS at l=0.3u
-COLUMN_GATES_UM = {"SAE": {"n": 17.6, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
+COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
                    "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.15},
                   "SHORT": {"n": 0.6, "p": 2.0}}
 

@@ -188,7 +188,7 @@ xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
 cpre_n_wire pre_n 0 64.5f
 * SAE_INT: 15 latch tails, strobe feet and resets, the compensators, and the extracted wiring
-xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=264u l=0.13u
+xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u l=0.13u
 xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=45u l=0.13u
 xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
 csae_int_wire sae_int 0 1057.5f

@@ -15,46 +15,46 @@ xcap_n VSS drain_n VSS VSS sg13_lv_nmos w=3u l=0.9u $ matched to drain_p
 * drawn as unit strips, so that the load on each inner node follows its weight.
 xleg0 drain_p VDD leg0 VSS sg13_lv_nmos w=0.15u l=1.92u $ unit, minimum width, long for a step of 2.3 to 3 mV with the drawn inner nodes
 xbit0 leg0 trim_gate0 foot0 VSS sg13_lv_nmos w=0.15u l=0.13u $ below the leg, so an idle leg still loads drain_p
-xfoot0 foot0 SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ own strobe switch, unit width
+xfoot0 foot0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ own strobe switch, twice the unit width
 xleg1 drain_p VDD leg1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ two unit fingers
 xbit1 leg1 trim_gate1 foot1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two unit fingers
-xfoot1 foot1 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two unit fingers
+xfoot1 foot1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit fingers
 xleg2 drain_p VDD leg2 VSS sg13_lv_nmos w=0.6u l=1.92u ng=4 $ four unit fingers
 xbit2 leg2 trim_gate2 foot2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four unit fingers
-xfoot2 foot2 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four unit fingers
+xfoot2 foot2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit fingers
 xleg3 drain_p VDD leg3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ eight unit fingers
 xbit3 leg3 trim_gate3 foot3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight unit fingers
-xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight unit fingers
+xfoot3 foot3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ eight unit fingers
 xleg4 drain_p VDD leg4 VSS sg13_lv_nmos w=2.4u l=1.92u ng=16 $ sixteen unit fingers
 xbit4 leg4 trim_gate4 foot4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
-xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ sixteen unit fingers
+xfoot4 foot4 SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ sixteen unit fingers
 xleg_half_dummy drain_p VDD leg_half_dummy VSS sg13_lv_nmos w=0.15u l=1.92u $ balances the idle half-step leg
 xseries_half_dummy leg_half_dummy VDD series_half_dummy VSS sg13_lv_nmos w=0.15u l=0.36u $ as the half-step series device
 xbit_half_dummy series_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
-xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as the half-step strobe switch
+xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
 xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.1u l=1.92u ng=14 $ two units under bit 4, so that a latch with no offset takes code 15 or 16
 xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.1u l=0.13u ng=14 $ driven like a trim switch
-xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=14 $ as the trim strobe switches
+xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14 $ as the trim strobe switches
 * The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, the last with the two units that
 * the centring leg lacks, so that each side carries 31 unit stacks and a half-step stack.
 xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ mirrors bit 3
 xbit_dummy3 leg_dummy3 VSS foot_dummy3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ never on
-xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ as bit 3
+xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as bit 3
 xleg_dummy2 drain_n VDD leg_dummy2 VSS sg13_lv_nmos w=0.6u l=1.92u ng=4 $ mirrors bit 2
 xbit_dummy2 leg_dummy2 VSS foot_dummy2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ never on
-xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 $ as bit 2
+xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as bit 2
 xleg_dummy1 drain_n VDD leg_dummy1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 1
 xbit_dummy1 leg_dummy1 VSS foot_dummy1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
-xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ as bit 1
+xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 1
 xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.45u l=1.92u ng=3 $ mirrors bit 0 and holds the two units that the centring leg lacks
 xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.45u l=0.13u ng=3 $ never on
-xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=3 $ as bit 0
+xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 $ as bit 0
 xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.92u $ unit leg, so that its channel takes the charge of a unit as it turns on
 xseries_half leg_half VDD series_half VSS sg13_lv_nmos w=0.15u l=0.36u $ series device that halves the unit's current
 xbit_half series_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
-xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ unit strobe switch
+xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switch
 
 * trim switch drivers
 * Drive each switch gate from a local inverter, so that the charge which the switch channel takes at the strobe
