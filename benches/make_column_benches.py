@@ -53,10 +53,10 @@ def clock_waveform(stop_ns=CLOCK_STOP_NS):
 # gc_column (every capacitor on the net, coupling included, taken to ground). tests/test_column_benches.py
 # holds these to the extraction that the build makes.
 COLUMN_WIRE_FF = {"SAE": 70.5, "RWL": 4.9, "WWL": 8.6, "VREF": 9.8, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
-                  "CAL": 3.7, "SHORT": 8.0}
-# gates of one column on the shared lines, in um, lv devices at l=0.13u but the CAL pMOS at l=0.3u
+                  "CAL": 3.4, "SHORT": 8.0}
+# gates of one column on the shared lines, in um, lv devices at l=0.13u unless named
 COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
-                   "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.15},
+                   "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.3},
                   "SHORT": {"n": 0.6, "p": 2.0}}
 
 
@@ -125,7 +125,7 @@ def other_column_loads():
         wire("SAE", "sae_int"),
         "* CAL: half-step drivers of 15 latches",
         f"xcal_load_n 0 cal 0 0 sg13_lv_nmos w={n * gates['CAL']['n']:g}u l=0.13u",
-        f"xcal_load_p vdd cal vdd vdd sg13_lv_pmos w={n * gates['CAL']['p']:g}u l=0.3u",
+        f"xcal_load_p vdd cal vdd vdd sg13_lv_pmos w={n * gates['CAL']['p']:g}u l=0.13u",
         wire("CAL", "cal"),
         "* SHORT: short drivers of 15 latches",
         f"xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w={n * gates['SHORT']['n']:g}u l=0.13u",

@@ -194,8 +194,8 @@ xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
 csae_int_wire sae_int 0 1057.5f
 * CAL: half-step drivers of 15 latches
 xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=2.25u l=0.3u
-ccal_wire cal 0 55.5f
+xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+ccal_wire cal 0 51.0f
 * SHORT: short drivers of 15 latches
 xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=9u l=0.13u
 xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=30u l=0.13u

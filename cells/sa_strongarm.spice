@@ -60,31 +60,31 @@ xfoot_half foot_half SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit strobe switc
 * Drive each switch gate from a local inverter, so that the charge which the switch channel takes at the strobe
 * comes back equally fast on both sides. The centring gate has the same driver, tied high.
 xtrim_in0n trim_bar0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_in0p trim_bar0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ long against leakage, settles within the short phase
+xtrim_in0p trim_bar0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xtrim_out0n trim_gate0 trim_bar0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_out0p trim_gate0 trim_bar0 VDD VDD sg13_lv_pmos w=2u l=0.26u $ holds the switch gate while its channel forms, twice the minimum length against leakage
+xtrim_out0p trim_gate0 trim_bar0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds the switch gate while its channel forms
 xtrim_in1n trim_bar1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_in1p trim_bar1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ long against leakage, settles within the short phase
+xtrim_in1p trim_bar1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xtrim_out1n trim_gate1 trim_bar1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_out1p trim_gate1 trim_bar1 VDD VDD sg13_lv_pmos w=2u l=0.26u $ as bit 0
+xtrim_out1p trim_gate1 trim_bar1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 xtrim_in2n trim_bar2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_in2p trim_bar2 TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ long against leakage, settles within the short phase
+xtrim_in2p trim_bar2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xtrim_out2n trim_gate2 trim_bar2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_out2p trim_gate2 trim_bar2 VDD VDD sg13_lv_pmos w=2u l=0.26u $ as bit 0
+xtrim_out2p trim_gate2 trim_bar2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 xtrim_in3n trim_bar3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_in3p trim_bar3 TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ long against leakage, settles within the short phase
+xtrim_in3p trim_bar3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xtrim_out3n trim_gate3 trim_bar3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_out3p trim_gate3 trim_bar3 VDD VDD sg13_lv_pmos w=2u l=0.26u $ as bit 0
+xtrim_out3p trim_gate3 trim_bar3 VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 xtrim_in4n trim_bar4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_in4p trim_bar4 TRIM4 VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ long against leakage, settles within the short phase
+xtrim_in4p trim_bar4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xtrim_out4n trim_gate4 trim_bar4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xtrim_out4p trim_gate4 trim_bar4 VDD VDD sg13_lv_pmos w=2u l=0.26u $ same as the centring driver
+xtrim_out4p trim_gate4 trim_bar4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as the centring driver
 xcentre_n centre_gate VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ keeps the driver load of bit 4
-xcentre_p centre_gate VSS VDD VDD sg13_lv_pmos w=2u l=0.26u $ same as the bit 4 driver
+xcentre_p centre_gate VSS VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as the bit 4 driver
 xhalf_in_n cal_bar CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xhalf_in_p cal_bar CAL VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ as the trim bits
+xhalf_in_p cal_bar CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xhalf_out_n half_gate cal_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xhalf_out_p half_gate cal_bar VDD VDD sg13_lv_pmos w=2u l=0.26u $ as bit 0
+xhalf_out_p half_gate cal_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ as bit 0
 
 * kickback
 * The INN device sees VREF through a resistive PMOS and a local capacitor as large as the bit line, so both
