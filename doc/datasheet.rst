@@ -298,7 +298,7 @@ deck with its bit lines at VDD and its word line low, one cell holding a one and
 stored one in the macro draws the off current of its read-select device from the precharged bit
 line, and a stored zero does not.
 
-.. list-table:: Standby current at ff_hot, a run of the standby bench alone on commit 35ef323, extracted column
+.. list-table:: Standby current at ff_hot, a run of the standby bench alone on commit 1b3782e, extracted column
    :header-rows: 1
    :widths: 40 20 20
 
@@ -315,17 +315,22 @@ line, and a stored zero does not.
      - 213 nA
      - 213 nA
    * - Sequencer, held in reset
-     - 9.87 uA
-     - 9.87 uA
+     - 10.52 uA
+     - 10.52 uA
    * - Per bit, all of the above
-     - 88.0 nA
-     - 81.9 nA
+     - 90.6 nA
+     - 84.5 nA
    * - Kit's 6T SRAM bit cell
      - 7.03 nA
      - 7.03 nA
 
-At tt the standby bench was not run on this design. The idle macro draws 12.5 times the SRAM bit
+At tt the standby bench was not run on this design. The idle macro draws 12.9 times the SRAM bit
 cell at ff_hot with ones stored.
+
+In a transient of the schematic latch alone at ff_hot, idle at code 16, the latch draws 363 nA.
+The trim gate buffers take 97 nA, the tail 88 nA and the legs' strobe switches 74 nA, the last two
+through the drain nodes, which the reset devices hold at VDD. The gates of the drain capacitors
+take 31 nA and the output stage and the short's drivers most of the rest.
 
 The idle macro leaks far more than the kit's SRAM bit cell when hot, and most of it is the
 periphery and the sequencer, not the cells. The sleep mode that cuts them off is not built yet.
@@ -338,7 +343,7 @@ the power bench's alternating reads and writes with the decoder, the shifters an
 on a supply of its own. The strobe driver is part of the decoder, and the latches, precharges and
 write drivers are part of the columns.
 
-.. list-table:: Energy a cycle, ``make energy`` on commit 288e030 at tt, extracted column
+.. list-table:: Energy a cycle, ``make energy`` on commit 1b3782e at tt, extracted column
    :header-rows: 1
    :widths: 40 20 20
 
@@ -367,9 +372,14 @@ write drivers are part of the columns.
 Alternating reads and writes at 100 MHz therefore take 0.94 mW in this run.
 
 The latches take most of a read. Each strobe discharges both drain nodes of every latch, and each
-drain node carries the channels of its trim, centring and dummy legs, 32 units of 1.92 um. The
-strobe driver charges about 1.9 pF of strobe wiring and gates. A write spends most of its energy
-on the word line's swing to VDDH.
+drain node carries the channels of its trim, centring and dummy legs, 32 units of 1.92 um. In a
+transient of the schematic latch alone at tt, at code 16 and with ideal sources, one strobe draws
+386 fC from VDD. The reset devices return 291 fC to the two drain nodes, of which the channels of
+the legs take 251 fC and the drain capacitors 65 fC, and 92 fC to the latch nodes. The strobe
+gives the latch 69 fC, of which the legs' strobe switches take 34 fC, the tail 20 fC and the
+compensators 9 fC. The extraction adds 70 fF of strobe wiring, 36 fF on each drain node and 27 fF
+on each latch node of every column. A write spends most of its energy on the word line's swing
+to VDDH.
 
 Electrical characteristics
 --------------------------

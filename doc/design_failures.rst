@@ -320,6 +320,84 @@ A capacitance of 1 fF or 3 fF a unit on the node gave 1.69 V and 1.53 V, with th
 to 2.01 mV and 1.13 mV. None was kept, and the row stays open.
 
 
+Read energy over the plan's goal
+--------------------------------
+
+Alternating reads and writes at 100 MHz take 0.94 mW at tt against the plan's 0.6 mW, 15.03 pJ a
+read and 3.84 pJ a write. A transient of the schematic latch alone at tt showed where a strobe's
+charge goes (gc_macro datasheet, Energy). The channels of the 62 unit legs take 251 of the 386 fC
+that a latch draws from VDD at each strobe, because both drain nodes fall to VSS at every strobe
+and an idle leg's channel forms as they fall. The legs' strobe switches take 34 of the 69 fC that
+each latch draws from the strobe. None of the attempts below was kept, and the goal is missed.
+
+Strobe switches of unit width
+-----------------------------
+
+The legs' strobe switches were narrowed from 0.3 to 0.15 um, in a latch that also had the longer
+trim gate buffers of the next note, which took 16 fC from each latch's share of the strobe. The
+read fell to 14.79 pJ, 4.06 pJ of it in the decoder against 4.26 pJ, 0.93 mW with the writes, and
+the trim step moved by at most 4% at the five corners. The offset bench then gave a worst trimmed
+offset of 2.94 mV at ff_hot and 1.99 mV at ss_cold over 40 samples, against 2.59 and 1.64 mV, with
+the untrimmed offset spread to a sigma of 14.5 and 11.3 mV from 9.8 and 7.4 mV. With the switches
+at 0.3 um again the untrimmed sigma at ff_hot was 9.7 mV. Why switches of minimum width in series
+with 1.92 um legs spread the offset this much was not found.
+
+Trim gate buffers of longer channel
+-----------------------------------
+
+The trim gate buffers, static after calibration, were given longer pMOS devices, 0.15 by 0.3 um in
+the first inverter and 2 by 0.26 um in the second, with the nMOS devices left at the minimum
+length, where the kit's nMOS leaks least at 125 C. In a transient of the schematic latch alone at
+ff_hot, idle at code 16, the buffers then drew 42 nA against 97 nA. With the strobe switches of
+unit width as well, the standby bench at ff_hot gave 87.8 and 81.7 nA a bit with ones and zeros,
+against 90.6 and 84.5 nA. With the switches at 0.3 um the offset bench at ff_hot gave a worst
+trimmed offset of 3.14 mV over 40 samples, over the limit of 3 mV, and the trimmed offsets centred
+at +0.64 mV against +0.50 mV. Any change to the drawn latch gives every sample new mismatch, so the
+worst of 40 samples, 2.59 mV on the old design, moves by a few tenths of a millivolt with any small
+change. The buffers were not kept.
+
+Capacitive trim
+---------------
+
+Two trims by capacitance were tried in place of the legs. Each unit was an nMOS with its gate on a
+drain node and its source and drain on a trim gate, so that it loads the drain while that gate is
+low. With the units on drain_p alone, 0.15 by 1.8 um, the trim bench at tt gave +34.50, +6.03 and
+-48.23 mV at codes 0, 16 and 31, a step of 1.78 mV below code 16 and 3.62 mV above it, because each
+unit's share of the load of drain_p grows as the code lightens it. With each bit's units moved from
+drain_p to drain_n, so that the sum of the two loads stays the same, units of 0.15 by 0.6 um and
+3.5 centring units gave a step of 2.79 mV at tt, 3.70 mV at ff_hot, 2.04 mV at ss_cold and 2.17 mV
+at sf_cold, and a trim range of 31.1 mV at ss_cold and 32.7 mV at sf_cold. A capacitive imbalance
+reaches the input through the overdrive of the input pair, which is far larger at ff_hot than at
+ss_cold, where the current of the long legs follows the input pair's and keeps the step between 2.3
+and 3.0 mV. The steered trim drew 184 fC from VDD and 35 fC from the strobe at a strobe of the
+schematic latch at tt, against 386 and 69 fC with the legs. It was not kept, for the range at the
+cold corners and the step of 3.7 mV at ff_hot, whose half-step residual alone is 1.85 mV.
+
+Legs cut off as the latch resolves
+----------------------------------
+
+The legs were joined to their drain node through a pMOS with its gate on VSS, which cuts them off
+once the drain falls below its threshold, and their strobe switches were driven from SAE through a
+transmission gate that a NAND of the two drain nodes turned off. In a transient of the schematic
+latch at tt a strobe then drew 256 fC from VDD and 51 fC from the strobe, against 381 and 53 fC
+without the cut, and the legs' common node stopped near 0.55 V. On the drawn column the trim step
+fell to -0.03 mV at tt and -0.49 mV at ff_hot. The strobe reached the switches through 47 fF of
+wiring behind the transmission gate, and the pMOS cut the legs' current as the integration ended,
+when they count most. A local strobe for the tail, the compensators and the legs' strobe switches,
+made from SAE and both latch nodes, was to stop the drains' fall once a latch node had fallen. Both
+drains were at 0.08 V before the first latch node passed half the supply, and a strobe drew 471 fC
+in all against 434 fC without it. Neither was kept.
+
+Smaller drain capacitors
+------------------------
+
+On the latch with strobe switches of unit width, drain capacitors of 3 by 0.45 um instead of 3 by
+0.9 um save 31 fC at each strobe of the schematic latch at tt, about 0.6 pJ a read. The trim bench
+gave a step of 2.67 mV and a trim range of 40.9 mV at tt, and 2.33 mV and 35.9 mV at ff_hot, steps
+3 and 4% smaller than with the full capacitors. The trimmed offset at ff_hot was at most 1.46 mV
+over 8 samples. A step 4% smaller at fs_hot, where the range is smallest, would leave about 33.8 mV
+there against the plan's 33 mV, so the capacitors stay at 3 by 0.9 um.
+
 Clock root fanout in the flow
 -----------------------------
 
