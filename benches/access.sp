@@ -120,70 +120,87 @@ xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 r
 
 * read word lines: 15 read-select gates and the extracted wiring of 15 columns
 xrwl_load15 0 rwl15 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl15_wire rwl15 0 73.5f
+crwl15_wire rwl15 0 47.6f
 xrwl_load14 0 rwl14 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl14_wire rwl14 0 73.5f
+crwl14_wire rwl14 0 47.6f
 xrwl_load13 0 rwl13 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl13_wire rwl13 0 73.5f
+crwl13_wire rwl13 0 47.6f
 xrwl_load12 0 rwl12 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl12_wire rwl12 0 73.5f
+crwl12_wire rwl12 0 47.6f
 xrwl_load11 0 rwl11 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl11_wire rwl11 0 73.5f
+crwl11_wire rwl11 0 47.6f
 xrwl_load10 0 rwl10 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl10_wire rwl10 0 73.5f
+crwl10_wire rwl10 0 47.6f
 xrwl_load9 0 rwl9 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl9_wire rwl9 0 73.5f
+crwl9_wire rwl9 0 47.6f
 xrwl_load8 0 rwl8 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl8_wire rwl8 0 73.5f
+crwl8_wire rwl8 0 47.6f
 xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl7_wire rwl7 0 73.5f
+crwl7_wire rwl7 0 47.6f
 xrwl_load6 0 rwl6 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl6_wire rwl6 0 73.5f
+crwl6_wire rwl6 0 47.6f
 xrwl_load5 0 rwl5 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl5_wire rwl5 0 73.5f
+crwl5_wire rwl5 0 47.6f
 xrwl_load4 0 rwl4 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl4_wire rwl4 0 73.5f
+crwl4_wire rwl4 0 47.6f
 xrwl_load3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl3_wire rwl3 0 73.5f
+crwl3_wire rwl3 0 47.6f
 xrwl_load2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl2_wire rwl2 0 73.5f
+crwl2_wire rwl2 0 47.6f
 xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl1_wire rwl1 0 73.5f
+crwl1_wire rwl1 0 47.6f
 xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
-crwl0_wire rwl0 0 73.5f
+crwl0_wire rwl0 0 47.6f
 * write word lines: 15 write gates w=0.3u l=1u and the extracted wiring of 15 columns
 xwwl_load15 0 wwl15 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl15_wire wwl15 0 129.0f
+cwwl15_wire wwl15 0 103.0f
 xwwl_load14 0 wwl14 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl14_wire wwl14 0 129.0f
+cwwl14_wire wwl14 0 103.0f
 xwwl_load13 0 wwl13 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl13_wire wwl13 0 129.0f
+cwwl13_wire wwl13 0 103.0f
 xwwl_load12 0 wwl12 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl12_wire wwl12 0 129.0f
+cwwl12_wire wwl12 0 103.0f
 xwwl_load11 0 wwl11 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl11_wire wwl11 0 129.0f
+cwwl11_wire wwl11 0 103.0f
 xwwl_load10 0 wwl10 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl10_wire wwl10 0 129.0f
+cwwl10_wire wwl10 0 103.0f
 xwwl_load9 0 wwl9 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl9_wire wwl9 0 129.0f
+cwwl9_wire wwl9 0 103.0f
 xwwl_load8 0 wwl8 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl8_wire wwl8 0 129.0f
+cwwl8_wire wwl8 0 103.0f
 xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl7_wire wwl7 0 129.0f
+cwwl7_wire wwl7 0 103.0f
 xwwl_load6 0 wwl6 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl6_wire wwl6 0 129.0f
+cwwl6_wire wwl6 0 103.0f
 xwwl_load5 0 wwl5 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl5_wire wwl5 0 129.0f
+cwwl5_wire wwl5 0 103.0f
 xwwl_load4 0 wwl4 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl4_wire wwl4 0 129.0f
+cwwl4_wire wwl4 0 103.0f
 xwwl_load3 0 wwl3 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl3_wire wwl3 0 129.0f
+cwwl3_wire wwl3 0 103.0f
 xwwl_load2 0 wwl2 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl2_wire wwl2 0 129.0f
+cwwl2_wire wwl2 0 103.0f
 xwwl_load1 0 wwl1 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl1_wire wwl1 0 129.0f
+cwwl1_wire wwl1 0 103.0f
 xwwl_load0 0 wwl0 0 0 sg13_hv_nmos w=4.5u l=1u
-cwwl0_wire wwl0 0 129.0f
+cwwl0_wire wwl0 0 103.0f
+* each row's RWL against its WWL in 15 columns
+crow_coupling15 rwl15 wwl15 25.9f
+crow_coupling14 rwl14 wwl14 25.9f
+crow_coupling13 rwl13 wwl13 25.9f
+crow_coupling12 rwl12 wwl12 25.9f
+crow_coupling11 rwl11 wwl11 25.9f
+crow_coupling10 rwl10 wwl10 25.9f
+crow_coupling9 rwl9 wwl9 25.9f
+crow_coupling8 rwl8 wwl8 25.9f
+crow_coupling7 rwl7 wwl7 25.9f
+crow_coupling6 rwl6 wwl6 25.9f
+crow_coupling5 rwl5 wwl5 25.9f
+crow_coupling4 rwl4 wwl4 25.9f
+crow_coupling3 rwl3 wwl3 25.9f
+crow_coupling2 rwl2 wwl2 25.9f
+crow_coupling1 rwl1 wwl1 25.9f
+crow_coupling0 rwl0 wwl0 25.9f
 * WE: latch pass gates, inverter and keeper of 15 write drivers
 xwe_load_n 0 we 0 0 sg13_lv_nmos w=12u l=0.13u
 xwe_load_p vdd we vdd vdd sg13_lv_pmos w=18u l=0.13u

@@ -58,6 +58,9 @@ COLUMN_WIRE_FF = {"SAE": 70.5, "RWL": 4.9, "WWL": 8.6, "VREF": 9.8, "PRE_N": 4.3
 COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
                    "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.3},
                   "SHORT": {"n": 0.6, "p": 2.0}}
+# Part of the RWL and WWL wiring above that couples the two lines of one row, in fF. The other fifteen
+# columns carry it between the row's own lines, not to ground, or a read's RWL edge would not reach WWL.
+ROW_COUPLING_FF = 1.73
 
 
 def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
@@ -89,8 +92,22 @@ def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
     return wiring, gates
 
 
+def row_coupling(netlist, row=5):
+    """Capacitance (fF) between RWL and WWL of one row in an extracted gc_column."""
+    pair = {f"RWL{row}", f"WWL{row}"}
+    total = 0.0
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0][0] in "Cc" and set(words[1:3]) == pair:
+            total += value(words[3]) * 1e15
+    if not total:
+        raise ValueError(f"no capacitor between RWL{row} and WWL{row}")
+    return total
+
+
 def wire(net, node):
-    return f"c{node}_wire {node} 0 {OTHER_COLUMNS * COLUMN_WIRE_FF[net]:.1f}f"
+    own = COLUMN_WIRE_FF[net] - (ROW_COUPLING_FF if net in ("RWL", "WWL") else 0.0)
+    return f"c{node}_wire {node} 0 {OTHER_COLUMNS * own:.1f}f"
 
 
 def other_column_loads():
@@ -105,6 +122,9 @@ def other_column_loads():
     for row in range(WORDS - 1, -1, -1):
         lines += [f"xwwl_load{row} 0 wwl{row} 0 0 sg13_hv_nmos w={n * gates['WWL']['hv_n']:g}u l=1u",
                   wire("WWL", f"wwl{row}")]
+    lines.append("* each row's RWL against its WWL in 15 columns")
+    for row in range(WORDS - 1, -1, -1):
+        lines.append(f"crow_coupling{row} rwl{row} wwl{row} {n * ROW_COUPLING_FF:.1f}f")
     lines += [
         "* WE: latch pass gates, inverter and keeper of 15 write drivers",
         f"xwe_load_n 0 we 0 0 sg13_lv_nmos w={n * gates['WE']['n']:g}u l=0.13u",

@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run  # noqa: E402
+from make_column_benches import other_column_loads  # noqa: E402
 
 RATING_V = {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5, "sg13_hv_nmos": 3.63, "sg13_hv_pmos": 3.63}
 EDGE_NS = 0.1
@@ -156,7 +157,11 @@ def deck(header, netlist, vdd, vddh):
     lines += ["", f"xdecoder a3 a2 a1 a0 re we sae cal short sae_cal precharge {words} {rows} {inputs} wen pre_n sae_int vdd 0 gc_decoder"]
     lines += [f"xshifter{k} in{k} wwl{k} vdd vddh 0 wwl_shifter" for k in range(16)]
     lines += [f"xcolumn {rows} {words} d we wen pre_n sae_int cal short trim4 trim3 trim2 trim1 trim0 vref q vdd 0 gc_column",
-              "cq q 0 5f", "",
+              "cq q 0 5f", ""]
+    # The loads of the other fifteen columns set the edges on the shared lines and couple each row's RWL
+    # into its WWL, as in the macro.
+    lines += other_column_loads() + [
+              "",
               ".control", "set num_threads=1", "set filetype=ascii", "option klu",
               f"tran 20p {stop}n 0 0.2n", "write stress.raw", ".endc", ".end"]
     return lines

@@ -41,3 +41,22 @@ def test_access_loads_follow_the_extracted_column():
         assert set(gates[net]) == set(typed), net
         for kind, width in typed.items():
             assert gates[net][kind] == pytest.approx(width, rel=0.05), (net, kind)
+
+
+def test_row_coupling_of_a_small_netlist():
+    netlist = "\n".join(["C0 RWL5 WWL5 1.5f", "C1 WWL5 RWL5 0.25f", "C2 RWL5 WWL6 0.1f", "C3 RWL5 VSS 2f"])
+    assert column.row_coupling(netlist) == pytest.approx(1.75)
+    with pytest.raises(ValueError):
+        column.row_coupling("C0 RWL5 VSS 2f\n")
+
+
+def test_row_coupling_follows_the_extracted_column():
+    coupling = column.row_coupling(EXTRACTED.read_text())
+    assert coupling == pytest.approx(column.ROW_COUPLING_FF, rel=0.05)
+    assert coupling < min(column.COLUMN_WIRE_FF["RWL"], column.COLUMN_WIRE_FF["WWL"])
+
+
+def test_row_coupling_sits_between_the_row_lines():
+    lines = column.other_column_loads()
+    coupling = [line for line in lines if line.startswith("crow_coupling5 ")]
+    assert coupling == [f"crow_coupling5 rwl5 wwl5 {column.OTHER_COLUMNS * column.ROW_COUPLING_FF:.1f}f"]
