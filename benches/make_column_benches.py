@@ -2,7 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, SAMPLE_NS, STROBE_DELAY_NS, VREF_OFFSET_MV, WORDS, Analog,
+from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, RAMP_NS, RAMP_START_NS, SAMPLE_NS, STROBE_DELAY_NS, VREF_OFFSET_MV,
+                  WORDS, Analog,
                   Program, Waveform, bus, checkerboard, host_lines, host_waveforms, pin_lines, pin_sources,
                   read_checks, reference_lines, reset_lines, supply_lines, vref_expression, wrap)
 
@@ -620,7 +621,9 @@ def power_sequencer_deck():
         "* typed out by benches/make_column_benches.py; edit that, not this deck",
         f".include {SYNTHESISED}",
         "",
-        *supply_lines()[:4],
+        "* Take VDD straight from its source. Through 0.5 ohm and 100 pF this deck stopped with a time step",
+        "* too small at node vdd 94 ns after reset, and the idle average needs no supply filter.",
+        f"vvdd vdd 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})",
         "",
         "* clock through 100 ohm, running throughout, and reset",
         f"vclk clk_source 0 pulse(0 {{vdd}} {CYCLE_NS / 2}n {EDGE_NS}n {EDGE_NS}n {CYCLE_NS / 2 - EDGE_NS}n {CYCLE_NS}n)",

@@ -690,3 +690,14 @@ and vntol of 10 uV with abstol of 10 pA 2% fewer, with the same codes. The itera
 on the large nodes, and the devices are all the macro's own, so the bench keeps its settings. The
 runs at sf_cold and fs_hot took 25.4 and 23.5 minutes with other runs beside them, close to the 30
 minutes allowed, and the bench is now allowed 40.
+
+Sequencer power deck stopped at its supply
+------------------------------------------
+
+The power bench's deck of the synthesised sequencer stopped with a time step too small at node
+vdd at 136 ns at tt, 94 ns after reset, in the whole CI run of 0176668 and again on commit
+1b3782e, so the power row had no figure. Its VDD came through 0.5 ohm with 100 pF of decoupling,
+as in the macro decks. Trapezoidal integration stopped the same way at 146 ns. A reltol of 5e-5
+finished, with 1.50 uW of idle power, and so did VDD taken straight from its source at reltol
+1e-4, with 1.61 uW in 620 s of CPU against 728 s. The deck now takes VDD straight from its
+source, which an average over whole clock cycles does not need filtered.
