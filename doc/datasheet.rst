@@ -343,7 +343,7 @@ the power bench's alternating reads and writes with the decoder, the shifters an
 on a supply of its own. The strobe driver is part of the decoder, and the latches, precharges and
 write drivers are part of the columns.
 
-.. list-table:: Energy a cycle, ``make energy`` on commit 1b3782e at tt, extracted column
+.. list-table:: Energy a cycle, ``make energy`` on commit b64e9db at tt, extracted column
    :header-rows: 1
    :widths: 40 20 20
 
@@ -352,13 +352,13 @@ write drivers are part of the columns.
      - Write
    * - Decoder and strobe driver, VDD
      - 4.26 pJ
-     - 0.46 pJ
+     - 0.44 pJ
    * - Shifters, VDD
      - 0.00 pJ
      - 0.04 pJ
    * - Shifters, VDDH
      - 0.00 pJ
-     - 2.41 pJ
+     - 3.14 pJ
    * - Columns, VDD
      - 10.77 pJ
      - 0.93 pJ
@@ -367,9 +367,9 @@ write drivers are part of the columns.
      - 0.00 pJ
    * - Total
      - 15.03 pJ
-     - 3.84 pJ
+     - 4.56 pJ
 
-Alternating reads and writes at 100 MHz therefore take 0.94 mW in this run.
+Alternating reads and writes at 100 MHz therefore take 0.98 mW in this run.
 
 The latches take most of a read. Each strobe discharges both drain nodes of every latch, and each
 drain node carries the channels of its trim, centring and dummy legs, 32 units of 1.92 um. In a
@@ -379,7 +379,8 @@ the legs take 251 fC and the drain capacitors 65 fC, and 92 fC to the latch node
 gives the latch 69 fC, of which the legs' strobe switches take 34 fC, the tail 20 fC and the
 compensators 9 fC. The extraction adds 70 fF of strobe wiring, 36 fF on each drain node and 27 fF
 on each latch node of every column. A write spends most of its energy on the word line's swing
-to VDDH.
+to VDDH. The shifter's word-line capacitor and wider driver, which hold WWL against the coupling of
+the row's RWL in all sixteen columns, add 0.73 pJ to it.
 
 Electrical characteristics
 --------------------------

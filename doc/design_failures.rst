@@ -130,6 +130,15 @@ gave 3.727 V for the shifter with node capacitors, 0.005 V above the stress run,
 - A keeper nMOS from WWL to VSS gated by out_n made IN to WWL 1157 ps against 1019 ps without it, and
   left the power-up figure as it was.
 
+The stress bench had one column on the row path and none of the other fifteen, so a row's RWL
+coupled 1.7 fF into WWL against the WWL load of one column. In the macro every column adds its own
+1.7 fF. In a run of the pattern deck at ff_hot on the new shifter, the first 340 ns, the word lines
+of the rows read fell to -0.080 V as their RWL fell, against -0.026 V in the stress bench. The
+stress bench and the access and retention decks now carry the other fifteen columns' loads, with
+each row's coupling between its RWL and WWL. There the new shifter gives 3.704 V at ff_hot, and
+the old one 3.765 V, over the row's 3.73 V. The word-line capacitor and the wider driver add
+0.73 pJ to a write at tt (gc_macro datasheet, Energy).
+
 Read word line at ss_cold
 -------------------------
 
