@@ -414,7 +414,7 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
 
 The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.48 to 0.77 V with VDD still at 0 (1.14 to 1.28 V with 10 ns ramps), where every device of the shifter is below threshold and the drain junctions of the WWL driver couple the ramp into WWL. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n``, alone and with the other two, and ``--at brownout=1``.
 
-In the stress run at ff_hot (benches/stress.py, a column with its row path through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.656 V, at WWL as the row's RWL falls, against 3.72 V with the node capacitors alone and 4.12 V with the first shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
+In the stress run at ff_hot (a column with its row path and the loads of the other fifteen columns through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.704 V, at WWL as the row's RWL falls, against 3.765 V with the node capacitors alone. Before the stress bench carried the other columns' loads it gave 3.656 V for this shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
 
 The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
 
@@ -450,5 +450,5 @@ Open items
 - All wire loads are estimates until the column is drawn.
 - The shifter's added thin-oxide inverters leak from VDD. In the standby bench at ff_hot the core draws 43.97 nA a bit holding ones and 37.91 nA holding zeros, against 41.45 and 35.38 nA with the previous shifter. The leakage of the late copy of IN has not been cut. In a deck of one idle shifter at ff_hot, the present shifter draws 31.4 nA from VDD and 2.09 nA from VDDH, against 43.5 and 1.63 nA with the shifter before it, and the standby bench was not run again.
 - The power-up bench loads each WWL with lumped write gates and no cells, so storage nodes during the ramps were not simulated. The power-up programs were run at tt and ff_hot only.
-- The stress bench drives one column, so each WWL carries about 12 fF, 1.7 fF of it to its RWL. In the macro a WWL carries the RWL coupling of sixteen columns, and its excursion below VSS as RWL falls has not been simulated.
+- The stress bench carries the other fifteen columns as lumped loads, each row's RWL coupled to its WWL through 26 fF. In a run of the pattern deck at ff_hot, the first 340 ns, the word lines of the rows read fell to -0.080 V as their RWL fell.
 - The WWL capacitor needs an n-well of its own on VSS, apart from the wells on VDDH, when the shifter is drawn.
