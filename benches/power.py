@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -18,13 +19,18 @@ def total(core, sequencer):
     return core["core_power_mw"] + sequencer["sequencer_idle_mw"]
 
 
+NEEDED = {"power": ("core_power_mw", "read_errors"), "power_sequencer": ("sequencer_idle_mw", "busy_fall_ns")}
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
+    decks = {name: macro_run.deck((HERE / f"{name}.sp").read_text().splitlines(), run_dir) for name in NEEDED}
+    # Run the two decks at once, one thread each, so that the bench takes the time of the longer alone.
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: spice_run.run(decks[name], run_dir, name), decks)))
     parts = {}
-    for name, needed in (("power", ("core_power_mw", "read_errors")),
-                         ("power_sequencer", ("sequencer_idle_mw", "busy_fall_ns"))):
-        lines = (HERE / f"{name}.sp").read_text().splitlines()
-        parts[name] = column.figures(spice_run.run(macro_run.deck(lines, run_dir), run_dir, name))
+    for name, needed in NEEDED.items():
+        parts[name] = column.figures(logs[name])
         for figure in needed:
             if figure not in parts[name]:
                 raise RuntimeError(f"{name}: no {figure} in {name}.log")
