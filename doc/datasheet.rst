@@ -333,7 +333,9 @@ through the drain nodes, which the reset devices hold at VDD. The gates of the d
 take 31 nA and the output stage and the short's drivers most of the rest.
 
 The idle macro leaks far more than the kit's SRAM bit cell when hot, and most of it is the
-periphery and the sequencer, not the cells. The sleep mode that cuts them off is not built yet.
+periphery and the sequencer, not the cells. Longer trim gate buffers drew 42 nA against 97 nA a
+latch at ff_hot, but moved the worst trimmed offset at ff_hot over its limit (design notes, Trim
+gate buffers of longer channel). The sleep mode that cuts the periphery off is not built yet.
 
 Energy
 ------
