@@ -279,8 +279,8 @@ than the interval, from the log-normal fit of the 40 samples.
 .. image:: bit_errors.png
 
 The specification's refresh interval is 20 us at 125 C. The longest refresh interval for a
-bit-error rate of 1e-9 is 395 us at ff_hot and 579 us at fs_hot, and 12.3 ms at tt, 25.0 ms at
-ss_cold and 15.3 ms at sf_cold. These figures are the model's, and the rate assumes that the 40
+bit-error rate of 1e-9 is 389 us at ff_hot and 564 us at fs_hot, and 11.0 ms at tt, 21.8 ms at
+ss_cold and 14.1 ms at sf_cold, in the whole CI run of ff8af93, from which both plots are drawn. These figures are the model's, and the rate assumes that the 40
 samples' spread holds out to the tail.
 
 Standby current
@@ -298,34 +298,47 @@ deck with its bit lines at VDD and its word line low, one cell holding a one and
 stored one in the macro draws the off current of its read-select device from the precharged bit
 line, and a stored zero does not.
 
-.. list-table:: Standby current at ff_hot, a run of the standby bench alone on commit 1b3782e, extracted column
+.. list-table:: Standby current, whole CI run of ff8af93, extracted column
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 15 15 15 15
 
    * - Part
-     - Ones
-     - Zeros
+     - Ones, ff_hot
+     - Zeros, ff_hot
+     - Ones, tt
+     - Zeros, tt
    * - Core, VDD
-     - 12.42 uA
-     - 10.87 uA
+     - 12.23 uA
+     - 10.67 uA
+     - 93.1 nA
+     - 87.4 nA
    * - Core, VDDH
-     - 26.1 nA
-     - 26.1 nA
+     - 33.4 nA
+     - 33.4 nA
+     - 0.03 nA
+     - 0.03 nA
    * - VREF pin
      - 213 nA
      - 213 nA
+     - 19.6 nA
+     - 19.6 nA
    * - Sequencer, held in reset
      - 10.52 uA
      - 10.52 uA
+     - 58.7 nA
+     - 58.7 nA
    * - Per bit, all of the above
-     - 90.6 nA
-     - 84.5 nA
+     - 89.8 nA
+     - 83.8 nA
+     - 0.67 nA
+     - 0.65 nA
    * - Kit's 6T SRAM bit cell
      - 7.03 nA
      - 7.03 nA
+     - 0.021 nA
+     - 0.021 nA
 
-At tt the standby bench was not run on this design. The idle macro draws 12.9 times the SRAM bit
-cell at ff_hot with ones stored.
+The idle macro draws 12.8 times the SRAM bit cell at ff_hot with ones stored, and 33 times at tt.
 
 In a transient of the schematic latch alone at ff_hot, idle at code 16, the latch draws 363 nA.
 The trim gate buffers take 97 nA, the tail 88 nA and the legs' strobe switches 74 nA, the last two
@@ -387,10 +400,8 @@ the row's RWL in all sixteen columns, add 0.73 pJ to it.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole CI run of commit 0176668 unless the row says otherwise,
-and is the worst over the corners that the row is judged at. Commit 22d414e, which the macro is
-released as, differs from it only in the pattern bench's solver tolerances and time limit and in
-documents. The macro benches simulate gc_column from
+Every figure below comes from the whole CI run of commit ff8af93 unless the row says otherwise,
+and is the worst over the corners that the row is judged at. The macro benches simulate gc_column from
 the extraction of its drawn layout, with its parallel fingers merged, and the decoder and the
 shifters from their schematics.
 
@@ -405,8 +416,8 @@ shifters from their schematics.
      - Source
    * - Bits right after calibration, checkerboard and inverse at 100 MHz
      - 512
-     - 512 at tt, sf_cold and fs_hot; 512 at ss_cold and ff_hot in runs of that bench alone
-     - see figure
+     - 512
+     - all five
      - extracted column in the macro, co-simulated sequencer
    * - Read access, RWL at 50% to valid Q
      - 3.5 ns at most
@@ -420,12 +431,12 @@ shifters from their schematics.
      - extracted column with the row path
    * - Retention of the worst of 256 cells
      - 20 us at least
-     - 617 us
+     - 616 us
      - ff_hot
      - column model, 40 mismatch samples
    * - Model against transistors, retention error
      - 15% at most
-     - 9.75%
+     - 11.6%
      - tt
      - column model and extracted column
    * - Latch offset after trim, worst of 40 samples
@@ -450,7 +461,7 @@ shifters from their schematics.
      - extracted column in the macro
    * - Average power, alternating reads and writes at 100 MHz
      - 1.0 mW at most
-     - 0.945 mW for the core (the sequencer's idle power had not finished)
+     - 0.982 mW
      - tt
      - extracted column in the core, synthesised sequencer on transistors
    * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
@@ -460,19 +471,19 @@ shifters from their schematics.
      - extracted column with the row path
    * - Stored one below VDD after a write with D changing at its hold
      - 250 mV at most
-     - 122 mV
+     - 124 mV
      - ff_hot
      - extracted column with the row path
    * - Largest voltage on a thin-oxide device
      - 1.5 V at most
-     - 3.17 V (pending)
+     - 3.11 V (pending)
      - ff_hot
-     - extracted column with the row path
+     - extracted column with the row path and the other columns' loads
    * - Largest voltage on a thick-oxide device
      - 3.73 V at most (project)
-     - 3.72 V
+     - 3.70 V
      - ff_hot
-     - extracted column with the row path
+     - extracted column with the row path and the other columns' loads
    * - Latch input noise, estimate from .noise
      - reported
      - 620 uV
@@ -480,7 +491,7 @@ shifters from their schematics.
      - extracted column
    * - Standby current a bit, ones, both supplies, VREF pin and sequencer
      - reported
-     - 90.6 nA (0.67 nA at tt)
+     - 89.8 nA (0.67 nA at tt)
      - ff_hot
      - extracted column in the core, synthesised sequencer on transistors
    * - Sequencer bench, failed checks
@@ -541,7 +552,7 @@ samples every output after each reset and clock edge through two calibrations.
 The sequencer also goes through the kit's stock OpenROAD flow (flow/), at a 10 ns clock with the
 slow and fast library corners and a 5% derate on cells and nets. It routes with no DRC, antenna, slew, capacitance or fanout
 violation, with a worst setup slack of 3.16 ns at the slow corner and a worst hold slack of 0.13
-ns at the fast corner, in the whole CI run of 0176668. The power bench keeps the synthesised netlist, for the reason on
+ns at the fast corner, in the whole CI run of ff8af93. The power bench keeps the synthesised netlist, for the reason on
 the pending list (power_bench_cpu).
 
 Area

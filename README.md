@@ -20,18 +20,18 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit 0176668, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL (see Bench CPU time). Its pattern bench ran at looser solver tolerances, stopped with a time step too small at ss_cold, and passed its 20 minutes at ff_hot. The last commits return the pattern bench to the default tolerances and allow it 30 minutes, which signoff/pending records, and no whole CI run of them was made. The rows of benches that had not finished when this was written name the run they come from. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit ff8af93, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run ended in SIGNOFF OPEN for the macro, with stress_thin_oxide and the planted fault precharge_off_in_reset as the only failing items, both on the pending list, and in SIGNOFF PASS for the drawn column. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met in that run |
-| pattern | at least 512 | 512 at tt, sf_cold and fs_hot; 512 at ss_cold in a run of that bench alone at a fivefold chgtol, and at ff_hot in a run of the final deck alone at the default tolerances, 1359 s | all five | none needed | met, over 20 minutes at ff_hot (pending, ci_time) |
+| function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met |
+| pattern | at least 512 | 512 at every corner | all five | none needed | met, 24 minutes a corner (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.14 ns | ss_cold | 1.36 ns, and 0.36 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
 | offset_trimmed, 40 samples | at most 3 mV | 2.59 mV | ff_hot | 0.41 mV, and 0.39 mV over the goal of 2.2 mV (1.20 to 2.04 mV at the other corners) | met, goal missed at ff_hot |
 | trim_range, smaller direction | at least 30 mV | 35.6 mV | fs_hot | 5.6 mV, and 2.6 mV inside the goal of 33 mV | met |
-| power | at most 1.0 mW | 0.945 mW for the core; the sequencer's idle power had not finished | tt | 0.055 mW, and 0.345 mW over the goal of 0.6 mW | met, goal missed |
-| model_retention, model against transistors | at most 15% | 9.75% (2.2 to 5.7% at the other corners) | tt | 5.25% | met |
+| power | at most 1.0 mW | 0.982 mW, 0.981 mW of it the core and 1.6 uW the idle sequencer | tt | 0.018 mW, and 0.382 mW over the goal of 0.6 mW | met, goal missed |
+| model_retention, model against transistors | at most 15% | 11.6% (1.9 to 5.8% at the other corners) | tt | 3.4% | met |
 | sequencer_bench, failed checks | 0 | 0 of 9 | once | none needed | met |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | once | none needed | met |
 | flow_violations | 0 | 0 | slow and fast | none needed | met |
@@ -41,25 +41,25 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | column_area | reported | 7151 um2 (36.4 by 196.5 um) | layout | | reported |
 | calibration and calibration_power_up, columns misplaced from every RBL at VSS (project rows) | 0 | 0 at every corner run | tt, ss_cold, ff_hot | none needed | met |
 | power_up_bitline_error and power_up_reference_error at the first short (project rows) | reported (plan: 0.2 mV) | 0.051 mV and 0.048 mV, inside the plan's 0.2 mV | ss_cold and ff_hot | | reported |
-| wordline_powerup, highest WWL while VDD is below 90% (project row) | at most 0.3 V | 0.040 V (0.028 V at ff_hot) | tt | 0.26 V | met |
-| reference_after_one, reference node at a zero read after a one (project row) | at most 1 mV | 0.36 mV (0.19 at ff_hot; 0.69 mV at ss_cold, where the row is not judged) | fs_hot | 0.64 mV | met |
-| zero_after_one_margin, input difference of that zero read (project row) | reported | 50.9 mV | ff_hot (55.4 mV at fs_hot) | | reported |
+| wordline_powerup, highest WWL while VDD is below 90% (project row) | at most 0.3 V | 0.051 V (0.049 V at ff_hot) | tt | 0.25 V | met |
+| reference_after_one, reference node at a zero read after a one (project row) | at most 1 mV | 0.36 mV (0.18 mV at ff_hot, and 0.69 mV at ss_cold in a run of the access bench alone on commit 65542d8, where the row is not judged) | fs_hot | 0.64 mV | met |
+| zero_after_one_margin, input difference of that zero read (project row) | reported | 51.2 mV | ff_hot (55.5 mV at fs_hot) | | reported |
 | read_with_write, wrong reads after RE with WE (project row) | 0 | 0 at every corner | all five | none needed | met |
-| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | 617 us (903 us at fs_hot) | ff_hot | 597 us | met |
-| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | 390 us (567 us at fs_hot) | ff_hot | | reported |
-| write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | 1.233 V and 122 mV | ff_hot | 0.16 V and 128 mV | met |
-| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.6 nA with ones (0.67 nA at tt); zeros had not finished, 81.9 nA in a run of that bench alone on commit 35ef323 | ff_hot | | reported |
-| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA in the run of that bench alone, so the idle macro draws about 13 times the SRAM bit | ff_hot | | reported |
-| stress_thin_oxide (project row) | at most 1.5 V | 3.17 V | ff_hot | | pending |
-| stress_thick_oxide (project row) | at most 3.73 V | 3.72 V | ff_hot | 0.01 V | met |
+| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | 616 us (900 us at fs_hot) | ff_hot | 596 us | met |
+| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | 389 us | ff_hot | | reported |
+| write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | 1.233 V and 124 mV | ff_hot | 0.16 V and 126 mV | met |
+| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 89.8 nA with ones and 83.8 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
+| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.8 times the SRAM bit | ff_hot | | reported |
+| stress_thin_oxide (project row) | at most 1.5 V | 3.11 V | ff_hot | | pending |
+| stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
 Rows met by less than a tenth of their limit, which are not called done:
-- power, 0.945 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the larger strobe driver added to it (signoff/pending, power_margin).
-- stress_thick_oxide, 3.72 V against 3.73 V at ff_hot: the shifter's latch nodes still overshoot VDDH by 0.09 V as they switch, held down only by the small capacitors and keepers added to them.
+- power, 0.982 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the word-line capacitor and wider driver that the shifter needs against the coupling of sixteen columns add 0.73 pJ to each write (signoff/pending, power_margin).
+- stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7151.5 um2.
 
-The energy of a read is 15.0 pJ and of a write 3.8 pJ at tt (`make energy` on commit 288e030), 0.94 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
+The energy of a read is 15.0 pJ and of a write 4.6 pJ at tt (`make energy` on commit b64e9db), 0.98 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
 
 ## Tools
 
@@ -100,23 +100,25 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 0176668, from the files of its run folder (deck written to last log written). Each run is one ngspice process on one thread, and four ran at once on 8 cores, so the times are close to CPU time. The pattern bench ran at the looser tolerances of that commit, and its runs at ss_cold and ff_hot did not finish (signoff/pending, ci_time). The whole run took 67.6 minutes and 236 CPU minutes by the shell's count, over the budget of 200, with the pattern at ff_hot stopped at 20 minutes, and ended in SIGNOFF FAIL: besides the pattern, the planted fault precharge_off_in_reset was not caught and the wrong-bit fault's patch had lost its opening lines. The last commits put the fault on the pending list and restore the patch.
+The time of each run in the whole CI run of ff8af93, from the files of its run folder (deck written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and four sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 85 minutes and 332 CPU minutes by the shell's count, over the budget of 200 CPU minutes and 20 minutes a run (signoff/pending, ci_time).
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| access | 222 s | 256 s | 220 s | 227 s | 206 s | 5 |
-| calibration | 175 s | | | | | 3, and 1 for each of its two faults |
-| flow | 121 s | | | | | 1 |
-| model | 347 s | 408 s | 321 s | 360 s | 327 s | 5 |
+| pattern | 1434 s | 1462 s | 1443 s | 1439 s | 1308 s | 5 |
+| offset, 40 samples | 919 s | 908 s | 873 s | 928 s | 847 s | 200, at most 30 s each |
+| model | 432 s | 495 s | 394 s | 430 s | 382 s | 5 |
+| model_array | 47 s | 61 s | 47 s | 52 s | 45 s | 5 |
+| access | 231 s | 267 s | 236 s | 244 s | 226 s | 5 |
+| power, two decks at once | 645 s | | | | | 1 |
+| retention | | | 584 s | | 208 s | 2 |
+| calibration | 195 s | 218 s | 186 s | | | 3, and 1 for each of its two faults (187 and 190 s) |
+| standby | 208 s | | 224 s | | | 2 |
+| flow | 133 s | | | | | 1 |
+| stress | | | 95 s | | | 1 |
+| trim | 27 s | 29 s | 28 s | 33 s | 28 s | 5, and the trim_beside_inn fault with its layout, 337 s |
+| write_hold, two supply points | 19 to 22 s at each corner | | | | | 10 |
+| wordline_powerup | 21 s | | 19 s | | | 2 |
 | noise | 3 s | 3 s | 3 s | 3 s | 3 s | 5 |
-| offset, 40 samples | 40 runs, at most 29 s each | | | | | 200, 4490 s in all |
-| pattern, at the looser tolerances | 821 s | stopped | over 1200 s | 802 s | 755 s | 5 |
-| pattern at ss_cold, a fivefold chgtol, alone | | 878 s | | | | outside CI |
-| pattern at ff_hot, default tolerances, alone | | | 1359 s | | | outside CI |
-| power | 352 s for the core deck; the sequencer deck had not finished | | | | | 1 |
-| retention | | | 542 s | | 195 s | 2 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
-| trim | 27 s | 27 s | 26 s | 32 s | 28 s | 5 |
-| write_hold, two supply points | 22 s | | | | | 10 |
 
-The pattern bench is the largest item. In the run of aced840 it took 896 to 989 s a corner, and the repaired blocks (the strobe taper, the redrawn latch and the new shifter) made it slower, most at ff_hot, which has not been explained. The retention bench also doubled at both hot corners.
+The pattern bench is the largest item, about 24 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
