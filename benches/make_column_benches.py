@@ -3,8 +3,7 @@ import sys
 from pathlib import Path
 
 from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, RAMP_NS, RAMP_START_NS, SAMPLE_NS, STROBE_DELAY_NS, VREF_OFFSET_MV,
-                  WORDS, Analog,
-                  Program, Waveform, bus, checkerboard, host_lines, host_waveforms, pin_lines, pin_sources,
+                  WORDS, Analog, Program, Waveform, bus, checkerboard, host_lines, host_waveforms, pin_lines, pin_sources,
                   read_checks, reference_lines, reset_lines, supply_lines, vref_expression, wrap)
 
 HERE = Path(__file__).resolve().parent
@@ -64,6 +63,13 @@ COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.0}, "RWL": {"n": 1.0}, "WWL": {"hv_
 ROW_COUPLING_FF = 1.73
 
 
+def capacitor(words):
+    """Both nodes and the value in fF of a capacitor's line, split into words."""
+    if len(words) < 4:
+        raise ValueError(f"cannot read the capacitor {' '.join(words)}")
+    return words[1], words[2], value(words[3]) * 1e15
+
+
 def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
     """Wiring (fF) and gate widths (um, by kind) on each shared line of an extracted gc_column."""
     wiring = {net: 0.0 for net in nets}
@@ -77,9 +83,10 @@ def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
             continue
         found = True
         if words[0][0] in "Cc":
-            for node in words[1:3]:
+            first, second, femtofarads = capacitor(words)
+            for node in (first, second):
                 if node in ends:
-                    wiring[ends[node]] += value(words[3]) * 1e15
+                    wiring[ends[node]] += femtofarads
         elif words[0][0] in "Xx" and len(words) > 5 and words[2] in ends:
             model = words[5]
             kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "hv_n", "sg13_hv_pmos": "hv_p"}.get(model)
@@ -96,11 +103,8 @@ def shared_line_loads(netlist, nets=tuple(COLUMN_WIRE_FF)):
 def row_coupling(netlist, row=5):
     """Capacitance (fF) between RWL and WWL of one row in an extracted gc_column."""
     pair = {f"RWL{row}", f"WWL{row}"}
-    total = 0.0
-    for line in netlist.splitlines():
-        words = line.split()
-        if len(words) > 3 and words[0][0] in "Cc" and set(words[1:3]) == pair:
-            total += value(words[3]) * 1e15
+    found = (capacitor(line.split()) for line in netlist.splitlines() if line[:1] in ("C", "c"))
+    total = sum(femtofarads for first, second, femtofarads in found if {first, second} == pair)
     if not total:
         raise ValueError(f"no capacitor between RWL{row} and WWL{row}")
     return total

@@ -31,6 +31,8 @@ def test_garbled_or_empty_netlist_fails():
         column.shared_line_loads("C0 SAE VSS ten\n", nets=("SAE",))
     with pytest.raises(ValueError):
         column.shared_line_loads("* nothing\n", nets=("SAE",))
+    with pytest.raises(ValueError):
+        column.shared_line_loads("C0 SAE VSS\n", nets=("SAE",))
 
 
 def test_access_loads_follow_the_extracted_column():
