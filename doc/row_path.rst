@@ -414,22 +414,22 @@ Almost all of the loss is the coupling of MW's gate as WWL falls. WBL falls 0.6 
 
 The bench drives gc_decoder with its host pins held low through 100 ohm and loads each WWL as the row-timing bench does. With VDDH first, the highest WWL comes while VDDH passes 0.48 to 0.77 V with VDD still at 0 (1.14 to 1.28 V with 10 ns ramps), where every device of the shifter is below threshold and the drain junctions of the WWL driver couple the ramp into WWL. The first row is the project's row wordline_powerup. The other programs are the same deck with ``--at vdd_first=1``, ``--at vdd_first=0.5`` (both together), ``--at ramp=10n``, alone and with the other two, and ``--at brownout=1``.
 
-In the stress run at ff_hot (a column with its row path and the loads of the other fifteen columns through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.704 V, at WWL as the row's RWL falls, against 3.765 V with the node capacitors alone. Before the stress bench carried the other columns' loads it gave 3.656 V for this shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
+In the stress run at ff_hot of the whole CI run of ff8af93 (a column with its row path and the loads of the other fifteen columns through calibration, writes and reads), the shifter's thick-oxide devices see at most 3.704 V, at WWL as the row's RWL falls. The same bench gave 3.765 V for the shifter with the node capacitors alone, in a run of that bench alone on commit 65542d8 with the old shifter put back. Before the stress bench carried the other columns' loads it gave 3.656 V for this shifter. Its latch nodes stay within 0.02 V of the rails. Its thin-oxide devices see at most 1.420 V, on in_late_n as out_n rises.
 
-The figures were made by these commands, one ngspice thread each. The configuration build/scratch/row.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
+Unless a figure names another run, the figures of the present shifter were made by these commands on commit c15d1f4, whose shifter differs from the present one only in its comments, one ngspice thread each. The configuration benches/row_timing.toml includes the locked limits and lists gc_decoder, wwl_shifter, gc_bitcell, wbl_driver and rbl_precharge with their schematics. The CPU times of row_timing and write_hold are those of the previous shifter. The runs of this shifter shared a loaded machine and were not timed.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - CPU time
-   * - ``signoff sim build/scratch/row.toml row_timing --corner tt``
+   * - ``signoff sim benches/row_timing.toml row_timing --corner tt``
      - 198 s
-   * - ``signoff sim build/scratch/row.toml row_timing --corner ss_cold``
+   * - ``signoff sim benches/row_timing.toml row_timing --corner ss_cold``
      - 259 s
-   * - ``signoff sim build/scratch/row.toml row_timing --corner sf_cold``
+   * - ``signoff sim benches/row_timing.toml row_timing --corner sf_cold``
      - 242 s
-   * - ``signoff sim build/scratch/row.toml row_timing --corner ff_hot --at vdd=1.32 --at temp=-40 --at vddh=2.97``
+   * - ``signoff sim benches/row_timing.toml row_timing --corner ff_hot --at vdd=1.32 --at temp=-40 --at vddh=2.97``
      - 228 s
    * - ``signoff sim signoff/gaincell.toml write_hold --corner tt``
      - 10 s

@@ -55,6 +55,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 
 Rows met by less than a tenth of their limit, which are not called done:
 - power, 0.982 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the word-line capacitor and wider driver that the shifter needs against the coupling of sixteen columns add 0.73 pJ to each write (signoff/pending, power_margin).
+- CI time, 332 CPU minutes and 85 minutes on 8 cores against 200 and 40: the pattern bench alone takes about 24 minutes a corner, almost all of it device evaluation of the macro's 3379 devices (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7151.5 um2.
@@ -100,7 +101,7 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of ff8af93, from the files of its run folder (deck written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and four sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 85 minutes and 332 CPU minutes by the shell's count, over the budget of 200 CPU minutes and 20 minutes a run (signoff/pending, ci_time).
+The time of each run in the whole CI run of ff8af93, from the files of its run folder (deck written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and four sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 85 minutes and 332 CPU minutes by the shell's count, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about 170 minutes, past the 120 minutes that CI allows.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
