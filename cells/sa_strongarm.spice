@@ -34,11 +34,11 @@ xbit_half_dummy series_half_dummy VSS foot_half_dummy VSS sg13_lv_nmos w=0.15u l
 xfoot_half_dummy foot_half_dummy SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the half-step strobe switch
 
 * centring, dummy and half-step legs beside the INN device
-xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.1u l=1.92u ng=14 $ two units under bit 4, so that a latch with no offset takes code 15 or 16
-xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.1u l=0.13u ng=14 $ driven like a trim switch
-xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14 $ as the trim strobe switches
-* The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, the last with the two units that
-* the centring leg lacks, so that each side carries 31 unit stacks and a half-step stack.
+xleg_centre drain_n VDD leg_centre VSS sg13_lv_nmos w=2.4u l=1.92u ng=16 $ as bit 4, so that a latch with no offset takes code 15 or 16 with the tail reset
+xbit_centre leg_centre centre_gate foot_centre VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 $ driven like a trim switch
+xfoot_centre foot_centre SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 $ as the trim strobe switches
+* The idle units are drawn as the trim legs of bits 3, 2, 1 and 0 are, so that each side carries 31 unit
+* stacks and a half-step stack.
 xleg_dummy3 drain_n VDD leg_dummy3 VSS sg13_lv_nmos w=1.2u l=1.92u ng=8 $ mirrors bit 3
 xbit_dummy3 leg_dummy3 VSS foot_dummy3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 $ never on
 xfoot_dummy3 foot_dummy3 SAE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as bit 3
@@ -48,9 +48,9 @@ xfoot_dummy2 foot_dummy2 SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as bit 2
 xleg_dummy1 drain_n VDD leg_dummy1 VSS sg13_lv_nmos w=0.3u l=1.92u ng=2 $ mirrors bit 1
 xbit_dummy1 leg_dummy1 VSS foot_dummy1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ never on
 xfoot_dummy1 foot_dummy1 SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as bit 1
-xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.45u l=1.92u ng=3 $ mirrors bit 0 and holds the two units that the centring leg lacks
-xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.45u l=0.13u ng=3 $ never on
-xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 $ as bit 0
+xleg_dummy0 drain_n VDD leg_dummy0 VSS sg13_lv_nmos w=0.15u l=1.92u $ mirrors bit 0
+xbit_dummy0 leg_dummy0 VSS foot_dummy0 VSS sg13_lv_nmos w=0.15u l=0.13u $ never on
+xfoot_dummy0 foot_dummy0 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
 xleg_half drain_n VDD leg_half VSS sg13_lv_nmos w=0.15u l=1.92u $ unit leg, so that its channel takes the charge of a unit as it turns on
 xseries_half leg_half VDD series_half VSS sg13_lv_nmos w=0.15u l=0.36u $ series device that halves the unit's current
 xbit_half series_half half_gate foot_half VSS sg13_lv_nmos w=0.15u l=0.13u $ unit switch, on only while CAL is high
@@ -105,21 +105,28 @@ xlatch_pp out_p out_n VDD VDD sg13_lv_pmos w=3u l=0.13u $ regeneration, mismatch
 xlatch_pn out_n out_p VDD VDD sg13_lv_pmos w=3u l=0.13u $ matched to xlatch_pp
 
 * reset
+* Reset the tail as well. Left to itself it recharges only through the input pair in subthreshold, and a
+* strobe 10 ns after another then starts from a lower tail than one after a long idle time.
 xreset_op out_p SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ restores out_p within the idle half cycle
 xreset_on out_n SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matched
 xreset_dp drain_p SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ clears the last decision from drain_p
 xreset_dn drain_n SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matched
+xreset_tail tail SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 $ two minimum fingers, one each side of the centre line, tail within 1 mV of VDD 1.7 ns after the strobe at ss_cold
 
 * output
-* Each latch node drives one inverter and one pull-up, so the two carry equal loads whatever Q holds, and Q
-* rises or falls one gate after the latch resolves. A weak keeper holds Q between strobes.
+* Each latch node drives one inverter alone. The Q pull-ups take their gates from a second pair of matched
+* inverters, so Q loads neither latch node and the last decision does not weigh on the next.
 xset_n set out_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the latch node
 xset_p set out_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the latch node
 xclear_n clear out_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matched to the set inverter
 xclear_p clear out_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matched to the set inverter
-xq_up Q out_n VDD VDD sg13_lv_pmos w=1u l=0.13u $ raises Q and a buffer input within 0.1 ns
+xset_bar_n set_bar set VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the set inverter
+xset_bar_p set_bar set VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ as the set inverter
+xclear_bar_n clear_bar clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matched to the set_bar inverter
+xclear_bar_p clear_bar clear VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matched to the set_bar inverter
+xq_up Q set_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ raises Q and a buffer input within 0.1 ns
 xq_down Q clear VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ lowers Q as fast as it rises
-xqb_up q_bar out_p VDD VDD sg13_lv_pmos w=1u l=0.13u $ matched to xq_up
+xqb_up q_bar clear_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ matched to xq_up
 xqb_down q_bar set VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ matched to xq_down
 xkeep_qn q_bar Q VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weak, overdriven by the pull-ups and pull-downs
 xkeep_qp q_bar Q VDD VDD sg13_lv_pmos w=0.15u l=0.3u $ weak

@@ -78,15 +78,16 @@ LATCH_ROWS = [
             "xlatch.xcomp_p", "xlatch.xtail*0.5"],
            ["~xlatch.xinn*0.5", "xlatch.xinp*0.5", "dummy:xlatch.xinp*0.5", "xlatch.xcap_n",
             "xlatch.xcomp_n", "xlatch.xtail*0.5", "xlatch.xlocal_cap"])),
-    ("n", (["xlatch.xlatch_np", "xlatch.xclear_n", "xlatch.xq_down", "xlatch.xkeep_bn",
+    ("n", (["xlatch.xlatch_np", "xlatch.xclear_n", "xlatch.xclear_bar_n", "xlatch.xq_down", "xlatch.xkeep_bn",
             "xlatch.xshort_in_n", "xlatch.xshort_out_n"],
-           ["xlatch.xlatch_nn", "xlatch.xset_n", "xlatch.xqb_down", "xlatch.xkeep_qn"])),
+           ["xlatch.xlatch_nn", "xlatch.xset_n", "xlatch.xset_bar_n", "xlatch.xqb_down", "xlatch.xkeep_qn"])),
     ("p", (["xlatch.xlatch_pp", "xlatch.xreset_op", "xlatch.xreset_dp", "xlatch.xclear_p",
-            "xlatch.xqb_up", "xlatch.xkeep_bp"],
+            "xlatch.xclear_bar_p", "xlatch.xqb_up", "xlatch.xkeep_bp"],
            ["xlatch.xlatch_pn", "xlatch.xreset_on", "xlatch.xreset_dn", "xlatch.xset_p",
-            "xlatch.xq_up", "xlatch.xkeep_qp"])),
-    ("p", (["xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p"],
-           ["xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref"])),
+            "xlatch.xset_bar_p", "xlatch.xq_up", "xlatch.xkeep_qp"])),
+    # tail reset in halves about the centre line
+    ("p", (["xlatch.xreset_tail*0.5", "xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p"],
+           ["xlatch.xreset_tail*0.5", "xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref"])),
 ]
 END_ROWS = [
     ("n", ["xdriver.xwe_bar_n", "xdriver.xpass_n", "xdriver.xstore_n", "xdriver.xkeep_n2",
