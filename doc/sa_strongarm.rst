@@ -6,15 +6,17 @@ sa_strongarm is the sense amplifier at the foot of each column. It compares the 
 Design
 ------
 
-While SAE is low, four pMOS hold the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives an inverter and a pull-up of equal size, so the two carry the same load whatever Q holds. Q is driven one gate after the latch resolves and a weak keeper holds it between strobes.
+While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes.
 
-Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
+Strobe history. Every strobe starts from the same state, whatever time has passed since the last one and whatever it decided. The tail has its own reset pMOS, without which it recharges only through the input pair in subthreshold, to 0.98 V after a long idle time but only 0.81 V 10 ns after a strobe at tt. The input pair then turns on earlier after a recent strobe, against trim legs whose strobe switches do not follow the tail. The output stage keeps the latch nodes free of the state of Q. When the Q pull-ups took their gates from out_n and out_p, the node whose pull-up was on carried the larger load, so the flip point followed the last decision.
+
+Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. With the tail reset to VDD the input channels form later in the strobe, so the kick on INP 50 ps after SAE crosses mid-rail at tt turned from +7.8 mV to -6.8 mV, of the same size. The compensators stay at 1.1 um, since 1.4 um gives +15.8 mV there and raises the kick earlier in the edge. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
 
 Reference node. While SAE is low a pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack moves the flip point. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. xtrack is 0.6 um wide, so that the node settles to within 1 mV of VREF in the 5 ns between strobes at fs_hot. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
 
-Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 17 idle units next to a 14-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg is two units under the mid code, which together with the release charge of xtrack puts the read's flip point at code 16 within 1 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
+Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 15 idle units next to a 16-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg has the weight of bit 4, which together with the release charge of xtrack and the tail starting from VDD puts the read's flip point at code 16 between -0.60 and +1.66 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
 
-The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 3 that mirror bits 3, 2, 1 and 0, the last holding the two units that the centring leg lacks, and the 14-unit centring leg stands where bit 4 stands on the INP side.
+The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 1 that mirror bits 3, 2, 1 and 0, and the 16-unit centring leg mirrors bit 4, so the two sides of the leg rows are drawn alike.
 
 The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration, which counts for more where the latch regenerates fast. The unit leg with the series device keeps the channel charge of a unit and halves its current.
 
@@ -81,6 +83,15 @@ Sizes
    * - Reset pMOS
      - 0.6 / 0.13, four
      - Restore the drains and latch nodes within the idle half cycle
+   * - Tail reset pMOS
+     - 0.3 / 0.13, two fingers
+     - One finger each side of the centre line, tail within 1 mV of VDD 1.7 ns after the strobe falls at ss_cold
+   * - Set, clear, set_bar and clear_bar inverters
+     - 0.3 and 0.6 / 0.13 each
+     - Small load on the latch nodes, all four alike
+   * - Q pull-ups and pull-downs
+     - 1 and 0.6 / 0.13
+     - Drive Q and a buffer input
    * - Trim leg, unit
      - 0.15 / 1.92
      - Step of 2.3 to 3 mV on the drawn column, trim range above 33 mV at every corner, weights 1 to 16 built as unit strips
@@ -88,7 +99,7 @@ Sizes
      - 0.15 / 0.13, 0.3 / 0.13
      - Small against the leg
    * - Centring leg, idle units
-     - 14 and 17 units
+     - 16 and 15 units
      - Equal drain loads, flip point of the read at code 16
    * - Half-step leg
      - Unit leg, series device 0.15 / 0.36, unit switch and strobe switch
@@ -121,7 +132,23 @@ The offset bench also reports the short residual, the bit line against the VREF 
 
 Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
 
-The figures below come from runs of these benches on the extracted column of this design, one thread a run.
+The strobe-history deck finds the flip point of the latch at code 16 with CAL high, SHORT low and nominal devices, on the extracted column. The bit line is held at VREF plus the input by a switch until 0.2 ns before the strobe and floats after it. VREF comes through 500 ohm with 300 fF, and the strobe through the decoder's taper into the lumped strobe load of fifteen more latches, each strobe 5 ns long. The search takes the strobe either from the operating point or 10 ns after a strobe that decided high or low. The deck is a scratch deck, not yet one of the project's benches, and its figures below come from runs of it on the extracted column of commit 9adb90d.
+
+.. list-table:: Strobe-history deck, flip point at code 16 with CAL high
+   :header-rows: 1
+
+   * - Corner
+     - First strobe (mV)
+     - 10 ns after a high decision (mV)
+     - 10 ns after a low decision (mV)
+   * - tt
+     - -2.39
+     - -2.11
+     - -2.32
+
+On the schematic at tt, in the same deck with a 25 fF bit line, the tail sat at 0.98 V 50 ps before a first strobe and at 0.82 and 0.81 V 10 ns after a high and a low decision without the tail reset, and at 1.20 V in all three with it.
+
+The trim table comes from runs of ``signoff sim signoff/gaincell.toml trim --corner CORNER`` on the extracted column of commit 9adb90d, one thread a run. The other tables and figures below were measured on the latch before the tail reset and the output inverters were added, and have not been repeated on this design.
 
 .. list-table:: Trim bench, offset at codes 0, 16 and 31
    :header-rows: 1
@@ -134,39 +161,39 @@ The figures below come from runs of these benches on the extracted column of thi
      - Trim range (mV)
      - Decision at 100 mV (ns)
    * - tt
-     - 44.05
-     - -0.11
-     - -42.65
-     - 2.80
-     - 42.65
-     - 0.30
+     - 48.51
+     - +0.44
+     - -45.79
+     - 3.04
+     - 45.79
+     - 0.31
    * - ss_cold
-     - 43.87
-     - +0.61
-     - -41.41
-     - 2.75
-     - 41.41
-     - 0.46
+     - 47.07
+     - -0.60
+     - -47.32
+     - 3.04
+     - 47.07
+     - 0.48
    * - ff_hot
-     - 38.49
-     - +0.41
-     - -37.48
-     - 2.45
-     - 37.48
+     - 43.77
+     - +1.66
+     - -39.51
+     - 2.69
+     - 39.51
      - 0.26
    * - sf_cold
-     - 46.90
+     - 50.81
      - +0.78
-     - -44.50
-     - 2.95
-     - 44.50
-     - 0.39
+     - -48.56
+     - 3.21
+     - 48.56
+     - 0.40
    * - fs_hot
-     - 36.34
-     - -0.10
-     - -35.58
-     - 2.32
-     - 35.58
+     - 39.73
+     - -0.01
+     - -38.99
+     - 2.54
+     - 38.99
      - 0.40
 
 At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim range of 34.08 mV.
