@@ -124,8 +124,8 @@ xset_bar_n set_bar set VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the set inverter
 xset_bar_p set_bar set VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ as the set inverter
 xclear_bar_n clear_bar clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matched to the set_bar inverter
 xclear_bar_p clear_bar clear VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matched to the set_bar inverter
-xq_up Q set_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ raises Q and a buffer input within 0.1 ns
-xq_down Q clear VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ lowers Q as fast as it rises
+xq_up Q set_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ raises Q and a buffer input
+xq_down Q clear VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ lowers Q one gate after the latch resolves
 xqb_up q_bar clear_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ matched to xq_up
 xqb_down q_bar set VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ matched to xq_down
 xkeep_qn q_bar Q VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weak, overdriven by the pull-ups and pull-downs

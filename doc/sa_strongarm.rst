@@ -6,7 +6,7 @@ sa_strongarm is the sense amplifier at the foot of each column. It compares the 
 Design
 ------
 
-While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes.
+While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes. In the access bench at ss_cold on commit 9adb90d (``signoff sim signoff/gaincell.toml access --corner ss_cold``) a one reads in 2.37 ns and a zero in 2.23 ns.
 
 Strobe history. Every strobe starts from the same state, whatever time has passed since the last one and whatever it decided. The tail has its own reset pMOS, without which it recharges only through the input pair in subthreshold, to 0.98 V after a long idle time but only 0.81 V 10 ns after a strobe at tt. The input pair then turns on earlier after a recent strobe, against trim legs whose strobe switches do not follow the tail. The output stage keeps the latch nodes free of the state of Q. When the Q pull-ups took their gates from out_n and out_p, the node whose pull-up was on carried the larger load, so the flip point followed the last decision.
 
