@@ -145,6 +145,10 @@ The strobe-history deck finds the flip point of the latch at code 16 with CAL hi
      - -2.39
      - -2.11
      - -2.32
+   * - ss_cold
+     - -1.52
+     - -1.21
+     - -1.41 to -1.52, search stopped at 0.12 mV
 
 On the schematic at tt, in the same deck with a 25 fF bit line, the tail sat at 0.98 V 50 ps before a first strobe and at 0.82 and 0.81 V 10 ns after a high and a low decision without the tail reset, and at 1.20 V in all three with it.
 
