@@ -1,14 +1,12 @@
-import re
 import sys
 from pathlib import Path
 
-from host import (CYCLE_NS, POWERED_RELEASE_NS, STROBE_DELAY_NS, WORDS, Program, Waveform, host_waveforms,
+from host import (CYCLE_NS, POWERED_RELEASE_NS, STROBE_DELAY_NS, WORDS, Program, Waveform, bus, host_waveforms,
                   pin_lines, reference_lines, wrap)
 import make_column_benches as column
 
 HERE = Path(__file__).resolve().parent
 DECK = HERE / "offset_reads.sp"
-DECODER = HERE.parent / "cells" / "gc_decoder.spice"
 
 EXTRACTED = "$ROOT/build/extracted/gc_column.spice"
 SEQUENCER = '"./sequencer.vvp"'
@@ -40,14 +38,6 @@ SEQUENCER_OUTPUTS = ["CAL", "SHORT", "SAE_CAL", "PRECHARGE", *(f"TRIM{i}" for i 
 COLUMN_INPUTS = ["CLK", "RST_N", "Q0"]
 COLUMN_OUTPUTS = ["CAL", "SHORT", "SAE_CAL", "PRECHARGE", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "BUSY"]
 
-# gc_decoder's lines that the read of word 0 and the strobe use, and the ports of the bench's part of it
-DECODER_LINES = ("xhigh0", "xread0_n", "xread0", "chigh0", "cread0", "xrow0", "xcal_hold", "xprecharge_n",
-                 "xprecharge", "xcal_n", "xshort_n", "xstrobe", "xstrobe1", "xstrobe2", "xstrobe_drive")
-DECODER_PORTS = ("RE", "SAE", "CAL", "SHORT", "SAE_CAL", "PRECHARGE", "RWL0", "PRE_N", "SAE_INT", "VDD", "VSS")
-# word 0 and WE low
-TIES = {"address3": "VSS", "address2": "VSS", "address1_n": "VDD", "address0_n": "VDD", "write0": "VSS",
-        "WWL_IN0": "wwl_in0"}
-READ_DECODER = "gc_decoder_read.spice"
 
 # the other columns' loads on the lines that this bench drives
 SHARED_LOADS = ("* read word lines", "* PRE_N", "* SAE_INT", "* CAL", "* SHORT", "* The other 15 bit lines", "* VREF")
@@ -116,41 +106,6 @@ def search_lines(reads, name):
     ]
 
 
-def decoder_subcircuits(text):
-    """The subcircuits of the decoder's file by name, each as its lines, in order."""
-    found, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            name = words[1]
-            found[name] = [line]
-        elif name:
-            found[name].append(line)
-            if words[:1] == [".ends"]:
-                name = None
-    if "gc_decoder" not in found or name:
-        raise ValueError("no whole gc_decoder in the decoder's file")
-    return found
-
-
-def read_decoder(text):
-    """gc_decoder_read: the lines of gc_decoder that make CAL and SHORT gating, the strobe taper, the precharge
-    release and the read word line of word 0, with the decoder's own gates and sizes, from the decoder's file.
-    The address stays at word 0 and WE low, so their buffered lines are tied to the rails."""
-    library = decoder_subcircuits(text)
-    body = library.pop("gc_decoder")[1:-1]
-    kept, found = [], set()
-    for line in body:
-        words = line.split()
-        if words and words[0] in DECODER_LINES:
-            found.add(words[0])
-            kept.append(" ".join(TIES.get(word, word) for word in words))
-    if found != set(DECODER_LINES):
-        raise ValueError(f"gc_decoder lacks {' '.join(sorted(set(DECODER_LINES) - found))}")
-    lines = [line for block in library.values() for line in block]
-    return lines + ["", f".subckt gc_decoder_read {' '.join(DECODER_PORTS)}", *kept, ".ends gc_decoder_read"]
-
-
 def wrapper_lines():
     """The sequencer's co-simulation for one column: the bridges of the macro's wrapper, kit buffers on the ports
     that this column uses, the other Q inputs tied low and the other TRIM outputs left open."""
@@ -193,9 +148,7 @@ def shared_loads():
     kept = [block for block in blocks if block[0].startswith(SHARED_LOADS)]
     if len(kept) != len(SHARED_LOADS):
         raise ValueError("the other columns' loads lack a block that this bench needs")
-    # of the word lines, only word 0's
-    return [line for block in kept for line in block
-            if not re.search(r"\brwl([1-9]\d*)\b", line) and not re.match(r"\S+(load|coupling)[1-9]", line)]
+    return [line for block in kept for line in block]
 
 
 def reset_wave(reads):
@@ -216,14 +169,14 @@ def netlist(reads):
         "* Take the column as Magic extracts it, not signoff's netlist. The merged column drops the drain charge",
         "* of the unit strips of the trim legs, and that charge moves the latch's flip point.",
         f".include {EXTRACTED}",
-        f"* {READ_DECODER} is gc_decoder's read and strobe part, which benches/offset_reads.py writes into the run",
-        "* folder from cells/gc_decoder.spice",
-        f".include {READ_DECODER}",
+        "* Take the whole decoder. Its lines on the strobe and on word 0's read alone moved one sample's trimmed",
+        "* flip point by 0.6 mV, and the whole decoder costs a tenth more CPU than those lines with their loads.",
+        ".include $ROOT/cells/gc_decoder.spice",
         "",
         "* Put the column first, because ngspice draws the mismatch of each device in netlist order, so that",
         "* its sample does not change with the bench's other parts.",
-        "* column 0, the other word lines held low",
-        f"xcolumn {' '.join(['0'] * (WORDS - 1))} rwl0 {' '.join(['0'] * WORDS)} low low low pre_n sae_int cal short "
+        "* column 0, its write word lines held low",
+        f"xcolumn {bus('rwl', WORDS)} {' '.join(['0'] * WORDS)} low low wen pre_n sae_int cal short "
         f"{trims} vref q0 vdd 0 gc_column",
         "* every word holding a zero",
         *wrap(".ic " + " ".join(f"v(xcolumn.xcell{w}_sn)=0" for w in range(WORDS))),
@@ -240,14 +193,15 @@ def netlist(reads):
         "rrst rst_source rst_n 100",
         "",
         *pin_lines(sources),
-        "* data, WE and WEN held low",
+        "* address of word 0, data and WE held low",
         "vlow low 0 0",
         "",
         "* sequencer, its wrapper typed out for one column",
         f"xsequencer vdd 0 clk rst_n q0 cal short sae_cal precharge {trims} busy cal_sequencer_column",
         "",
-        "* row path of word 0, the strobe and the precharge",
-        "xdecoder re sae cal short sae_cal precharge rwl0 pre_n sae_int vdd 0 gc_decoder_read",
+        "* row path, write word lines held low",
+        f"xdecoder low low low low re low sae cal short sae_cal precharge {' '.join(['0'] * WORDS)} {bus('rwl', WORDS)} "
+        f"{bus('wwl_in', WORDS)} wen pre_n sae_int vdd 0 gc_decoder",
         "",
         *shared_loads(),
         "",

@@ -105,8 +105,6 @@ def deck(lines, folder, environ=os.environ):
     """The deck as the bench runs it: signoff's header for models, corner and seed, the kit's standard cells,
     the column as extracted from the deck's own include. signoff's netlist, the merged column, is left out."""
     link_sequencer(folder)
-    decoder = reads.read_decoder(reads.DECODER.read_text())
-    (Path(folder) / reads.READ_DECODER).write_text("\n".join(decoder) + "\n")
     header, pdk_root = environ["SIGNOFF_HEADER"], environ["PDK_ROOT"]
     title, *rest = [line.replace("$ROOT", str(macro_run.ROOT)) for line in lines if line.strip().lower() != ".end"]
     return [title, f".include {header}", f".include {Path(pdk_root) / macro_run.KIT_CELLS}", *rest, ".end"]

@@ -3,15 +3,16 @@ offset: extracted column calibrated by the co-simulated sequencer, flip point fo
 * Take the column as Magic extracts it, not signoff's netlist. The merged column drops the drain charge
 * of the unit strips of the trim legs, and that charge moves the latch's flip point.
 .include $ROOT/build/extracted/gc_column.spice
-* gc_decoder_read.spice is gc_decoder's read and strobe part, which benches/offset_reads.py writes into the run
-* folder from cells/gc_decoder.spice
-.include gc_decoder_read.spice
+* Take the whole decoder. Its lines on the strobe and on word 0's read alone moved one sample's trimmed
+* flip point by 0.6 mV, and the whole decoder costs a tenth more CPU than those lines with their loads.
+.include $ROOT/cells/gc_decoder.spice
 
 * Put the column first, because ngspice draws the mismatch of each device in netlist order, so that
 * its sample does not change with the bench's other parts.
-* column 0, the other word lines held low
-xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 low low low pre_n sae_int
-+ cal short trim4 trim3 trim2 trim1 trim0 vref q0 vdd 0 gc_column
+* column 0, its write word lines held low
+xcolumn rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 low low wen pre_n sae_int cal short trim4 trim3 trim2 trim1 trim0 vref
++ q0 vdd 0 gc_column
 * every word holding a zero
 .ic v(xcolumn.xcell0_sn)=0 v(xcolumn.xcell1_sn)=0 v(xcolumn.xcell2_sn)=0 v(xcolumn.xcell3_sn)=0
 + v(xcolumn.xcell4_sn)=0 v(xcolumn.xcell5_sn)=0 v(xcolumn.xcell6_sn)=0 v(xcolumn.xcell7_sn)=0
@@ -65,17 +66,50 @@ vsae sae_source 0 pwl(0.000n 0 151.200n 0 151.300n {vdd} 155.000n {vdd} 155.100n
 + {vdd} 335.100n 0 341.200n 0 341.300n {vdd} 345.000n {vdd} 345.100n 0 351.200n 0 351.300n {vdd}
 + 355.000n {vdd} 355.100n 0)
 rsae sae_source sae 100
-* data, WE and WEN held low
+* address of word 0, data and WE held low
 vlow low 0 0
 
 * sequencer, its wrapper typed out for one column
 xsequencer vdd 0 clk rst_n q0 cal short sae_cal precharge trim4 trim3 trim2 trim1 trim0 busy
 + cal_sequencer_column
 
-* row path of word 0, the strobe and the precharge
-xdecoder re sae cal short sae_cal precharge rwl0 pre_n sae_int vdd 0 gc_decoder_read
+* row path, write word lines held low
+xdecoder low low low low re low sae cal short sae_cal precharge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 wwl_in15
++ wwl_in14 wwl_in13 wwl_in12 wwl_in11 wwl_in10 wwl_in9 wwl_in8 wwl_in7 wwl_in6 wwl_in5 wwl_in4
++ wwl_in3 wwl_in2 wwl_in1 wwl_in0 wen pre_n sae_int vdd 0 gc_decoder
 
 * read word lines: 15 read-select gates and the extracted wiring of 15 columns
+xrwl_load15 0 rwl15 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl15_wire rwl15 0 47.6f
+xrwl_load14 0 rwl14 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl14_wire rwl14 0 47.6f
+xrwl_load13 0 rwl13 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl13_wire rwl13 0 47.6f
+xrwl_load12 0 rwl12 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl12_wire rwl12 0 47.6f
+xrwl_load11 0 rwl11 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl11_wire rwl11 0 47.6f
+xrwl_load10 0 rwl10 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl10_wire rwl10 0 47.6f
+xrwl_load9 0 rwl9 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl9_wire rwl9 0 47.6f
+xrwl_load8 0 rwl8 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl8_wire rwl8 0 47.6f
+xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl7_wire rwl7 0 47.6f
+xrwl_load6 0 rwl6 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl6_wire rwl6 0 47.6f
+xrwl_load5 0 rwl5 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl5_wire rwl5 0 47.6f
+xrwl_load4 0 rwl4 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl4_wire rwl4 0 47.6f
+xrwl_load3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl3_wire rwl3 0 47.6f
+xrwl_load2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl2_wire rwl2 0 47.6f
+xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
+crwl1_wire rwl1 0 47.6f
 xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
 crwl0_wire rwl0 0 47.6f
 * PRE_N: release inverters of 15 precharges; their precharge devices are below

@@ -12,9 +12,6 @@ import host  # noqa: E402
 import make_offset_reads as reads  # noqa: E402
 import offset_reads  # noqa: E402
 
-DECODER = (Path(reads.__file__).resolve().parents[1] / "cells" / "gc_decoder.spice").read_text()
-
-
 def search_log(flip_mv, half=0.6, high=1.2):
     """Records of both searches on a latch that reads a one while the held offset lies below flip_mv."""
     lines = []
@@ -117,20 +114,24 @@ def test_the_bit_line_is_held_from_after_re_until_before_the_strobe():
     assert opened - 0.02 <= max(closed) < opened
 
 
-def test_the_read_decoder_keeps_the_decoders_strobe_taper_and_sizes():
-    lines = reads.read_decoder(DECODER)
-    drive = next(line for line in lines if line.startswith("xstrobe_drive "))
-    original = next(line for line in DECODER.splitlines() if line.startswith("xstrobe_drive "))
-    assert drive.split("$")[0].split() == original.split("$")[0].split()
-    assert any(line.startswith(".subckt gc_decoder_inv ") for line in lines)
-    body = lines[lines.index(next(line for line in lines if line.startswith(".subckt gc_decoder_read"))):]
-    assert not any(re.search(r"\baddress\d", line) for line in body)
+def cards(lines):
+    """Deck lines with their continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += line[1:]
+        else:
+            joined.append(line)
+    return joined
 
 
-def test_a_decoder_without_its_strobe_driver_fails():
-    text = "\n".join(line for line in DECODER.splitlines() if not line.startswith("xstrobe_drive "))
-    with pytest.raises(ValueError, match="xstrobe_drive"):
-        reads.read_decoder(text)
+def test_the_column_comes_first_and_the_whole_decoder_drives_it():
+    deck = cards(reads.deck())
+    instances = [card for card in deck if card[:1] in ("x", "X")]
+    assert instances[0].startswith("xcolumn ")
+    decoder = next(card for card in instances if card.startswith("xdecoder ")).split()
+    assert decoder[-1] == "gc_decoder" and decoder[-5:-3] == ["pre_n", "sae_int"]
+    assert ".include $ROOT/cells/gc_decoder.spice" in deck
 
 
 def test_the_bench_takes_the_column_as_extracted():
@@ -140,18 +141,17 @@ def test_the_bench_takes_the_column_as_extracted():
 
 
 def test_the_column_drives_its_own_calibration_lines_from_kit_buffers():
-    deck = reads.deck()
+    deck = cards(reads.deck())
     for name, size in (("CAL", 4), ("SHORT", 4), ("SAE_CAL", 1), ("PRECHARGE", 1), *((f"TRIM{b}", 1) for b in range(5))):
         assert any(line.startswith(f"x{name.lower()}_buffer {name} ") and f"sg13g2_buf_{size}" in line for line in deck)
 
 
-def test_the_run_deck_takes_the_header_and_writes_the_read_decoder(tmp_path):
+def test_the_run_deck_takes_the_header_and_links_the_sequencer(tmp_path):
     environ = {"SIGNOFF_HEADER": "/header.spice", "PDK_ROOT": "/pdk"}
     lines = offset_reads.deck(["title", ".include $ROOT/x.spice", ".end"], tmp_path, environ)
     assert lines[1] == ".include /header.spice"
     assert lines[-1] == ".end" and lines.count(".end") == 1
     assert "$ROOT" not in " ".join(lines)
-    assert (tmp_path / reads.READ_DECODER).read_text().count(".subckt gc_decoder_read ") == 1
     assert (tmp_path / "sequencer.vvp").is_symlink()
 
 
