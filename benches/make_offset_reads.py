@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -40,7 +41,8 @@ COLUMN_OUTPUTS = ["CAL", "SHORT", "SAE_CAL", "PRECHARGE", "TRIM4", "TRIM3", "TRI
 
 
 # the other columns' loads on the lines that this bench drives
-SHARED_LOADS = ("* read word lines", "* PRE_N", "* SAE_INT", "* CAL", "* SHORT", "* The other 15 bit lines", "* VREF")
+SHARED_LOADS = ("* read word lines", "* each row's RWL", "* PRE_N", "* SAE_INT", "* CAL", "* SHORT",
+                "* The other 15 bit lines", "* VREF")
 
 
 def program():
@@ -148,7 +150,9 @@ def shared_loads():
     kept = [block for block in blocks if block[0].startswith(SHARED_LOADS)]
     if len(kept) != len(SHARED_LOADS):
         raise ValueError("the other columns' loads lack a block that this bench needs")
-    return [line for block in kept for line in block]
+    # The write word lines are held at VSS here, so each row's coupling to its WWL is to ground.
+    return [re.sub(r"\bwwl\d+\b", "0", line) if line.startswith("crow_coupling") else line
+            for block in kept for line in block]
 
 
 def reset_wave(reads):

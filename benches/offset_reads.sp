@@ -112,6 +112,23 @@ xrwl_load1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.13u
 crwl1_wire rwl1 0 47.6f
 xrwl_load0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.13u
 crwl0_wire rwl0 0 47.6f
+* each row's RWL against its WWL in 15 columns
+crow_coupling15 rwl15 0 25.9f
+crow_coupling14 rwl14 0 25.9f
+crow_coupling13 rwl13 0 25.9f
+crow_coupling12 rwl12 0 25.9f
+crow_coupling11 rwl11 0 25.9f
+crow_coupling10 rwl10 0 25.9f
+crow_coupling9 rwl9 0 25.9f
+crow_coupling8 rwl8 0 25.9f
+crow_coupling7 rwl7 0 25.9f
+crow_coupling6 rwl6 0 25.9f
+crow_coupling5 rwl5 0 25.9f
+crow_coupling4 rwl4 0 25.9f
+crow_coupling3 rwl3 0 25.9f
+crow_coupling2 rwl2 0 25.9f
+crow_coupling1 rwl1 0 25.9f
+crow_coupling0 rwl0 0 25.9f
 * PRE_N: release inverters of 15 precharges; their precharge devices are below
 xpre_load_p vdd pre_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xpre_load_n 0 pre_n 0 0 sg13_lv_nmos w=2.25u l=0.13u
