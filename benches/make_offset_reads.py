@@ -10,9 +10,12 @@ HERE = Path(__file__).resolve().parent
 DECK = HERE / "offset_reads.sp"
 
 EXTRACTED = "$ROOT/build/extracted/gc_column.spice"
+EXTRACTED_FILE = HERE.parent / "build" / "extracted" / "gc_column.spice"
 SEQUENCER = '"./sequencer.vvp"'
 
 READ_WORD = 0
+# Every search read follows another read 10 ns before, so no strobe of the search is a first one, and Q
+# holds the decision of the read before, as in the macro.
 PLAIN_READS = 2
 # range each side (mV) and reads of each search, the last step half the range over 2**reads
 SEARCHES = {"trimmed": (12.8, 8), "untrimmed": (51.2, 8)}

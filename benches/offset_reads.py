@@ -94,6 +94,29 @@ def offset_figures(text):
     return {"offset_trimmed_mv": abs(trimmed), "offset_trimmed_signed_mv": trimmed, "offset_untrimmed_mv": untrimmed}
 
 
+def column_nets(netlist):
+    """Ports of gc_column and the nets of its devices, from a netlist's text."""
+    ports, nets, inside = None, set(), False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "gc_column"]:
+            ports, inside = words[2:], True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Xx":
+            nets.update(words[1:5])
+    if ports is None or not nets:
+        raise RuntimeError("no gc_column with devices in the netlist")
+    return ports, nets
+
+
+def same_layout(netlist, extracted):
+    """The extracted column must be the layout that signoff's merged netlist comes from: the same ports and the
+    same nets on its devices."""
+    if column_nets(netlist) != column_nets(extracted):
+        raise RuntimeError(f"{reads.EXTRACTED_FILE} is not the layout of signoff's netlist; run make layout")
+
+
 def link_sequencer(folder):
     """Link the compiled sequencer into the run folder under a lower-case name, which ngspice's sim_args keeps."""
     link = Path(folder) / "sequencer.vvp"
@@ -103,7 +126,9 @@ def link_sequencer(folder):
 
 def deck(lines, folder, environ=os.environ):
     """The deck as the bench runs it: signoff's header for models, corner and seed, the kit's standard cells,
-    the column as extracted from the deck's own include. signoff's netlist, the merged column, is left out."""
+    the column as extracted from the deck's own include. signoff's netlist, the merged column, is only held
+    against the extraction."""
+    same_layout(Path(environ["SIGNOFF_NETLIST"]).read_text(), reads.EXTRACTED_FILE.read_text())
     link_sequencer(folder)
     header, pdk_root = environ["SIGNOFF_HEADER"], environ["PDK_ROOT"]
     title, *rest = [line.replace("$ROOT", str(macro_run.ROOT)) for line in lines if line.strip().lower() != ".end"]

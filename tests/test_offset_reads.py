@@ -146,8 +146,20 @@ def test_the_column_drives_its_own_calibration_lines_from_kit_buffers():
         assert any(line.startswith(f"x{name.lower()}_buffer {name} ") and f"sg13g2_buf_{size}" in line for line in deck)
 
 
-def test_the_run_deck_takes_the_header_and_links_the_sequencer(tmp_path):
-    environ = {"SIGNOFF_HEADER": "/header.spice", "PDK_ROOT": "/pdk"}
+COLUMN = """.subckt gc_column RBL SAE VDD VSS
+X0 VSS SAE xlatch_tail VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 xlatch_tail RBL xlatch_drain_p VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends gc_column
+"""
+
+
+def test_the_run_deck_takes_the_header_and_links_the_sequencer(tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(COLUMN)
+    merged = tmp_path / "merged.spice"
+    merged.write_text(COLUMN.replace("X1 ", "X1 ").replace("w=0.3u", "w=0.6u"))
+    monkeypatch.setattr(reads, "EXTRACTED_FILE", extracted)
+    environ = {"SIGNOFF_HEADER": "/header.spice", "PDK_ROOT": "/pdk", "SIGNOFF_NETLIST": str(merged)}
     lines = offset_reads.deck(["title", ".include $ROOT/x.spice", ".end"], tmp_path, environ)
     assert lines[1] == ".include /header.spice"
     assert lines[-1] == ".end" and lines.count(".end") == 1
@@ -196,3 +208,18 @@ def test_the_search_in_the_transient_closes_on_the_flip_point(tmp_path, flip_mv)
     assert values["offset_trimmed_signed_mv"] == pytest.approx(max(-span, min(span, flip_mv)),
                                                                 abs=reads.steps("trimmed")[-1])
     assert values["offset_untrimmed_mv"] == pytest.approx(flip_mv, abs=reads.steps("untrimmed")[-1])
+
+
+def test_the_other_columns_load_the_lines_that_the_bench_drives():
+    loads = reads.shared_loads()
+    nodes = {word for line in loads if not line.startswith("*") for word in line.split()[1:3]}
+    assert {"sae_int", "vref", "cal", "short", "pre_n", "rwl0"} <= nodes
+    assert not any(word.startswith("wwl") for line in loads for word in line.split())
+    assert not any(line.startswith(("xwe_", "xwen_")) for line in loads)
+
+
+def test_an_extraction_of_another_layout_fails():
+    other = COLUMN.replace("xlatch_drain_p", "xlatch_drain_n")
+    with pytest.raises(RuntimeError, match="not the layout"):
+        offset_reads.same_layout(COLUMN, other)
+    offset_reads.same_layout(COLUMN, COLUMN.replace("w=0.3u", "w=0.6u"))
