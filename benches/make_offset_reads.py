@@ -102,7 +102,7 @@ def search_lines(reads, name):
     return [
         f"* {name} search: the node steps up after a one and down after a zero, by half the last step",
         f"c{name}_search {name}_search 0 {SEARCH_FARADS * 1e12:g}p",
-        f"r{name}_search {name}_search 0 1e15",
+        f"r{name}_search {name}_search 0 1e15 $ for the operating point only",
         *wrap(f"v{name}_rate {name}_rate 0 pwl({step_rate(starts, name)})"),
         f"b{name}_step 0 {name}_search i={SEARCH_FARADS * 1e9:g}*v({name}_rate)*(v(q0) > {{vdd/2}} ? 1 : -1)",
         f"b{name}_level {name}_level 0 v=v(vref_source) + v({name}_search)",
@@ -225,7 +225,8 @@ def netlist(reads):
         lines += ["", *search_lines(reads, name)]
     lines += [
         "",
-        "* The untrimmed search runs in the same transient, so that it judges the same mismatch sample.",
+        "* The untrimmed search runs in the same transient, so that it judges the same mismatch sample. A second",
+        "* transient would not run the co-simulated sequencer again, which runs once a process.",
         "* Reset held again gives the mid code, and two ideal switches pull CAL and PRECHARGE low against",
         "* their kit buffers, which reset sets high, so that the latch reads with CAL low as after calibration.",
         f"voverride override 0 pwl(0 0 {override - 0.01:.3f}n 0 {override:.3f}n 1)",

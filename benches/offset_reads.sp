@@ -174,7 +174,7 @@ xload_busy busy_load busy vdd_load 0 sg13g2_buf_1
 
 * trimmed search: the node steps up after a one and down after a zero, by half the last step
 ctrimmed_search trimmed_search 0 1p
-rtrimmed_search trimmed_search 0 1e15
+rtrimmed_search trimmed_search 0 1e15 $ for the operating point only
 vtrimmed_rate trimmed_rate 0 pwl(0 0 176.000n 0 176.100n 0.00336842 177.900n 0.00336842 178.000n 0
 + 186.000n 0 186.100n 0.00168421 187.900n 0.00168421 188.000n 0 196.000n 0 196.100n 0.000842105
 + 197.900n 0.000842105 198.000n 0 206.000n 0 206.100n 0.000421053 207.900n 0.000421053 208.000n 0
@@ -191,7 +191,7 @@ strimmed xcolumn.rbl trimmed_level trimmed_gate 0 hold_switch
 
 * untrimmed search: the node steps up after a one and down after a zero, by half the last step
 cuntrimmed_search untrimmed_search 0 1p
-runtrimmed_search untrimmed_search 0 1e15
+runtrimmed_search untrimmed_search 0 1e15 $ for the operating point only
 vuntrimmed_rate untrimmed_rate 0 pwl(0 0 286.000n 0 286.100n 0.0134737 287.900n 0.0134737 288.000n 0
 + 296.000n 0 296.100n 0.00673684 297.900n 0.00673684 298.000n 0 306.000n 0 306.100n 0.00336842
 + 307.900n 0.00336842 308.000n 0 316.000n 0 316.100n 0.00168421 317.900n 0.00168421 318.000n 0
@@ -207,7 +207,8 @@ vuntrimmed_gate untrimmed_gate 0 pwl(0 0 280.290n 0 280.300n 1 280.990n 1 281.00
 + 0)
 suntrimmed xcolumn.rbl untrimmed_level untrimmed_gate 0 hold_switch
 
-* The untrimmed search runs in the same transient, so that it judges the same mismatch sample.
+* The untrimmed search runs in the same transient, so that it judges the same mismatch sample. A second
+* transient would not run the co-simulated sequencer again, which runs once a process.
 * Reset held again gives the mid code, and two ideal switches pull CAL and PRECHARGE low against
 * their kit buffers, which reset sets high, so that the latch reads with CAL low as after calibration.
 voverride override 0 pwl(0 0 250.490n 0 250.500n 1)
