@@ -115,9 +115,9 @@ Sizes
 Verification
 ------------
 
-The trim and offset benches drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each 0.3 ns after the short of the inputs opens, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
+The trim bench, and the deck of the former offset bench (offset_decks.py), drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each 0.3 ns after the short of the inputs opens, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
+The sign-off's offset bench now calibrates the column with the co-simulated sequencer and reads it at 100 MHz, as the datasheet's Calibration section describes, and gives neither the short residual nor the calibration strobe's difference. The former deck also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
 
 Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
 

@@ -53,6 +53,8 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | stress_thin_oxide (project row) | at most 1.5 V | 3.11 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
+The offset bench finds each sample's flip point as the macro meets it. One column as extracted, with its parallel fingers kept apart, and the decoder are calibrated from reset by the co-simulated sequencer, with the other fifteen columns as lumped loads, and then read at 100 MHz as the host reads a word of zeros. Each read holds the read bit line at the VREF source plus an offset through an ideal switch from 0.3 ns after RE until 0.2 ns before SAE. A successive approximation in the same transient steps the offset after each read by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV, and a flip point beyond that range is given as its end. The untrimmed offset comes from the same transient at the mid code with CAL low. The offset_trimmed row above is from the former offset bench, which ran each strobe as a transient of its own through an inverter chain, and the present bench has not had a whole CI run.
+
 Rows met by less than a tenth of their limit, which are not called done:
 - power, 0.982 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the word-line capacitor and wider driver that the shifter needs against the coupling of sixteen columns add 0.73 pJ to each write (signoff/pending, power_margin).
 - CI time, 332 CPU minutes and 85 minutes on 8 cores against 200 and 40: the pattern bench alone takes about 24 minutes a corner, almost all of it device evaluation of the macro's 3379 devices (signoff/pending, ci_time).
@@ -121,5 +123,7 @@ The time of each run in the whole CI run of ff8af93, from the files of its run f
 | wordline_powerup | 21 s | | 19 s | | | 2 |
 | noise | 3 s | 3 s | 3 s | 3 s | 3 s | 5 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
+
+The offset row above is the former offset bench. The present one took 196 to 202 s a run at tt and 200 to 218 s at ss_cold in `signoff sim signoff/gaincell.toml offset --samples 3` at each of the two corners on commit 044e742, three runs at once, so its 200 runs would take about 11 CPU hours against the 30 s a run of the table. Device evaluation of the 346 devices of the unmerged column takes most of it. With only the decoder's lines on the strobe and on word 0's read, a run took 147 s and one sample's trimmed flip point moved by 0.6 mV, and with reltol 1e-3 or the trapezoidal rule it moved by 0.3 mV.
 
 The pattern bench is the largest item, about 24 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
