@@ -124,6 +124,6 @@ The time of each run in the whole CI run of ff8af93, from the files of its run f
 | noise | 3 s | 3 s | 3 s | 3 s | 3 s | 5 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
 
-The offset row above is the former offset bench. The present one took 196 to 202 s a run at tt and 200 to 218 s at ss_cold in `signoff sim signoff/gaincell.toml offset --samples 3` at each of the two corners on commit 044e742, three runs at once, so its 200 runs would take about 11 CPU hours against the 30 s a run of the table. Device evaluation of the 346 devices of the unmerged column takes most of it. With only the decoder's lines on the strobe and on word 0's read, a run took 147 s and one sample's trimmed flip point moved by 0.6 mV, and with reltol 1e-3 or the trapezoidal rule it moved by 0.3 mV.
+The offset row above is the former offset bench. The present one took 196 to 202 s a run at tt and 200 to 218 s at ss_cold in `signoff sim signoff/gaincell.toml offset --samples 3` at each of the two corners on commit 044e742, three runs at once, so its 200 runs would take about 11 CPU hours against the 30 s a run of the table. Device evaluation takes most of it, for the 346 devices of the unmerged column and the 355 of the decoder.
 
 The pattern bench is the largest item, about 24 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
