@@ -172,13 +172,14 @@ Electrical characteristics, BUSY falls 123 ns after RST_N is released, against t
 
 The trimmed offset is measured as the macro meets it. The offset bench calibrates one extracted
 column from reset with the co-simulated sequencer and the decoder, with the other fifteen columns as
-loads, so the first strobe follows none and every later one follows another by 10 to 20 ns. It then reads a word of zeros at 100 MHz
-with the host's timing, the bit line held at the VREF source plus an offset from 0.3 ns after RE
-until 0.2 ns before SAE. A successive approximation in the same transient moves the offset after
-each read, up after Q = 1 and down after Q = 0, by half its last step, from 12.8 mV either side to
-a bracket of 0.1 mV. The offset is the middle of that bracket, the bit line less the VREF source at
-which Q changes, and a flip point beyond 12.8 mV is given as 12.8 mV. The untrimmed offset comes
-from the same transient and mismatch sample, read at the mid code with CAL low.
+loads, so the first strobe follows none and every later one follows another by 10 to 20 ns. It then
+reads a word of zeros at 100 MHz with the host's timing, the bit line held at the VREF source plus
+an offset from 0.3 ns after RE until 0.2 ns before SAE. A successive approximation in the same
+transient moves the offset after each read, up after Q = 1 and down after Q = 0, by half its last
+step, from 12.8 mV either side to a bracket of 0.1 mV. The offset is the middle of that bracket, the
+bit line less the VREF source at which Q changes, and a flip point beyond 12.8 mV is given as 12.8
+mV. The untrimmed offset comes from the same transient and mismatch sample, read at the mid code
+with CAL low.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
 samples of the offset bench at each corner, with the 3 mV of the specification shaded. The plot and
