@@ -94,7 +94,7 @@ GDS_DIR      = build/gds
 NETLIST_DIR  = build/netlists
 COLUMN_CELLS = cells/gc_column.spice cells/gc_bitcell.spice cells/rbl_precharge.spice cells/wbl_driver.spice cells/sa_strongarm.spice
 
-layout: $(GDS_DIR)/gc_column.gds $(NETLIST_DIR)/gc_column.spice
+layout: $(GDS_DIR)/gc_column.gds $(NETLIST_DIR)/gc_column.spice $(NETLIST_DIR)/gc_column_strips.spice
 
 # Give the kit's pycells a temporary folder of their own. They write and remove a file of a fixed
 # name there, and two layouts built at once (the planted faults) removed each other's.
@@ -107,6 +107,13 @@ $(GDS_DIR)/gc_column.gds: layout/gc_column.py $(COLUMN_CELLS) | $(GDS_DIR)
 $(NETLIST_DIR)/gc_column.spice: $(GDS_DIR)/gc_column.gds $(COLUMN_CELLS) layout/merge_fingers.py | $(NETLIST_DIR)
 	$(SIGNOFF) extract signoff/column.toml gc_column
 	$(PYTHON) layout/merge_fingers.py build/extracted/gc_column.spice $@
+
+# The same extraction with every strip a device of its own, under a name of its own, for the offset
+# bench, whose trim follows the drain charge that merging drops.
+$(NETLIST_DIR)/gc_column_strips.spice: $(NETLIST_DIR)/gc_column.spice
+	sed -e 's/^\.subckt gc_column /.subckt gc_column_strips /' -e 's/^\.ends gc_column$$/.ends gc_column_strips/' \
+		build/extracted/gc_column.spice > $@
+	grep -q '^\.subckt gc_column_strips ' $@ && grep -q '^\.ends gc_column_strips$$' $@
 
 $(GDS_DIR) $(NETLIST_DIR):
 	mkdir -p $@

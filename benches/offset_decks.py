@@ -3,9 +3,14 @@
 python3 benches/offset_decks.py [--variant NAME --output DECK] [--plant MV]
 """
 import argparse
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from make_column_benches import other_column_loads  # noqa: E402
+
 OTHERS = 15
 NOMINAL_STEP_MV = 2.7
 # mean step over the whole code range
@@ -66,6 +71,70 @@ xcolumn low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + low low low pre_n sae cal short trim4 trim3 trim2 trim1 trim0 column_vref q vdd 0 gc_column
 """
+
+# The offset deck takes the column's unit strips one by one, as the layout draws them. Merged into
+# devices of ng fingers they carry less drain charge in the kit's model, and that moves the trim.
+STRIPS_INCLUDE = ".include $ROOT/build/netlists/gc_column_strips.spice"
+# decoder lines from CAL, SHORT, SAE_CAL and the host's SAE to SAE_INT
+STROBE_DEVICES = ("xcal_n", "xshort_n", "xstrobe", "xstrobe1", "xstrobe2", "xstrobe_drive")
+STROBE_NETS = {"SAE": "sae_host", "CAL": "cal", "SHORT": "short", "SAE_CAL": "sae_cal", "SAE_INT": "sae",
+               "VDD": "vdd", "VSS": "0"}
+# read as the host times it: precharge off with RE, the bit line held from 0.3 ns after RE until 0.2 ns
+# before SAE, SAE 1.2 ns after RE
+HOLD_ON_NS = 0.3
+HOLD_OFF_NS = 1.0
+HOST_STROBE_NS = 1.2
+HOLD_STOP_NS = 6.2
+
+
+def strips_head():
+    """HEAD with the column's strips in place of the netlist that signoff supplies, and the bit line held
+    through an ideal switch in place of the step through 2 fF."""
+    head = HEAD.replace(".include cells/gc_column.spice", STRIPS_INCLUDE + "\n.include cells/gc_decoder.spice")
+    head = head.replace("column_vref q vdd 0 gc_column\n", "vref q vdd 0 gc_column_strips\n")
+    drop = head[head.index("* Move the floating bit line"):head.index("* word lines")]
+    hold = "\n".join([
+        "* Hold the bit line at the VREF source plus the searched input through an ideal switch, and let it",
+        "* float 0.2 ns before the host's SAE, as a read of the macro is measured.",
+        "vhold hold_source 0 {vdd-0.06}",
+        "vhold_gate hold_gate 0 pwl(0 0 1n 0)",
+        "shold hold_source xcolumn.rbl hold_gate 0 hold_switch",
+        ".model hold_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e13", "", ""])
+    # the column first, so that its mismatch sample is the one the offset_sequence bench draws
+    head = head.replace(drop, "")
+    column = head[head.index("* word lines"):]
+    return head[:head.index("* word lines")] + column + "\n" + hold
+
+
+def decoder_strobe():
+    """The decoder's strobe gate and taper, read from its netlist, into the strobe load of sixteen latches."""
+    found = {}
+    for line in (HERE.parent / "cells" / "gc_decoder.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in STROBE_DEVICES:
+            found[words[0]] = words
+    if set(found) != set(STROBE_DEVICES):
+        raise ValueError(f"gc_decoder lacks {sorted(set(STROBE_DEVICES) - set(found))}")
+    lines = ["* host's SAE pin, high while vsae is low, the sequencer's SAE_CAL buffer, then the decoder's own",
+             "* strobe gate and taper",
+             "xsae_host sae_host sae_in vdd 0 sg13g2_inv_2",
+             "vsae_cal sae_cal_in 0 pwl(0 0 1n 0)",
+             "xsae_cal sae_cal sae_cal_in vdd 0 sg13g2_buf_1"]
+    for name in STROBE_DEVICES:
+        words = found[name]
+        ports = [word for word in words[1:] if "=" not in word]
+        params = [word for word in words[1:] if "=" in word]
+        nets = [STROBE_NETS.get(net, f"decoder_{net}") for net in ports[:-1]]
+        lines.append(" ".join([f"x{name[1:]}", *nets, ports[-1], *params]))
+    return "\n".join(lines) + "\n"
+
+
+def shared_loads():
+    """The other fifteen columns on PRE_N, SAE_INT, CAL, SHORT and VREF, as the column benches lump them."""
+    loads = other_column_loads()
+    start = next(i for i, line in enumerate(loads) if line.startswith("* PRE_N"))
+    return "\n".join(line.replace("sae_int", "sae") for line in loads[start:]) + "\n"
+
 
 REFERENCE = """\
 * reference line shared by sixteen latches, fed through 500 ohm as in the macro
@@ -218,7 +287,7 @@ def read_setup():
             "let base = 0.06"]
 
 
-def search(kind, setting, stride=None, timing=None):
+def search(kind, setting, stride=None, timing=None, hold=False):
     """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
     set from a linear model of the bit line's move, and the second from the model as the first strobe
     corrects it. Then the step doubles until both decisions are seen, then halves, all on the step's own
@@ -239,13 +308,18 @@ def search(kind, setting, stride=None, timing=None):
              "let done = 0",
              "let amount = (base - target)/gain",
              "while done eq 0",
-             "  let fall = -amount",
-             f"  alter @vdrop[pwl] = [ 0 0 {move_ns:.2f}n 0 {move_ns + 0.1:.2f}n $&fall ]"]
+             "  let fall = -amount"]
+    if hold:
+        lines += ["  let held = level - 0.06 + fall", "  alter vhold dc = $&held"]
+    else:
+        lines.append(f"  alter @vdrop[pwl] = [ 0 0 {move_ns:.2f}n 0 {move_ns + 0.1:.2f}n $&fall ]")
     body = [f"tran 5p {stop_ns}n 0 50p",
             f"meas tran released find v(xcolumn.rbl) at={move_ns:.2f}n",
             f"meas tran released_reference find v(vref) at={move_ns:.2f}n",
-            "let release = 1000*(released - v(vdd)[0])",
-            "let base = released - released_reference"]
+            "let release = 1000*(released - v(vdd)[0])"]
+    # a held bit line has no move to model
+    if not hold:
+        body.append("let base = released - released_reference")
     # Take the read's input as the strobe driver starts to switch. At the 1.08 V corners SAE has already
     # begun to rise 20 ps before it reaches 0.1 V, and its coupling through the compensator has lifted the
     # floating bit line by up to 2.3 mV against the VREF pin, which the calibration strobe sees alike.
@@ -313,6 +387,55 @@ def residual():
             f"meas tran reference find v(vref) at={settled:.2f}n",
             "let difference = 1000*(bitline - reference)",
             "echo \"residual $&final_code $&difference\""]
+
+
+def held_calibration():
+    """The sequencer's calibration strobes, SAE_CAL rising as SHORT falls, through the decoder's gate."""
+    lines = calibration()
+    lines[0] = "* calibration strobes: CAL high, precharge off, SAE_CAL rising as the short opens"
+    short_open = CALIBRATION_STROBE_NS - SHORT_LEAD_NS
+    strobe = next(line for line in lines if line.startswith("alter @vsae[pwl]"))
+    lines[lines.index(strobe)] = "\n".join([
+        "alter @vsae[pwl] = [ 0 $&level 1n $&level ]",
+        f"alter @vsae_cal[pwl] = [ 0 0 {short_open - 0.1:.2f}n 0 {short_open:.2f}n $&level ]",
+        "alter @vhold_gate[pwl] = [ 0 0 1n 0 ]"])
+    drop = next(line for line in lines if line.startswith("alter @vdrop"))
+    lines.remove(drop)
+    return lines
+
+
+def held_read():
+    return ["* read: precharge off with RE at 0, the bit line held from 0.3 ns, the host's SAE at 1.2 ns",
+            "alter @vpre[pwl] = [ 0 0 0.05n 0 0.15n $&level ]",
+            "alter vcal dc = 0",
+            "alter @vshort[pwl] = [ 0 0 1n 0 ]",
+            "alter @vsae_cal[pwl] = [ 0 0 1n 0 ]",
+            f"alter @vhold_gate[pwl] = [ 0 0 {HOLD_ON_NS - 0.05:.2f}n 0 {HOLD_ON_NS:.2f}n $&level "
+            f"{HOLD_OFF_NS - 0.05:.2f}n $&level {HOLD_OFF_NS:.2f}n 0 ]",
+            f"alter @vsae[pwl] = [ 0 $&level {HOST_STROBE_NS - 0.05:.2f}n $&level {HOST_STROBE_NS + 0.05:.2f}n 0 ]",
+            "* the held level is the input, so the model of the bit line's move is the identity",
+            "let gain = 1",
+            "let base = 0"]
+
+
+def held_offset_control(plant_mv=0.0):
+    timing = (HOLD_OFF_NS, HOLD_STOP_NS, None, "v(vref)")
+    lines = control_head(plant_mv)
+    lines += held_calibration()
+    lines += set_code("final_code")
+    lines += [line.replace("alter @vsae[pwl] = [ 0 $&level 1n $&level ]", "alter @vsae_cal[pwl] = [ 0 0 1n 0 ]")
+              for line in residual()]
+    lines += [""] + held_read()
+    lines += ["", "* trimmed offset, at the code found", "let code = final_code", "let target = 0"]
+    lines += set_code("code")
+    lines += search("trimmed", SEARCHES["trimmed"], timing=timing, hold=True)
+    lines += ["", "* untrimmed offset, at the mid code, searched from where the code found puts it",
+              "let code = 16",
+              f"let target = trimmed + (final_code - 16)*{NOMINAL_STEP_MV / 1000}"]
+    lines += set_code("code")
+    stride = f"{SEARCHES['untrimmed'][0] / 1000} + 0.15*abs(final_code - 16)*{NOMINAL_STEP_MV / 1000}"
+    lines += search("untrimmed", SEARCHES["untrimmed"], stride=stride, timing=timing, hold=True)
+    return lines + [".endc", "", ".end"]
 
 
 def offset_control(plant_mv=0.0):
@@ -498,10 +621,22 @@ def deck(variant, plant_mv=0.0):
         control = recovery_control()
     elif variant == "decomposition":
         control = decomposition_control(plant_mv)
+    elif variant == "offset":
+        control = held_offset_control(plant_mv)
     else:
         control = offset_control(plant_mv)
-    text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", HEAD, reference,
-            DRIVERS.format(**loads), "\n".join(control) + "\n"]
+    head, drivers = HEAD, DRIVERS.format(**loads)
+    if variant == "offset":
+        head = strips_head()
+        reference = "\n".join(["* reference from a 500 ohm source", "vref vref_source 0 {vdd-0.06}",
+                               "rref vref_source vref 500", "", shared_loads()])
+        strobe = drivers[drivers.index("* strobe through an inverter chain"):drivers.index("* trim code")]
+        drivers = drivers.replace(strobe, "vsae sae_in 0 pwl(0 0 1n 0)\n" + decoder_strobe() + "\n")
+        for estimated in ("cpre pre_n 0", "ccal cal 0", "cshort short 0"):
+            line = next(line for line in drivers.splitlines() if line.startswith(estimated))
+            drivers = drivers.replace(line + "\n", "")
+    text = [TITLES[variant], "* generated by benches/offset_decks.py, do not edit", "", head, reference,
+            drivers, "\n".join(control) + "\n"]
     return "\n".join(text)
 
 

@@ -154,4 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    macro_run.run_bench("offset", main)
+    macro_run.run_bench("offset_sequence", main)

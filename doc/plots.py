@@ -26,12 +26,12 @@ def sample_folders(run, bench, corner):
 
 
 def offsets(run):
-    """Untrimmed and trimmed offset of each sample, by corner, from the offset bench's command logs."""
+    """Untrimmed and trimmed offset of each sample, by corner, from the offset bench's post logs."""
     found = {}
     for corner in CORNERS:
         pairs = []
         for folder in sample_folders(run, "offset", corner):
-            values = figures(folder / "command.log")
+            values = figures(folder / "post.log")
             pairs.append((values["offset_untrimmed_mv"], values["offset_trimmed_signed_mv"]))
         found[corner] = pairs
     return found
