@@ -86,8 +86,8 @@ LATCH_ROWS = [
            ["xlatch.xlatch_pn", "xlatch.xreset_on", "xlatch.xreset_dn", "xlatch.xset_p",
             "xlatch.xset_bar_p", "xlatch.xq_up", "xlatch.xkeep_qp"])),
     # tail reset in halves about the centre line
-    ("p", (["xlatch.xreset_tail*0.5", "xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p"],
-           ["xlatch.xreset_tail*0.5", "xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref"])),
+    ("p", (["xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p", "xlatch.xreset_tail*0.5"],
+           ["xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref", "xlatch.xreset_tail*0.5"])),
 ]
 END_ROWS = [
     ("n", ["xdriver.xwe_bar_n", "xdriver.xpass_n", "xdriver.xstore_n", "xdriver.xkeep_n2",
