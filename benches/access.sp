@@ -217,7 +217,7 @@ cpre_n_wire pre_n 0 64.5f
 xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u l=0.13u
 xsae_load_p vdd sae_int vdd vdd sg13_lv_pmos w=49.5u l=0.13u
 xsae_load_comp sae_int vdd sae_int 0 sg13_lv_nmos w=33u l=0.25u
-csae_int_wire sae_int 0 1104.0f
+csae_int_wire sae_int 0 1129.5f
 * CAL: half-step drivers of 15 latches
 xcal_load_n 0 cal 0 0 sg13_lv_nmos w=2.25u l=0.13u
 xcal_load_p vdd cal vdd vdd sg13_lv_pmos w=4.5u l=0.13u
@@ -227,7 +227,7 @@ xshort_bar_n short_bar_others short 0 0 sg13_lv_nmos w=9u l=0.13u
 xshort_bar_p short_bar_others short vdd vdd sg13_lv_pmos w=30u l=0.13u
 xshort_dummy_n short_dummy_others short_bar_others 0 0 sg13_lv_nmos w=15u l=0.13u
 xshort_dummy_p short_dummy_others short_bar_others vdd vdd sg13_lv_pmos w=15u l=0.13u
-cshort_wire short 0 120.0f
+cshort_wire short 0 130.5f
 * The other 15 bit lines (25 fF each) hang on VREF through their short switches during calibration,
 * so the reference settles and kicks as in the macro. Their precharges hold them between strobes.
 xrbl_short rbl_others short_bar_others vref vdd sg13_lv_pmos w=4.5u l=0.13u
@@ -241,7 +241,7 @@ xvref_track vref sae_int vref_others vdd sg13_lv_pmos w=9u l=0.13u
 xvref_local 0 vref_others 0 0 sg13_lv_nmos w=52.5u l=0.9u
 xvref_input 0 vref_others 0 0 sg13_lv_nmos w=60u l=0.13u
 xvref_comp 0 vref_others 0 0 sg13_lv_nmos w=16.5u l=0.25u
-cvref_wire vref 0 162.0f
+cvref_wire vref 0 159.0f
 
 * Q and BUSY into one gate each, on a supply of their own
 vload vdd_load 0 {vdd}

@@ -52,8 +52,8 @@ def clock_waveform(stop_ns=CLOCK_STOP_NS):
 # Wiring of one drawn column on each line that it shares with the others, in fF, from the extraction of
 # gc_column (every capacitor on the net, coupling included, taken to ground). tests/test_column_benches.py
 # holds these to the extraction that the build makes.
-COLUMN_WIRE_FF = {"SAE": 73.6, "RWL": 4.9, "WWL": 8.6, "VREF": 10.8, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
-                  "CAL": 3.4, "SHORT": 8.0}
+COLUMN_WIRE_FF = {"SAE": 75.3, "RWL": 4.9, "WWL": 8.6, "VREF": 10.6, "PRE_N": 4.3, "WE": 6.9, "WEN": 4.8,
+                  "CAL": 3.4, "SHORT": 8.7}
 # gates of one column on the shared lines, in um, lv devices at l=0.13u unless named
 COLUMN_GATES_UM = {"SAE": {"n": 27.2, "p": 3.3}, "RWL": {"n": 1.0}, "WWL": {"hv_n": 0.3}, "PRE_N": {"n": 0.15, "p": 0.8},
                    "WE": {"n": 0.8, "p": 1.2}, "WEN": {"n": 0.7, "p": 0.5}, "CAL": {"n": 0.15, "p": 0.3},

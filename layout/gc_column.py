@@ -85,7 +85,7 @@ LATCH_ROWS = [
             "xlatch.xclear_bar_p", "xlatch.xqb_up", "xlatch.xkeep_bp"],
            ["xlatch.xlatch_pn", "xlatch.xreset_on", "xlatch.xreset_dn", "xlatch.xset_p",
             "xlatch.xset_bar_p", "xlatch.xq_up", "xlatch.xkeep_qp"])),
-    # tail reset in halves about the centre line
+    # tail reset in halves at the ends of the short row, clear of the bit line's coupling to the short's drivers
     ("p", (["xlatch.xshort", "xlatch.xshort_dummy", "xlatch.xshort_in_p", "xlatch.xshort_out_p", "xlatch.xreset_tail*0.5"],
            ["xlatch.xisolate", "xlatch.xtrack", "xlatch.xshort_dummy_ref", "xlatch.xreset_tail*0.5"])),
 ]

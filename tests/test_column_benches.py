@@ -379,7 +379,7 @@ def test_other_columns_load_each_word_line_by_fifteen_gates():
     assert "xrwl_load7 0 rwl7 0 0 sg13_lv_nmos w=15u l=0.13u" in loads
     assert "xwwl_load7 0 wwl7 0 0 sg13_hv_nmos w=4.5u l=1u" in loads
     assert re.search(r"xsae_load_n 0 sae_int 0 0 sg13_lv_nmos w=408u", loads)
-    assert "csae_int_wire sae_int 0 1104.0f" in loads
+    assert "csae_int_wire sae_int 0 1129.5f" in loads
 
 
 def test_run_fails_on_an_ngspice_error(tmp_path):

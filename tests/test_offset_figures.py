@@ -135,13 +135,54 @@ def test_garbled_record_fails():
         offset_figures.offset_figures(text + "record trimmed 13 1 1 nan-ish 0\n")
 
 
-def test_offset_deck_reads_against_the_reference_pin_with_fifteen_more_latches():
+def test_offset_deck_reads_against_the_reference_pin_with_fifteen_more_columns():
     deck = offset_decks.deck("offset")
     assert "meas tran reference find v(vref) at=$&before" in deck
     assert "inn_local" not in deck
-    assert "fothers vref 0 vreference_sense 15" in deck
+    assert "fothers" not in deck
+    assert "xvref_local 0 vref_others 0 0 sg13_lv_nmos" in deck
+    assert "xsae_load_n 0 sae 0 0 sg13_lv_nmos w=408u" in deck
     assert "vref vref_source 0 {vdd-0.06}" in deck
     assert "sa_strongarm" not in deck
+
+
+def test_offset_deck_takes_the_strips_first_and_the_decoder_strobe():
+    deck = offset_decks.deck("offset")
+    lines = deck.splitlines()
+    assert offset_decks.STRIPS_INCLUDE in lines
+    devices = [line for line in lines if line.startswith(("x", "X"))]
+    assert devices[0].startswith("xcolumn ")
+    column = lines[lines.index(devices[0]) + 2]
+    assert column.endswith("vref q vdd 0 gc_column_strips")
+    decoder = (Path(offset_decks.__file__).parent.parent / "cells" / "gc_decoder.spice").read_text()
+    drive = next(line for line in decoder.splitlines() if line.startswith("xstrobe_drive "))
+    sizes = [word for word in drive.split("$")[0].split() if "=" in word]
+    assert any(line.startswith("xstrobe_drive decoder_strobe_late_n sae vdd 0 gc_decoder_inv " + " ".join(sizes))
+               for line in lines)
+    assert "xstrobe sae_host decoder_cal_n sae_cal decoder_short_n decoder_strobe_n vdd 0 gc_decoder_aoi22" in deck
+    assert "csae " not in deck and "cdrop" not in deck
+
+
+def test_offset_deck_holds_the_bit_line_until_before_the_strobe():
+    deck = offset_decks.deck("offset")
+    assert "shold hold_source xcolumn.rbl hold_gate 0 hold_switch" in deck
+    hold = next(line for line in deck.splitlines() if line.startswith("alter @vhold_gate[pwl]") and "$&level" in line)
+    strobe = next(line for line in deck.splitlines() if line.startswith("alter @vsae[pwl]") and "1.15n" in line)
+    assert "1.00n 0 ]" in hold and "0.30n $&level" in hold
+    assert strobe.endswith("1.25n 0 ]")
+    assert "alter vhold dc = $&held" in deck
+    # SAE_CAL rises as the short opens, as the sequencer drives both on one clock edge
+    assert "alter @vshort[pwl] = [ 0 $&level 0.10n $&level 0.20n 0 ]" in deck
+    assert "alter @vsae_cal[pwl] = [ 0 0 0.10n 0 0.20n $&level ]" in deck
+
+
+def test_decoder_strobe_refuses_a_decoder_without_its_taper(monkeypatch, tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "gc_decoder.spice").write_text("xstrobe SAE cal_n SAE_CAL short_n strobe_n VDD VSS gc_decoder_aoi22\n")
+    monkeypatch.setattr(offset_decks, "HERE", tmp_path / "benches")
+    with pytest.raises(ValueError, match="xstrobe_drive"):
+        offset_decks.decoder_strobe()
 
 
 def test_sixteen_deck_has_fifteen_real_latches():
