@@ -589,8 +589,8 @@ on average, and one sample at fs_hot was trimmed to 2.96 mV, 3 mV from its best 
 turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, and the benches
 strobe 0.3 ns after the short opens, as SAE_INT does in the macro. With the switch settled, the INP
 dummy of half the switch width left the bit line 0.5 mV above inn_local at the strobe at ss_cold and
-fs_hot, and the trimmed offset of 8 samples at fs_hot lay between -0.2 and +2.0 mV. The INP dummy is
-now 0.2 um wide.
+fs_hot, and the trimmed offset of 8 samples at fs_hot lay between -0.2 and +2.0 mV. The INP dummy was
+then made 0.2 um wide, and is 0.3 um wide since the tail reset (Strobe memory of the latch).
 
 Half-step leg over corners
 --------------------------
@@ -618,8 +618,8 @@ A centring leg of 15 units of the unit length put the offset at code 16 at -1.0 
 unit leg is 1.92 um long instead of 2 um, because at the old step of 2.16 mV at fs_hot even a flip
 point exactly at the middle of the range gave at most 33.5 mV of range. Widening the tie from 0.15 to
 0.6 um for the reference node moved the offset at code 16 by +2.8 mV at tt, and a half-width pMOS
-dummy of the tie on INP by a further -9.2 mV. The tie has no dummy, and the centring leg now has 14
-units with 17 idle units beside it.
+dummy of the tie on INP by a further -9.2 mV. The tie has no dummy, and the centring leg was given 14
+units with 17 idle units beside it, until the tail reset (Strobe memory of the latch).
 
 Short residual taken during the pin's recovery
 ----------------------------------------------
@@ -650,7 +650,9 @@ read flips at -0.11 mV at code 16 and at -2.56 mV at code 17, and the half-step 
 calibration's flip point by +1.55 mV at code 16. Code 16 therefore takes the offsets between about
 -1.0 and +1.4 mV at tt, a window of 2.45 mV, which is narrower than the 3 mV between the two planted
 offsets and holds neither of them, so the calibration is right to skip it. In a run of the pattern
-bench alone at ff_hot on commit 1b3782e the column planted at -1.5 mV took code 16.
+bench alone at ff_hot on commit 1b3782e the column planted at -1.5 mV took code 16. This explanation
+was incomplete. The first strobe of the calibration decided apart from every later one, which the
+offset bench of that time could not see (Strobe memory of the latch).
 
 Reference node after a read of a one
 ------------------------------------
@@ -710,3 +712,37 @@ as in the macro decks. Trapezoidal integration stopped the same way at 146 ns. A
 finished, with 1.50 uW of idle power, and so did VDD taken straight from its source at reltol
 1e-4, with 1.61 uW in 620 s of CPU against 728 s. The deck now takes VDD straight from its
 source, which an average over whole clock cycles does not need filtered.
+
+Strobe memory of the latch
+--------------------------
+
+In the macro no column calibrated to code 16, and the latches that took code 15 read with trimmed
+offsets of 3.9 mV at tt and above 5.4 mV at ss_cold. The offset bench of that time ran every strobe
+as a transient of its own from a new operating point, through an inverter chain into 380 fF, on the
+merged column, so it never met a strobe that followed another. On the schematic latch at tt, at
+code 16 with CAL high, the flip point was +4.47 mV on a strobe from the operating point, and +1.09
+and -0.65 mV on one 10 ns after a strobe that had decided high or low. The tail recharged only
+through the input pair in subthreshold, to 0.98 V after a long idle time but to 0.81 V 10 ns after
+a strobe, so on a first strobe the input pair turned on later against trim legs whose strobe
+switches do not follow the tail. The Q pull-ups took their gates from out_n and out_p, so the last
+decision loaded one latch node more than the other. A pMOS reset on every leg and foot node left the
+first strobe at +5.63 mV and was not kept. The tail now has a reset pMOS of its own, the Q pull-ups
+take their gates from a second pair of inverters, and the centring leg has the 16 units of bit 4.
+On the extracted column the first, after-high and after-low flip points then agreed within 0.31 mV
+at tt and ss_cold.
+
+The tail reset was first drawn at the centre of the row of the input short. That moved the bit
+line's wire coupling to the short's drivers from 0.57 to 0.43 fF on short_bar and from 0.58 to
+0.67 fF on short_dummy, and the bit line stood 3.0 mV below inn_local at the calibration strobe
+in the sequence bench at tt with nominal devices. Over 8 samples at tt that bench then gave trimmed
+offsets of -2.35 to -5.35 mV, all on the side of that error. An INP dummy of 0.15 um moved the
+error by 0.65 mV only. The tail reset now stands at the two ends of the row, where the bit line
+stood 1.0 to 1.3 mV above inn_local, and the INP dummy is 0.3 um wide, as wide as the switch, which
+left -0.06 to -0.21 mV over 4 samples at tt in the offset bench.
+
+The offset bench now strobes as the macro does: the column's strips one by one, the decoder's own
+strobe gate and taper into the strobe load of sixteen latches, SAE_CAL rising as SHORT falls, and a
+read whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. The
+offset_sequence bench calibrates with the co-simulated sequencer from reset and reads at 100 MHz
+in one transient. On the 8 samples at tt of commit e821e69 both found the same code in 7, untrimmed
+offsets within 0.5 mV of each other, and trimmed offsets within 1.03 mV.

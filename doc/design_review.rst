@@ -419,6 +419,12 @@ are not built yet say so.
      - medium
      - Open, on the pending list.
      - stress_thin_oxide at ff_hot
+   * - V26
+     - Strobes run one a transient hid a latch whose first strobe decided 4 mV apart, trimmed to
+       5.4 mV in the macro.
+     - high
+     - Tail reset, buffered Q pull-ups, benches strobing as the macro.
+     - offset_trimmed, offset_in_sequence
    * - P1
      - The decoder kept the precharge off whenever CAL was high, and CAL is high in reset.
      - high

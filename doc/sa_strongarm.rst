@@ -8,7 +8,7 @@ Design
 
 While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes. In the access bench at ss_cold on commit 9adb90d (``signoff sim signoff/gaincell.toml access --corner ss_cold``) a one reads in 2.37 ns and a zero in 2.23 ns.
 
-Strobe history. Every strobe starts from the same state, whatever time has passed since the last one and whatever it decided. The tail has its own reset pMOS, without which it recharges only through the input pair in subthreshold, to 0.98 V after a long idle time but only 0.81 V 10 ns after a strobe at tt. The input pair then turns on earlier after a recent strobe, against trim legs whose strobe switches do not follow the tail. The output stage keeps the latch nodes free of the state of Q. When the Q pull-ups took their gates from out_n and out_p, the node whose pull-up was on carried the larger load, so the flip point followed the last decision.
+Strobe history. Every strobe starts from the same state, whatever time has passed since the last one and whatever it decided. The tail has its own reset pMOS, since left to itself it recharges only through the input pair in subthreshold, more after a long idle time than in the 10 ns after a strobe, and the input pair would then turn on at a time that follows the history against trim legs whose strobe switches do not follow the tail. Each latch node drives one inverter alone, so the state of Q loads neither of them.
 
 Kickback. When the tail turns on, the channels of the input devices form and draw charge from their gates. On the floating 25 fF bit line this charge alone moved INP by about 100 mV in early versions, against a few millivolts on the low-impedance VREF, an offset well outside the trim range. Two measures keep it small and equal on both sides. A compensating nMOS on each input, with source and drain on SAE, releases about the same channel charge as SAE rises. With the tail reset to VDD the input channels form later in the strobe, so the kick on INP 50 ps after SAE crosses mid-rail at tt turned from +7.8 mV to -6.8 mV, of the same size. The compensators stay at 1.1 um, since 1.4 um gives +15.8 mV there and raises the kick earlier in the edge. The INN device takes its gate from a local node (inn_local) that carries a MOS capacitor of about the bit line's size, so that both inputs float alike during the strobe and VREF sees little of the kick.
 
@@ -126,31 +126,15 @@ Sizes
 Verification
 ------------
 
-The trim bench, and the deck of the former offset bench (offset_decks.py), drive the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.2 mV (offset bench) or 0.5 mV (trim bench), and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The offset bench first runs the calibration as the sequencer does, five strobes with CAL high, each 0.3 ns after the short of the inputs opens, and then finds the offset at the final code. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
+The trim bench drives the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed through an inverter chain with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.5 mV and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-The sign-off's offset bench now calibrates the column with the co-simulated sequencer and reads it at 100 MHz, as the datasheet's Calibration section describes, and gives neither the short residual nor the calibration strobe's difference. The former deck also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
+The offset bench strobes the latch as the macro does. It takes the column's unit strips one by one, as the layout draws them, because merged into devices of ng fingers they carry less drain charge in the kit's model and the trim follows that charge. The strobe comes through the decoder's own strobe gate and taper into the strobe inputs and wiring of sixteen latches, and the other fifteen columns load PRE_N, CAL, SHORT and VREF as in the column benches. The bench first runs the calibration as the sequencer does, five strobes with CAL high and SAE_CAL rising as SHORT falls, and then finds the offset at the final code, and at code 16 with CAL low for the untrimmed offset. Each read releases the precharge, holds RBL at the VREF source plus the input through an ideal switch from 0.3 ns to 1.0 ns, and raises the host's SAE at 1.2 ns. The offset is the difference between RBL and the VREF pin 20 ps before SAE_INT reaches 0.1 V at which Q flips, found to 0.2 mV. Each strobe is a transient of its own from an operating point, which holds because the latch decides alike whatever strobe came before.
 
-Runs outside CI check the rest. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
+The offset_sequence bench checks that. It calibrates the column as extracted, with the whole decoder, by the co-simulated sequencer from reset, and then reads a word of zeros at 100 MHz with the host's timing and the bit line held as above, all in one transient. After each read a successive approximation moves the input by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV. A run takes about 200 s, so CI runs it on 4 samples at tt and at ss_cold (row offset_in_sequence).
 
-The strobe-history deck finds the flip point of the latch at code 16 with CAL high, SHORT low and nominal devices, on the extracted column. The bit line is held at VREF plus the input by a switch until 0.2 ns before the strobe and floats after it. VREF comes through 500 ohm with 300 fF, and the strobe through the decoder's taper into the lumped strobe load of fifteen more latches, each strobe 5 ns long. The search takes the strobe either from the operating point or 10 ns after a strobe that decided high or low. The deck is a scratch deck, not yet one of the project's benches, and its figures below come from runs of it on the extracted column of commit 9adb90d.
+The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
 
-.. list-table:: Strobe-history deck, flip point at code 16 with CAL high
-   :header-rows: 1
-
-   * - Corner
-     - First strobe (mV)
-     - 10 ns after a high decision (mV)
-     - 10 ns after a low decision (mV)
-   * - tt
-     - -2.39
-     - -2.11
-     - -2.32
-   * - ss_cold
-     - -1.52
-     - -1.21
-     - -1.41 to -1.52, search stopped at 0.12 mV
-
-On the schematic at tt, in the same deck with a 25 fF bit line, the tail sat at 0.98 V 50 ps before a first strobe and at 0.82 and 0.81 V 10 ns after a high and a low decision without the tail reset, and at 1.20 V in all three with it.
+Runs outside CI check the rest, with the deck of the trim bench. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
 
 The trim table comes from runs of ``signoff sim signoff/gaincell.toml trim --corner CORNER`` on the extracted column of commit 9adb90d, one thread a run. The other tables and figures below were measured on the latch before the tail reset and the output inverters were added, and have not been repeated on this design.
 
