@@ -215,12 +215,16 @@ def column_netlist(program, replace=None):
         "",
         *other_column_loads(),
         "",
-        "* Q and BUSY into one gate each, on a supply of their own",
-        "vload vdd_load 0 {vdd}",
-        "xload_q q_load q0 vdd_load 0 sg13g2_buf_1",
-        "xload_busy busy_load busy vdd_load 0 sg13g2_buf_1",
+        *output_loads(),
     ]
     return lines
+
+
+def output_loads():
+    return ["* Q and BUSY into one gate each, on a supply of their own",
+            "vload vdd_load 0 {vdd}",
+            "xload_q q_load q0 vdd_load 0 sg13g2_buf_1",
+            "xload_busy busy_load busy vdd_load 0 sg13g2_buf_1"]
 
 
 def column_checks(program):
