@@ -170,22 +170,19 @@ bit line at VSS and reset released at once. In its run at tt in the whole CI run
 Electrical characteristics, BUSY falls 123 ns after RST_N is released, against the
 250 ns of the host timing.
 
-The trimmed offset is measured as the macro meets it. The offset bench calibrates one extracted
-column from reset with the co-simulated sequencer and the decoder, with the other fifteen columns as
-loads, so the first strobe follows none and every later one follows another by 10 to 20 ns. It then
-reads a word of zeros at 100 MHz with the host's timing, the bit line held at the VREF source plus
-an offset from 0.3 ns after RE until 0.2 ns before SAE. A successive approximation in the same
-transient moves the offset after each read, up after Q = 1 and down after Q = 0, by half its last
-step, from 12.8 mV either side to a bracket of 0.1 mV. The offset is the middle of that bracket, the
-bit line less the VREF source at which Q changes, and a flip point beyond 12.8 mV is given as 12.8
-mV. The untrimmed offset comes from the same transient and mismatch sample, read at the mid code
-with CAL low.
+The trimmed offset is measured with the strobes of the macro. The offset bench takes the column's
+unit strips one by one, as drawn, and strobes through the decoder's own strobe gate and taper into
+the strobe load of sixteen latches. It calibrates as the sequencer does, five strobes with CAL high
+and SAE_CAL rising as SHORT falls, and then reads at the final code with the host's timing, the bit
+line held at the VREF source plus the input through an ideal switch from 0.3 ns after RE until
+0.2 ns before SAE. The offset is the bit line less the VREF pin at which Q changes, found to 0.2 mV.
+Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates
+the same column from reset with the co-simulated sequencer and the whole decoder and then reads at
+100 MHz, all in one transient, so that the first strobe follows none and every later one follows
+another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
-samples of the offset bench at each corner, with the 3 mV of the specification shaded. The plot and
-the offset rows under Electrical characteristics come from the former offset bench, which ran each
-strobe as a transient of its own from a new operating point, and neither has been made again with
-the bench described above.
+samples of the offset bench at each corner, with the 3 mV of the specification shaded.
 
 .. image:: offset_trim.png
 

@@ -231,32 +231,32 @@ The offset bench has not been run at tt on this design.
      - Step 15 to 16, error (steps)
      - Half-step leg (steps)
    * - tt
-     - 2.80
-     - +0.13, 29 to 30
-     - +0.03
-     - 0.54
+     - 3.14
+     - +0.16, 27 to 28
+     - -0.08
+     - 0.56
    * - ss_cold
-     - 2.75
-     - -0.15, 4 to 5
-     - -0.11
-     - 0.61
+     - 3.12
+     - -0.18, 15 to 16
+     - -0.18
+     - 0.65
    * - ff_hot
-     - 2.44
-     - +0.30, 23 to 24
-     - +0.01
-     - 0.38
+     - 2.80
+     - +0.31, 27 to 28
+     - +0.05
+     - 0.41
    * - sf_cold
-     - 2.96
-     - +0.23, 27 to 28
-     - -0.14
-     - 0.62
+     - 3.28
+     - -0.12, 15 to 16
+     - -0.12
+     - 0.64
    * - fs_hot
-     - 2.33
-     - -0.21, 10 to 11
-     - +0.10
-     - 0.51
+     - 2.60
+     - +0.22, 29 to 30
+     - -0.03
+     - 0.53
 
-Each step is against the mean step, from flip points found to 0.5 mV, so a step error below about 0.2 step is within the resolution. Found to 0.1 mV, the step from code 23 to 24 at ff_hot is 0.17 step over the mean. The half-step leg is the move of the flip point at code 16 as CAL rises, against the mean step.
+The transfer table comes from the commands of ``make transfer``, run with one job on commit aacdfcc. Each step is against the mean step, from flip points found to 0.5 mV, so a step error below about 0.2 step is within the resolution. The half-step leg is the move of the flip point at code 16 as CAL rises, against the mean step.
 
 .. list-table:: Decomposition of sample 1 at fs_hot
    :header-rows: 1

@@ -53,7 +53,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | stress_thin_oxide (project row) | at most 1.5 V | 3.11 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
-The offset bench finds each sample's flip point as the macro meets it. One column as extracted, with its parallel fingers kept apart, and the decoder are calibrated from reset by the co-simulated sequencer, with the other fifteen columns as lumped loads, and then read at 100 MHz as the host reads a word of zeros. Each read holds the read bit line at the VREF source plus an offset through an ideal switch from 0.3 ns after RE until 0.2 ns before SAE. A successive approximation in the same transient steps the offset after each read by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV, and a flip point beyond that range is given as its end. The untrimmed offset comes from the same transient at the mid code with CAL low. The offset_trimmed row above is from the former offset bench, which ran each strobe as a transient of its own through an inverter chain, and the present bench has not had a whole CI run.
+The offset bench strobes each sample's latch as the macro does: the column's unit strips one by one, the decoder's own strobe gate and taper into the strobe load of sixteen latches, a calibration of five strobes with SAE_CAL rising as SHORT falls, and reads whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates the same column with the whole decoder and the co-simulated sequencer from reset and then reads at 100 MHz, all in one transient, and its row offset_in_sequence holds the offset bench to the macro's sequence of strobes.
 
 Rows met by less than a tenth of their limit, which are not called done:
 - power, 0.982 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the word-line capacitor and wider driver that the shifter needs against the coupling of sixteen columns add 0.73 pJ to each write (signoff/pending, power_margin).
