@@ -182,19 +182,20 @@ the same column from reset with the co-simulated sequencer and the whole decoder
 another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
-samples of the offset bench at each corner, with the 3 mV of the specification shaded.
+samples of the offset bench at each corner in the whole CI run of aacdfcc, with the 3 mV of the
+specification shaded.
 
 .. image:: offset_trim.png
 
 The trim transfer is the flip point of the latch, the difference of RBL and VREF at which Q
-changes, against the trim code. It comes from ``make transfer`` on commit 6115b26, a run outside CI
-on the extracted column with nominal devices, searched to 0.5 mV at each of the 32 codes. It is
-monotonic at every corner, with a mean step of 2.80 mV at tt, 2.75 mV at ss_cold, 2.44 mV at
-ff_hot, 2.96 mV at sf_cold and 2.33 mV at fs_hot. The step from code 15 to 16 departs from the mean
-by at most 14% of a step, and the largest departure of any step is 30% of a step, at ff_hot between
-codes 23 and 24, where the search's 0.5 mV is a fifth of a step. At code 16 the latch flips at
--0.11 to +0.78 mV over the corners, and the half-step leg moves the flip point by 0.54 step at tt,
-0.61 at ss_cold, 0.38 at ff_hot, 0.62 at sf_cold and 0.51 at fs_hot.
+changes, against the trim code. It comes from the commands of ``make transfer`` with one job on
+commit aacdfcc, a run outside CI on the extracted column with nominal devices, searched to 0.5 mV at
+each of the 32 codes. It is monotonic at every corner, with a mean step of 3.14 mV at tt, 3.12 mV at
+ss_cold, 2.80 mV at ff_hot, 3.28 mV at sf_cold and 2.60 mV at fs_hot. The step from code 15 to 16
+departs from the mean by at most 18% of a step, and the largest departure of any step is 31% of a
+step, at ff_hot between codes 27 and 28, where the search's 0.5 mV is a sixth of a step. At code 16
+the latch flips at +1.01 to +2.90 mV over the corners, and the half-step leg moves the flip point by
+0.56 step at tt, 0.65 at ss_cold, 0.41 at ff_hot, 0.64 at sf_cold and 0.53 at fs_hot.
 
 .. image:: trim_transfer.png
 
@@ -411,10 +412,10 @@ the row's RWL in all sixteen columns, add 0.73 pJ to it.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole CI run of commit ff8af93 unless the row says otherwise,
+Every figure below comes from the whole CI run of commit aacdfcc unless the row says otherwise,
 and is the worst over the corners that the row is judged at. The macro benches simulate gc_column from
-the extraction of its drawn layout, with its parallel fingers merged, and the decoder and the
-shifters from their schematics.
+the extraction of its drawn layout, with its parallel fingers merged, the offset benches with its unit
+strips one by one, and the decoder and the shifters from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +433,7 @@ shifters from their schematics.
      - extracted column in the macro, co-simulated sequencer
    * - Read access, RWL at 50% to valid Q
      - 3.5 ns at most
-     - 2.14 ns
+     - 2.385 ns
      - ss_cold
      - extracted column with the row path
    * - Retention of a stored one, judged by a read
@@ -442,27 +443,27 @@ shifters from their schematics.
      - extracted column with the row path
    * - Retention of the worst of 256 cells
      - 20 us at least
-     - 616 us
+     - 613 us
      - ff_hot
      - column model, 40 mismatch samples
    * - Model against transistors, retention error
      - 15% at most
-     - 11.6%
-     - tt
+     - no figure at ss_cold and sf_cold (pending), 13.9% at tt
+     - ss_cold, sf_cold
      - column model and extracted column
    * - Latch offset after trim, worst of 40 samples
      - 3 mV at most
-     - 2.59 mV
-     - ff_hot
+     - 2.67 mV
+     - fs_hot
      - extracted column, mismatch
    * - Latch offset before trim, one sigma of 40 samples
      - reported
-     - 9.77 mV
+     - 10.58 mV
      - ff_hot
      - extracted column, mismatch
    * - Trim range, smaller of the two directions
      - 30 mV at least
-     - 35.6 mV
+     - 38.6 mV
      - fs_hot
      - extracted column
    * - Columns whose code is off the line through planted offsets
@@ -472,7 +473,7 @@ shifters from their schematics.
      - extracted column in the macro
    * - Average power, alternating reads and writes at 100 MHz
      - 1.0 mW at most
-     - 0.982 mW
+     - 1.034 mW (pending)
      - tt
      - extracted column in the core, synthesised sequencer on transistors
    * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
@@ -487,7 +488,7 @@ shifters from their schematics.
      - extracted column with the row path
    * - Largest voltage on a thin-oxide device
      - 1.5 V at most
-     - 3.11 V (pending)
+     - 3.12 V (pending)
      - ff_hot
      - extracted column with the row path and the other columns' loads
    * - Largest voltage on a thick-oxide device
@@ -497,12 +498,12 @@ shifters from their schematics.
      - extracted column with the row path and the other columns' loads
    * - Latch input noise, estimate from .noise
      - reported
-     - 620 uV
+     - 622 uV
      - ff_hot
      - extracted column
    * - Standby current a bit, ones, both supplies, VREF pin and sequencer
      - reported
-     - 89.8 nA (0.67 nA at tt)
+     - 90.8 nA (0.67 nA at tt)
      - ff_hot
      - extracted column in the core, synthesised sequencer on transistors
    * - Sequencer bench, failed checks
@@ -534,9 +535,9 @@ line, the strobe is SAE_INT as the decoder passes it to the latch, and Q is the 
 The plot is from the access bench of the same run. In a read of a zero after a one, Q rises about
 0.15 V above VDD at the strobe before it falls, which no bench has judged yet.
 
-In the trim bench of the same run the step is 2.80 mV at tt, 2.75 mV at ss_cold, 2.95 mV at
-sf_cold, 2.45 mV at ff_hot and 2.32 mV at fs_hot, and the offset at code 16 lies between -0.11
-and +0.78 mV. At the four crossings of the specified
+In the trim bench of the whole CI run of aacdfcc the step is 3.13 mV at tt, 3.12 mV at ss_cold,
+3.28 mV at sf_cold, 2.81 mV at ff_hot and 2.60 mV at fs_hot, and the offset at code 16 lies between
++1.01 and +2.90 mV. At the four crossings of the specified
 ranges that ``make crossings`` runs outside CI (ff and 125 C at 1.08 V, ss and -40 C at 1.32 V
 and VDDH 3.63 V, and the fast and slow corners against the opposite passives), on the layout of
 ef66734, a stored one ends 85 to 113 mV below VDD after a write with D changing at its hold, the

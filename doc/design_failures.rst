@@ -738,7 +738,9 @@ in the sequence bench at tt with nominal devices. Over 8 samples at tt that benc
 offsets of -2.35 to -5.35 mV, all on the side of that error. An INP dummy of 0.15 um moved the
 error by 0.65 mV only. The tail reset now stands at the two ends of the row, where the bit line
 stood 1.0 to 1.3 mV above inn_local, and the INP dummy is 0.3 um wide, as wide as the switch, which
-left -0.06 to -0.21 mV over 4 samples at tt in the offset bench.
+left -0.06 to -0.21 mV over 4 samples at tt in a run of the offset bench alone on the design of
+commit 69650c4. In the whole CI run of aacdfcc the trimmed offset over 40 samples reached 2.67 mV at
+fs_hot and at most 2.09 mV at the other corners.
 
 The offset bench now strobes as the macro does: the column's strips one by one, the decoder's own
 strobe gate and taper into the strobe load of sixteen latches, SAE_CAL rising as SHORT falls, and a

@@ -6,7 +6,7 @@ sa_strongarm is the sense amplifier at the foot of each column. It compares the 
 Design
 ------
 
-While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes. In the access bench at ss_cold on commit 9adb90d (``signoff sim signoff/gaincell.toml access --corner ss_cold``) a one reads in 2.37 ns and a zero in 2.23 ns.
+While SAE is low, pMOS devices hold the tail, the input-pair drains (drain_p, drain_n) and the latch nodes (out_p, out_n) at VDD. When SAE rises the tail turns on and the input pair discharges the drains at a rate set by the two inputs. The drains carry about 30 fF each, so that this integration lasts long enough for the input pair, rather than the latch nMOS pair, to set the decision. Once a drain has fallen by a threshold the cross-coupled pair takes over and one latch node falls to VSS. out_p falls when INP is the higher input. Each latch node drives one inverter alone, out_n the set inverter and out_p the clear inverter. A second pair of matched inverters makes set_bar and clear_bar, which drive the pull-ups of Q and q_bar, while set and clear drive the pull-downs. Q thus loads neither latch node. Q falls one gate and rises two gates after the latch resolves, and a weak keeper holds it between strobes. In the access bench at ss_cold in the whole CI run of aacdfcc a one reads in 2.385 ns and a zero in 2.247 ns.
 
 Strobe history. Every strobe starts from the same state, whatever time has passed since the last one and whatever it decided. The tail has its own reset pMOS, since left to itself it recharges only through the input pair in subthreshold, more after a long idle time than in the 10 ns after a strobe, and the input pair would then turn on at a time that follows the history against trim legs whose strobe switches do not follow the tail. Each latch node drives one inverter alone, so the state of Q loads neither of them.
 
@@ -14,7 +14,7 @@ Kickback. When the tail turns on, the channels of the input devices form and dra
 
 Reference node. While SAE is low a pMOS gated by SAE (xtrack) ties inn_local to INN, and it opens as the strobe rises. The node therefore follows VREF up to each strobe, whatever the last read left on it, and the kick of the strobe is still shared by both inputs. The release charge of xtrack moves the flip point. It is the same at a calibration strobe and a read, so the trim takes it out, and the centring leg is sized with it. xtrack is 0.6 um wide, so that the node settles to within 1 mV of VREF in the 5 ns between strobes at fs_hot. A long, narrow pMOS (xisolate) stays in parallel and holds the node while SAE is high.
 
-Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 15 idle units next to a 16-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg has the weight of bit 4, which together with the release charge of xtrack and the tail starting from VDD puts the read's flip point at code 16 between -0.60 and +1.66 mV at every corner. A latch with no offset then calibrates to code 15 or 16, and the trim reaches about as far in both directions.
+Trim. Each trim leg is a long nMOS with its gate on VDD, a switch driven by its TRIM bit through a local buffer, and its own strobe switch to VSS. A higher code adds current on the INP side and so makes Q=0 more likely at equal inputs. The legs do not share the tail, because the tail voltage follows the input common mode, which is about 80 mV lower at a calibration strobe (VREF on both inputs) than in the read configuration (the bit line at VDD). On the shared tail the step was 24% larger at the lower common mode, which put 2 to 4 mV of code-dependent error into every trimmed read. With separate strobe switches the step differs by about 6% between the two. An idle leg loads its drain late in the integration, so the INN side carries 15 idle units next to a 16-unit centring leg, and the INP side a dummy of the half-step leg, so that both drains see 31 unit legs and a half-step leg. The centring leg has the weight of bit 4, which together with the release charge of xtrack and the tail starting from VDD puts the read's flip point at code 16 between +1.01 and +2.90 mV at every corner in the trim bench. A latch with no offset calibrates to code 16 at every corner in the access bench, and the trim reaches about as far in both directions.
 
 The legs are drawn as stacks of unit strips. Each strip is one diffusion from the drain through the leg, the switch and the strobe switch, with a contact between every two gates, and a Metal1 column joins the contacts of one bit's strips. Every node between two devices then carries the same load for each unit of weight, about 0.08 fF of wiring, and the step stays binary. The idle units are split into groups of 8, 4, 2 and 1 that mirror bits 3, 2, 1 and 0, and the 16-unit centring leg mirrors bit 4, so the two sides of the leg rows are drawn alike.
 
@@ -94,7 +94,7 @@ Sizes
      - Drive Q and a buffer input
    * - Trim leg, unit
      - 0.15 / 1.92
-     - Step of 2.3 to 3 mV on the drawn column, trim range above 33 mV at every corner, weights 1 to 16 built as unit strips
+     - Step of 2.6 to 3.3 mV on the drawn column, trim range above 38 mV at every corner, weights 1 to 16 built as unit strips
    * - Trim switch, strobe switch, unit
      - 0.15 / 0.13, 0.3 / 0.13
      - Small against the leg
@@ -117,7 +117,7 @@ Sizes
      - 3.5 / 0.9
      - About 35 fF, the bit line with its latch load
    * - Input short, dummies on INP and INN
-     - 0.3 / 0.13, 0.2 / 0.13 and 0.15 / 0.13
+     - 0.3 / 0.13, 0.3 / 0.13 and 0.15 / 0.13
      - Settles the bit line to VREF in the 10 ns cycle, the bit line equal to inn_local at the calibration strobe
    * - Short drivers, nMOS and pMOS
      - 0.6 and 2, then 1 and 1 / 0.13
@@ -136,7 +136,7 @@ The offset bench also reports the short residual, the bit line against the VREF 
 
 Runs outside CI check the rest, with the deck of the trim bench. ``make transfer`` finds the flip point at each of the 32 codes and then, to 0.05 mV, at code 16 with the half-step leg off and on. The decomposition deck (``offset_decks.py --variant decomposition``) splits one sample's trimmed offset into its calibration and its read. For a calibration flip point it moves the bit line between the opening of the short and the strobe, and takes the bit line against inn_local as the strobe starts. The recovery deck (``offset_decks.py --variant recovery``) strobes twice, 10 ns apart with SAE high for half the period, the first time on a bit line pulled 200 mV down as a one pulls it, and gives inn_local against the VREF pin as the strobe driver starts to switch.
 
-The trim table comes from runs of ``signoff sim signoff/gaincell.toml trim --corner CORNER`` on the extracted column of commit 9adb90d, one thread a run. The other tables and figures below were measured on the latch before the tail reset and the output inverters were added, and have not been repeated on this design.
+The trim and offset tables come from the whole CI run of aacdfcc. The decomposition and recovery tables below were measured on the latch before the tail reset and the output inverters were added, and have not been repeated on this design.
 
 .. list-table:: Trim bench, offset at codes 0, 16 and 31
    :header-rows: 1
@@ -149,42 +149,42 @@ The trim table comes from runs of ``signoff sim signoff/gaincell.toml trim --cor
      - Trim range (mV)
      - Decision at 100 mV (ns)
    * - tt
-     - 48.51
-     - +0.44
-     - -45.79
-     - 3.04
-     - 45.79
+     - 51.32
+     - +1.85
+     - -45.81
+     - 3.13
+     - 45.81
      - 0.31
    * - ss_cold
-     - 47.07
-     - -0.60
-     - -47.32
-     - 3.04
-     - 47.07
+     - 49.46
+     - +1.01
+     - -47.14
+     - 3.12
+     - 47.14
      - 0.48
    * - ff_hot
-     - 43.77
-     - +1.66
-     - -39.51
-     - 2.69
-     - 39.51
+     - 47.04
+     - +2.90
+     - -40.01
+     - 2.81
+     - 40.01
      - 0.26
    * - sf_cold
-     - 50.81
-     - +0.78
-     - -48.56
-     - 3.21
-     - 48.56
+     - 53.31
+     - +2.14
+     - -48.47
+     - 3.28
+     - 48.47
      - 0.40
    * - fs_hot
-     - 39.73
-     - -0.01
-     - -38.99
-     - 2.54
-     - 38.99
+     - 42.06
+     - +1.12
+     - -38.61
+     - 2.60
+     - 38.61
      - 0.40
 
-At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim range of 34.08 mV.
+At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gave a trim range of 34.08 mV on the latch before the tail reset, and was not run again.
 
 .. list-table:: Offset bench, 40 mismatch samples
    :header-rows: 1
@@ -195,32 +195,36 @@ At the crossing ff_hot_low (ff, 125 C, VDD 1.08 V) the trim bench gives a trim r
      - Untrimmed offset, one sigma (mV)
      - Short residual (mV)
      - Codes found
+   * - tt
+     - -1.44 to +2.09
+     - -0.18
+     - 8.01
+     - -0.67 to -0.37
+     - 11 to 21
    * - ss_cold
-     - -1.51 to +1.64
-     - -0.24
-     - 7.35
-     - -0.58 to -0.28
-     - 11 to 26
+     - -0.99 to +2.01
+     - +0.34
+     - 7.28
+     - -0.48 to -0.25
+     - 11 to 21
    * - ff_hot
-     - -1.46 to +2.59
-     - +0.50
-     - 9.77
-     - -1.12 to -0.68
-     - 7 to 27
+     - -1.47 to +1.58
+     - +0.09
+     - 10.58
+     - -1.28 to -0.94
+     - 10 to 24
    * - sf_cold
-     - -1.57 to +2.04
-     - +0.11
-     - 7.37
-     - -0.61 to -0.27
-     - 12 to 25
+     - -1.72 to +1.59
+     - -0.03
+     - 7.38
+     - -0.66 to -0.39
+     - 11 to 21
    * - fs_hot
-     - -1.04 to +1.20
-     - -0.01
-     - 8.14
-     - -0.86 to -0.54
-     - 10 to 28
-
-The offset bench has not been run at tt on this design.
+     - -0.22 to +2.67
+     - +0.91
+     - 8.22
+     - -0.70 to -0.47
+     - 9 to 22
 
 .. list-table:: Transfer run, nominal devices
    :header-rows: 1

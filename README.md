@@ -20,47 +20,52 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit ff8af93, with an empty HOME, on 8 cores with at most four sign-off runs at once, unless the row names another run. That run ended in SIGNOFF OPEN for the macro, with stress_thin_oxide and the planted fault precharge_off_in_reset as the only failing items, both on the pending list, and in SIGNOFF PASS for the drawn column. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit aacdfcc, with an empty HOME, on 8 cores with at most six sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL for the macro. model_retention had no figure at ss_cold and sf_cold, and it was not on the pending list then. It is now, beside power, stress_thin_oxide and the planted fault precharge_off_in_reset, the other failing items of that run. The drawn column ended in SIGNOFF PASS. No whole CI run was made of the commits after aacdfcc, which change the pending list, the documents and one bench generator whose decks are the same byte for byte. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met |
-| pattern | at least 512 | 512 at every corner | all five | none needed | met, 24 minutes a corner (pending, ci_time) |
-| read_access | at most 3.5 ns | 2.14 ns | ss_cold | 1.36 ns, and 0.36 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
+| pattern | at least 512 | 512 at every corner | all five | none needed | met, 25 to 28 minutes a corner (pending, ci_time) |
+| read_access | at most 3.5 ns | 2.385 ns | ss_cold | 1.12 ns, and 0.12 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
-| offset_trimmed, 40 samples | at most 3 mV | 2.59 mV | ff_hot | 0.41 mV, and 0.39 mV over the goal of 2.2 mV (1.20 to 2.04 mV at the other corners) | met, goal missed at ff_hot |
-| trim_range, smaller direction | at least 30 mV | 35.6 mV | fs_hot | 5.6 mV, and 2.6 mV inside the goal of 33 mV | met |
-| power | at most 1.0 mW | 0.982 mW, 0.981 mW of it the core and 1.6 uW the idle sequencer | tt | 0.018 mW, and 0.382 mW over the goal of 0.6 mW | met, goal missed |
-| model_retention, model against transistors | at most 15% | 11.6% (1.9 to 5.8% at the other corners) | tt | 3.4% | met |
+| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV | fs_hot | 0.33 mV, and 0.47 mV over the goal of 2.2 mV (1.58 to 2.09 mV at the other corners) | met, goal missed at fs_hot |
+| trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
+| power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
+| model_retention, model against transistors | at most 15% | no figure at ss_cold and sf_cold, 13.9% at tt (1.3 and 1.5% at fs_hot and ff_hot) | ss_cold, sf_cold | | missed (pending) |
 | sequencer_bench, failed checks | 0 | 0 of 9 | once | none needed | met |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | once | none needed | met |
 | flow_violations | 0 | 0 | slow and fast | none needed | met |
 | flow_setup_slack, 5% derate | at least 0 ns | 3.16 ns | slow | 3.16 ns | met |
 | flow_hold_slack, 5% derate | at least 0 ns | 0.13 ns | fast | 0.13 ns | met |
-| input_noise, estimate from .noise | reported | 332 to 620 uV | ff_hot | | reported |
-| column_area | reported | 7151 um2 (36.4 by 196.5 um) | layout | | reported |
+| input_noise, estimate from .noise | reported | 331 to 622 uV | ff_hot | | reported |
+| column_area | reported | 7188 um2 (36.4 by 197.5 um) | layout | | reported |
 | calibration and calibration_power_up, columns misplaced from every RBL at VSS (project rows) | 0 | 0 at every corner run | tt, ss_cold, ff_hot | none needed | met |
-| power_up_bitline_error and power_up_reference_error at the first short (project rows) | reported (plan: 0.2 mV) | 0.051 mV and 0.048 mV, inside the plan's 0.2 mV | ss_cold and ff_hot | | reported |
+| power_up_bitline_error and power_up_reference_error at the first short (project rows) | reported (plan: 0.2 mV) | 0.056 mV and 0.030 mV, inside the plan's 0.2 mV | ss_cold and ff_hot | | reported |
 | wordline_powerup, highest WWL while VDD is below 90% (project row) | at most 0.3 V | 0.051 V (0.049 V at ff_hot) | tt | 0.25 V | met |
-| reference_after_one, reference node at a zero read after a one (project row) | at most 1 mV | 0.36 mV (0.18 mV at ff_hot, and 0.69 mV at ss_cold in a run of the access bench alone on commit 65542d8, where the row is not judged) | fs_hot | 0.64 mV | met |
-| zero_after_one_margin, input difference of that zero read (project row) | reported | 51.2 mV | ff_hot (55.5 mV at fs_hot) | | reported |
+| reference_after_one, reference node at a zero read after a one (project row) | at most 1 mV | 0.46 mV (0.23 mV at ff_hot, and 0.67 mV at ss_cold, where the row is not judged) | fs_hot | 0.54 mV | met |
+| zero_after_one_margin, input difference of that zero read (project row) | reported | 51.0 mV | ff_hot (54.9 mV at fs_hot) | | reported |
 | read_with_write, wrong reads after RE with WE (project row) | 0 | 0 at every corner | all five | none needed | met |
-| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | 616 us (900 us at fs_hot) | ff_hot | 596 us | met |
-| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | 389 us | ff_hot | | reported |
+| model_worst_of_256, predicted worst of 256 cells (project row) | at least 20 us | 613 us (896 us at fs_hot) | ff_hot | 593 us | met |
+| model_refresh_interval, refresh for a bit-error rate of 1e-9 (project row) | reported | 388 us | ff_hot | | reported |
 | write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | 1.233 V and 124 mV | ff_hot | 0.16 V and 126 mV | met |
-| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 89.8 nA with ones and 83.8 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
-| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.8 times the SRAM bit | ff_hot | | reported |
-| stress_thin_oxide (project row) | at most 1.5 V | 3.11 V | ff_hot | | pending |
+| standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.8 nA with ones and 84.7 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
+| standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.9 times the SRAM bit | ff_hot | | reported |
+| offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 1.35 mV (1.05 mV at ss_cold) | tt | 1.65 mV | met |
+| stress_thin_oxide (project row) | at most 1.5 V | 3.12 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
 The offset bench strobes each sample's latch as the macro does: the column's unit strips one by one, the decoder's own strobe gate and taper into the strobe load of sixteen latches, a calibration of five strobes with SAE_CAL rising as SHORT falls, and reads whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates the same column with the whole decoder and the co-simulated sequencer from reset and then reads at 100 MHz, all in one transient, and its row offset_in_sequence holds the offset bench to the macro's sequence of strobes.
 
+The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
+
+The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). model_retention has no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong (signoff/pending, model_retention).
+
 Rows met by less than a tenth of their limit, which are not called done:
-- power, 0.982 mW against 1.0 mW at tt: the latches take 10.8 pJ of each 15.0 pJ read, most of it the channels of the 1.92 um trim legs on both drain nodes, and the word-line capacitor and wider driver that the shifter needs against the coupling of sixteen columns add 0.73 pJ to each write (signoff/pending, power_margin).
-- CI time, 332 CPU minutes and 85 minutes on 8 cores against 200 and 40: the pattern bench alone takes about 24 minutes a corner, almost all of it device evaluation of the macro's 3379 devices (signoff/pending, ci_time).
+- read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
+- CI time, 86 minutes on 8 cores and about 470 CPU minutes against 40 and 200: the offset bench's 200 runs take about 200 CPU minutes with the column's strips one by one, and the pattern bench about 27 minutes a corner (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
-signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7151.5 um2.
+signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
 
 The energy of a read is 15.0 pJ and of a write 4.6 pJ at tt (`make energy` on commit b64e9db), 0.98 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
 
@@ -103,27 +108,26 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of ff8af93, from the files of its run folder (deck written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and four sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 85 minutes and 332 CPU minutes by the shell's count, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about 170 minutes, past the 120 minutes that CI allows.
+The time of each run in the whole CI run of aacdfcc, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 86 minutes by the clock, and its runs add up to about 470 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about four hours, past the 120 minutes that CI allows.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 1434 s | 1462 s | 1443 s | 1439 s | 1308 s | 5 |
-| offset, 40 samples | 919 s | 908 s | 873 s | 928 s | 847 s | 200, at most 30 s each |
-| model | 432 s | 495 s | 394 s | 430 s | 382 s | 5 |
-| model_array | 47 s | 61 s | 47 s | 52 s | 45 s | 5 |
-| access | 231 s | 267 s | 236 s | 244 s | 226 s | 5 |
-| power, two decks at once | 645 s | | | | | 1 |
-| retention | | | 584 s | | 208 s | 2 |
-| calibration | 195 s | 218 s | 186 s | | | 3, and 1 for each of its two faults (187 and 190 s) |
-| standby | 208 s | | 224 s | | | 2 |
-| flow | 133 s | | | | | 1 |
-| stress | | | 95 s | | | 1 |
-| trim | 27 s | 29 s | 28 s | 33 s | 28 s | 5, and the trim_beside_inn fault with its layout, 337 s |
-| write_hold, two supply points | 19 to 22 s at each corner | | | | | 10 |
-| wordline_powerup | 21 s | | 19 s | | | 2 |
-| noise | 3 s | 3 s | 3 s | 3 s | 3 s | 5 |
+| pattern | 1643 s | 1688 s | 1654 s | 1663 s | 1491 s | 5 |
+| offset, 40 samples | 2241 s | 2626 s | 2473 s | 2609 s | 2115 s | 200, at most 89 s each |
+| offset_sequence, 2 samples | 506 s | 507 s | | | | 4 |
+| model | 392 s | 478 s | 376 s | 426 s | 349 s | 5 |
+| model_array | 40 s | 56 s | 44 s | 43 s | 39 s | 5 |
+| access | 238 s | 331 s | 263 s | 286 s | 241 s | 5 |
+| power, two decks at once | 629 s | | | | | 1 |
+| retention | | | 664 s | | 249 s | 2 |
+| calibration | 197 s | 224 s | 203 s | | | 3, and 1 for each of its two faults |
+| standby | 113 s | | 137 s | | | 2 |
+| flow | 115 s | | | | | 1 |
+| stress | | | 88 s | | | 1 |
+| trim | 47 s | 45 s | 29 s | 40 s | 21 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 16 to 24 s at each corner | | | | | 10 |
+| wordline_powerup | 21 s | | 17 s | | | 2 |
+| noise | 4 s | 4 s | 3 s | 4 s | 3 s | 5 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
 
-The offset row above is the former offset bench. The present one took 196 to 202 s a run at tt and 200 to 218 s at ss_cold in `signoff sim signoff/gaincell.toml offset --samples 3` at each of the two corners on commit 044e742, three runs at once, so its 200 runs would take about 11 CPU hours against the 30 s a run of the table. Device evaluation takes most of it, for the 346 devices of the unmerged column and the 355 of the decoder.
-
-The pattern bench is the largest item, about 24 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
+The offset bench is the largest item, about 200 CPU minutes for its 200 runs, and the pattern bench the longest run, about 27 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
