@@ -737,8 +737,8 @@ line's wire coupling to the short's drivers from 0.57 to 0.43 fF on short_bar an
 in the sequence bench at tt with nominal devices. Over 8 samples at tt that bench then gave trimmed
 offsets of -2.35 to -5.35 mV, all on the side of that error. An INP dummy of 0.15 um moved the
 error by 0.65 mV only. The tail reset now stands at the two ends of the row, where the bit line
-stood 1.0 to 1.3 mV above inn_local, and the INP dummy is 0.3 um wide, as wide as the switch, which
-left -0.06 to -0.21 mV over 4 samples at tt in a run of the offset bench alone on the design of
+stood 1.0 to 1.3 mV above inn_local. An INP dummy of 0.25 um left +0.40 to +0.52 mV, and the INP
+dummy is now 0.3 um wide, as wide as the switch, which left -0.06 to -0.21 mV over 4 samples at tt in a run of the offset bench alone on the design of
 commit 69650c4. In the whole CI run of aacdfcc the trimmed offset over 40 samples reached 2.67 mV at
 fs_hot and at most 2.09 mV at the other corners.
 
