@@ -32,9 +32,10 @@ Findings on the plan
      - The PMOS short leaves part of its channel charge on the floating 25 fF bit line when it
        opens, 3 to 7 mV, which the trim then builds into every read.
      - high
-     - A half-width dummy PMOS on INP, driven in antiphase, with a budget of 0.5 mV. The offset
-       bench trims through the real switch sequence.
-     - offset bench figure cal_read_shift_mv, offset_trimmed row
+     - A dummy PMOS on INP as wide as the switch, driven in antiphase, with a budget of 0.5 mV. The
+       offset bench trims through the real switch sequence.
+     - offset bench figures short_residual_mv and calibration_strobe_difference_mv, offset_trimmed
+       row
    * - R3
      - The bit line floated for a whole clock cycle between the short opening and the strobe. At
        125 C sixteen leaking cells move it about 3 mV, an error that depends on the stored data.
