@@ -176,6 +176,22 @@ def other_column_loads():
     return lines
 
 
+def load_blocks(heads):
+    """The blocks of other_column_loads() whose heading comment starts with one of heads, in their order."""
+    blocks, comment = [], True
+    for line in other_column_loads():
+        if line.startswith("*") and not comment:
+            blocks.append([])
+        if not blocks:
+            blocks.append([])
+        blocks[-1].append(line)
+        comment = line.startswith("*")
+    kept = [block for block in blocks if block[0].startswith(tuple(heads))]
+    if len(kept) != len(heads):
+        raise ValueError("the other columns' loads lack a block that the bench needs")
+    return [line for block in kept for line in block]
+
+
 def column_netlist(program, replace=None):
     """One gc_column with its real row path, the co-simulated sequencer and the host."""
     pins, vref = host_waveforms(program)

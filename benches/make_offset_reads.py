@@ -142,20 +142,9 @@ def wrapper_lines():
 
 def shared_loads():
     """The blocks of make_column_benches.other_column_loads() on the lines that this bench drives."""
-    blocks, comment = [], True
-    for line in column.other_column_loads():
-        if line.startswith("*") and not comment:
-            blocks.append([])
-        if not blocks:
-            blocks.append([])
-        blocks[-1].append(line)
-        comment = line.startswith("*")
-    kept = [block for block in blocks if block[0].startswith(SHARED_LOADS)]
-    if len(kept) != len(SHARED_LOADS):
-        raise ValueError("the other columns' loads lack a block that this bench needs")
     # The write word lines are held at VSS here, so each row's coupling to its WWL is to ground.
     return [re.sub(r"\bwwl\d+\b", "0", line) if line.startswith("crow_coupling") else line
-            for block in kept for line in block]
+            for line in column.load_blocks(SHARED_LOADS)]
 
 
 def reset_wave(reads):

@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from make_column_benches import other_column_loads  # noqa: E402
+from make_column_benches import load_blocks  # noqa: E402
 
 OTHERS = 15
 NOMINAL_STEP_MV = 2.7
@@ -100,10 +100,7 @@ def strips_head():
         "vhold_gate hold_gate 0 pwl(0 0 1n 0)",
         "shold hold_source xcolumn.rbl hold_gate 0 hold_switch",
         ".model hold_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e13", "", ""])
-    # the column first, so that its mismatch sample is the one the offset_sequence bench draws
-    head = head.replace(drop, "")
-    column = head[head.index("* word lines"):]
-    return head[:head.index("* word lines")] + column + "\n" + hold
+    return head.replace(drop, "") + "\n" + hold
 
 
 def decoder_strobe():
@@ -129,11 +126,13 @@ def decoder_strobe():
     return "\n".join(lines) + "\n"
 
 
+# the other columns' loads on the lines that this bench drives
+SHARED_LOADS = ("* PRE_N", "* SAE_INT", "* CAL", "* SHORT", "* The other 15 bit lines", "* VREF")
+
+
 def shared_loads():
     """The other fifteen columns on PRE_N, SAE_INT, CAL, SHORT and VREF, as the column benches lump them."""
-    loads = other_column_loads()
-    start = next(i for i, line in enumerate(loads) if line.startswith("* PRE_N"))
-    return "\n".join(line.replace("sae_int", "sae") for line in loads[start:]) + "\n"
+    return "\n".join(line.replace("sae_int", "sae") for line in load_blocks(SHARED_LOADS)) + "\n"
 
 
 REFERENCE = """\
@@ -418,41 +417,28 @@ def held_read():
             "let base = 0"]
 
 
-def held_offset_control(plant_mv=0.0):
-    timing = (HOLD_OFF_NS, HOLD_STOP_NS, None, "v(vref)")
+def offset_control(plant_mv=0.0, hold=False):
+    """Calibration, short residual, then the trimmed and the untrimmed offset, with the bit line moved
+    through 2 fF or, with hold, held until before the strobe."""
+    timing = (HOLD_OFF_NS, HOLD_STOP_NS, None, "v(vref)") if hold else None
     lines = control_head(plant_mv)
-    lines += held_calibration()
+    lines += held_calibration() if hold else calibration()
     lines += set_code("final_code")
-    lines += [line.replace("alter @vsae[pwl] = [ 0 $&level 1n $&level ]", "alter @vsae_cal[pwl] = [ 0 0 1n 0 ]")
-              for line in residual()]
-    lines += [""] + held_read()
+    if hold:
+        lines += [line.replace("alter @vsae[pwl] = [ 0 $&level 1n $&level ]", "alter @vsae_cal[pwl] = [ 0 0 1n 0 ]")
+                  for line in residual()]
+    else:
+        lines += residual()
+    lines += [""] + (held_read() if hold else read_setup())
     lines += ["", "* trimmed offset, at the code found", "let code = final_code", "let target = 0"]
     lines += set_code("code")
-    lines += search("trimmed", SEARCHES["trimmed"], timing=timing, hold=True)
+    lines += search("trimmed", SEARCHES["trimmed"], timing=timing, hold=hold)
     lines += ["", "* untrimmed offset, at the mid code, searched from where the code found puts it",
               "let code = 16",
               f"let target = trimmed + (final_code - 16)*{NOMINAL_STEP_MV / 1000}"]
     lines += set_code("code")
     stride = f"{SEARCHES['untrimmed'][0] / 1000} + 0.15*abs(final_code - 16)*{NOMINAL_STEP_MV / 1000}"
-    lines += search("untrimmed", SEARCHES["untrimmed"], stride=stride, timing=timing, hold=True)
-    return lines + [".endc", "", ".end"]
-
-
-def offset_control(plant_mv=0.0):
-    lines = control_head(plant_mv)
-    lines += calibration()
-    lines += set_code("final_code")
-    lines += residual()
-    lines += [""] + read_setup()
-    lines += ["", "* trimmed offset, at the code found", "let code = final_code", "let target = 0"]
-    lines += set_code("code")
-    lines += search("trimmed", SEARCHES["trimmed"])
-    lines += ["", "* untrimmed offset, at the mid code, searched from where the code found puts it",
-              "let code = 16",
-              f"let target = trimmed + (final_code - 16)*{NOMINAL_STEP_MV / 1000}"]
-    lines += set_code("code")
-    stride = f"{SEARCHES['untrimmed'][0] / 1000} + 0.15*abs(final_code - 16)*{NOMINAL_STEP_MV / 1000}"
-    lines += search("untrimmed", SEARCHES["untrimmed"], stride=stride)
+    lines += search("untrimmed", SEARCHES["untrimmed"], stride=stride, timing=timing, hold=hold)
     return lines + [".endc", "", ".end"]
 
 
@@ -622,7 +608,7 @@ def deck(variant, plant_mv=0.0):
     elif variant == "decomposition":
         control = decomposition_control(plant_mv)
     elif variant == "offset":
-        control = held_offset_control(plant_mv)
+        control = offset_control(plant_mv, hold=True)
     else:
         control = offset_control(plant_mv)
     head, drivers = HEAD, DRIVERS.format(**loads)

@@ -62,3 +62,11 @@ def test_row_coupling_sits_between_the_row_lines():
     lines = column.other_column_loads()
     coupling = [line for line in lines if line.startswith("crow_coupling5 ")]
     assert coupling == [f"crow_coupling5 rwl5 wwl5 {column.OTHER_COLUMNS * column.ROW_COUPLING_FF:.1f}f"]
+
+
+def test_load_blocks_keep_their_order_and_refuse_a_missing_heading():
+    lines = column.load_blocks(("* CAL", "* SAE_INT"))
+    assert lines[0].startswith("* SAE_INT") and any(line.startswith("* CAL") for line in lines)
+    assert not any("rwl" in line for line in lines)
+    with pytest.raises(ValueError):
+        column.load_blocks(("* CAL", "* no such line"))
