@@ -20,7 +20,7 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit aacdfcc, with an empty HOME, on 8 cores with at most six sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL for the macro. model_retention had no figure at ss_cold and sf_cold, and it was not on the pending list then. It is now, beside power, stress_thin_oxide and the planted fault precharge_off_in_reset, the other failing items of that run. The drawn column ended in SIGNOFF PASS. No whole CI run was made of the commits after aacdfcc, which change the pending list, the documents and one bench generator whose decks are the same byte for byte. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit aacdfcc, with an empty HOME, on 8 cores with at most six sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL for the macro. model_retention had no figure at ss_cold and sf_cold, and it was not on the pending list then. It is now, beside power, stress_thin_oxide and the planted fault precharge_off_in_reset, the other failing items of that run. The drawn column ended in SIGNOFF PASS. No whole CI run was made of the commits after aacdfcc, which change the pending list, the documents and the bench generators, whose decks are the same byte for byte. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
