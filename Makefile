@@ -72,7 +72,7 @@ COLUMN_DECKS = benches/access.sp benches/retention.sp benches/power.sp benches/p
 
 LATCH_DECKS = benches/offset.sp benches/offset_sixteen.sp benches/trim.sp
 
-benches: $(DECKS) $(COLUMN_DECKS) $(LATCH_DECKS) benches/offset_reads.sp benches/cal_sequencer_cosim.spice
+benches: $(DECKS) $(COLUMN_DECKS) $(LATCH_DECKS) benches/offset_reads.sp benches/offset_core.sp benches/cal_sequencer_cosim.spice
 
 $(LATCH_DECKS) &: benches/offset_decks.py
 	$(PYTHON) benches/offset_decks.py
@@ -85,6 +85,9 @@ $(COLUMN_DECKS) &: benches/make_column_benches.py benches/host.py
 
 benches/offset_reads.sp: benches/make_offset_reads.py benches/make_column_benches.py benches/host.py
 	$(PYTHON) benches/make_offset_reads.py
+
+benches/offset_core.sp: benches/make_offset_core.py benches/make_offset_reads.py benches/make_column_benches.py benches/host.py
+	$(PYTHON) benches/make_offset_core.py
 
 benches/cal_sequencer_cosim.spice: benches/make_cosim_wrapper.py
 	$(PYTHON) benches/make_cosim_wrapper.py
