@@ -179,7 +179,9 @@ line held at the VREF source plus the input through an ideal switch from 0.3 ns 
 Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates
 the same column from reset with the co-simulated sequencer and the whole decoder and then reads at
 100 MHz, all in one transient, so that the first strobe follows none and every later one follows
-another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure.
+another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure. The
+offset_core bench calibrates and reads the sixteen latches of the core together in the same way, each
+bit line held at a searched offset of its own, and gives the largest of their trimmed offsets.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
 samples of the offset bench at each corner in the whole CI run of aacdfcc, with the 3 mV of the

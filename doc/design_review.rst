@@ -426,6 +426,11 @@ are not built yet say so.
      - high
      - Tail reset, buffered Q pull-ups, benches strobing as the macro.
      - offset_trimmed, offset_in_sequence
+   * - V27
+     - No bench took the trimmed offset of sixteen latches calibrated together on the shared VREF pin.
+     - high
+     - The offset_core bench calibrates the core from reset and searches each latch by reads.
+     - offset_in_core at ss_cold
    * - P1
      - The decoder kept the precharge off whenever CAL was high, and CAL is high in reset.
      - high

@@ -56,6 +56,8 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 
 The offset bench strobes each sample's latch as the macro does: the column's unit strips one by one, the decoder's own strobe gate and taper into the strobe load of sixteen latches, a calibration of five strobes with SAE_CAL rising as SHORT falls, and reads whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates the same column with the whole decoder and the co-simulated sequencer from reset and then reads at 100 MHz, all in one transient, and its row offset_in_sequence holds the offset bench to the macro's sequence of strobes.
 
+The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them, with every column as extracted, the decoder and the shifters. The co-simulated sequencer calibrates them from reset on the shared VREF pin, and each latch's bit line is then held at a searched offset of its own in reads at 100 MHz. Its row offset_in_core takes the largest of the sixteen trimmed offsets of each sample, over three samples at ss_cold.
+
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
 The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). model_retention has no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong (signoff/pending, model_retention).
