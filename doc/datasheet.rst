@@ -181,7 +181,9 @@ the same column from reset with the co-simulated sequencer and the whole decoder
 100 MHz, all in one transient, so that the first strobe follows none and every later one follows
 another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure. The
 offset_core bench calibrates and reads the sixteen latches of the core together in the same way, each
-bit line held at a searched offset of its own, and gives the largest of their trimmed offsets.
+bit line held at a searched offset of its own, and gives the largest of their trimmed offsets. At
+ss_cold it trimmed two of the 48 latches of a second draw of three samples to 3.25 and 3.45 mV, over
+the limit, so the trimmed offset is not yet met in the whole core.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
 samples of the offset bench at each corner in the whole CI run of aacdfcc, with the 3 mV of the
@@ -458,6 +460,11 @@ strips one by one, and the decoder and the shifters from their schematics.
      - 2.67 mV
      - fs_hot
      - extracted column, mismatch
+   * - Latch offset after trim, largest of the sixteen latches of the core
+     - 3 mV at most
+     - 3.45 mV, missed (2.25 mV over the three samples that CI runs)
+     - ss_cold
+     - sixteen extracted columns in the core, mismatch, calibrated by the sequencer
    * - Latch offset before trim, one sigma of 40 samples
      - reported
      - 10.58 mV

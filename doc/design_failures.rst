@@ -748,3 +748,21 @@ read whose bit line is held at the VREF source plus the input until 0.2 ns befor
 offset_sequence bench calibrates with the co-simulated sequencer from reset and reads at 100 MHz
 in one transient. On the 8 samples at tt of commit e821e69 both found the same code in 7, untrimmed
 offsets within 0.5 mV of each other, and trimmed offsets within 1.03 mV.
+
+Trimmed offset of the whole core
+--------------------------------
+
+With the sixteen latches of the core calibrated together by the co-simulated sequencer (offset_core
+bench, ss_cold), a second draw of three samples trimmed two latches beyond the limit, to 3.25 and
+3.45 mV, both at code 15. The three samples that CI runs stay within 2.25 mV, and seeds 4 to 6
+within 2.65 mV. Over these nine samples the trimmed offsets sit 0.46 mV above zero on average,
+against 0.34 mV over the 40 samples of the one-column offset bench at ss_cold, and 0.15 ns before
+each calibration strobe crosses half VDD the bit line stands on average 0.8 mV above inn_local at the
+first strobe and 1.0 mV at the later ones. The probable cause, not yet tested, is that difference,
+which no read sees. The short opens while inn_local still follows the VREF pin through its tie until
+SAE rises, and the pin is then kicked by the sixteen reference-side short dummies. The one-column
+bench carries the other fifteen latches as lumped loads and 40 samples, against 144 latches here,
+and the largest offsets come where the step to the next code is widest. On the samples that CI runs, a common ramp of 0.6 mV steps on all sixteen bit lines in place
+of the searches, host pins driven through kit buffers with the clock running, and initial conditions
+in place of the write of word 0 each moved the offsets by at most 0.2 mV, in scratch decks that are
+not committed. It is not mended.

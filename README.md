@@ -20,15 +20,15 @@ argent-gaincell is a 256-bit gain-cell eDRAM macro for automotive microcontrolle
 
 ## Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit aacdfcc, with an empty HOME, on 8 cores with at most six sign-off runs at once, unless the row names another run. That run ended in SIGNOFF FAIL for the macro. model_retention had no figure at ss_cold and sf_cold, and it was not on the pending list then. It is now, beside power, stress_thin_oxide and the planted fault precharge_off_in_reset, the other failing items of that run. The drawn column ended in SIGNOFF PASS. No whole CI run was made of the commits after aacdfcc, which change the pending list, the documents and the bench generators, whose decks are the same byte for byte. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit d57800e, with an empty HOME, on 8 cores with at most six sign-off runs at once, unless the row names another run. That run ended in SIGNOFF OPEN for the macro, with power, model_retention, stress_thin_oxide and the planted fault precharge_off_in_reset failing, all on the pending list, and in SIGNOFF PASS for the drawn column. gc_column is simulated from the extraction of its drawn layout, with the parallel fingers that Magic extracts one by one merged into one device each (layout/merge_fingers.py). The decoder and the shifters are simulated from their schematics. The column benches and the stress bench carry the other fifteen columns as lumped loads, each row's RWL coupled to its WWL. The worst value over the corners of each row is given, with its corner. The margin is the distance to the specification's limit, and to the plan's tighter goal where the plan sets one.
 
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met |
-| pattern | at least 512 | 512 at every corner | all five | none needed | met, 25 to 28 minutes a corner (pending, ci_time) |
+| pattern | at least 512 | 512 at every corner | all five | none needed | met, 17 to 20 minutes a corner (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.385 ns | ss_cold | 1.12 ns, and 0.12 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
-| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV | fs_hot | 0.33 mV, and 0.47 mV over the goal of 2.2 mV (1.58 to 2.09 mV at the other corners) | met, goal missed at fs_hot |
+| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV on one column (1.58 to 2.09 mV at the other corners), but 3.45 mV in the whole core at ss_cold (offset_core bench, second draw of samples) | ss_cold | 0.45 mV over the limit in the whole core | missed in the whole core (pending) |
 | trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
 | power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
 | model_retention, model against transistors | at most 15% | no figure at ss_cold and sf_cold, 13.9% at tt (1.3 and 1.5% at fs_hot and ff_hot) | ss_cold, sf_cold | | missed (pending) |
@@ -51,6 +51,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.8 nA with ones and 84.7 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
 | standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.9 times the SRAM bit | ff_hot | | reported |
 | offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 1.35 mV (1.05 mV at ss_cold) | tt | 1.65 mV | met |
+| offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.25 mV, with the sixteen offsets of each sample 0.31 to 0.69 mV above zero on average | ss_cold | 0.75 mV | met on the samples that CI runs, missed in another draw (pending) |
 | stress_thin_oxide (project row) | at most 1.5 V | 3.12 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
@@ -58,13 +59,15 @@ The offset bench strobes each sample's latch as the macro does: the column's uni
 
 The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them, with every column as extracted, the decoder and the shifters. The co-simulated sequencer calibrates them from reset on the shared VREF pin, and each latch's bit line is then held at a searched offset of its own in reads at 100 MHz. Its row offset_in_core takes the largest of the sixteen trimmed offsets of each sample, over three samples at ss_cold.
 
+The whole core trims some latches beyond the limit. In a second draw of three samples (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2` on commit d57800e) it gave 1.85, 3.25 and 3.45 mV, the two over the limit at code 15. Runs of the same deck outside signoff with the seeds 4 to 6 gave 1.65, 2.65 and 2.65 mV. So 2 of the 144 latches of these nine samples lie over the limit, and the offset_trimmed row is missed at ss_cold until the circuit is mended (signoff/pending, offset_trimmed_in_core).
+
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
 The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). model_retention has no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong (signoff/pending, model_retention).
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time, 86 minutes on 8 cores and about 470 CPU minutes against 40 and 200: the offset bench's 200 runs take about 200 CPU minutes with the column's strips one by one, and the pattern bench about 27 minutes a corner (signoff/pending, ci_time).
+- CI time, 74 minutes on 8 cores and about 368 CPU minutes against 40 and 200: the offset bench's 200 runs take about 122 CPU minutes with the column's strips one by one, the offset_core bench about 58 for its three runs, and the pattern bench about 19 minutes a corner (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
@@ -110,26 +113,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of aacdfcc, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 86 minutes by the clock, and its runs add up to about 470 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about four hours, past the 120 minutes that CI allows.
+The time of each run in the whole CI run of d57800e, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 74 minutes by the clock, and the macro's runs add up to about 368 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about three hours, past the 120 minutes that CI allows.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 1643 s | 1688 s | 1654 s | 1663 s | 1491 s | 5 |
-| offset, 40 samples | 2241 s | 2626 s | 2473 s | 2609 s | 2115 s | 200, at most 89 s each |
-| offset_sequence, 2 samples | 506 s | 507 s | | | | 4 |
-| model | 392 s | 478 s | 376 s | 426 s | 349 s | 5 |
-| model_array | 40 s | 56 s | 44 s | 43 s | 39 s | 5 |
-| access | 238 s | 331 s | 263 s | 286 s | 241 s | 5 |
-| power, two decks at once | 629 s | | | | | 1 |
-| retention | | | 664 s | | 249 s | 2 |
-| calibration | 197 s | 224 s | 203 s | | | 3, and 1 for each of its two faults |
-| standby | 113 s | | 137 s | | | 2 |
-| flow | 115 s | | | | | 1 |
-| stress | | | 88 s | | | 1 |
-| trim | 47 s | 45 s | 29 s | 40 s | 21 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 16 to 24 s at each corner | | | | | 10 |
-| wordline_powerup | 21 s | | 17 s | | | 2 |
-| noise | 4 s | 4 s | 3 s | 4 s | 3 s | 5 |
+| pattern | 1142 s | 1157 s | 1142 s | 1193 s | 1044 s | 5 |
+| offset, 40 samples | 1457 s | 1509 s | 1482 s | 1655 s | 1226 s | 200, at most 52 s each |
+| offset_core, 3 samples | | 3503 s | | | | 3, at most 1183 s each |
+| offset_sequence, 2 samples | 290 s | 304 s | | | | 4 |
+| model | 245 s | 287 s | 224 s | 247 s | 223 s | 5 |
+| model_array | 30 s | 37 s | 29 s | 31 s | 29 s | 5 |
+| access | 170 s | 203 s | 172 s | 183 s | 154 s | 5 |
+| power, two decks at once | 420 s | | | | | 1 |
+| retention | | | 395 s | | 136 s | 2 |
+| calibration | 137 s | 150 s | 137 s | | | 3, and 1 for each of its two faults |
+| standby | 85 s | | 104 s | | | 2 |
+| flow | 76 s | | | | | 1 |
+| stress | | | 59 s | | | 1 |
+| trim | 24 s | 23 s | 17 s | 27 s | 15 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 22 to 24 s at each corner | | | | | 10 |
+| wordline_powerup | 13 s | | 13 s | | | 2 |
+| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 200 CPU minutes for its 200 runs, and the pattern bench the longest run, about 27 minutes a corner. Device evaluation takes almost all of it, for the 3379 devices of the macro, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
+The offset bench is the largest item, about 122 CPU minutes for its 200 runs, and the pattern bench and the offset_core bench the longest runs, about 19 minutes each. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
