@@ -17,3 +17,14 @@ def run_ngspice(deck, folder):
 def logic_source(name, node, points, vdd=1.2):
     pairs = " ".join(f"{t}n {vdd if v else 0}" for t, v in points)
     return f"v{name} {node} 0 pwl({pairs})"
+
+
+def cards(lines):
+    """Deck lines with their continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += line[1:]
+        else:
+            joined.append(line)
+    return joined

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_helpers import cards
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import make_offset_core as core  # noqa: E402
@@ -57,16 +59,6 @@ def test_a_latch_without_its_code_fails():
 def test_a_garbled_record_fails():
     with pytest.raises(RecordError, match="garbled"):
         offset_core.latches(core_log(FLIPS) + "\nrecord code 4")
-
-
-def cards(lines):
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def test_the_macro_comes_first_with_extracted_columns_and_the_cells_own_decoder():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_helpers import logic_source, run_ngspice
+from bench_helpers import cards, logic_source, run_ngspice
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -112,17 +112,6 @@ def test_the_bit_line_is_held_from_after_re_until_before_the_strobe():
     assert min(closed) == pytest.approx(190.0 + reads.HOLD_FROM_NS)
     opened = 190.0 + host.STROBE_DELAY_NS - reads.HOLD_BEFORE_STROBE_NS
     assert opened - 0.02 <= max(closed) < opened
-
-
-def cards(lines):
-    """Deck lines with their continuation lines joined."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def test_the_column_comes_first_and_the_whole_decoder_drives_it():
