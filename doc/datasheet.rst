@@ -462,7 +462,7 @@ strips one by one, and the decoder and the shifters from their schematics.
      - extracted column, mismatch
    * - Latch offset after trim, largest of the sixteen latches of the core
      - 3 mV at most
-     - 3.45 mV, missed (2.25 mV over the three samples that CI runs)
+     - 3.45 mV in a second draw of three samples (``signoff sim`` with ``--seed 2``), missed, and 2.25 mV over the three samples of the whole CI run of d57800e
      - ss_cold
      - sixteen extracted columns in the core, mismatch, calibrated by the sequencer
    * - Latch offset before trim, one sigma of 40 samples

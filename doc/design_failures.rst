@@ -757,12 +757,15 @@ bench, ss_cold), a second draw of three samples trimmed two latches beyond the l
 3.45 mV, both at code 15. The three samples that CI runs stay within 2.25 mV, and seeds 4 to 6
 within 2.65 mV. Over these nine samples the trimmed offsets sit 0.46 mV above zero on average,
 against 0.34 mV over the 40 samples of the one-column offset bench at ss_cold, and 0.15 ns before
-each calibration strobe crosses half VDD the bit line stands on average 0.8 mV above inn_local at the
-first strobe and 1.0 mV at the later ones. The probable cause, not yet tested, is that difference,
-which no read sees. The short opens while inn_local still follows the VREF pin through its tie until
-SAE rises, and the pin is then kicked by the sixteen reference-side short dummies. The one-column
-bench carries the other fifteen latches as lumped loads and 40 samples, against 144 latches here,
-and the largest offsets come where the step to the next code is widest. On the samples that CI runs, a common ramp of 0.6 mV steps on all sixteen bit lines in place
-of the searches, host pins driven through kit buffers with the clock running, and initial conditions
-in place of the write of word 0 each moved the offsets by at most 0.2 mV, in scratch decks that are
-not committed. It is not mended.
+each calibration strobe crosses half VDD the bit line stands on average 0.8 mV above inn_local at
+the first strobe and 1.0 mV at the later ones. The short opens while inn_local still follows the
+VREF pin through its tie until SAE rises, and the pin is then kicked by the sixteen reference-side
+short dummies. An ideal gate that held the tie off from the fall of SHORT to the end of the strobe
+while CAL is high, in a scratch deck on three of the samples, moved that difference to -1.9 mV,
+raised the mean offsets by 0.4 to 0.8 mV and left the largest offset of each sample, its latch and
+its code as they were, so the pin's kick through the tie is not the cause. The latches over the
+limit took code 15, which points to their step from code 15 to 16, not yet measured. On the samples
+that CI runs, a common ramp of 0.6 mV steps on all sixteen bit lines in place of the searches, host
+pins driven through kit buffers with the clock running, and initial conditions in place of the write
+of word 0 each moved the offsets by at most 0.2 mV, in scratch decks that are not committed. It is
+not mended.
