@@ -131,8 +131,7 @@ def control(found):
         lines += [*column.measured(f"strobe{k}", f"when v(xdut.xcore.sae_int)=$&half rise={k}"),
                   f"let probe{k} = strobe{k} - {DIFFERENCE_BEFORE_NS}e-9"]
         for c in range(BITS):
-            lines += [f"let difference{c}_{k} = -1",
-                      f"meas tran difference{c}_{k} find difference{c} at=$&probe{k}",
+            lines += [*column.measured(f"difference{c}_{k}", f"find difference{c} at=$&probe{k}"),
                       f"let difference_mv{c}_{k} = difference{c}_{k}*1e3",
                       f'echo "record strobe {c} {k} $&difference_mv{c}_{k}"']
     for c in range(BITS):

@@ -87,3 +87,12 @@ def test_word_zero_is_written_before_the_reads():
     assert kinds[0] == "write" and found.cycles[0].address == reads.READ_WORD
     assert kinds[1:] == ["read"] * (reads.PLAIN_READS + reads.SEARCHES["trimmed"][1])
     assert all(cycle.address == reads.READ_WORD and cycle.data == 0 for cycle in found.cycles)
+
+
+def test_every_measure_of_the_deck_counts_as_missing_when_it_fails():
+    deck = cards(core.deck())
+    measures = [i for i, card in enumerate(deck) if card.startswith("meas tran ")]
+    assert measures
+    for i in measures:
+        name = deck[i].split()[2]
+        assert deck[i + 1] == f"let missing = missing + ({name} lt -0.5)"
