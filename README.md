@@ -67,7 +67,7 @@ The power row fails since the latch's tail resets to VDD before every strobe. Th
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time, 74 minutes on 8 cores and about 368 CPU minutes against 40 and 200: the offset bench's 200 runs take about 122 CPU minutes with the column's strips one by one, the offset_core bench about 58 for its three runs, and the pattern bench about 19 minutes a corner (signoff/pending, ci_time).
+- CI time, 74 minutes on 8 cores and about 368 CPU minutes against 40 and 200: the offset bench's 200 runs take about 122 CPU minutes with the column's strips one by one, the offset_core bench about 58 for its three runs, and the pattern bench about 19 minutes a corner. The runs of the pattern and offset_core benches, up to 1193 s, lie within a tenth of the 20 minutes that the budget allows a run, because each simulates the whole macro on transistors (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
