@@ -755,17 +755,38 @@ Trimmed offset of the whole core
 With the sixteen latches of the core calibrated together by the co-simulated sequencer (offset_core
 bench, ss_cold), a second draw of three samples trimmed two latches beyond the limit, to 3.25 and
 3.45 mV, both at code 15. The three samples that CI runs stay within 2.25 mV, and seeds 4 to 6
-within 2.65 mV. Over these nine samples the trimmed offsets sit 0.46 mV above zero on average,
-against 0.34 mV over the 40 samples of the one-column offset bench at ss_cold, and 0.15 ns before
-each calibration strobe crosses half VDD the bit line stands on average 0.8 mV above inn_local at
-the first strobe and 1.0 mV at the later ones. The short opens while inn_local still follows the
-VREF pin through its tie until SAE rises, and the pin is then kicked by the sixteen reference-side
-short dummies. An ideal gate that held the tie off from the fall of SHORT to the end of the strobe
-while CAL is high, in a scratch deck on three of the samples, moved that difference to -1.9 mV,
-raised the mean offsets by 0.4 to 0.8 mV and left the largest offset of each sample, its latch and
-its code as they were, so the pin's kick through the tie is not the cause. The latches over the
-limit took code 15, which points to their step from code 15 to 16, not yet measured. On the samples
-that CI runs, a common ramp of 0.6 mV steps on all sixteen bit lines in place of the searches, host
-pins driven through kit buffers with the clock running, and initial conditions in place of the write
-of word 0 each moved the offsets by at most 0.2 mV, in scratch decks that are not committed. It is
-not mended.
+within 2.65 mV. Over the second draw the trimmed offsets sit 0.50 mV above zero on average, against
+0.34 mV over the 40 samples of the one-column offset bench at ss_cold. On the samples that CI runs,
+a common ramp of 0.6 mV steps on all sixteen bit lines in place of the searches, host pins driven
+through kit buffers with the clock running, and initial conditions in place of the write of word 0
+each moved the offsets by at most 0.2 mV. An ideal gate that held the tie of inn_local off from the
+fall of SHORT to the end of the strobe while CAL is high left the largest offset of each sample, its
+latch and its code as they were.
+
+Runs of the second draw on commit 41f7d88 with the sequencer's final code raised or lowered by one
+after the calibration gave each latch's flip points at its own code and at both neighbours. Every
+latch above 2 mV had a neighbouring code closer to zero, at -0.85 to -1.45 mV. The 83 steps that a
+later strobe decides lie between 2.7 and 4.4 mV, 3.32 mV on average, while the step from code 15 to
+16 lies between 1.1 and 4.7 mV over 13 latches. With the INP dummy of the short 0.35 um wide, the
+bit line stood 0.55 mV lower at every calibration strobe. Six latches whose code a later strobe had
+set then moved up by one code, which puts the threshold of those strobes 0.6 to 1.75 mV below zero
+in terms of the read's flip point, while the five latches at code 15 above 2 mV stayed. The first
+strobe alone, which decides bit 4, sets the boundary between codes 15 and 16, and for these five its
+threshold lay above bounds of -0.9 to -0.3 mV. The first calibration strobe thus decides higher than
+the later ones, which widens code 15 upwards and narrows code 16. The one-column offset bench runs
+each strobe from an operating point of its own, so its first strobe is like every other.
+
+A warm-up strobe, a sixth short and strobe before the one of bit 4 whose decision the sequencer
+discards, was run on the same draw with the circuit unchanged. It moved six of the eleven latches at
+code 15 to code 16, among them the one at 3.45 mV, now at -1.05 mV, and the mean offset fell to 0.14
+mV. On the samples that CI runs it gave at most 2.15, 1.75 and 2.15 mV. One latch kept 3.25 mV at
+code 15, where its step to code 16 is 4.7 mV and code 16 gives -1.45 mV, so it needs a threshold
+below -1.45 mV, where the mean offset of 0.14 mV and the mean step put the average threshold at
+about -1.5 mV after the warm-up strobe. With the warm-up strobe and an INP dummy of 0.35 um, the
+largest offset of the second sample fell from 3.25 to 1.45 mV, with that latch at code 16 and -1.45
+mV, and its mean offset was -0.46 mV. The wider dummy alone gave -0.93 to +1.76 mV at fs_hot and
+-2.00 to +0.82 mV at sf_cold over 10 samples of the one-column offset bench, against -0.22 to +2.67
+and -1.72 to +1.59 mV over its 40 samples in the whole CI run of aacdfcc. Whether the first strobe's
+bias comes from the history of the latch's inner nodes or from the first short of bit lines that the
+precharge left at VDD was not separated. These runs were made outside CI with scratch changes to the
+sequencer and the bench's timing, which are not committed, and the circuit is not mended.

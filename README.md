@@ -59,7 +59,7 @@ The offset bench strobes each sample's latch as the macro does: the column's uni
 
 The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them, with every column as extracted, the decoder and the shifters. The co-simulated sequencer calibrates them from reset on the shared VREF pin, and each latch's bit line is then held at a searched offset of its own in reads at 100 MHz. Its row offset_in_core takes the largest of the sixteen trimmed offsets of each sample, over three samples at ss_cold.
 
-The whole core trims some latches beyond the limit. In a second draw of three samples (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2` on commit d57800e) it gave 1.85, 3.25 and 3.45 mV, the two over the limit at code 15. Runs of the same deck outside signoff with the seeds 4 to 6 gave 1.65, 2.65 and 2.65 mV. So 2 of the 144 latches of these nine samples lie over the limit, and the offset_trimmed row is missed at ss_cold until the circuit is mended (signoff/pending, offset_trimmed_in_core).
+The whole core trims some latches beyond the limit. In a second draw of three samples (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2` on commit d57800e) it gave 1.85, 3.25 and 3.45 mV, the two over the limit at code 15. Runs of the same deck outside signoff with the seeds 4 to 6 gave 1.65, 2.65 and 2.65 mV. So 2 of the 144 latches of these nine samples lie over the limit, and the offset_trimmed row is missed at ss_cold until the circuit is mended (signoff/pending, offset_trimmed_in_core). The first calibration strobe, which alone sets bit 4, decides higher than the later ones, so the latches over the limit are those left at code 15 (design notes, Trimmed offset of the whole core).
 
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
