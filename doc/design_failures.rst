@@ -784,9 +784,11 @@ code 15, where its step to code 16 is 4.7 mV and code 16 gives -1.45 mV, so it n
 below -1.45 mV, where the mean offset of 0.14 mV and the mean step put the average threshold at
 about -1.5 mV after the warm-up strobe. With the warm-up strobe and an INP dummy of 0.35 um, the
 largest offset of the second sample fell from 3.25 to 1.45 mV, with that latch at code 16 and -1.45
-mV, and its mean offset was -0.46 mV. The wider dummy alone gave -0.93 to +1.76 mV at fs_hot and
--2.00 to +0.82 mV at sf_cold over 10 samples of the one-column offset bench, against -0.22 to +2.67
-and -1.72 to +1.59 mV over its 40 samples in the whole CI run of aacdfcc. Whether the first strobe's
-bias comes from the history of the latch's inner nodes or from the first short of bit lines that the
-precharge left at VDD was not separated. These runs were made outside CI with scratch changes to the
-sequencer and the bench's timing, which are not committed, and the circuit is not mended.
+mV, and its mean offset was -0.46 mV. The wider dummy alone, over 10 samples of the one-column
+offset bench at each corner, gave trimmed offsets of -2.02 to +0.93 mV at tt, -0.99 to +1.10 mV at
+ss_cold, -1.44 to +0.40 mV at ff_hot, -2.00 to +0.82 mV at sf_cold and -0.93 to +1.76 mV at fs_hot,
+against -1.44 to +2.09, -0.99 to +2.01, -1.47 to +1.58, -1.72 to +1.59 and -0.22 to +2.67 mV over
+its 40 samples in the whole CI run of aacdfcc. Whether the first strobe's bias comes from the
+history of the latch's inner nodes or from the first short of bit lines that the precharge left at
+VDD was not separated. These runs were made outside CI with scratch changes to the sequencer and the
+bench's timing, which are not committed, and the circuit is not mended.

@@ -67,7 +67,7 @@ The power row fails since the latch's tail resets to VDD before every strobe. Th
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time, 74 minutes on 8 cores and about 368 CPU minutes against 40 and 200: the offset bench's 200 runs take about 122 CPU minutes with the column's strips one by one, the offset_core bench about 58 for its three runs, and the pattern bench about 19 minutes a corner. The runs of the pattern and offset_core benches, up to 1193 s, lie within a tenth of the 20 minutes that the budget allows a run, because each simulates the whole macro on transistors (signoff/pending, ci_time).
+- CI time, 134 minutes on 8 cores and about 672 CPU minutes against 40 and 200 in the whole CI run of 41f7d88: the offset bench's 200 runs take about 255 CPU minutes with the column's strips one by one, the offset_core bench about 100 for its three runs, and the pattern bench about 32 minutes a corner. The runs of the pattern and offset_core benches take up to 1997 s, against time-outs of 40 and 45 minutes, because each simulates the whole macro on transistors (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
@@ -113,27 +113,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of d57800e, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 74 minutes by the clock, and the macro's runs add up to about 368 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The budget is not met (signoff/pending, ci_time): on a machine with two cores the sign-off would take about three hours, past the 120 minutes that CI allows.
+The time of each run in the whole CI run of 41f7d88, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 134 minutes by the clock, and the macro's runs add up to about 672 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The machine of this run took 1.7 to 1.8 times as long as that of the whole CI run of d57800e for the pattern, access and offset_core runs, on the same decks. The budget is not met (signoff/pending, ci_time), and on a machine with two cores the sign-off would take more than five hours, past the 120 minutes that CI allows.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 1142 s | 1157 s | 1142 s | 1193 s | 1044 s | 5 |
-| offset, 40 samples | 1457 s | 1509 s | 1482 s | 1655 s | 1226 s | 200, at most 52 s each |
-| offset_core, 3 samples | | 3503 s | | | | 3, at most 1183 s each |
-| offset_sequence, 2 samples | 290 s | 304 s | | | | 4 |
-| model | 245 s | 287 s | 224 s | 247 s | 223 s | 5 |
-| model_array | 30 s | 37 s | 29 s | 31 s | 29 s | 5 |
-| access | 170 s | 203 s | 172 s | 183 s | 154 s | 5 |
-| power, two decks at once | 420 s | | | | | 1 |
-| retention | | | 395 s | | 136 s | 2 |
-| calibration | 137 s | 150 s | 137 s | | | 3, and 1 for each of its two faults |
-| standby | 85 s | | 104 s | | | 2 |
-| flow | 76 s | | | | | 1 |
-| stress | | | 59 s | | | 1 |
-| trim | 24 s | 23 s | 17 s | 27 s | 15 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 22 to 24 s at each corner | | | | | 10 |
-| wordline_powerup | 13 s | | 13 s | | | 2 |
-| noise | 2 s | 2 s | 2 s | 2 s | 2 s | 5 |
+| pattern | 1930 s | 1968 s | 1898 s | 1918 s | 1689 s | 5 |
+| offset, 40 samples | 3365 s | 2910 s | 2766 s | 3223 s | 3026 s | 200, at most 119 s each |
+| offset_core, 3 samples | | 5975 s | | | | 3, at most 1997 s each |
+| offset_sequence, 2 samples | 557 s | 589 s | | | | 4 |
+| model | 532 s | 617 s | 491 s | 576 s | 508 s | 5 |
+| model_array | 63 s | 86 s | 49 s | 73 s | 52 s | 5 |
+| access | 307 s | 319 s | 285 s | 333 s | 304 s | 5 |
+| power, two decks at once | 779 s | | | | | 1 |
+| retention | | | 897 s | | 320 s | 2 |
+| calibration | 233 s | 261 s | 221 s | | | 3, and 1 for each of its two faults |
+| standby | 135 s | | 186 s | | | 2 |
+| flow | 189 s | | | | | 1 |
+| stress | | | 94 s | | | 1 |
+| trim | 74 s | 73 s | 52 s | 79 s | 45 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 20 to 23 s at each corner | | | | | 10 |
+| wordline_powerup | 20 s | | 18 s | | | 2 |
+| noise | 6 s | 7 s | 6 s | 6 s | 7 s | 5 |
 | sequencer, sequencer_reset | 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 122 CPU minutes for its 200 runs, and the pattern bench and the offset_core bench the longest runs, about 19 minutes each. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
+The offset bench is the largest item, about 255 CPU minutes for its 200 runs, and the offset_core bench and the pattern bench the longest runs, up to 33 minutes each. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
