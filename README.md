@@ -113,7 +113,7 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 41f7d88, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 134 minutes by the clock, and the macro's runs add up to about 672 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The machine of this run took 1.7 to 1.8 times as long as that of the whole CI run of d57800e for the pattern, access and offset_core runs, on the same decks. The budget is not met (signoff/pending, ci_time), and on a machine with two cores the sign-off would take more than five hours, past the 120 minutes that CI allows.
+The time of each run in the whole CI run of 41f7d88, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 134 minutes by the clock, and the macro's runs add up to about 672 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The machine of this run took 1.6 to 2.0 times as long as that of the whole CI run of d57800e for the pattern, access and offset_core runs, on the same decks, and up to two runs outside CI ran beside the sign-off for part of it. The budget is not met (signoff/pending, ci_time), and on a machine with two cores the sign-off would take more than five hours, past the 120 minutes that CI allows.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
