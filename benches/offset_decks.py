@@ -289,8 +289,8 @@ def read_setup():
 def search(kind, setting, stride=None, timing=None, hold=False):
     """Finds the difference RBL - VREF at which Q flips, from the first guess in target. The first step is
     set from a linear model of the bit line's move, and the second from the model as the first strobe
-    corrects it. Then the step doubles until both decisions are seen, then halves, all on the step's own
-    amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop.
+    corrects it, or with hold one stride on. Then the step doubles until both decisions are seen, then
+    halves, all on the step's own amount, which moves the bit line monotonically even where the model is off. Every strobe prints its record, and the figures come from the records, not from this loop.
     timing gives the move, the stop, the time of the difference (None for the strobe's start) and the reference
     node, the read's unless given."""
     first, resolution, most = setting
@@ -340,18 +340,20 @@ def search(kind, setting, stride=None, timing=None, hold=False):
              "  if high - low le resolution",
              "    let done = 1",
              "  end",
-             "else",
-             "  if runs eq 0",
-             "    let amount = (base - target)/gain",
-             "  else",
-             "    if have_low",
-             "      let amount = amount - stride/gain",
-             "    else",
-             "      let amount = amount + stride/gain",
-             "    end",
-             "    let stride = 2*stride",
-             "  end",
-             "end",
+             "else"]
+    step = ["if have_low",
+            "  let amount = amount - stride/gain",
+            "else",
+            "  let amount = amount + stride/gain",
+            "end",
+            "let stride = 2*stride"]
+    # Step on from a held bit line's first strobe, which leaves no model of the move to correct.
+    if hold:
+        body += ["  " + line for line in step]
+    else:
+        body += ["  if runs eq 0", "    let amount = (base - target)/gain", "  else",
+                 *("    " + line for line in step), "  end"]
+    body += ["end",
              "let runs = runs + 1",
              f"if runs ge {most}",
              "  let done = 1",

@@ -792,3 +792,18 @@ its 40 samples in the whole CI run of aacdfcc. Whether the first strobe's bias c
 history of the latch's inner nodes or from the first short of bit lines that the precharge left at
 VDD was not separated. These runs were made outside CI with scratch changes to the sequencer and the
 bench's timing, which are not committed, and the circuit is not mended.
+
+Sign-off past the time of CI
+----------------------------
+
+CI stopped the sign-off of 41f7d88 at its 120 minutes, and the same commit took 134 minutes on 8
+cores with six runs at once outside CI. The runs started in the order of the rows, the
+specification's first, and the three runs of the offset_core bench, about 33 minutes each, started
+90 minutes in, when little else was left, and ended the sign-off with most cores idle. The offset bench
+also strobed the first point of each search twice. Its second guess comes from the model of the bit
+line's move as the first strobe corrects it, and with the bit line held there is no move to correct,
+so 2 of the 16 strobes of a run repeated others. The rows of offset_core now come first of the
+project's, a held search steps on from its first strobe, which leaves every figure of a run as it was
+(two samples at tt on the offset bench), and CI runs eight runs at once. Eight copies of the pattern
+deck's first 100 ns at once took 183 to 226 s each, against 179 s alone, and eight offset runs at once
+took no longer than two.
