@@ -27,56 +27,57 @@ vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.
 + {vdd} 120.000n {vdd} 120.100n 0 125.000n 0 125.100n {vdd} 130.000n {vdd} 130.100n 0 135.000n 0
 + 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
 + 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n {vdd} 170.000n {vdd}
-+ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0)
++ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0 185.100n {vdd} 190.000n
++ {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0.000n 0 200.000n 0 200.100n {vdd} 205.000n {vdd} 205.100n 0 210.000n 0 210.100n
-+ {vdd} 215.000n {vdd} 215.100n 0 380.000n 0 380.100n {vdd} 385.000n {vdd} 385.100n 0 390.000n 0
-+ 390.100n {vdd} 395.000n {vdd} 395.100n 0 400.000n 0 400.100n {vdd} 405.000n {vdd} 405.100n 0
-+ 410.000n 0 410.100n {vdd} 415.000n {vdd} 415.100n 0 420.000n 0 420.100n {vdd} 425.000n {vdd}
-+ 425.100n 0)
+vre re_source 0 pwl(0.000n 0 220.000n 0 220.100n {vdd} 225.000n {vdd} 225.100n 0 230.000n 0 230.100n
++ {vdd} 235.000n {vdd} 235.100n 0 400.000n 0 400.100n {vdd} 405.000n {vdd} 405.100n 0 410.000n 0
++ 410.100n {vdd} 415.000n {vdd} 415.100n 0 420.000n 0 420.100n {vdd} 425.000n {vdd} 425.100n 0
++ 430.000n 0 430.100n {vdd} 435.000n {vdd} 435.100n 0 440.000n 0 440.100n {vdd} 445.000n {vdd}
++ 445.100n 0)
 rre re_source re 100
-vwe we_source 0 pwl(0.000n 0 190.000n 0 190.100n {vdd} 195.000n {vdd} 195.100n 0 220.000n 0 220.100n
-+ {vdd} 225.000n {vdd} 225.100n 0 230.000n 0 230.100n {vdd} 235.000n {vdd} 235.100n 0 240.000n 0
-+ 240.100n {vdd} 245.000n {vdd} 245.100n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0
-+ 260.000n 0 260.100n {vdd} 265.000n {vdd} 265.100n 0 270.000n 0 270.100n {vdd} 275.000n {vdd}
-+ 275.100n 0 280.000n 0 280.100n {vdd} 285.000n {vdd} 285.100n 0 290.000n 0 290.100n {vdd} 295.000n
-+ {vdd} 295.100n 0 300.000n 0 300.100n {vdd} 305.000n {vdd} 305.100n 0 310.000n 0 310.100n {vdd}
-+ 315.000n {vdd} 315.100n 0 320.000n 0 320.100n {vdd} 325.000n {vdd} 325.100n 0 330.000n 0 330.100n
-+ {vdd} 335.000n {vdd} 335.100n 0 340.000n 0 340.100n {vdd} 345.000n {vdd} 345.100n 0 350.000n 0
-+ 350.100n {vdd} 355.000n {vdd} 355.100n 0 360.000n 0 360.100n {vdd} 365.000n {vdd} 365.100n 0
-+ 370.000n 0 370.100n {vdd} 375.000n {vdd} 375.100n 0 400.000n 0 400.100n {vdd} 405.000n {vdd}
-+ 405.100n 0)
+vwe we_source 0 pwl(0.000n 0 210.000n 0 210.100n {vdd} 215.000n {vdd} 215.100n 0 240.000n 0 240.100n
++ {vdd} 245.000n {vdd} 245.100n 0 250.000n 0 250.100n {vdd} 255.000n {vdd} 255.100n 0 260.000n 0
++ 260.100n {vdd} 265.000n {vdd} 265.100n 0 270.000n 0 270.100n {vdd} 275.000n {vdd} 275.100n 0
++ 280.000n 0 280.100n {vdd} 285.000n {vdd} 285.100n 0 290.000n 0 290.100n {vdd} 295.000n {vdd}
++ 295.100n 0 300.000n 0 300.100n {vdd} 305.000n {vdd} 305.100n 0 310.000n 0 310.100n {vdd} 315.000n
++ {vdd} 315.100n 0 320.000n 0 320.100n {vdd} 325.000n {vdd} 325.100n 0 330.000n 0 330.100n {vdd}
++ 335.000n {vdd} 335.100n 0 340.000n 0 340.100n {vdd} 345.000n {vdd} 345.100n 0 350.000n 0 350.100n
++ {vdd} 355.000n {vdd} 355.100n 0 360.000n 0 360.100n {vdd} 365.000n {vdd} 365.100n 0 370.000n 0
++ 370.100n {vdd} 375.000n {vdd} 375.100n 0 380.000n 0 380.100n {vdd} 385.000n {vdd} 385.100n 0
++ 390.000n 0 390.100n {vdd} 395.000n {vdd} 395.100n 0 420.000n 0 420.100n {vdd} 425.000n {vdd}
++ 425.100n 0)
 rwe we_source we 100
-vsae sae_source 0 pwl(0.000n 0 201.200n 0 201.300n {vdd} 205.000n {vdd} 205.100n 0 211.200n 0
-+ 211.300n {vdd} 215.000n {vdd} 215.100n 0 381.200n 0 381.300n {vdd} 385.000n {vdd} 385.100n 0
-+ 391.200n 0 391.300n {vdd} 395.000n {vdd} 395.100n 0 401.200n 0 401.300n {vdd} 405.000n {vdd}
-+ 405.100n 0 411.200n 0 411.300n {vdd} 415.000n {vdd} 415.100n 0 421.200n 0 421.300n {vdd} 425.000n
-+ {vdd} 425.100n 0)
+vsae sae_source 0 pwl(0.000n 0 221.200n 0 221.300n {vdd} 225.000n {vdd} 225.100n 0 231.200n 0
++ 231.300n {vdd} 235.000n {vdd} 235.100n 0 401.200n 0 401.300n {vdd} 405.000n {vdd} 405.100n 0
++ 411.200n 0 411.300n {vdd} 415.000n {vdd} 415.100n 0 421.200n 0 421.300n {vdd} 425.000n {vdd}
++ 425.100n 0 431.200n 0 431.300n {vdd} 435.000n {vdd} 435.100n 0 441.200n 0 441.300n {vdd} 445.000n
++ {vdd} 445.100n 0)
 rsae sae_source sae 100
-va0 a0_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd} 195.500n {vdd} 195.600n 0 209.500n 0 209.600n
-+ {vdd} 215.500n {vdd} 215.600n 0 229.500n 0 229.600n {vdd} 235.500n {vdd} 235.600n 0 249.500n 0
-+ 249.600n {vdd} 255.500n {vdd} 255.600n 0 269.500n 0 269.600n {vdd} 275.500n {vdd} 275.600n 0
-+ 289.500n 0 289.600n {vdd} 295.500n {vdd} 295.600n 0 309.500n 0 309.600n {vdd} 315.500n {vdd}
-+ 315.600n 0 329.500n 0 329.600n {vdd} 335.500n {vdd} 335.600n 0 349.500n 0 349.600n {vdd} 355.500n
-+ {vdd} 355.600n 0 369.500n 0 369.600n {vdd} 375.500n {vdd} 375.600n 0 389.500n 0 389.600n {vdd}
-+ 395.500n {vdd} 395.600n 0 415.500n 0 415.600n {vdd})
+va0 a0_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd} 215.500n {vdd} 215.600n 0 229.500n 0 229.600n
++ {vdd} 235.500n {vdd} 235.600n 0 249.500n 0 249.600n {vdd} 255.500n {vdd} 255.600n 0 269.500n 0
++ 269.600n {vdd} 275.500n {vdd} 275.600n 0 289.500n 0 289.600n {vdd} 295.500n {vdd} 295.600n 0
++ 309.500n 0 309.600n {vdd} 315.500n {vdd} 315.600n 0 329.500n 0 329.600n {vdd} 335.500n {vdd}
++ 335.600n 0 349.500n 0 349.600n {vdd} 355.500n {vdd} 355.600n 0 369.500n 0 369.600n {vdd} 375.500n
++ {vdd} 375.600n 0 389.500n 0 389.600n {vdd} 395.500n {vdd} 395.600n 0 409.500n 0 409.600n {vdd}
++ 415.500n {vdd} 415.600n 0 435.500n 0 435.600n {vdd})
 ra0 a0_source a0 100
-va1 a1_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd} 215.500n {vdd} 215.600n 0 235.500n 0 235.600n
-+ {vdd} 255.500n {vdd} 255.600n 0 275.500n 0 275.600n {vdd} 295.500n {vdd} 295.600n 0 315.500n 0
-+ 315.600n {vdd} 335.500n {vdd} 335.600n 0 355.500n 0 355.600n {vdd} 415.500n {vdd} 415.600n 0)
+va1 a1_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd} 235.500n {vdd} 235.600n 0 255.500n 0 255.600n
++ {vdd} 275.500n {vdd} 275.600n 0 295.500n 0 295.600n {vdd} 315.500n {vdd} 315.600n 0 335.500n 0
++ 335.600n {vdd} 355.500n {vdd} 355.600n 0 375.500n 0 375.600n {vdd} 435.500n {vdd} 435.600n 0)
 ra1 a1_source a1 100
-va2 a2_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd} 215.500n {vdd} 215.600n 0 255.500n 0 255.600n
-+ {vdd} 295.500n {vdd} 295.600n 0 335.500n 0 335.600n {vdd})
+va2 a2_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd} 235.500n {vdd} 235.600n 0 275.500n 0 275.600n
++ {vdd} 315.500n {vdd} 315.600n 0 355.500n 0 355.600n {vdd})
 ra2 a2_source a2 100
-va3 a3_source 0 pwl(0.000n 0 295.500n 0 295.600n {vdd} 375.500n {vdd} 375.600n 0)
+va3 a3_source 0 pwl(0.000n 0 315.500n 0 315.600n {vdd} 395.500n {vdd} 395.600n 0)
 ra3 a3_source a3 100
-vd d_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd} 200.000n {vdd} 200.100n 0 210.000n 0 210.100n
-+ {vdd} 289.500n {vdd} 289.600n 0 295.500n 0 295.600n {vdd} 380.000n {vdd} 380.100n 0 390.000n 0
-+ 390.100n {vdd} 395.500n {vdd} 395.600n 0)
+vd d_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd} 220.000n {vdd} 220.100n 0 230.000n 0 230.100n
++ {vdd} 309.500n {vdd} 309.600n 0 315.500n 0 315.600n {vdd} 400.000n {vdd} 400.100n 0 410.000n 0
++ 410.100n {vdd} 415.500n {vdd} 415.600n 0)
 rd d_source d 100
 
 * sequencer, the other fifteen latch outputs held low
@@ -255,9 +256,9 @@ set num_threads=1
 option klu reltol=1e-3
 set xtrtol=7
 save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rwl7) v(sae_int) v(xcolumn.rbl) v(vref) v(xcolumn.xlatch.inn_local)
-tran 20p 430.0n 0 0.5n
+tran 20p 450.0n 0 0.5n
 let half = vecmax(v(vdd))/2
-meas tran busy_fall when v(busy)=$&half fall=1 to=180.0n
+meas tran busy_fall when v(busy)=$&half fall=1 to=200.0n
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
@@ -268,27 +269,27 @@ let right = 0
 let missing = 0
 let both_right = 0
 let sample0 = -1
-meas tran sample0 find v(q0) at=209.000n
+meas tran sample0 find v(q0) at=229.000n
 let missing = missing + (sample0 lt -0.5)
 let right = right + (sample0 lt half)
 let sample1 = -1
-meas tran sample1 find v(q0) at=219.000n
+meas tran sample1 find v(q0) at=239.000n
 let missing = missing + (sample1 lt -0.5)
 let right = right + (sample1 gt half)
 let sample2 = -1
-meas tran sample2 find v(q0) at=389.000n
+meas tran sample2 find v(q0) at=409.000n
 let missing = missing + (sample2 lt -0.5)
 let right = right + (sample2 gt half)
 let sample3 = -1
-meas tran sample3 find v(q0) at=399.000n
+meas tran sample3 find v(q0) at=419.000n
 let missing = missing + (sample3 lt -0.5)
 let right = right + (sample3 lt half)
 let sample4 = -1
-meas tran sample4 find v(q0) at=419.000n
+meas tran sample4 find v(q0) at=439.000n
 let missing = missing + (sample4 lt -0.5)
 let both_right = both_right + (sample4 lt half)
 let sample5 = -1
-meas tran sample5 find v(q0) at=429.000n
+meas tran sample5 find v(q0) at=449.000n
 let missing = missing + (sample5 lt -0.5)
 let both_right = both_right + (sample5 gt half)
 meas tran one_start when v(rwl7)=$&half rise=1

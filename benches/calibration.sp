@@ -140,7 +140,7 @@ alter @n.xdut.xcore.xcolumn13.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0165
 alter @n.xdut.xcore.xcolumn14.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0195
 alter @n.xdut.xcore.xcolumn15.xlatch.xinp.nsg13_lv_nmos[delvto] = 0.0225
 save v(xdut.xcore.xcolumn0.xlatch.trim_gate0) v(xdut.xcore.xcolumn0.xlatch.trim_gate1) v(xdut.xcore.xcolumn0.xlatch.trim_gate2) v(xdut.xcore.xcolumn0.xlatch.trim_gate3) v(xdut.xcore.xcolumn0.xlatch.trim_gate4) v(xdut.xcore.xcolumn1.xlatch.trim_gate0) v(xdut.xcore.xcolumn1.xlatch.trim_gate1) v(xdut.xcore.xcolumn1.xlatch.trim_gate2) v(xdut.xcore.xcolumn1.xlatch.trim_gate3) v(xdut.xcore.xcolumn1.xlatch.trim_gate4) v(xdut.xcore.xcolumn2.xlatch.trim_gate0) v(xdut.xcore.xcolumn2.xlatch.trim_gate1) v(xdut.xcore.xcolumn2.xlatch.trim_gate2) v(xdut.xcore.xcolumn2.xlatch.trim_gate3) v(xdut.xcore.xcolumn2.xlatch.trim_gate4) v(xdut.xcore.xcolumn3.xlatch.trim_gate0) v(xdut.xcore.xcolumn3.xlatch.trim_gate1) v(xdut.xcore.xcolumn3.xlatch.trim_gate2) v(xdut.xcore.xcolumn3.xlatch.trim_gate3) v(xdut.xcore.xcolumn3.xlatch.trim_gate4) v(xdut.xcore.xcolumn4.xlatch.trim_gate0) v(xdut.xcore.xcolumn4.xlatch.trim_gate1) v(xdut.xcore.xcolumn4.xlatch.trim_gate2) v(xdut.xcore.xcolumn4.xlatch.trim_gate3) v(xdut.xcore.xcolumn4.xlatch.trim_gate4) v(xdut.xcore.xcolumn5.xlatch.trim_gate0) v(xdut.xcore.xcolumn5.xlatch.trim_gate1) v(xdut.xcore.xcolumn5.xlatch.trim_gate2) v(xdut.xcore.xcolumn5.xlatch.trim_gate3) v(xdut.xcore.xcolumn5.xlatch.trim_gate4) v(xdut.xcore.xcolumn6.xlatch.trim_gate0) v(xdut.xcore.xcolumn6.xlatch.trim_gate1) v(xdut.xcore.xcolumn6.xlatch.trim_gate2) v(xdut.xcore.xcolumn6.xlatch.trim_gate3) v(xdut.xcore.xcolumn6.xlatch.trim_gate4) v(xdut.xcore.xcolumn7.xlatch.trim_gate0) v(xdut.xcore.xcolumn7.xlatch.trim_gate1) v(xdut.xcore.xcolumn7.xlatch.trim_gate2) v(xdut.xcore.xcolumn7.xlatch.trim_gate3) v(xdut.xcore.xcolumn7.xlatch.trim_gate4) v(xdut.xcore.xcolumn8.xlatch.trim_gate0) v(xdut.xcore.xcolumn8.xlatch.trim_gate1) v(xdut.xcore.xcolumn8.xlatch.trim_gate2) v(xdut.xcore.xcolumn8.xlatch.trim_gate3) v(xdut.xcore.xcolumn8.xlatch.trim_gate4) v(xdut.xcore.xcolumn9.xlatch.trim_gate0) v(xdut.xcore.xcolumn9.xlatch.trim_gate1) v(xdut.xcore.xcolumn9.xlatch.trim_gate2) v(xdut.xcore.xcolumn9.xlatch.trim_gate3) v(xdut.xcore.xcolumn9.xlatch.trim_gate4) v(xdut.xcore.xcolumn10.xlatch.trim_gate0) v(xdut.xcore.xcolumn10.xlatch.trim_gate1) v(xdut.xcore.xcolumn10.xlatch.trim_gate2) v(xdut.xcore.xcolumn10.xlatch.trim_gate3) v(xdut.xcore.xcolumn10.xlatch.trim_gate4) v(xdut.xcore.xcolumn11.xlatch.trim_gate0) v(xdut.xcore.xcolumn11.xlatch.trim_gate1) v(xdut.xcore.xcolumn11.xlatch.trim_gate2) v(xdut.xcore.xcolumn11.xlatch.trim_gate3) v(xdut.xcore.xcolumn11.xlatch.trim_gate4) v(xdut.xcore.xcolumn12.xlatch.trim_gate0) v(xdut.xcore.xcolumn12.xlatch.trim_gate1) v(xdut.xcore.xcolumn12.xlatch.trim_gate2) v(xdut.xcore.xcolumn12.xlatch.trim_gate3) v(xdut.xcore.xcolumn12.xlatch.trim_gate4) v(xdut.xcore.xcolumn13.xlatch.trim_gate0) v(xdut.xcore.xcolumn13.xlatch.trim_gate1) v(xdut.xcore.xcolumn13.xlatch.trim_gate2) v(xdut.xcore.xcolumn13.xlatch.trim_gate3) v(xdut.xcore.xcolumn13.xlatch.trim_gate4) v(xdut.xcore.xcolumn14.xlatch.trim_gate0) v(xdut.xcore.xcolumn14.xlatch.trim_gate1) v(xdut.xcore.xcolumn14.xlatch.trim_gate2) v(xdut.xcore.xcolumn14.xlatch.trim_gate3) v(xdut.xcore.xcolumn14.xlatch.trim_gate4) v(xdut.xcore.xcolumn15.xlatch.trim_gate0) v(xdut.xcore.xcolumn15.xlatch.trim_gate1) v(xdut.xcore.xcolumn15.xlatch.trim_gate2) v(xdut.xcore.xcolumn15.xlatch.trim_gate3) v(xdut.xcore.xcolumn15.xlatch.trim_gate4)
-tran 20p 150.0n 0 0.5n
+tran 20p 170.0n 0 0.5n
 let half = vecmax(v(vdd))/2
 let trim_code_0 = 1*(v(xdut.xcore.xcolumn0.xlatch.trim_gate0)[length(time)-1] gt half) + 2*(v(xdut.xcore.xcolumn0.xlatch.trim_gate1)[length(time)-1] gt half) + 4*(v(xdut.xcore.xcolumn0.xlatch.trim_gate2)[length(time)-1] gt half) + 8*(v(xdut.xcore.xcolumn0.xlatch.trim_gate3)[length(time)-1] gt half) + 16*(v(xdut.xcore.xcolumn0.xlatch.trim_gate4)[length(time)-1] gt half)
 echo "trim_code_0 = $&trim_code_0"

@@ -5,8 +5,8 @@ from host import BITS, WORDS, Cycle, Program, checkerboard, netlist, read_checks
 
 HERE = Path(__file__).resolve().parent
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
-PATTERN_START_NS = 140.0
-CALIBRATION_STOP_NS = 150.0
+PATTERN_START_NS = 160.0
+CALIBRATION_STOP_NS = 170.0
 
 
 def pattern_program():

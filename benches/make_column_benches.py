@@ -11,8 +11,8 @@ sys.path.insert(0, str(HERE.parent / "layout"))
 from merge_fingers import value  # noqa: E402
 COSIM = "$ROOT/benches/cal_sequencer_cosim.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-START_NS = 190.0
-CLOCK_STOP_NS = 180.0
+START_NS = 210.0
+CLOCK_STOP_NS = 200.0
 OTHER_COLUMNS = 15
 
 ACCESS_WORD = 7
@@ -34,7 +34,7 @@ POWER_START_NS = 30.0
 POWER_CYCLES = 20
 TRIM_CODE = 16
 SYNTHESISED = "$ROOT/build/synth/cal_sequencer.spice"
-IDLE_FROM_NS = 180.0
+IDLE_FROM_NS = 200.0
 IDLE_CYCLES = 10
 
 

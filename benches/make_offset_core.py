@@ -13,7 +13,8 @@ COSIM_INCLUDE = ".include $ROOT/benches/cal_sequencer_cosim.spice"
 TRIM_BITS = 5
 # bit line less inn_local, taken this long before each calibration strobe crosses half VDD at the column
 DIFFERENCE_BEFORE_NS = 0.15
-CALIBRATION_STROBES = TRIM_BITS
+# the warm-up strobe, then one for each bit
+CALIBRATION_STROBES = TRIM_BITS + 1
 
 
 def program():

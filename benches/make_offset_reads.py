@@ -20,9 +20,9 @@ PLAIN_READS = 2
 # range each side (mV) and reads of each search, the last step half the range over 2**reads
 SEARCHES = {"trimmed": (12.8, 8), "untrimmed": (51.2, 8)}
 # Start from the supplies' operating point and release reset at once, so that the first strobe follows no
-# other, as at power-up. BUSY falls about 124 ns after the release.
-CLOCK_STOP_NS = 140.0
-START_NS = 150.0
+# other, as at power-up. BUSY falls about 144 ns after the release.
+CLOCK_STOP_NS = 160.0
+START_NS = 170.0
 # bit line held from the VREF source from this long after RE until this long before SAE
 HOLD_FROM_NS = 0.3
 HOLD_BEFORE_STROBE_NS = 0.2

@@ -54,15 +54,15 @@ set num_threads=1
 option klu reltol=1e-4 noinit
 set xtrtol=7
 save v(vdd) i(vvdd) v(busy)
-tran 20p 280.0n 0 0.5n
+tran 20p 300.0n 0 0.5n
 let half = vecmax(v(vdd))/2
-meas tran busy_fall when v(busy)=$&half fall=1 to=180.0n
+meas tran busy_fall when v(busy)=$&half fall=1 to=200.0n
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let supply_power = -v(vdd)*i(vvdd)
 let missing = 0
 let idle_average = -1
-meas tran idle_average avg supply_power from=180.0n to=280.0n
+meas tran idle_average avg supply_power from=200.0n to=300.0n
 let missing = missing + (idle_average lt -0.5)
 let sequencer_idle_mw = idle_average*1e3
 if missing eq 0

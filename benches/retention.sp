@@ -27,47 +27,48 @@ vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.
 + {vdd} 120.000n {vdd} 120.100n 0 125.000n 0 125.100n {vdd} 130.000n {vdd} 130.100n 0 135.000n 0
 + 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
 + 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n {vdd} 170.000n {vdd}
-+ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0)
++ 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0 185.100n {vdd} 190.000n
++ {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 42.0n 0 42.1n {vdd})
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0.000n 0 4195.000n 0 4195.100n {vdd} 4200.000n {vdd} 4200.100n 0 6195.000n 0
-+ 6195.100n {vdd} 6200.000n {vdd} 6200.100n 0 9195.000n 0 9195.100n {vdd} 9200.000n {vdd} 9200.100n
-+ 0 13695.000n 0 13695.100n {vdd} 13700.000n {vdd} 13700.100n 0 20445.000n 0 20445.100n {vdd}
-+ 20450.000n {vdd} 20450.100n 0 30570.000n 0 30570.100n {vdd} 30575.000n {vdd} 30575.100n 0
-+ 45757.500n 0 45757.600n {vdd} 45762.500n {vdd} 45762.600n 0 68538.750n 0 68538.850n {vdd}
-+ 68543.750n {vdd} 68543.850n 0 102710.625n 0 102710.725n {vdd} 102715.625n {vdd} 102715.725n 0
-+ 153968.438n 0 153968.538n {vdd} 153973.438n {vdd} 153973.538n 0 230855.156n 0 230855.256n {vdd}
-+ 230860.156n {vdd} 230860.256n 0 346185.234n 0 346185.334n {vdd} 346190.234n {vdd} 346190.334n 0
-+ 519180.352n 0 519180.452n {vdd} 519185.352n {vdd} 519185.452n 0 778673.027n 0 778673.127n {vdd}
-+ 778678.027n {vdd} 778678.127n 0 1167912.041n 0 1167912.141n {vdd} 1167917.041n {vdd} 1167917.141n
+vre re_source 0 pwl(0.000n 0 4215.000n 0 4215.100n {vdd} 4220.000n {vdd} 4220.100n 0 6215.000n 0
++ 6215.100n {vdd} 6220.000n {vdd} 6220.100n 0 9215.000n 0 9215.100n {vdd} 9220.000n {vdd} 9220.100n
++ 0 13715.000n 0 13715.100n {vdd} 13720.000n {vdd} 13720.100n 0 20465.000n 0 20465.100n {vdd}
++ 20470.000n {vdd} 20470.100n 0 30590.000n 0 30590.100n {vdd} 30595.000n {vdd} 30595.100n 0
++ 45777.500n 0 45777.600n {vdd} 45782.500n {vdd} 45782.600n 0 68558.750n 0 68558.850n {vdd}
++ 68563.750n {vdd} 68563.850n 0 102730.625n 0 102730.725n {vdd} 102735.625n {vdd} 102735.725n 0
++ 153988.438n 0 153988.538n {vdd} 153993.438n {vdd} 153993.538n 0 230875.156n 0 230875.256n {vdd}
++ 230880.156n {vdd} 230880.256n 0 346205.234n 0 346205.334n {vdd} 346210.234n {vdd} 346210.334n 0
++ 519200.352n 0 519200.452n {vdd} 519205.352n {vdd} 519205.452n 0 778693.027n 0 778693.127n {vdd}
++ 778698.027n {vdd} 778698.127n 0 1167932.041n 0 1167932.141n {vdd} 1167937.041n {vdd} 1167937.141n
 + 0)
 rre re_source re 100
-vwe we_source 0 pwl(0.000n 0 190.000n 0 190.100n {vdd} 195.000n {vdd} 195.100n 0)
+vwe we_source 0 pwl(0.000n 0 210.000n 0 210.100n {vdd} 215.000n {vdd} 215.100n 0)
 rwe we_source we 100
-vsae sae_source 0 pwl(0.000n 0 4196.200n 0 4196.300n {vdd} 4200.000n {vdd} 4200.100n 0 6196.200n 0
-+ 6196.300n {vdd} 6200.000n {vdd} 6200.100n 0 9196.200n 0 9196.300n {vdd} 9200.000n {vdd} 9200.100n
-+ 0 13696.200n 0 13696.300n {vdd} 13700.000n {vdd} 13700.100n 0 20446.200n 0 20446.300n {vdd}
-+ 20450.000n {vdd} 20450.100n 0 30571.200n 0 30571.300n {vdd} 30575.000n {vdd} 30575.100n 0
-+ 45758.700n 0 45758.800n {vdd} 45762.500n {vdd} 45762.600n 0 68539.950n 0 68540.050n {vdd}
-+ 68543.750n {vdd} 68543.850n 0 102711.825n 0 102711.925n {vdd} 102715.625n {vdd} 102715.725n 0
-+ 153969.638n 0 153969.738n {vdd} 153973.438n {vdd} 153973.538n 0 230856.356n 0 230856.456n {vdd}
-+ 230860.156n {vdd} 230860.256n 0 346186.434n 0 346186.534n {vdd} 346190.234n {vdd} 346190.334n 0
-+ 519181.552n 0 519181.652n {vdd} 519185.352n {vdd} 519185.452n 0 778674.227n 0 778674.327n {vdd}
-+ 778678.027n {vdd} 778678.127n 0 1167913.241n 0 1167913.341n {vdd} 1167917.041n {vdd} 1167917.141n
+vsae sae_source 0 pwl(0.000n 0 4216.200n 0 4216.300n {vdd} 4220.000n {vdd} 4220.100n 0 6216.200n 0
++ 6216.300n {vdd} 6220.000n {vdd} 6220.100n 0 9216.200n 0 9216.300n {vdd} 9220.000n {vdd} 9220.100n
++ 0 13716.200n 0 13716.300n {vdd} 13720.000n {vdd} 13720.100n 0 20466.200n 0 20466.300n {vdd}
++ 20470.000n {vdd} 20470.100n 0 30591.200n 0 30591.300n {vdd} 30595.000n {vdd} 30595.100n 0
++ 45778.700n 0 45778.800n {vdd} 45782.500n {vdd} 45782.600n 0 68559.950n 0 68560.050n {vdd}
++ 68563.750n {vdd} 68563.850n 0 102731.825n 0 102731.925n {vdd} 102735.625n {vdd} 102735.725n 0
++ 153989.638n 0 153989.738n {vdd} 153993.438n {vdd} 153993.538n 0 230876.356n 0 230876.456n {vdd}
++ 230880.156n {vdd} 230880.256n 0 346206.434n 0 346206.534n {vdd} 346210.234n {vdd} 346210.334n 0
++ 519201.552n 0 519201.652n {vdd} 519205.352n {vdd} 519205.452n 0 778694.227n 0 778694.327n {vdd}
++ 778698.027n {vdd} 778698.127n 0 1167933.241n 0 1167933.341n {vdd} 1167937.041n {vdd} 1167937.141n
 + 0)
 rsae sae_source sae 100
-va0 a0_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
+va0 a0_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd})
 ra0 a0_source a0 100
 va1 a1_source 0 pwl(0.000n 0)
 ra1 a1_source a1 100
-va2 a2_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
+va2 a2_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd})
 ra2 a2_source a2 100
 va3 a3_source 0 pwl(0.000n 0)
 ra3 a3_source a3 100
-vd d_source 0 pwl(0.000n 0 189.500n 0 189.600n {vdd})
+vd d_source 0 pwl(0.000n 0 209.500n 0 209.600n {vdd})
 rd d_source d 100
 
 * sequencer, the other fifteen latch outputs held low
@@ -291,29 +292,34 @@ vstep step_mark 0 pwl(0.000n 0 0.500n 0.001 1.000n 0 1.500n 0.001 2.000n 0 2.500
 + 184.500n 0.001 185.000n 0 185.500n 0.001 186.000n 0 186.500n 0.001 187.000n 0 187.500n 0.001
 + 188.000n 0 188.500n 0.001 189.000n 0 189.500n 0.001 190.000n 0 190.500n 0.001 191.000n 0 191.500n
 + 0.001 192.000n 0 192.500n 0.001 193.000n 0 193.500n 0.001 194.000n 0 194.500n 0.001 195.000n 0
-+ 395.000n 0.001 595.000n 0 795.000n 0.001 995.000n 0 1195.000n 0.001 1395.000n 0 1595.000n 0.001
-+ 1795.000n 0 1995.000n 0.001 2195.000n 0 2395.000n 0.001 2595.000n 0 2795.000n 0.001 2995.000n 0
-+ 3195.000n 0.001 3395.000n 0 3595.000n 0.001 3795.000n 0 3995.000n 0.001 4195.000n 0 4395.000n
-+ 0.001 4605.000n 0 4825.500n 0.001 5057.025n 0 5300.126n 0.001 5555.383n 0 5823.402n 0.001
-+ 6104.822n 0 6400.313n 0.001 6710.579n 0 7036.357n 0.001 7378.425n 0 7737.597n 0.001 8114.726n 0
-+ 8510.713n 0.001 8926.498n 0 9363.073n 0.001 9821.477n 0 10302.801n 0.001 10808.191n 0 11338.850n
-+ 0.001 11896.043n 0 12481.095n 0.001 13095.400n 0 13740.420n 0.001 14417.691n 0 15128.825n 0.001
-+ 15875.517n 0 16659.542n 0.001 17482.770n 0 18347.158n 0.001 19254.766n 0 20207.754n 0.001
-+ 21208.392n 0 22259.061n 0.001 23362.265n 0 24520.628n 0.001 25736.909n 0 27014.005n 0.001
-+ 28354.955n 0 29762.953n 0.001 31241.350n 0 32793.668n 0.001 34423.601n 0 36135.031n 0.001
-+ 37932.033n 0 39818.884n 0.001 41800.079n 0 43880.333n 0.001 46064.599n 0 48358.079n 0.001
-+ 50766.233n 0 53294.795n 0.001 55949.784n 0 58737.524n 0.001 61664.650n 0 64738.132n 0.001
-+ 67965.289n 0 71353.803n 0.001 74911.744n 0 78647.581n 0.001 82570.210n 0 86688.970n 0.001
-+ 91013.669n 0 95554.602n 0.001 100322.582n 0 105328.961n 0.001 110585.660n 0 116105.193n 0.001
-+ 121900.702n 0 127985.987n 0.001 134375.537n 0 141084.563n 0.001 148129.042n 0 155525.744n 0.001
-+ 163292.281n 0 171447.145n 0.001 180009.752n 0 189000.490n 0.001 198440.764n 0 208353.052n 0.001
-+ 218760.955n 0 229689.253n 0.001 241163.966n 0 253212.414n 0.001 265863.284n 0 279146.699n 0.001
-+ 293094.284n 0 307739.248n 0.001 323116.460n 0 339262.533n 0.001 356215.910n 0 374016.955n 0.001
-+ 392708.053n 0 412333.706n 0.001 432940.641n 0 454577.923n 0.001 477297.069n 0 501152.173n 0.001
-+ 526200.031n 0 552500.283n 0.001 580115.547n 0 609111.574n 0.001 639557.403n 0 671525.523n 0.001
-+ 705092.050n 0 740336.902n 0.001 777343.997n 0 816201.447n 0.001 857001.769n 0 899842.108n 0.001
-+ 944824.463n 0 992055.936n 0.001 1041648.983n 0 1093721.682n 0.001 1148398.016n 0 1167922.041n
-+ 0.001)
++ 195.500n 0.001 196.000n 0 196.500n 0.001 197.000n 0 197.500n 0.001 198.000n 0 198.500n 0.001
++ 199.000n 0 199.500n 0.001 200.000n 0 200.500n 0.001 201.000n 0 201.500n 0.001 202.000n 0 202.500n
++ 0.001 203.000n 0 203.500n 0.001 204.000n 0 204.500n 0.001 205.000n 0 205.500n 0.001 206.000n 0
++ 206.500n 0.001 207.000n 0 207.500n 0.001 208.000n 0 208.500n 0.001 209.000n 0 209.500n 0.001
++ 210.000n 0 210.500n 0.001 211.000n 0 211.500n 0.001 212.000n 0 212.500n 0.001 213.000n 0 213.500n
++ 0.001 214.000n 0 214.500n 0.001 215.000n 0 415.000n 0.001 615.000n 0 815.000n 0.001 1015.000n 0
++ 1215.000n 0.001 1415.000n 0 1615.000n 0.001 1815.000n 0 2015.000n 0.001 2215.000n 0 2415.000n
++ 0.001 2615.000n 0 2815.000n 0.001 3015.000n 0 3215.000n 0.001 3415.000n 0 3615.000n 0.001
++ 3815.000n 0 4015.000n 0.001 4215.000n 0 4415.000n 0.001 4625.000n 0 4845.500n 0.001 5077.025n 0
++ 5320.126n 0.001 5575.383n 0 5843.402n 0.001 6124.822n 0 6420.313n 0.001 6730.579n 0 7056.357n
++ 0.001 7398.425n 0 7757.597n 0.001 8134.726n 0 8530.713n 0.001 8946.498n 0 9383.073n 0.001
++ 9841.477n 0 10322.801n 0.001 10828.191n 0 11358.850n 0.001 11916.043n 0 12501.095n 0.001
++ 13115.400n 0 13760.420n 0.001 14437.691n 0 15148.825n 0.001 15895.517n 0 16679.542n 0.001
++ 17502.770n 0 18367.158n 0.001 19274.766n 0 20227.754n 0.001 21228.392n 0 22279.061n 0.001
++ 23382.265n 0 24540.628n 0.001 25756.909n 0 27034.005n 0.001 28374.955n 0 29782.953n 0.001
++ 31261.350n 0 32813.668n 0.001 34443.601n 0 36155.031n 0.001 37952.033n 0 39838.884n 0.001
++ 41820.079n 0 43900.333n 0.001 46084.599n 0 48378.079n 0.001 50786.233n 0 53314.795n 0.001
++ 55969.784n 0 58757.524n 0.001 61684.650n 0 64758.132n 0.001 67985.289n 0 71373.803n 0.001
++ 74931.744n 0 78667.581n 0.001 82590.210n 0 86708.970n 0.001 91033.669n 0 95574.602n 0.001
++ 100342.582n 0 105348.961n 0.001 110605.660n 0 116125.193n 0.001 121920.702n 0 128005.987n 0.001
++ 134395.537n 0 141104.563n 0.001 148149.042n 0 155545.744n 0.001 163312.281n 0 171467.145n 0.001
++ 180029.752n 0 189020.490n 0.001 198460.764n 0 208373.052n 0.001 218780.955n 0 229709.253n 0.001
++ 241183.966n 0 253232.414n 0.001 265883.284n 0 279166.699n 0.001 293114.284n 0 307759.248n 0.001
++ 323136.460n 0 339282.533n 0.001 356235.910n 0 374036.955n 0.001 392728.053n 0 412353.706n 0.001
++ 432960.641n 0 454597.923n 0.001 477317.069n 0 501172.173n 0.001 526220.031n 0 552520.283n 0.001
++ 580135.547n 0 609131.574n 0.001 639577.403n 0 671545.523n 0.001 705112.050n 0 740356.902n 0.001
++ 777363.997n 0 816221.447n 0.001 857021.769n 0 899862.108n 0.001 944844.463n 0 992075.936n 0.001
++ 1041668.983n 0 1093741.682n 0.001 1148418.016n 0 1167942.041n 0.001)
 rstep step_mark 0 1meg
 
 .control
@@ -322,9 +328,9 @@ set num_threads=1
 option klu reltol=1e-3 gmin=1e-15 abstol=1e-14 noinit
 set xtrtol=7
 save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcolumn.xcell5.sn)
-tran 20p 1167922.041n 0 23358.441n
+tran 20p 1167942.041n 0 23358.841n
 let half = vecmax(v(vdd))/2
-meas tran busy_fall when v(busy)=$&half fall=1 to=180.0n
+meas tran busy_fall when v(busy)=$&half fall=1 to=200.0n
 let busy_fall_ns = busy_fall*1e9
 echo "busy_fall_ns = $&busy_fall_ns"
 let trim_code = 1*(v(trim0)[length(time)-1] gt half) + 2*(v(trim1)[length(time)-1] gt half) + 4*(v(trim2)[length(time)-1] gt half) + 8*(v(trim3)[length(time)-1] gt half) + 16*(v(trim4)[length(time)-1] gt half)
@@ -334,7 +340,7 @@ let right_reads = 0
 let failed = 0
 let missing = 0
 let read0 = -1
-meas tran read0 find v(q0) at=4204.000n
+meas tran read0 find v(q0) at=4224.000n
 let missing = missing + (read0 lt -0.5)
 if read0 lt half
   let failed = 1
@@ -344,7 +350,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read1 = -1
-meas tran read1 find v(q0) at=6204.000n
+meas tran read1 find v(q0) at=6224.000n
 let missing = missing + (read1 lt -0.5)
 if read1 lt half
   let failed = 1
@@ -354,7 +360,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read2 = -1
-meas tran read2 find v(q0) at=9204.000n
+meas tran read2 find v(q0) at=9224.000n
 let missing = missing + (read2 lt -0.5)
 if read2 lt half
   let failed = 1
@@ -364,7 +370,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read3 = -1
-meas tran read3 find v(q0) at=13704.000n
+meas tran read3 find v(q0) at=13724.000n
 let missing = missing + (read3 lt -0.5)
 if read3 lt half
   let failed = 1
@@ -374,7 +380,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read4 = -1
-meas tran read4 find v(q0) at=20454.000n
+meas tran read4 find v(q0) at=20474.000n
 let missing = missing + (read4 lt -0.5)
 if read4 lt half
   let failed = 1
@@ -384,7 +390,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read5 = -1
-meas tran read5 find v(q0) at=30579.000n
+meas tran read5 find v(q0) at=30599.000n
 let missing = missing + (read5 lt -0.5)
 if read5 lt half
   let failed = 1
@@ -394,7 +400,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read6 = -1
-meas tran read6 find v(q0) at=45766.500n
+meas tran read6 find v(q0) at=45786.500n
 let missing = missing + (read6 lt -0.5)
 if read6 lt half
   let failed = 1
@@ -404,7 +410,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read7 = -1
-meas tran read7 find v(q0) at=68547.750n
+meas tran read7 find v(q0) at=68567.750n
 let missing = missing + (read7 lt -0.5)
 if read7 lt half
   let failed = 1
@@ -414,7 +420,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read8 = -1
-meas tran read8 find v(q0) at=102719.625n
+meas tran read8 find v(q0) at=102739.625n
 let missing = missing + (read8 lt -0.5)
 if read8 lt half
   let failed = 1
@@ -424,7 +430,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read9 = -1
-meas tran read9 find v(q0) at=153977.438n
+meas tran read9 find v(q0) at=153997.438n
 let missing = missing + (read9 lt -0.5)
 if read9 lt half
   let failed = 1
@@ -434,7 +440,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read10 = -1
-meas tran read10 find v(q0) at=230864.156n
+meas tran read10 find v(q0) at=230884.156n
 let missing = missing + (read10 lt -0.5)
 if read10 lt half
   let failed = 1
@@ -444,7 +450,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read11 = -1
-meas tran read11 find v(q0) at=346194.234n
+meas tran read11 find v(q0) at=346214.234n
 let missing = missing + (read11 lt -0.5)
 if read11 lt half
   let failed = 1
@@ -454,7 +460,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read12 = -1
-meas tran read12 find v(q0) at=519189.352n
+meas tran read12 find v(q0) at=519209.352n
 let missing = missing + (read12 lt -0.5)
 if read12 lt half
   let failed = 1
@@ -464,7 +470,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read13 = -1
-meas tran read13 find v(q0) at=778682.027n
+meas tran read13 find v(q0) at=778702.027n
 let missing = missing + (read13 lt -0.5)
 if read13 lt half
   let failed = 1
@@ -474,7 +480,7 @@ if failed eq 0
   let right_reads = right_reads + 1
 end
 let read14 = -1
-meas tran read14 find v(q0) at=1167921.041n
+meas tran read14 find v(q0) at=1167941.041n
 let missing = missing + (read14 lt -0.5)
 if read14 lt half
   let failed = 1
@@ -490,10 +496,10 @@ if missing eq 0
 else
   echo "$&missing measures failed, so no figure"
 end
-meas tran sn_written find v(xcolumn.xcell5.sn) at=215.000n
+meas tran sn_written find v(xcolumn.xcell5.sn) at=235.000n
 echo "sn_written_v = $&sn_written"
 if last_good_us gt 0
-  let sn_time = last_good_us*1e-6 + 1.95e-07
+  let sn_time = last_good_us*1e-6 + 2.15e-07
   meas tran sn_last_right find v(xcolumn.xcell5.sn) at=$&sn_time
   echo "sn_last_right_v = $&sn_last_right"
 end

@@ -141,7 +141,7 @@ xshort_in_p short_bar SHORT VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch off 0.18 
 xshort_out_n short_dummy short_bar VSS VSS sg13_lv_nmos w=1u l=0.13u $ dummies on 0.25 ns after SHORT at ss_cold
 xshort_out_p short_dummy short_bar VDD VDD sg13_lv_pmos w=1u l=0.13u $ rises while SHORT is high, not timed
 xshort INP short_bar INN VDD sg13_lv_pmos w=0.3u l=0.13u $ settles 25 fF to VREF in well under the 10 ns cycle
-xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.3u l=0.13u $ as wide as the switch, brings the bit line to inn_local at the calibration strobe with the tail held at VDD
+xshort_dummy INP short_dummy INP VDD sg13_lv_pmos w=0.35u l=0.13u $ a sixth wider than the switch, so the bit line sits about 0.5 mV below inn_local at the calibration strobe and code 16 takes offsets down to half a step
 xshort_dummy_ref INN short_dummy INN VDD sg13_lv_pmos w=0.15u l=0.13u $ same on the reference line, shared by sixteen latches
 
 .ends sa_strongarm

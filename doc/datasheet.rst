@@ -156,14 +156,18 @@ Calibration starts when RST_N is released and ends when BUSY falls. While BUSY i
 sequencer holds CAL high, which blocks host accesses. The sequencer also requests the precharge
 (its output PRECHARGE) through reset and until its reset synchroniser releases, at least one clock
 period after RST_N rises, and the decoder follows that request alone while CAL is high. Bit lines
-left near VSS by a slow supply ramp are therefore at VDD before the first short. For each of the
-five trim bits, from the most significant, the sequencer sets the bit in all columns and shorts
-each bit line to VREF for one cycle. It then lowers SHORT and raises SAE_CAL on the same clock
-edge, and the decoder fires the strobe one inverter after SHORT is low, once the latch's own
-drivers have turned the short off and its dummies on. A column keeps the bit if its latch still
-reads Q = 1. The edge that ends a strobe also sets the next bit and closes the short again, so
-each bit takes two cycles, and BUSY falls on the 13th rising clock edge after RST_N is released. The clock is then gated off inside the sequencer. The codes are kept while CLK is
-stopped, and a new reset starts a new calibration from the mid code.
+left near VSS by a slow supply ramp are therefore at VDD before the first short. The sequencer
+first shorts each bit line to VREF for one cycle and strobes at the mid code, and drops that
+decision. The first strobe after reset decides higher than one that follows another, so this
+warm-up strobe leaves every bit to a strobe of the second kind. Then, for each of the five trim
+bits, from the most significant, the sequencer sets the bit in all columns and shorts each bit
+line to VREF for one cycle. It then lowers SHORT and raises SAE_CAL on the same clock edge, and
+the decoder fires the strobe one inverter after SHORT is low, once the latch's own drivers have
+turned the short off and its dummies on. A column keeps the bit if its latch still reads Q = 1.
+The edge that ends a strobe also sets the next bit and closes the short again, so each strobe
+takes two cycles, and BUSY falls on the 15th rising clock edge after RST_N is released. The clock
+is then gated off inside the sequencer. The codes are kept while CLK is stopped, and a new reset
+starts a new calibration from the mid code.
 
 The calibration bench starts from the state that slow supply ramps leave: supplies up, every read
 bit line at VSS and reset released at once. In its run at tt in the whole CI run named under

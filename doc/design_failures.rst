@@ -791,7 +791,15 @@ against -1.44 to +2.09, -0.99 to +2.01, -1.47 to +1.58, -1.72 to +1.59 and -0.22
 its 40 samples in the whole CI run of aacdfcc. Whether the first strobe's bias comes from the
 history of the latch's inner nodes or from the first short of bit lines that the precharge left at
 VDD was not separated. These runs were made outside CI with scratch changes to the sequencer and the
-bench's timing, which are not committed, and the circuit is not mended.
+bench's timing.
+
+The sequencer now starts each calibration with the warm-up strobe, and the INP dummy is 0.35 um wide.
+BUSY falls two cycles later, and every macro bench starts its host cycles 20 ns later. The offset_core
+bench at ss_cold then gave at most 1.85, 1.45 and 1.65 mV on the second draw (seed 2) and 1.75, 2.15
+and 1.65 mV on a draw with seed 1, with the 96 trimmed offsets between -2.15 and +1.65 mV and the mean
+of each sample between -0.65 and -0.25 mV. The offset_sequence bench gave -2.15 mV at both samples of
+seed 1 at ss_cold, one at code 15 and one at 17, and 0.55 and 0.95 mV at tt. These runs were made with
+`signoff sim` outside CI on the committed design.
 
 Sign-off past the time of CI
 ----------------------------

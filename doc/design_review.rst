@@ -431,6 +431,12 @@ are not built yet say so.
      - high
      - The offset_core bench calibrates the core from reset and searches each latch by reads.
      - offset_in_core at ss_cold
+   * - V28
+     - The first calibration strobe decided higher than later ones, leaving latches at code 15
+       up to 3.45 mV off in the core.
+     - high
+     - A warm-up strobe whose decision is dropped, and an INP dummy of 0.35 um.
+     - offset_in_core at ss_cold
    * - P1
      - The decoder kept the precharge off whenever CAL was high, and CAL is high in reset.
      - high

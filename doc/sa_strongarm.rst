@@ -20,7 +20,7 @@ The legs are drawn as stacks of unit strips. Each strip is one diffusion from th
 
 The half-step leg beside the INN device is on only while CAL is high. The plain successive approximation leaves the offset seen at the calibration strobe between zero and one step, and the leg moves the decision point by half a step, so that the trimmed offset centres on zero. It is a unit leg followed by a series device 0.36 um long with its gate on VDD, then a unit switch and strobe switch, drawn as one unit strip. A longer leg does not give half the current of a unit, because the channel that forms as it turns on takes charge from drain_n within the integration, which counts for more where the latch regenerates fast. The unit leg with the series device keeps the channel charge of a unit and halves its current.
 
-Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a dummy pMOS on each side, with both terminals on INP or on INN. The dummies turn on one inverter delay after the switch opens and take back the channel charge that the switch leaves on the floating bit line and on the reference line. The INP dummy is 0.2 um wide rather than half the switch width, which brings the bit line closer to inn_local at the calibration strobe. The drivers turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, with 65 fF on SHORT. The calibration strobe rises 0.3 ns after SHORT falls, so the latch decides on settled inputs. It must not come later, because a floating bit line beside sixteen stored ones moves about 4.5 mV a nanosecond at ff_hot.
+Input short. While SHORT is high a pMOS connects INP to INN, since an nMOS cannot pass a level near VDD. Two inverters made from SHORT drive it and a dummy pMOS on each side, with both terminals on INP or on INN. The dummies turn on one inverter delay after the switch opens and take back the channel charge that the switch leaves on the floating bit line and on the reference line. The INP dummy is 0.35 um wide, a sixth wider than the switch, so that the bit line sits about 0.5 mV below inn_local at the calibration strobe. The calibration then gives code 16 to latches whose read at code 16 flips down to about half a step below zero. The drivers turn the switch off 0.18 ns and the dummies on 0.25 ns after SHORT falls at ss_cold, with 65 fF on SHORT. The calibration strobe rises 0.3 ns after SHORT falls, so the latch decides on settled inputs. It must not come later, because a floating bit line beside sixteen stored ones moves about 4.5 mV a nanosecond at ff_hot.
 
 Ports
 -----
@@ -117,8 +117,8 @@ Sizes
      - 3.5 / 0.9
      - About 35 fF, the bit line with its latch load
    * - Input short, dummies on INP and INN
-     - 0.3 / 0.13, 0.3 / 0.13 and 0.15 / 0.13
-     - Settles the bit line to VREF in the 10 ns cycle, the bit line equal to inn_local at the calibration strobe
+     - 0.3 / 0.13, 0.35 / 0.13 and 0.15 / 0.13
+     - Settles the bit line to VREF in the 10 ns cycle, the bit line about 0.5 mV below inn_local at the calibration strobe
    * - Short drivers, nMOS and pMOS
      - 0.6 and 2, then 1 and 1 / 0.13
      - Switch off and dummies on within 0.3 ns of SHORT at ss_cold
@@ -132,7 +132,7 @@ The offset bench strobes the latch as the macro does. It takes the column's unit
 
 The offset_sequence bench checks that. It calibrates the column as extracted, with the whole decoder, by the co-simulated sequencer from reset, and then reads a word of zeros at 100 MHz with the host's timing and the bit line held as above, all in one transient. After each read a successive approximation moves the input by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV. A run takes about 200 s, so CI runs it on 2 samples at tt and at ss_cold (row offset_in_sequence).
 
-The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them: the sixteen columns as extracted with every strip a device, the decoder and the sixteen shifters from their schematics, the co-simulated sequencer in its wrapper of kit buffers, VREF through 500 ohm, and each Q into one kit buffer. The sequencer calibrates all sixteen latches from reset. Word 0 is then written with zeros and read at 100 MHz, and each bit line is held at the VREF source plus a search node of its own, which the same successive approximation moves by that latch's Q. One sample thus gives sixteen trimmed offsets, and the bench's figure is the largest. A run takes about 20 minutes, so CI runs it on 3 samples at ss_cold (row offset_in_core). It also writes each latch's code and, at each calibration strobe, the bit line against inn_local 0.15 ns before the strobe crosses half VDD, to latches.txt in its run folder.
+The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them: the sixteen columns as extracted with every strip a device, the decoder and the sixteen shifters from their schematics, the co-simulated sequencer in its wrapper of kit buffers, VREF through 500 ohm, and each Q into one kit buffer. The sequencer calibrates all sixteen latches from reset. Word 0 is then written with zeros and read at 100 MHz, and each bit line is held at the VREF source plus a search node of its own, which the same successive approximation moves by that latch's Q. One sample thus gives sixteen trimmed offsets, and the bench's figure is the largest. A run takes about half an hour, so CI runs it on 3 samples at ss_cold (row offset_in_core). It also writes each latch's code and, at each calibration strobe, the bit line against inn_local 0.15 ns before the strobe crosses half VDD, to latches.txt in its run folder.
 
 The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
 

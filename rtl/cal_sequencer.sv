@@ -21,7 +21,7 @@ module cal_sequencer (
     logic                      busy;
     logic                      short_phase;
     logic                      strobe_phase;
-    logic [BITS-1:0]           test_bit;
+    logic [BITS:0]             test_bit;
     logic [COLUMNS*BITS-1:0]   trim;
 
     // clock gate
@@ -44,12 +44,14 @@ module cal_sequencer (
     // successive approximation, two cycles a bit
     // The edge that ends a strobe takes each column's decision, sets the next bit and closes the
     // short again, so the latch resets while the bit lines settle.
+    // Start with a warm-up strobe at the mid code whose decision is dropped. The first strobe after
+    // reset decides higher than one that follows another, and bit 4 alone would then be set by it.
     always_ff @(posedge gated_clock or negedge RST_N)
         if (!RST_N) begin
             busy         <= 1'b1;
             short_phase  <= 1'b0;
             strobe_phase <= 1'b0;
-            test_bit     <= 5'b10000;
+            test_bit     <= 6'b100000;
             trim         <= {COLUMNS{MID_CODE}};
         end else if (reset_sync[1] && busy) begin
             if (short_phase) begin
@@ -61,9 +63,8 @@ module cal_sequencer (
                     for (int b = 0; b < BITS; b++) begin
                         if (test_bit[b])
                             trim[BITS*c+b] <= Q[c];
-                        if (b < BITS - 1)
-                            if (test_bit[b+1])
-                                trim[BITS*c+b] <= 1'b1;
+                        if (test_bit[b+1])
+                            trim[BITS*c+b] <= 1'b1;
                     end
                 test_bit <= test_bit >> 1;
                 if (test_bit[0])

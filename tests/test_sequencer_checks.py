@@ -13,13 +13,14 @@ PERIOD = 10_000
 
 
 def calibration_events(start=20_000, gap=0, overlap=0):
-    """CAL, SHORT and SAE_CAL events of a right calibration, three periods a bit."""
+    """CAL, SHORT and SAE_CAL events of a right calibration, three periods a strobe: the warm-up strobe,
+    then one for each bit."""
     short, strobe = [(0, 0)], [(0, 0)]
-    for bit in range(5):
+    for bit in range(6):
         rise = start + 3 * PERIOD * bit
         short += [(rise, 1), (rise + PERIOD, 0)]
         strobe += [(rise + PERIOD + gap - overlap, 1), (rise + 2 * PERIOD + gap, 0)]
-    end = start + 15 * PERIOD - PERIOD + gap
+    end = start + 18 * PERIOD - PERIOD + gap
     cal = [(0, 1), (end, 0)]
     return cal, short, strobe
 

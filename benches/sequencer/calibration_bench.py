@@ -353,7 +353,7 @@ async def restart_runs(macro, record):
     # reset in mid-calibration, off the clock edge, then a clean run with other offsets
     await macro.reset(17.0)
     await Timer(9.5 * PERIOD_NS + 0.37, unit="ns")
-    if str(dut.test_bit.value) in ("10000", "00000"):
+    if str(dut.test_bit.value) in ("100000", "000000"):
         problems.append(f"test bit {dut.test_bit.value} at the reset, so no restart in mid-calibration was exercised")
     restarted = [-offset for offset in reversed(OFFSETS_MV)]
     macro.plant(restarted, STEP_MV)

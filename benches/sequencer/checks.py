@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.latch import BITS, CODES, ideal_code, within_range  # noqa: E402
 
 CHECKS = {
-    "order": "CAL rises first, then five SHORT pulses each followed by one SAE_CAL pulse, all inside CAL and on clock edges",
+    "order": "CAL rises first, then six SHORT pulses each followed by one SAE_CAL pulse, the warm-up strobe's and one for each bit, all inside CAL and on clock edges",
     "short_with_strobe": "SHORT falls and SAE_CAL rises at the same clock edge",
     "codes": "every final code within one code of the ideal code for its planted offset",
     "saturation": "offsets beyond the trim range end at code 0 or 31",
@@ -41,16 +41,17 @@ def pulses(events, name):
 
 
 def order_problems(cal, short, strobe, period_ps, bits=BITS):
+    """Problems of the order of one calibration: a warm-up strobe, then one strobe for each bit."""
     problems = []
     cal_pulses, short_pulses, strobe_pulses = pulses(cal, "CAL"), pulses(short, "SHORT"), pulses(strobe, "SAE_CAL")
     if len(cal_pulses) != 1:
         return [f"CAL has {len(cal_pulses)} high periods, not one"]
     cal_rise, cal_fall = cal_pulses[0]
-    if len(short_pulses) != bits or len(strobe_pulses) != bits:
-        return [f"{len(short_pulses)} SHORT and {len(strobe_pulses)} SAE_CAL pulses, not {bits} each"]
+    if len(short_pulses) != bits + 1 or len(strobe_pulses) != bits + 1:
+        return [f"{len(short_pulses)} SHORT and {len(strobe_pulses)} SAE_CAL pulses, not {bits + 1} each"]
     last_fall = cal_rise
     for bit, ((short_rise, short_fall), (strobe_rise, strobe_fall)) in enumerate(zip(short_pulses, strobe_pulses)):
-        label = f"bit {bits - 1 - bit}"
+        label = f"bit {bits - bit}" if bit else "warm-up strobe"
         if short_fall is None or strobe_fall is None:
             problems.append(f"{label}: a pulse does not end")
             continue
