@@ -28,7 +28,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | pattern | at least 512 | 512 at every corner | all five | none needed | met, 17 to 20 minutes a corner (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.385 ns | ss_cold | 1.12 ns, and 0.12 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
-| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV on one column (1.58 to 2.09 mV at the other corners), but 3.45 mV in the whole core at ss_cold (offset_core bench, second draw of samples) | ss_cold | 0.45 mV over the limit in the whole core | missed in the whole core (pending) |
+| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV on one column (1.58 to 2.09 mV at the other corners) before the INP dummy was widened, and 2.15 mV in the whole core at ss_cold on two draws of three samples on commit 1dea306 (offset_core bench) | fs_hot | 0.33 mV | met |
 | trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
 | power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
 | model_retention, model against transistors | at most 15% | no figure at ss_cold and sf_cold, 13.9% at tt (1.3 and 1.5% at fs_hot and ff_hot) | ss_cold, sf_cold | | missed (pending) |
@@ -51,15 +51,15 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.8 nA with ones and 84.7 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
 | standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.9 times the SRAM bit | ff_hot | | reported |
 | offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 1.35 mV (1.05 mV at ss_cold) | tt | 1.65 mV | met |
-| offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.25 mV, with the sixteen offsets of each sample 0.31 to 0.69 mV above zero on average | ss_cold | 0.75 mV | met on the samples that CI runs, missed in another draw (pending) |
+| offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.25 mV, with the sixteen offsets of each sample 0.31 to 0.69 mV above zero on average, before the warm-up strobe | ss_cold | 0.75 mV | met |
 | stress_thin_oxide (project row) | at most 1.5 V | 3.12 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
-The offset bench strobes each sample's latch as the macro does: the column's unit strips one by one, the decoder's own strobe gate and taper into the strobe load of sixteen latches, a calibration of five strobes with SAE_CAL rising as SHORT falls, and reads whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates the same column with the whole decoder and the co-simulated sequencer from reset and then reads at 100 MHz, all in one transient, and its row offset_in_sequence holds the offset bench to the macro's sequence of strobes.
+The offset bench strobes each sample's latch as the macro does: the column's unit strips one by one, the decoder's own strobe gate and taper into the strobe load of sixteen latches, a calibration of five strobes with SAE_CAL rising as SHORT falls, and reads whose bit line is held at the VREF source plus the input until 0.2 ns before SAE. Each strobe is a transient of its own from an operating point, so the bench has no use for the sequencer's warm-up strobe. The offset_sequence bench calibrates the same column with the whole decoder and the co-simulated sequencer from reset and then reads at 100 MHz, all in one transient, and its row offset_in_sequence holds the offset bench to the macro's sequence of strobes.
 
 The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them, with every column as extracted, the decoder and the shifters. The co-simulated sequencer calibrates them from reset on the shared VREF pin, and each latch's bit line is then held at a searched offset of its own in reads at 100 MHz. Its row offset_in_core takes the largest of the sixteen trimmed offsets of each sample, over three samples at ss_cold.
 
-The whole core trims some latches beyond the limit. In a second draw of three samples (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2` on commit d57800e) it gave 1.85, 3.25 and 3.45 mV, the two over the limit at code 15. Runs of the same deck outside signoff with the seeds 4 to 6 gave 1.65, 2.65 and 2.65 mV. So 2 of the 144 latches of these nine samples lie over the limit, and the offset_trimmed row is missed at ss_cold until the circuit is mended (signoff/pending, offset_trimmed_in_core). The first calibration strobe, which alone sets bit 4, decides higher than the later ones, so the latches over the limit are those left at code 15 (design notes, Trimmed offset of the whole core).
+The first calibration strobe after reset decides higher than a strobe that follows another, and before the sequencer began with a warm-up strobe it alone set bit 4, so that the whole core at ss_cold trimmed two latches of a second draw of three samples to 3.25 and 3.45 mV, both at code 15 (design notes, Trimmed offset of the whole core). With the warm-up strobe and the INP dummy of 0.35 um, that draw gives 1.85, 1.45 and 1.65 mV and a draw with seed 1 gives 1.75, 2.15 and 1.65 mV (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2`, and `--seed 1`, on commit 1dea306).
 
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
