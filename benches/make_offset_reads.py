@@ -16,13 +16,13 @@ SEQUENCER = '"./sequencer.vvp"'
 READ_WORD = 0
 # Every search read follows another read 10 ns before, so no strobe of the search is a first one, and Q
 # holds the decision of the read before, as in the macro.
-PLAIN_READS = 2
+PLAIN_READS = 1
 # range each side (mV) and reads of each search, the last step half the range over 2**reads
 SEARCHES = {"trimmed": (12.8, 8), "untrimmed": (51.2, 8)}
 # Start from the supplies' operating point and release reset at once, so that the first strobe follows no
 # other, as at power-up. BUSY falls about 144 ns after the release.
 CLOCK_STOP_NS = 160.0
-START_NS = 170.0
+START_NS = 155.0
 # bit line held from the VREF source from this long after RE until this long before SAE
 HOLD_FROM_NS = 0.3
 HOLD_BEFORE_STROBE_NS = 0.2

@@ -33,7 +33,7 @@ READ_STOP_NS = 5.25
 
 # searches at the read's operating point: first stride, resolution, most strobes (mV, mV, count)
 SEARCHES = {"trimmed": (1.5, 0.2, 12),
-            "untrimmed": (1.0, 0.5, 12),
+            "untrimmed": (1.0, 1.0, 12),
             "range": (2.0, 0.5, 20),
             "drift": (1.0, 0.25, 20),
             "half": (1.0, 0.05, 16)}

@@ -37,35 +37,33 @@ vclk clk_source 0 pwl(0.000n 0 5.000n 0 5.100n {vdd} 10.000n {vdd} 10.100n 0 15.
 + 135.100n {vdd} 140.000n {vdd} 140.100n 0 145.000n 0 145.100n {vdd} 150.000n {vdd} 150.100n 0
 + 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0)
 rclk clk_source clk 100
-vrst rst_source 0 pwl(0.000n 0 2.000n 0 2.100n {vdd} 271.500n {vdd} 271.600n 0)
+vrst rst_source 0 pwl(0.000n 0 2.000n 0 2.100n {vdd} 246.500n {vdd} 246.600n 0)
 rrst rst_source rst_n 100
 
 * host pins through 100 ohm
-vre re_source 0 pwl(0.000n 0 170.000n 0 170.100n {vdd} 175.000n {vdd} 175.100n 0 180.000n 0 180.100n
-+ {vdd} 185.000n {vdd} 185.100n 0 190.000n 0 190.100n {vdd} 195.000n {vdd} 195.100n 0 200.000n 0
-+ 200.100n {vdd} 205.000n {vdd} 205.100n 0 210.000n 0 210.100n {vdd} 215.000n {vdd} 215.100n 0
-+ 220.000n 0 220.100n {vdd} 225.000n {vdd} 225.100n 0 230.000n 0 230.100n {vdd} 235.000n {vdd}
-+ 235.100n 0 240.000n 0 240.100n {vdd} 245.000n {vdd} 245.100n 0 250.000n 0 250.100n {vdd} 255.000n
-+ {vdd} 255.100n 0 260.000n 0 260.100n {vdd} 265.000n {vdd} 265.100n 0 280.000n 0 280.100n {vdd}
-+ 285.000n {vdd} 285.100n 0 290.000n 0 290.100n {vdd} 295.000n {vdd} 295.100n 0 300.000n 0 300.100n
-+ {vdd} 305.000n {vdd} 305.100n 0 310.000n 0 310.100n {vdd} 315.000n {vdd} 315.100n 0 320.000n 0
-+ 320.100n {vdd} 325.000n {vdd} 325.100n 0 330.000n 0 330.100n {vdd} 335.000n {vdd} 335.100n 0
-+ 340.000n 0 340.100n {vdd} 345.000n {vdd} 345.100n 0 350.000n 0 350.100n {vdd} 355.000n {vdd}
-+ 355.100n 0 360.000n 0 360.100n {vdd} 365.000n {vdd} 365.100n 0 370.000n 0 370.100n {vdd} 375.000n
-+ {vdd} 375.100n 0)
+vre re_source 0 pwl(0.000n 0 155.000n 0 155.100n {vdd} 160.000n {vdd} 160.100n 0 165.000n 0 165.100n
++ {vdd} 170.000n {vdd} 170.100n 0 175.000n 0 175.100n {vdd} 180.000n {vdd} 180.100n 0 185.000n 0
++ 185.100n {vdd} 190.000n {vdd} 190.100n 0 195.000n 0 195.100n {vdd} 200.000n {vdd} 200.100n 0
++ 205.000n 0 205.100n {vdd} 210.000n {vdd} 210.100n 0 215.000n 0 215.100n {vdd} 220.000n {vdd}
++ 220.100n 0 225.000n 0 225.100n {vdd} 230.000n {vdd} 230.100n 0 235.000n 0 235.100n {vdd} 240.000n
++ {vdd} 240.100n 0 255.000n 0 255.100n {vdd} 260.000n {vdd} 260.100n 0 265.000n 0 265.100n {vdd}
++ 270.000n {vdd} 270.100n 0 275.000n 0 275.100n {vdd} 280.000n {vdd} 280.100n 0 285.000n 0 285.100n
++ {vdd} 290.000n {vdd} 290.100n 0 295.000n 0 295.100n {vdd} 300.000n {vdd} 300.100n 0 305.000n 0
++ 305.100n {vdd} 310.000n {vdd} 310.100n 0 315.000n 0 315.100n {vdd} 320.000n {vdd} 320.100n 0
++ 325.000n 0 325.100n {vdd} 330.000n {vdd} 330.100n 0 335.000n 0 335.100n {vdd} 340.000n {vdd}
++ 340.100n 0)
 rre re_source re 100
-vsae sae_source 0 pwl(0.000n 0 171.200n 0 171.300n {vdd} 175.000n {vdd} 175.100n 0 181.200n 0
-+ 181.300n {vdd} 185.000n {vdd} 185.100n 0 191.200n 0 191.300n {vdd} 195.000n {vdd} 195.100n 0
-+ 201.200n 0 201.300n {vdd} 205.000n {vdd} 205.100n 0 211.200n 0 211.300n {vdd} 215.000n {vdd}
-+ 215.100n 0 221.200n 0 221.300n {vdd} 225.000n {vdd} 225.100n 0 231.200n 0 231.300n {vdd} 235.000n
-+ {vdd} 235.100n 0 241.200n 0 241.300n {vdd} 245.000n {vdd} 245.100n 0 251.200n 0 251.300n {vdd}
-+ 255.000n {vdd} 255.100n 0 261.200n 0 261.300n {vdd} 265.000n {vdd} 265.100n 0 281.200n 0 281.300n
-+ {vdd} 285.000n {vdd} 285.100n 0 291.200n 0 291.300n {vdd} 295.000n {vdd} 295.100n 0 301.200n 0
-+ 301.300n {vdd} 305.000n {vdd} 305.100n 0 311.200n 0 311.300n {vdd} 315.000n {vdd} 315.100n 0
-+ 321.200n 0 321.300n {vdd} 325.000n {vdd} 325.100n 0 331.200n 0 331.300n {vdd} 335.000n {vdd}
-+ 335.100n 0 341.200n 0 341.300n {vdd} 345.000n {vdd} 345.100n 0 351.200n 0 351.300n {vdd} 355.000n
-+ {vdd} 355.100n 0 361.200n 0 361.300n {vdd} 365.000n {vdd} 365.100n 0 371.200n 0 371.300n {vdd}
-+ 375.000n {vdd} 375.100n 0)
+vsae sae_source 0 pwl(0.000n 0 156.200n 0 156.300n {vdd} 160.000n {vdd} 160.100n 0 166.200n 0
++ 166.300n {vdd} 170.000n {vdd} 170.100n 0 176.200n 0 176.300n {vdd} 180.000n {vdd} 180.100n 0
++ 186.200n 0 186.300n {vdd} 190.000n {vdd} 190.100n 0 196.200n 0 196.300n {vdd} 200.000n {vdd}
++ 200.100n 0 206.200n 0 206.300n {vdd} 210.000n {vdd} 210.100n 0 216.200n 0 216.300n {vdd} 220.000n
++ {vdd} 220.100n 0 226.200n 0 226.300n {vdd} 230.000n {vdd} 230.100n 0 236.200n 0 236.300n {vdd}
++ 240.000n {vdd} 240.100n 0 256.200n 0 256.300n {vdd} 260.000n {vdd} 260.100n 0 266.200n 0 266.300n
++ {vdd} 270.000n {vdd} 270.100n 0 276.200n 0 276.300n {vdd} 280.000n {vdd} 280.100n 0 286.200n 0
++ 286.300n {vdd} 290.000n {vdd} 290.100n 0 296.200n 0 296.300n {vdd} 300.000n {vdd} 300.100n 0
++ 306.200n 0 306.300n {vdd} 310.000n {vdd} 310.100n 0 316.200n 0 316.300n {vdd} 320.000n {vdd}
++ 320.100n 0 326.200n 0 326.300n {vdd} 330.000n {vdd} 330.100n 0 336.200n 0 336.300n {vdd} 340.000n
++ {vdd} 340.100n 0)
 rsae sae_source sae 100
 * address of word 0, data and WE held low
 vlow low 0 0
@@ -176,35 +174,35 @@ xload_busy busy_load busy vdd_load 0 sg13g2_buf_1
 * trimmed search: the node steps up after a one and down after a zero, by half the last step
 ctrimmed_search trimmed_search 0 1p
 rtrimmed_search trimmed_search 0 1e15 $ for the operating point only
-vtrimmed_rate trimmed_rate 0 pwl(0 0 196.000n 0 196.100n 0.00336842 197.900n 0.00336842 198.000n 0
-+ 206.000n 0 206.100n 0.00168421 207.900n 0.00168421 208.000n 0 216.000n 0 216.100n 0.000842105
-+ 217.900n 0.000842105 218.000n 0 226.000n 0 226.100n 0.000421053 227.900n 0.000421053 228.000n 0
-+ 236.000n 0 236.100n 0.000210526 237.900n 0.000210526 238.000n 0 246.000n 0 246.100n 0.000105263
-+ 247.900n 0.000105263 248.000n 0 256.000n 0 256.100n 5.26316e-05 257.900n 5.26316e-05 258.000n 0
-+ 266.000n 0 266.100n 2.63158e-05 267.900n 2.63158e-05 268.000n 0)
+vtrimmed_rate trimmed_rate 0 pwl(0 0 171.000n 0 171.100n 0.00336842 172.900n 0.00336842 173.000n 0
++ 181.000n 0 181.100n 0.00168421 182.900n 0.00168421 183.000n 0 191.000n 0 191.100n 0.000842105
++ 192.900n 0.000842105 193.000n 0 201.000n 0 201.100n 0.000421053 202.900n 0.000421053 203.000n 0
++ 211.000n 0 211.100n 0.000210526 212.900n 0.000210526 213.000n 0 221.000n 0 221.100n 0.000105263
++ 222.900n 0.000105263 223.000n 0 231.000n 0 231.100n 5.26316e-05 232.900n 5.26316e-05 233.000n 0
++ 241.000n 0 241.100n 2.63158e-05 242.900n 2.63158e-05 243.000n 0)
 btrimmed_step 0 trimmed_search i=0.001*v(trimmed_rate)*(v(q0) > {vdd/2} ? 1 : -1)
 btrimmed_level trimmed_level 0 v=v(vref_source) + v(trimmed_search)
-vtrimmed_gate trimmed_gate 0 pwl(0 0 190.290n 0 190.300n 1 190.990n 1 191.000n 0 200.290n 0 200.300n
-+ 1 200.990n 1 201.000n 0 210.290n 0 210.300n 1 210.990n 1 211.000n 0 220.290n 0 220.300n 1 220.990n
-+ 1 221.000n 0 230.290n 0 230.300n 1 230.990n 1 231.000n 0 240.290n 0 240.300n 1 240.990n 1 241.000n
-+ 0 250.290n 0 250.300n 1 250.990n 1 251.000n 0 260.290n 0 260.300n 1 260.990n 1 261.000n 0)
+vtrimmed_gate trimmed_gate 0 pwl(0 0 165.290n 0 165.300n 1 165.990n 1 166.000n 0 175.290n 0 175.300n
++ 1 175.990n 1 176.000n 0 185.290n 0 185.300n 1 185.990n 1 186.000n 0 195.290n 0 195.300n 1 195.990n
++ 1 196.000n 0 205.290n 0 205.300n 1 205.990n 1 206.000n 0 215.290n 0 215.300n 1 215.990n 1 216.000n
++ 0 225.290n 0 225.300n 1 225.990n 1 226.000n 0 235.290n 0 235.300n 1 235.990n 1 236.000n 0)
 strimmed xcolumn.rbl trimmed_level trimmed_gate 0 hold_switch
 
 * untrimmed search: the node steps up after a one and down after a zero, by half the last step
 cuntrimmed_search untrimmed_search 0 1p
 runtrimmed_search untrimmed_search 0 1e15 $ for the operating point only
-vuntrimmed_rate untrimmed_rate 0 pwl(0 0 306.000n 0 306.100n 0.0134737 307.900n 0.0134737 308.000n 0
-+ 316.000n 0 316.100n 0.00673684 317.900n 0.00673684 318.000n 0 326.000n 0 326.100n 0.00336842
-+ 327.900n 0.00336842 328.000n 0 336.000n 0 336.100n 0.00168421 337.900n 0.00168421 338.000n 0
-+ 346.000n 0 346.100n 0.000842105 347.900n 0.000842105 348.000n 0 356.000n 0 356.100n 0.000421053
-+ 357.900n 0.000421053 358.000n 0 366.000n 0 366.100n 0.000210526 367.900n 0.000210526 368.000n 0
-+ 376.000n 0 376.100n 0.000105263 377.900n 0.000105263 378.000n 0)
+vuntrimmed_rate untrimmed_rate 0 pwl(0 0 271.000n 0 271.100n 0.0134737 272.900n 0.0134737 273.000n 0
++ 281.000n 0 281.100n 0.00673684 282.900n 0.00673684 283.000n 0 291.000n 0 291.100n 0.00336842
++ 292.900n 0.00336842 293.000n 0 301.000n 0 301.100n 0.00168421 302.900n 0.00168421 303.000n 0
++ 311.000n 0 311.100n 0.000842105 312.900n 0.000842105 313.000n 0 321.000n 0 321.100n 0.000421053
++ 322.900n 0.000421053 323.000n 0 331.000n 0 331.100n 0.000210526 332.900n 0.000210526 333.000n 0
++ 341.000n 0 341.100n 0.000105263 342.900n 0.000105263 343.000n 0)
 buntrimmed_step 0 untrimmed_search i=0.001*v(untrimmed_rate)*(v(q0) > {vdd/2} ? 1 : -1)
 buntrimmed_level untrimmed_level 0 v=v(vref_source) + v(untrimmed_search)
-vuntrimmed_gate untrimmed_gate 0 pwl(0 0 300.290n 0 300.300n 1 300.990n 1 301.000n 0 310.290n 0
-+ 310.300n 1 310.990n 1 311.000n 0 320.290n 0 320.300n 1 320.990n 1 321.000n 0 330.290n 0 330.300n 1
-+ 330.990n 1 331.000n 0 340.290n 0 340.300n 1 340.990n 1 341.000n 0 350.290n 0 350.300n 1 350.990n 1
-+ 351.000n 0 360.290n 0 360.300n 1 360.990n 1 361.000n 0 370.290n 0 370.300n 1 370.990n 1 371.000n
+vuntrimmed_gate untrimmed_gate 0 pwl(0 0 265.290n 0 265.300n 1 265.990n 1 266.000n 0 275.290n 0
++ 275.300n 1 275.990n 1 276.000n 0 285.290n 0 285.300n 1 285.990n 1 286.000n 0 295.290n 0 295.300n 1
++ 295.990n 1 296.000n 0 305.290n 0 305.300n 1 305.990n 1 306.000n 0 315.290n 0 315.300n 1 315.990n 1
++ 316.000n 0 325.290n 0 325.300n 1 325.990n 1 326.000n 0 335.290n 0 335.300n 1 335.990n 1 336.000n
 + 0)
 suntrimmed xcolumn.rbl untrimmed_level untrimmed_gate 0 hold_switch
 
@@ -212,7 +210,7 @@ suntrimmed xcolumn.rbl untrimmed_level untrimmed_gate 0 hold_switch
 * transient would not run the co-simulated sequencer again, which runs once a process.
 * Reset held again gives the mid code, and two ideal switches pull CAL and PRECHARGE low against
 * their kit buffers, which reset sets high, so that the latch reads with CAL low as after calibration.
-voverride override 0 pwl(0 0 270.490n 0 270.500n 1)
+voverride override 0 pwl(0 0 245.490n 0 245.500n 1)
 soverride_cal cal 0 override 0 hold_switch
 soverride_precharge precharge 0 override 0 hold_switch
 
@@ -276,7 +274,7 @@ set num_threads=1
 option klu
 set xtrtol=7
 save v(vdd) v(q0) v(busy) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vref_source) v(trimmed_search) v(untrimmed_search)
-tran 20p 380.0n 0 0.2n
+tran 20p 345.0n 0 0.2n
 let half = vecmax(v(vdd))/2
 let missing = 0
 let busy_fall = -1
@@ -289,193 +287,177 @@ let code_bit2 = 0
 let code_bit3 = 0
 let code_bit4 = 0
 let trim_level0 = -1
-meas tran trim_level0 find v(trim0) at=270.000n
+meas tran trim_level0 find v(trim0) at=245.000n
 let missing = missing + (trim_level0 lt -0.5)
 let code_bit0 = 1*(trim_level0 gt half)
 let trim_level1 = -1
-meas tran trim_level1 find v(trim1) at=270.000n
+meas tran trim_level1 find v(trim1) at=245.000n
 let missing = missing + (trim_level1 lt -0.5)
 let code_bit1 = 2*(trim_level1 gt half)
 let trim_level2 = -1
-meas tran trim_level2 find v(trim2) at=270.000n
+meas tran trim_level2 find v(trim2) at=245.000n
 let missing = missing + (trim_level2 lt -0.5)
 let code_bit2 = 4*(trim_level2 gt half)
 let trim_level3 = -1
-meas tran trim_level3 find v(trim3) at=270.000n
+meas tran trim_level3 find v(trim3) at=245.000n
 let missing = missing + (trim_level3 lt -0.5)
 let code_bit3 = 8*(trim_level3 gt half)
 let trim_level4 = -1
-meas tran trim_level4 find v(trim4) at=270.000n
+meas tran trim_level4 find v(trim4) at=245.000n
 let missing = missing + (trim_level4 lt -0.5)
 let code_bit4 = 16*(trim_level4 gt half)
 let final_code = code_bit0 + code_bit1 + code_bit2 + code_bit3 + code_bit4
 let trimmed_q0 = -1
-meas tran trimmed_q0 find v(q0) at=175.900n
+meas tran trimmed_q0 find v(q0) at=160.900n
 let missing = missing + (trimmed_q0 lt -0.5)
 let trimmed_node0 = -1
-meas tran trimmed_node0 find v(trimmed_search) at=170.950n
+meas tran trimmed_node0 find v(trimmed_search) at=155.950n
 let missing = missing + (trimmed_node0 lt -0.5)
 let trimmed_mv0 = trimmed_node0*1e3
 echo "record trimmed 0 $&trimmed_q0 $&trimmed_mv0"
 let trimmed_q1 = -1
-meas tran trimmed_q1 find v(q0) at=185.900n
+meas tran trimmed_q1 find v(q0) at=170.900n
 let missing = missing + (trimmed_q1 lt -0.5)
 let trimmed_node1 = -1
-meas tran trimmed_node1 find v(trimmed_search) at=180.950n
+meas tran trimmed_node1 find v(trimmed_search) at=165.950n
 let missing = missing + (trimmed_node1 lt -0.5)
 let trimmed_mv1 = trimmed_node1*1e3
 echo "record trimmed 1 $&trimmed_q1 $&trimmed_mv1"
 let trimmed_q2 = -1
-meas tran trimmed_q2 find v(q0) at=195.900n
+meas tran trimmed_q2 find v(q0) at=180.900n
 let missing = missing + (trimmed_q2 lt -0.5)
 let trimmed_node2 = -1
-meas tran trimmed_node2 find v(trimmed_search) at=190.950n
+meas tran trimmed_node2 find v(trimmed_search) at=175.950n
 let missing = missing + (trimmed_node2 lt -0.5)
 let trimmed_mv2 = trimmed_node2*1e3
 echo "record trimmed 2 $&trimmed_q2 $&trimmed_mv2"
 let trimmed_q3 = -1
-meas tran trimmed_q3 find v(q0) at=205.900n
+meas tran trimmed_q3 find v(q0) at=190.900n
 let missing = missing + (trimmed_q3 lt -0.5)
 let trimmed_node3 = -1
-meas tran trimmed_node3 find v(trimmed_search) at=200.950n
+meas tran trimmed_node3 find v(trimmed_search) at=185.950n
 let missing = missing + (trimmed_node3 lt -0.5)
 let trimmed_mv3 = trimmed_node3*1e3
 echo "record trimmed 3 $&trimmed_q3 $&trimmed_mv3"
 let trimmed_q4 = -1
-meas tran trimmed_q4 find v(q0) at=215.900n
+meas tran trimmed_q4 find v(q0) at=200.900n
 let missing = missing + (trimmed_q4 lt -0.5)
 let trimmed_node4 = -1
-meas tran trimmed_node4 find v(trimmed_search) at=210.950n
+meas tran trimmed_node4 find v(trimmed_search) at=195.950n
 let missing = missing + (trimmed_node4 lt -0.5)
 let trimmed_mv4 = trimmed_node4*1e3
 echo "record trimmed 4 $&trimmed_q4 $&trimmed_mv4"
 let trimmed_q5 = -1
-meas tran trimmed_q5 find v(q0) at=225.900n
+meas tran trimmed_q5 find v(q0) at=210.900n
 let missing = missing + (trimmed_q5 lt -0.5)
 let trimmed_node5 = -1
-meas tran trimmed_node5 find v(trimmed_search) at=220.950n
+meas tran trimmed_node5 find v(trimmed_search) at=205.950n
 let missing = missing + (trimmed_node5 lt -0.5)
 let trimmed_mv5 = trimmed_node5*1e3
 echo "record trimmed 5 $&trimmed_q5 $&trimmed_mv5"
 let trimmed_q6 = -1
-meas tran trimmed_q6 find v(q0) at=235.900n
+meas tran trimmed_q6 find v(q0) at=220.900n
 let missing = missing + (trimmed_q6 lt -0.5)
 let trimmed_node6 = -1
-meas tran trimmed_node6 find v(trimmed_search) at=230.950n
+meas tran trimmed_node6 find v(trimmed_search) at=215.950n
 let missing = missing + (trimmed_node6 lt -0.5)
 let trimmed_mv6 = trimmed_node6*1e3
 echo "record trimmed 6 $&trimmed_q6 $&trimmed_mv6"
 let trimmed_q7 = -1
-meas tran trimmed_q7 find v(q0) at=245.900n
+meas tran trimmed_q7 find v(q0) at=230.900n
 let missing = missing + (trimmed_q7 lt -0.5)
 let trimmed_node7 = -1
-meas tran trimmed_node7 find v(trimmed_search) at=240.950n
+meas tran trimmed_node7 find v(trimmed_search) at=225.950n
 let missing = missing + (trimmed_node7 lt -0.5)
 let trimmed_mv7 = trimmed_node7*1e3
 echo "record trimmed 7 $&trimmed_q7 $&trimmed_mv7"
 let trimmed_q8 = -1
-meas tran trimmed_q8 find v(q0) at=255.900n
+meas tran trimmed_q8 find v(q0) at=240.900n
 let missing = missing + (trimmed_q8 lt -0.5)
 let trimmed_node8 = -1
-meas tran trimmed_node8 find v(trimmed_search) at=250.950n
+meas tran trimmed_node8 find v(trimmed_search) at=235.950n
 let missing = missing + (trimmed_node8 lt -0.5)
 let trimmed_mv8 = trimmed_node8*1e3
 echo "record trimmed 8 $&trimmed_q8 $&trimmed_mv8"
-let trimmed_q9 = -1
-meas tran trimmed_q9 find v(q0) at=265.900n
-let missing = missing + (trimmed_q9 lt -0.5)
-let trimmed_node9 = -1
-meas tran trimmed_node9 find v(trimmed_search) at=260.950n
-let missing = missing + (trimmed_node9 lt -0.5)
-let trimmed_mv9 = trimmed_node9*1e3
-echo "record trimmed 9 $&trimmed_q9 $&trimmed_mv9"
 let trimmed_final = -1
-meas tran trimmed_final find v(trimmed_search) at=268.500n
+meas tran trimmed_final find v(trimmed_search) at=243.500n
 let missing = missing + (trimmed_final lt -0.5)
 let trimmed_final_mv = trimmed_final*1e3
 echo "record trimmed final $&trimmed_final_mv"
 let untrimmed_q0 = -1
-meas tran untrimmed_q0 find v(q0) at=285.900n
+meas tran untrimmed_q0 find v(q0) at=260.900n
 let missing = missing + (untrimmed_q0 lt -0.5)
 let untrimmed_node0 = -1
-meas tran untrimmed_node0 find v(untrimmed_search) at=280.950n
+meas tran untrimmed_node0 find v(untrimmed_search) at=255.950n
 let missing = missing + (untrimmed_node0 lt -0.5)
 let untrimmed_mv0 = untrimmed_node0*1e3
 echo "record untrimmed 0 $&untrimmed_q0 $&untrimmed_mv0"
 let untrimmed_q1 = -1
-meas tran untrimmed_q1 find v(q0) at=295.900n
+meas tran untrimmed_q1 find v(q0) at=270.900n
 let missing = missing + (untrimmed_q1 lt -0.5)
 let untrimmed_node1 = -1
-meas tran untrimmed_node1 find v(untrimmed_search) at=290.950n
+meas tran untrimmed_node1 find v(untrimmed_search) at=265.950n
 let missing = missing + (untrimmed_node1 lt -0.5)
 let untrimmed_mv1 = untrimmed_node1*1e3
 echo "record untrimmed 1 $&untrimmed_q1 $&untrimmed_mv1"
 let untrimmed_q2 = -1
-meas tran untrimmed_q2 find v(q0) at=305.900n
+meas tran untrimmed_q2 find v(q0) at=280.900n
 let missing = missing + (untrimmed_q2 lt -0.5)
 let untrimmed_node2 = -1
-meas tran untrimmed_node2 find v(untrimmed_search) at=300.950n
+meas tran untrimmed_node2 find v(untrimmed_search) at=275.950n
 let missing = missing + (untrimmed_node2 lt -0.5)
 let untrimmed_mv2 = untrimmed_node2*1e3
 echo "record untrimmed 2 $&untrimmed_q2 $&untrimmed_mv2"
 let untrimmed_q3 = -1
-meas tran untrimmed_q3 find v(q0) at=315.900n
+meas tran untrimmed_q3 find v(q0) at=290.900n
 let missing = missing + (untrimmed_q3 lt -0.5)
 let untrimmed_node3 = -1
-meas tran untrimmed_node3 find v(untrimmed_search) at=310.950n
+meas tran untrimmed_node3 find v(untrimmed_search) at=285.950n
 let missing = missing + (untrimmed_node3 lt -0.5)
 let untrimmed_mv3 = untrimmed_node3*1e3
 echo "record untrimmed 3 $&untrimmed_q3 $&untrimmed_mv3"
 let untrimmed_q4 = -1
-meas tran untrimmed_q4 find v(q0) at=325.900n
+meas tran untrimmed_q4 find v(q0) at=300.900n
 let missing = missing + (untrimmed_q4 lt -0.5)
 let untrimmed_node4 = -1
-meas tran untrimmed_node4 find v(untrimmed_search) at=320.950n
+meas tran untrimmed_node4 find v(untrimmed_search) at=295.950n
 let missing = missing + (untrimmed_node4 lt -0.5)
 let untrimmed_mv4 = untrimmed_node4*1e3
 echo "record untrimmed 4 $&untrimmed_q4 $&untrimmed_mv4"
 let untrimmed_q5 = -1
-meas tran untrimmed_q5 find v(q0) at=335.900n
+meas tran untrimmed_q5 find v(q0) at=310.900n
 let missing = missing + (untrimmed_q5 lt -0.5)
 let untrimmed_node5 = -1
-meas tran untrimmed_node5 find v(untrimmed_search) at=330.950n
+meas tran untrimmed_node5 find v(untrimmed_search) at=305.950n
 let missing = missing + (untrimmed_node5 lt -0.5)
 let untrimmed_mv5 = untrimmed_node5*1e3
 echo "record untrimmed 5 $&untrimmed_q5 $&untrimmed_mv5"
 let untrimmed_q6 = -1
-meas tran untrimmed_q6 find v(q0) at=345.900n
+meas tran untrimmed_q6 find v(q0) at=320.900n
 let missing = missing + (untrimmed_q6 lt -0.5)
 let untrimmed_node6 = -1
-meas tran untrimmed_node6 find v(untrimmed_search) at=340.950n
+meas tran untrimmed_node6 find v(untrimmed_search) at=315.950n
 let missing = missing + (untrimmed_node6 lt -0.5)
 let untrimmed_mv6 = untrimmed_node6*1e3
 echo "record untrimmed 6 $&untrimmed_q6 $&untrimmed_mv6"
 let untrimmed_q7 = -1
-meas tran untrimmed_q7 find v(q0) at=355.900n
+meas tran untrimmed_q7 find v(q0) at=330.900n
 let missing = missing + (untrimmed_q7 lt -0.5)
 let untrimmed_node7 = -1
-meas tran untrimmed_node7 find v(untrimmed_search) at=350.950n
+meas tran untrimmed_node7 find v(untrimmed_search) at=325.950n
 let missing = missing + (untrimmed_node7 lt -0.5)
 let untrimmed_mv7 = untrimmed_node7*1e3
 echo "record untrimmed 7 $&untrimmed_q7 $&untrimmed_mv7"
 let untrimmed_q8 = -1
-meas tran untrimmed_q8 find v(q0) at=365.900n
+meas tran untrimmed_q8 find v(q0) at=340.900n
 let missing = missing + (untrimmed_q8 lt -0.5)
 let untrimmed_node8 = -1
-meas tran untrimmed_node8 find v(untrimmed_search) at=360.950n
+meas tran untrimmed_node8 find v(untrimmed_search) at=335.950n
 let missing = missing + (untrimmed_node8 lt -0.5)
 let untrimmed_mv8 = untrimmed_node8*1e3
 echo "record untrimmed 8 $&untrimmed_q8 $&untrimmed_mv8"
-let untrimmed_q9 = -1
-meas tran untrimmed_q9 find v(q0) at=375.900n
-let missing = missing + (untrimmed_q9 lt -0.5)
-let untrimmed_node9 = -1
-meas tran untrimmed_node9 find v(untrimmed_search) at=370.950n
-let missing = missing + (untrimmed_node9 lt -0.5)
-let untrimmed_mv9 = untrimmed_node9*1e3
-echo "record untrimmed 9 $&untrimmed_q9 $&untrimmed_mv9"
 let untrimmed_final = -1
-meas tran untrimmed_final find v(untrimmed_search) at=378.500n
+meas tran untrimmed_final find v(untrimmed_search) at=343.500n
 let missing = missing + (untrimmed_final lt -0.5)
 let untrimmed_final_mv = untrimmed_final*1e3
 echo "record untrimmed final $&untrimmed_final_mv"

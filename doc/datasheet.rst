@@ -179,7 +179,8 @@ unit strips one by one, as drawn, and strobes through the decoder's own strobe g
 the strobe load of sixteen latches. It calibrates as the sequencer does, five strobes with CAL high
 and SAE_CAL rising as SHORT falls, and then reads at the final code with the host's timing, the bit
 line held at the VREF source plus the input through an ideal switch from 0.3 ns after RE until
-0.2 ns before SAE. The offset is the bit line less the VREF pin at which Q changes, found to 0.2 mV.
+0.2 ns before SAE. The offset is the bit line less the VREF pin at which Q changes, found to 0.2 mV
+after trim and to 1 mV before.
 Each strobe is a transient of its own from an operating point. The offset_sequence bench calibrates
 the same column from reset with the co-simulated sequencer and the whole decoder and then reads at
 100 MHz, all in one transient, so that the first strobe follows none and every later one follows

@@ -128,9 +128,9 @@ Verification
 
 The trim bench drives the extracted gc_column in the read configuration. VREF is held at VDD - 60 mV through 500 ohm, with the wire and the other fifteen latches modelled on it. RBL is precharged through the column's own precharge, released, and moved down through 2 fF towards VREF, and Q is strobed through an inverter chain with no word line raised. The offset is the difference between RBL and the VREF pin, taken as the strobe driver starts to switch, at which Q flips. A search finds it to 0.5 mV and judges each strobe 4.6 ns after it starts, within the clock cycle after which the sequencer takes Q. The noise bench holds the latch at the operating point of the first part of the strobe and integrates the input-referred density from .noise from 10 kHz to 1/(2T), where T is the integration time from a transient in the same deck.
 
-The offset bench strobes the latch as the macro does. It takes the column's unit strips one by one, as the layout draws them, because merged into devices of ng fingers they carry less drain charge in the kit's model and the trim follows that charge. The strobe comes through the decoder's own strobe gate and taper into the strobe inputs and wiring of sixteen latches, and the other fifteen columns load PRE_N, CAL, SHORT and VREF as in the column benches. The bench first runs the calibration as the sequencer does, five strobes with CAL high and SAE_CAL rising as SHORT falls, and then finds the offset at the final code, and at code 16 with CAL low for the untrimmed offset. Each read releases the precharge, holds RBL at the VREF source plus the input through an ideal switch from 0.3 ns to 1.0 ns, and raises the host's SAE at 1.2 ns. The offset is the difference between RBL and the VREF pin 20 ps before SAE_INT reaches 0.1 V at which Q flips, found to 0.2 mV. Each strobe is a transient of its own from an operating point, which holds because the latch decides alike whatever strobe came before.
+The offset bench strobes the latch as the macro does. It takes the column's unit strips one by one, as the layout draws them, because merged into devices of ng fingers they carry less drain charge in the kit's model and the trim follows that charge. The strobe comes through the decoder's own strobe gate and taper into the strobe inputs and wiring of sixteen latches, and the other fifteen columns load PRE_N, CAL, SHORT and VREF as in the column benches. The bench first runs the calibration as the sequencer does, five strobes with CAL high and SAE_CAL rising as SHORT falls, and then finds the offset at the final code, and at code 16 with CAL low for the untrimmed offset. Each read releases the precharge, holds RBL at the VREF source plus the input through an ideal switch from 0.3 ns to 1.0 ns, and raises the host's SAE at 1.2 ns. The offset is the difference between RBL and the VREF pin 20 ps before SAE_INT reaches 0.1 V at which Q flips, found to 0.2 mV after trim and to 1 mV before. Each strobe is a transient of its own from an operating point, which holds because the latch decides alike whatever strobe came before.
 
-The offset_sequence bench checks that. It calibrates the column as extracted, with the whole decoder, by the co-simulated sequencer from reset, and then reads a word of zeros at 100 MHz with the host's timing and the bit line held as above, all in one transient. After each read a successive approximation moves the input by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV. A run takes about 200 s, so CI runs it on 2 samples at tt and at ss_cold (row offset_in_sequence).
+The offset_sequence bench checks that. It calibrates the column as extracted, with the whole decoder, by the co-simulated sequencer from reset, and then reads a word of zeros at 100 MHz with the host's timing and the bit line held as above, all in one transient. After each read a successive approximation moves the input by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV. A run takes 5 to 10 minutes with other runs beside it, so CI runs it on 2 samples at tt and at ss_cold (row offset_in_sequence).
 
 The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them: the sixteen columns as extracted with every strip a device, the decoder and the sixteen shifters from their schematics, the co-simulated sequencer in its wrapper of kit buffers, VREF through 500 ohm, and each Q into one kit buffer. The sequencer calibrates all sixteen latches from reset. Word 0 is then written with zeros and read at 100 MHz, and each bit line is held at the VREF source plus a search node of its own, which the same successive approximation moves by that latch's Q. One sample thus gives sixteen trimmed offsets, and the bench's figure is the largest. A run takes about half an hour, so CI runs it on 3 samples at ss_cold (row offset_in_core). It also writes each latch's code and, at each calibration strobe, the bit line against inn_local 0.15 ns before the strobe crosses half VDD, to latches.txt in its run folder.
 
