@@ -170,9 +170,8 @@ is then gated off inside the sequencer. The codes are kept while CLK is stopped,
 starts a new calibration from the mid code.
 
 The calibration bench starts from the state that slow supply ramps leave: supplies up, every read
-bit line at VSS and reset released at once. In its run at tt in the whole CI run named under
-Electrical characteristics, BUSY falls 123 ns after RST_N is released, against the
-250 ns of the host timing.
+bit line at VSS and reset released at once. In its run at tt in the whole CI run of e6308f5, BUSY
+falls 143 ns after RST_N is released, against the 250 ns of the host timing.
 
 The trimmed offset is measured with the strobes of the macro. The offset bench takes the column's
 unit strips one by one, as drawn, and strobes through the decoder's own strobe gate and taper into
@@ -187,8 +186,9 @@ the same column from reset with the co-simulated sequencer and the whole decoder
 another by 10 to 20 ns. It checks in CI that the offset bench gives the macro's figure. The
 offset_core bench calibrates and reads the sixteen latches of the core together in the same way, each
 bit line held at a searched offset of its own, and gives the largest of their trimmed offsets. At
-ss_cold it trimmed two of the 48 latches of a second draw of three samples to 3.25 and 3.45 mV, over
-the limit, so the trimmed offset is not yet met in the whole core.
+ss_cold its three samples gave at most 2.15 mV in the whole CI run of e6308f5, and a second draw
+with seed 2, whose latches at code 15 reached 3.45 mV before the warm-up strobe, gave at most
+1.85 mV on commit 1dea306.
 
 The plot below gives the input offset of the latch before and after trim for the 40 mismatch
 samples of the offset bench at each corner in the whole CI run of aacdfcc, with the 3 mV of the
@@ -462,17 +462,17 @@ strips one by one, and the decoder and the shifters from their schematics.
      - column model and extracted column
    * - Latch offset after trim, worst of 40 samples
      - 3 mV at most
-     - 2.67 mV
-     - fs_hot
+     - 2.58 mV in the whole CI run of e6308f5
+     - sf_cold
      - extracted column, mismatch
    * - Latch offset after trim, largest of the sixteen latches of the core
      - 3 mV at most
-     - 3.45 mV in a second draw of three samples (``signoff sim`` with ``--seed 2``), missed, and 2.25 mV over the three samples of the whole CI run of d57800e
+     - 2.15 mV in the whole CI run of e6308f5, and 1.85 mV in a second draw of three samples (``signoff sim`` with ``--seed 2`` on commit 1dea306)
      - ss_cold
      - sixteen extracted columns in the core, mismatch, calibrated by the sequencer
    * - Latch offset before trim, one sigma of 40 samples
      - reported
-     - 10.58 mV
+     - 10.56 mV in the whole CI run of e6308f5
      - ff_hot
      - extracted column, mismatch
    * - Trim range, smaller of the two directions

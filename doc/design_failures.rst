@@ -815,3 +815,14 @@ project's, a held search steps on from its first strobe, which leaves every figu
 (two samples at tt on the offset bench), and CI runs eight runs at once. Eight copies of the pattern
 deck's first 100 ns at once took 183 to 226 s each, against 179 s alone, and eight offset runs at once
 took no longer than two.
+
+The whole CI run of e6308f5, made outside CI with up to six more runs beside it for about 75 minutes,
+still spent 140 minutes in the macro's sign-off. The runs of the specification's last rows, model
+and power, held their slots for 14 to 16 minutes, so the last of the three offset_core runs started
+14 minutes after the first, and each offset_core run took about 40 CPU minutes with the warm-up
+strobe. The retention run at ff_hot and the offset_sequence, power, model and standby runs passed
+their time-outs, which had been set for six runs at once. CI now runs one run more than the cores, so
+that the offset_core runs find slots while the model and power runs end, and the time-outs are about
+twice the longest runs. The offset_sequence and offset_core benches read once before each search
+instead of twice and start their host cycles 10 ns after BUSY falls, and the offset bench finds the
+untrimmed offset to 1 mV. These changes are not yet measured in a whole CI run.

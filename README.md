@@ -25,10 +25,10 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | Row | Limit | Figure | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | function_typ, bits right after calibration | at least 512 | 512 | tt | none needed | met |
-| pattern | at least 512 | 512 at every corner | all five | none needed | met, 17 to 20 minutes a corner (pending, ci_time) |
+| pattern | at least 512 | 512 at every corner, also in the whole CI run of e6308f5 | all five | none needed | met, 33 to 38 minutes a corner in that run (pending, ci_time) |
 | read_access | at most 3.5 ns | 2.385 ns | ss_cold | 1.12 ns, and 0.12 ns inside the stretch goal of 2.5 ns | met, stretch met at every corner |
 | retention | at least 20 us | 894 us (at least 1168 us at fs_hot, where every read was right) | ff_hot | 874 us | met |
-| offset_trimmed, 40 samples | at most 3 mV | 2.67 mV on one column (1.58 to 2.09 mV at the other corners) before the INP dummy was widened, and 2.15 mV in the whole core at ss_cold on two draws of three samples on commit 1dea306 (offset_core bench) | fs_hot | 0.33 mV | met |
+| offset_trimmed, 40 samples | at most 3 mV | 2.58 mV on one column in the whole CI run of e6308f5 (1.48 to 2.19 mV at the other corners), and 2.15 mV in the whole core at ss_cold (offset_core bench, row offset_in_core) | sf_cold | 0.42 mV, and 0.38 mV over the plan's 2.2 mV (pending, offset_trimmed_margin) | met |
 | trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
 | power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
 | model_retention, model against transistors | at most 15% | no figure at ss_cold and sf_cold, 13.9% at tt (1.3 and 1.5% at fs_hot and ff_hot) | ss_cold, sf_cold | | missed (pending) |
@@ -50,8 +50,8 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | 1.233 V and 124 mV | ff_hot | 0.16 V and 126 mV | met |
 | standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.8 nA with ones and 84.7 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
 | standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.9 times the SRAM bit | ff_hot | | reported |
-| offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 1.35 mV (1.05 mV at ss_cold) | tt | 1.65 mV | met |
-| offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.25 mV, with the sixteen offsets of each sample 0.31 to 0.69 mV above zero on average, before the warm-up strobe | ss_cold | 0.75 mV | met |
+| offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 2.15 mV at both samples with seed 1 (`signoff sim` on commit 1dea306; 0.95 mV at tt); no figure in the whole CI run of e6308f5, where its runs passed their time-out | ss_cold | 0.85 mV | met outside CI |
+| offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.15 mV in the whole CI run of e6308f5, with the sixteen offsets of each sample 0.18 to 0.49 mV below zero on average | ss_cold | 0.85 mV | met |
 | stress_thin_oxide (project row) | at most 1.5 V | 3.12 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
 
@@ -59,7 +59,7 @@ The offset bench strobes each sample's latch as the macro does: the column's uni
 
 The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them, with every column as extracted, the decoder and the shifters. The co-simulated sequencer calibrates them from reset on the shared VREF pin, and each latch's bit line is then held at a searched offset of its own in reads at 100 MHz. Its row offset_in_core takes the largest of the sixteen trimmed offsets of each sample, over three samples at ss_cold.
 
-The first calibration strobe after reset decides higher than a strobe that follows another, and before the sequencer began with a warm-up strobe it alone set bit 4, so that the whole core at ss_cold trimmed two latches of a second draw of three samples to 3.25 and 3.45 mV, both at code 15 (design notes, Trimmed offset of the whole core). With the warm-up strobe and the INP dummy of 0.35 um, that draw gives 1.85, 1.45 and 1.65 mV and a draw with seed 1 gives 1.75, 2.15 and 1.65 mV (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2`, and `--seed 1`, on commit 1dea306).
+The first calibration strobe after reset decides higher than a strobe that follows another, and before the sequencer began with a warm-up strobe it alone set bit 4, so that the whole core at ss_cold trimmed two latches of a second draw of three samples to 3.25 and 3.45 mV, both at code 15 (design notes, Trimmed offset of the whole core). With the warm-up strobe and the INP dummy of 0.35 um, that draw gives 1.85, 1.45 and 1.65 mV and a draw with seed 1 gives 1.75, 2.15 and 1.65 mV (`signoff sim signoff/gaincell.toml offset_core --corner ss_cold --samples 3 --seed 2`, and `--seed 1`, on commit 1dea306). The three samples that CI runs gave 2.05, 2.15 and 1.75 mV in the whole CI run of e6308f5.
 
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
@@ -67,7 +67,7 @@ The power row fails since the latch's tail resets to VDD before every strobe. Th
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time, 134 minutes on 8 cores and about 672 CPU minutes against 40 and 200 in the whole CI run of 41f7d88: the offset bench's 200 runs take about 255 CPU minutes with the column's strips one by one, the offset_core bench about 100 for its three runs, and the pattern bench about 32 minutes a corner. The runs of the pattern and offset_core benches take up to 1997 s, against time-outs of 40 and 45 minutes, because each simulates the whole macro on transistors (signoff/pending, ci_time).
+- CI time: CI stopped the sign-off of 41f7d88 at its 120 minutes, and the whole CI run of e6308f5 outside CI spent 140 minutes in the macro's sign-off with up to six other runs beside it, where several runs passed their time-outs. The three offset_core runs of about 40 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
@@ -113,27 +113,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 41f7d88, from the files of its run folder (first file written to last file written). Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once, and six sign-off runs ran at once on 8 cores, so the times are close to CPU time. The whole run took 134 minutes by the clock, and the macro's runs add up to about 672 CPU minutes, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run. The machine of this run took 1.6 to 2.0 times as long as that of the whole CI run of d57800e for the pattern, access and offset_core runs, on the same decks, and up to two runs outside CI ran beside the sign-off for part of it. The budget is not met (signoff/pending, ci_time), and on a machine with two cores the sign-off would take more than five hours, past the 120 minutes that CI allows.
+The time of each run in the whole CI run of e6308f5 outside CI, from its run folder (first log written to last file written), with eight sign-off runs at once on 8 cores. For about 75 of its minutes up to six runs outside CI ran beside it, so the times are high, and the runs marked as past their time-out were stopped there and gave no figure. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The macro's sign-off took 140 minutes by the clock and about 886 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI now runs nine at once, with the time-outs in signoff/gaincell.toml, and no whole CI run has been made of that state.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 1930 s | 1968 s | 1898 s | 1918 s | 1689 s | 5 |
-| offset, 40 samples | 3365 s | 2910 s | 2766 s | 3223 s | 3026 s | 200, at most 119 s each |
-| offset_core, 3 samples | | 5975 s | | | | 3, at most 1997 s each |
-| offset_sequence, 2 samples | 557 s | 589 s | | | | 4 |
-| model | 532 s | 617 s | 491 s | 576 s | 508 s | 5 |
-| model_array | 63 s | 86 s | 49 s | 73 s | 52 s | 5 |
-| access | 307 s | 319 s | 285 s | 333 s | 304 s | 5 |
-| power, two decks at once | 779 s | | | | | 1 |
-| retention | | | 897 s | | 320 s | 2 |
-| calibration | 233 s | 261 s | 221 s | | | 3, and 1 for each of its two faults |
-| standby | 135 s | | 186 s | | | 2 |
-| flow | 189 s | | | | | 1 |
-| stress | | | 94 s | | | 1 |
-| trim | 74 s | 73 s | 52 s | 79 s | 45 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 20 to 23 s at each corner | | | | | 10 |
-| wordline_powerup | 20 s | | 18 s | | | 2 |
-| noise | 6 s | 7 s | 6 s | 6 s | 7 s | 5 |
-| sequencer, sequencer_reset | 1 s | | | | | 2 |
+| pattern | 2235 s | 2271 s | 2236 s | 2265 s | 1998 s | 5 |
+| offset, 40 samples | 3385 s | 3624 s | 3938 s | 5037 s | 3808 s | 200, at most 171 s each |
+| offset_core, 3 samples | | 10318 s | | | | 3, at most 3561 s each |
+| offset_sequence, 2 samples | past the 10-minute time-out | past it | | | | 4 |
+| model | past the 15-minute time-out at every corner | | | | | 5 |
+| access | 341 s | 381 s | 347 s | 370 s | 333 s | 5 |
+| power, two decks at once | past the 20-minute time-out | | | | | 1 |
+| retention | | | past the 15-minute time-out | | 322 s | 2 |
+| calibration | 517 s | 585 s | 545 s | | | 3, and 1 for each of its two faults |
+| standby | past the 5-minute time-out | | 53 s | | | 2 |
+| flow | 254 s | | | | | 1 |
+| stress | | | 252 s | | | 1 |
+| model_array | 113 s | 118 s | 120 s | 96 s | 113 s | 5 |
+| trim | 83 s | 79 s | 54 s | 81 s | 43 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 39 to 57 s at each corner | | | | | 10 |
+| wordline_powerup | 58 s | | 48 s | | | 2 |
+| noise | 6 s | 9 s | 6 s | 6 s | 6 s | 5 |
+| sequencer, sequencer_reset | 3 s and 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 255 CPU minutes for its 200 runs, and the offset_core bench and the pattern bench the longest runs, up to 33 minutes each. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core, and its corners do not differ (design notes, Pattern bench past its time limit with the repaired blocks).
+The offset bench is the largest item, about 330 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
