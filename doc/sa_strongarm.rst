@@ -132,7 +132,7 @@ The offset bench strobes the latch as the macro does. It takes the column's unit
 
 The offset_sequence bench checks that. It calibrates the column as extracted, with the whole decoder, by the co-simulated sequencer from reset, and then reads a word of zeros at 100 MHz with the host's timing and the bit line held as above, all in one transient. After each read a successive approximation moves the input by half its last step, up after Q = 1 and down after Q = 0, from 12.8 mV either side to a bracket of 0.1 mV. A run takes 5 to 10 minutes with other runs beside it, so CI runs it on 2 samples at tt and at ss_cold (row offset_in_sequence).
 
-The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them: the sixteen columns as extracted with every strip a device, the decoder and the sixteen shifters from their schematics, the co-simulated sequencer in its wrapper of kit buffers, VREF through 500 ohm, and each Q into one kit buffer. The sequencer calibrates all sixteen latches from reset. Word 0 is then written with zeros and read at 100 MHz, and each bit line is held at the VREF source plus a search node of its own, which the same successive approximation moves by that latch's Q. One sample thus gives sixteen trimmed offsets, and the bench's figure is the largest. A run takes about half an hour, so CI runs it on 3 samples at ss_cold (row offset_in_core). It also writes each latch's code and, at each calibration strobe, the bit line against inn_local 0.15 ns before the strobe crosses half VDD, to latches.txt in its run folder.
+The offset_core bench takes the sixteen latches of the core together, as gc_macro wires them: the sixteen columns as extracted with every strip a device, the decoder and the sixteen shifters from their schematics, the co-simulated sequencer in its wrapper of kit buffers, VREF through 500 ohm, and each Q into one kit buffer. The sequencer calibrates all sixteen latches from reset. Word 0 is then written with zeros and read at 100 MHz, and each bit line is held at the VREF source plus a search node of its own, which the same successive approximation moves by that latch's Q. One sample thus gives sixteen trimmed offsets, and the bench's figure is the largest. The three runs of one draw took 36 minutes at once with nothing else beside them (`signoff sim` on commit c755368), so CI runs it on 3 samples at ss_cold (row offset_in_core). It also writes each latch's code and, at each calibration strobe, the bit line against inn_local 0.15 ns before the strobe crosses half VDD, to latches.txt in its run folder.
 
 The offset bench also reports the short residual, the bit line against the VREF pin after a calibration cycle at the final code with the strobe held off. It is taken 1.5 ns after the short opens, once the pin has recovered from the kick of the sixteen reference-side dummies. At the time of the calibration strobe the pin is still up to 14 mV below the bit line at ss_cold, while the bit line and inn_local are within about 1 mV of each other.
 
