@@ -825,4 +825,5 @@ their time-outs, which had been set for six runs at once. CI now runs one run mo
 that the offset_core runs find slots while the model and power runs end, and the time-outs are about
 twice the longest runs. The offset_sequence and offset_core benches read once before each search
 instead of twice and start their host cycles 10 ns after BUSY falls, and the offset bench finds the
-untrimmed offset to 1 mV. These changes are not yet measured in a whole CI run.
+untrimmed offset to 1 mV. CI ran commit 069a69e, with these changes, in 6573 s, 5901 s of it in
+the macro's sign-off, inside its 120 minutes but not inside the budget.

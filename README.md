@@ -31,7 +31,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | offset_trimmed, 40 samples | at most 3 mV | 2.58 mV on one column in the whole CI run of e6308f5 (1.48 to 2.19 mV at the other corners), and 2.15 mV in the whole core at ss_cold (offset_core bench, row offset_in_core) | sf_cold | 0.42 mV, and 0.38 mV over the plan's 2.2 mV (pending, offset_trimmed_margin) | met |
 | trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
 | power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
-| model_retention, model against transistors | at most 15% | no figure at ss_cold and sf_cold, 13.9% at tt (1.3 and 1.5% at fs_hot and ff_hot) | ss_cold, sf_cold | | missed (pending) |
+| model_retention, model against transistors | at most 15% | 13.9% in the whole CI run of aacdfcc (1.3 and 1.5% at fs_hot and ff_hot), and 9.6% at ss_cold and 5.0% at sf_cold with the gmin check passing (`signoff sim` on commit 069a69e) | tt | 1.1% | met |
 | sequencer_bench, failed checks | 0 | 0 of 9 | once | none needed | met |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | once | none needed | met |
 | flow_violations | 0 | 0 | slow and fast | none needed | met |
@@ -63,11 +63,12 @@ The first calibration strobe after reset decides higher than a strobe that follo
 
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
-The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). model_retention has no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong (signoff/pending, model_retention).
+The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). In the whole CI run of aacdfcc, model_retention had no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong. With the warm-up strobe and the INP dummy of 0.35 um that check moves the last right read by 0.22% of its droop at ss_cold and 0.06% at sf_cold, and the row gives 9.6% and 5.0% there (`signoff sim signoff/gaincell.toml model --corner ss_cold`, and `--corner sf_cold`, on commit 069a69e). Why the check failed before was not found.
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time: CI stopped the sign-off of 41f7d88 at its 120 minutes, and the whole CI run of e6308f5 outside CI spent 140 minutes in the macro's sign-off with up to six other runs beside it, where several runs passed their time-outs. The three offset_core runs of about 40 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
+- CI time: CI ran commit 069a69e in 6573 s against its 120 minutes, 5901 s of it in the macro's sign-off. The three offset_core runs of about 40 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
+- model_retention, 13.9% against 15% at tt in the whole CI run of aacdfcc: at tt the model's retention lies furthest from the transistors' of the five corners.
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
@@ -113,7 +114,7 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of e6308f5 outside CI, from its run folder (first log written to last file written), with eight sign-off runs at once on 8 cores. For about 75 of its minutes up to six runs outside CI ran beside it, so the times are high, and the runs marked as past their time-out were stopped there and gave no figure. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The macro's sign-off took 140 minutes by the clock and about 886 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI now runs nine at once, with the time-outs in signoff/gaincell.toml, and no whole CI run has been made of that state.
+The time of each run in the whole CI run of e6308f5 outside CI, from its run folder (first log written to last file written), with eight sign-off runs at once on 8 cores. For about 75 of its minutes up to six runs outside CI ran beside it, so the times are high, and the runs marked as past their time-out were stopped there and gave no figure. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The macro's sign-off took 140 minutes by the clock and about 886 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI now runs nine at once, with the time-outs in signoff/gaincell.toml. CI ran commit 069a69e, in that state, in 6573 s, 5901 s of it in the macro's sign-off, and its run folders are not at hand.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
