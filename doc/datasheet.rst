@@ -457,7 +457,7 @@ strips one by one, and the decoder and the shifters from their schematics.
      - column model, 40 mismatch samples
    * - Model against transistors, retention error
      - 15% at most
-     - 13.9% in the whole CI run of aacdfcc, 9.6% at ss_cold and 5.0% at sf_cold (``signoff sim`` on commit 069a69e)
+     - 14.0% in the whole CI run of 149227b
      - tt
      - column model and extracted column
    * - Latch offset after trim, worst of 40 samples

@@ -31,7 +31,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | offset_trimmed, 40 samples | at most 3 mV | 2.58 mV on one column in the whole CI run of e6308f5 (1.48 to 2.19 mV at the other corners), and 2.15 mV in the whole core at ss_cold (offset_core bench, row offset_in_core) | sf_cold | 0.42 mV, and 0.38 mV over the plan's 2.2 mV (pending, offset_trimmed_margin) | met |
 | trim_range, smaller direction | at least 30 mV | 38.6 mV | fs_hot | 8.6 mV, and 5.6 mV inside the goal of 33 mV | met |
 | power | at most 1.0 mW | 1.034 mW, 1.033 mW of it the core and 1.6 uW the idle sequencer | tt | 0.034 mW over the limit | missed (pending) |
-| model_retention, model against transistors | at most 15% | 13.9% in the whole CI run of aacdfcc (1.3 and 1.5% at fs_hot and ff_hot), and 9.6% at ss_cold and 5.0% at sf_cold with the gmin check passing (`signoff sim` on commit 069a69e) | tt | 1.1% | met |
+| model_retention, model against transistors | at most 15% | 14.0% in the whole CI run of 149227b (9.6% at ss_cold, 5.0% at sf_cold, 1.5% at ff_hot and 1.3% at fs_hot) | tt | 1.0% | met |
 | sequencer_bench, failed checks | 0 | 0 of 9 | once | none needed | met |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | once | none needed | met |
 | flow_violations | 0 | 0 | slow and fast | none needed | met |
@@ -50,7 +50,7 @@ Every figure below comes from one whole run of `bash .ci/run` on a clean clone o
 | write_one_hold and write_one_level (project rows) | at least 1.07 V, at most 250 mV | 1.233 V and 124 mV | ff_hot | 0.16 V and 126 mV | met |
 | standby current a bit, ones and zeros, with the sequencer and the VREF pin (project rows) | reported | 90.8 nA with ones and 84.7 nA with zeros (0.67 and 0.65 nA at tt) | ff_hot | | reported |
 | standby_sram_bit, the kit's 6T SRAM bit cell in the same bench (project row) | reported | 7.03 nA, so the idle macro draws 12.9 times the SRAM bit | ff_hot | | reported |
-| offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 2.15 mV at both samples with seed 1 (`signoff sim` on commit 1dea306; 0.95 mV at tt); no figure in the whole CI run of e6308f5, where its runs passed their time-out | ss_cold | 0.85 mV | met outside CI |
+| offset_in_sequence, trimmed offset after the sequencer's calibration in one transient, 2 samples (project row) | at most 3 mV | 1.45 mV in the whole CI run of 149227b (1.05 mV at ss_cold), and 2.15 mV at both samples at ss_cold with seed 1 (`signoff sim` on commit 1dea306) | tt | 1.55 mV | met |
 | offset_in_core, largest trimmed offset of the sixteen latches of the core, 3 samples (project row) | at most 3 mV | 2.15 mV in the whole CI run of e6308f5, with the sixteen offsets of each sample 0.18 to 0.49 mV below zero on average | ss_cold | 0.85 mV | met |
 | stress_thin_oxide (project row) | at most 1.5 V | 3.12 V | ff_hot | | pending |
 | stress_thick_oxide (project row) | at most 3.73 V | 3.70 V | ff_hot | 0.03 V | met |
@@ -63,12 +63,12 @@ The first calibration strobe after reset decides higher than a strobe that follo
 
 The offset bench and the offset_sequence bench were run on the same four samples at tt on commit 7f8b78a (`signoff sim signoff/gaincell.toml offset --corner tt --samples 8` and `signoff sim signoff/gaincell.toml offset_sequence --corner tt --samples 4`). They found the same code in all four, trimmed offsets within 0.47 mV and untrimmed offsets within 0.44 mV of each other.
 
-The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). In the whole CI run of aacdfcc, model_retention had no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong. With the warm-up strobe and the INP dummy of 0.35 um that check moves the last right read by 0.22% of its droop at ss_cold and 0.06% at sf_cold, and the row gives 9.6% and 5.0% there (`signoff sim signoff/gaincell.toml model --corner ss_cold`, and `--corner sf_cold`, on commit 069a69e). Why the check failed before was not found.
+The power row fails since the latch's tail resets to VDD before every strobe. That swing, the centring leg of 16 units and the two inverters that drive the Q pull-ups add about 1 pJ to each read of 16 columns (signoff/pending, power). In the whole CI run of aacdfcc, model_retention had no figure at ss_cold and sf_cold, where the bench's check with gmin and abstol raised tenfold read both reads of the bracket wrong. With the warm-up strobe and the INP dummy of 0.35 um that check moves the last right read by 0.22% of its droop at ss_cold and 0.06% at sf_cold (`signoff sim signoff/gaincell.toml model --corner ss_cold`, and `--corner sf_cold`, on commit 069a69e), and the row gives a figure at every corner. Why the check failed before was not found.
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time: CI ran commit 069a69e in 6573 s against its 120 minutes, 5901 s of it in the macro's sign-off. The three offset_core runs of about 40 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
-- model_retention, 13.9% against 15% at tt in the whole CI run of aacdfcc: at tt the model's retention lies furthest from the transistors' of the five corners.
+- CI time: CI ran commit 069a69e in 6573 s against its 120 minutes, 5901 s of it in the macro's sign-off. The whole CI run of 149227b outside CI took 114 minutes, 103 of them in the macro's sign-off. The three offset_core runs of about 40 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
+- model_retention, 14.0% against 15% at tt in the whole CI run of 149227b: at tt the model's retention lies furthest from the transistors' of the five corners.
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
@@ -114,27 +114,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of e6308f5 outside CI, from its run folder (first log written to last file written), with eight sign-off runs at once on 8 cores. For about 75 of its minutes up to six runs outside CI ran beside it, so the times are high, and the runs marked as past their time-out were stopped there and gave no figure. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The macro's sign-off took 140 minutes by the clock and about 886 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI now runs nine at once, with the time-outs in signoff/gaincell.toml. CI ran commit 069a69e, in that state, in 6573 s, 5901 s of it in the macro's sign-off, and its run folders are not at hand.
+The time of each run in the whole CI run of 149227b outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 114 minutes, and the macro's sign-off 103 minutes by the clock and about 769 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI ran commit 069a69e, with the same benches, in 6573 s, 5901 s of it in the macro's sign-off, and its run folders are not at hand.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 2235 s | 2271 s | 2236 s | 2265 s | 1998 s | 5 |
-| offset, 40 samples | 3385 s | 3624 s | 3938 s | 5037 s | 3808 s | 200, at most 171 s each |
-| offset_core, 3 samples | | 10318 s | | | | 3, at most 3561 s each |
-| offset_sequence, 2 samples | past the 10-minute time-out | past it | | | | 4 |
-| model | past the 15-minute time-out at every corner | | | | | 5 |
-| access | 341 s | 381 s | 347 s | 370 s | 333 s | 5 |
-| power, two decks at once | past the 20-minute time-out | | | | | 1 |
-| retention | | | past the 15-minute time-out | | 322 s | 2 |
-| calibration | 517 s | 585 s | 545 s | | | 3, and 1 for each of its two faults |
-| standby | past the 5-minute time-out | | 53 s | | | 2 |
-| flow | 254 s | | | | | 1 |
-| stress | | | 252 s | | | 1 |
-| model_array | 113 s | 118 s | 120 s | 96 s | 113 s | 5 |
-| trim | 83 s | 79 s | 54 s | 81 s | 43 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 39 to 57 s at each corner | | | | | 10 |
-| wordline_powerup | 58 s | | 48 s | | | 2 |
-| noise | 6 s | 9 s | 6 s | 6 s | 6 s | 5 |
+| pattern | 2235 s | 2269 s | 2228 s | 2234 s | 1983 s | 5 |
+| offset, 40 samples | 2822 s | 3425 s | 3135 s | 3281 s | 2681 s | 200, at most 108 s each |
+| offset_core, 3 samples | | 7940 s | | | | 3, at most 2700 s each |
+| offset_sequence, 2 samples | 864 s | 775 s | | | | 4, at most 446 s each |
+| model | 612 s | 760 s | 571 s | 620 s | 600 s | 5 |
+| access | 346 s | 385 s | 335 s | 364 s | 331 s | 5 |
+| power, two decks at once | 1088 s | | | | | 1 |
+| retention | | | 935 s | | 319 s | 2 |
+| calibration | 384 s | 425 s | 400 s | | | 3, and 1 for each of its two faults |
+| standby | 222 s | | 266 s | | | 2 |
+| flow | 206 s | | | | | 1 |
+| stress | | | 125 s | | | 1 |
+| model_array | 71 s | 89 s | 64 s | 72 s | 68 s | 5 |
+| trim | 53 s | 53 s | 38 s | 60 s | 30 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 27 to 33 s at each corner | | | | | 10 |
+| wordline_powerup | 31 s | | 27 s | | | 2 |
+| noise | 5 s | 5 s | 5 s | 4 s | 6 s | 5 |
 | sequencer, sequencer_reset | 3 s and 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 330 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
+The offset bench is the largest item, about 256 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
