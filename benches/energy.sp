@@ -1,5 +1,8 @@
-energy: gc_core at 100 MHz, alternating reads and writes, calibration outputs held, each block on a supply of its own
+energy: gc_core at 100 MHz, alternating reads and writes of a checkerboard by word, each block on a supply of its own
 * typed out by benches/make_column_benches.py from cells/gc_core.spice; edit those, not this deck
+.include $ROOT/build/extracted/gc_column.spice
+.include $ROOT/cells/gc_decoder.spice
+.include $ROOT/cells/wwl_shifter.spice
 .include $ROOT/cells/gc_core.spice
 
 * supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling
@@ -50,37 +53,69 @@ ra2 a2_source a2 100
 va3 a3_source 0 pwl(0.000n 0 69.500n 0 69.600n {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n
 + {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd})
 ra3 a3_source a3 100
-vd0 d0_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd0 d0_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd0 d0_source d0 100
-vd1 d1_source 0 pwl(0.000n 0)
+vd1 d1_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd1 d1_source d1 100
-vd2 d2_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd2 d2_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd2 d2_source d2 100
-vd3 d3_source 0 pwl(0.000n 0)
+vd3 d3_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd3 d3_source d3 100
-vd4 d4_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd4 d4_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd4 d4_source d4 100
-vd5 d5_source 0 pwl(0.000n 0)
+vd5 d5_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd5 d5_source d5 100
-vd6 d6_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd6 d6_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd6 d6_source d6 100
-vd7 d7_source 0 pwl(0.000n 0)
+vd7 d7_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd7 d7_source d7 100
-vd8 d8_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd8 d8_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd8 d8_source d8 100
-vd9 d9_source 0 pwl(0.000n 0)
+vd9 d9_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd9 d9_source d9 100
-vd10 d10_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd10 d10_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd10 d10_source d10 100
-vd11 d11_source 0 pwl(0.000n 0)
+vd11 d11_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd11 d11_source d11 100
-vd12 d12_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd12 d12_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd12 d12_source d12 100
-vd13 d13_source 0 pwl(0.000n 0)
+vd13 d13_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd13 d13_source d13 100
-vd14 d14_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd14 d14_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd14 d14_source d14 100
-vd15 d15_source 0 pwl(0.000n 0)
+vd15 d15_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd15 d15_source d15 100
 
 * Hold the calibration outputs from kit buffers on a supply of their own, because the

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from host import (BITS, CYCLE_NS, EDGE_NS, PULSE_NS, RAMP_NS, RAMP_START_NS, SAMPLE_NS, STROBE_DELAY_NS, VREF_OFFSET_MV,
-                  WORDS, Analog, Program, Waveform, bus, checkerboard, host_lines, host_waveforms, pin_lines, pin_sources,
+                  WORDS, Analog, Program, Waveform, bus, host_lines, host_waveforms, pin_lines, pin_sources,
                   read_checks, reference_lines, reset_lines, supply_lines, vref_expression, wrap)
 
 HERE = Path(__file__).resolve().parent
@@ -32,6 +32,14 @@ GMIN_FACTOR = 10
 
 POWER_START_NS = 30.0
 POWER_CYCLES = 20
+# Take the column as Magic extracts it, not signoff's merged netlist, whose merged fingers carry less
+# junction charge (benches/power.py holds the two to one layout).
+POWER_CELLS = [
+    ".include $ROOT/build/extracted/gc_column.spice",
+    ".include $ROOT/cells/gc_decoder.spice",
+    ".include $ROOT/cells/wwl_shifter.spice",
+    ".include $ROOT/cells/gc_core.spice",
+]
 TRIM_CODE = 16
 SYNTHESISED = "$ROOT/build/synth/cal_sequencer.spice"
 IDLE_FROM_NS = 200.0
@@ -478,12 +486,14 @@ def retention_deck(holds_us=None, gmin=RETENTION_GMIN, abstol=RETENTION_ABSTOL):
 
 
 def power_program():
-    program = Program("power: gc_core at 100 MHz, alternating reads and writes, calibration outputs held",
+    """Write and read back 0xAAAA and 0x5555 by turns, so that every Q and every write bit line changes each time."""
+    program = Program("power: gc_core at 100 MHz, alternating reads and writes of a checkerboard by word",
                       POWER_START_NS)
     for k in range(POWER_CYCLES // 2):
         address = (5 * k) % WORDS
-        program.write(address, checkerboard(address, inverse=bool(k % 2)))
-        program.read(address, checkerboard(address, inverse=bool(k % 2)))
+        word = 0x5555 if k % 2 else 0xAAAA
+        program.write(address, word)
+        program.read(address, word)
     return program
 
 
@@ -521,7 +531,7 @@ def power_deck():
     pins, vref = host_waveforms(program)
     lines = [program.title,
              "* typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck",
-             ".include $ROOT/cells/gc_core.spice", ""] + supply_lines() + [
+             *POWER_CELLS, ""] + supply_lines() + [
         "",
         *reference_lines(vref),
         "",

@@ -1,5 +1,8 @@
-power: gc_core at 100 MHz, alternating reads and writes, calibration outputs held
+power: gc_core at 100 MHz, alternating reads and writes of a checkerboard by word
 * typed out by benches/make_column_benches.py from benches/host.py; edit those, not this deck
+.include $ROOT/build/extracted/gc_column.spice
+.include $ROOT/cells/gc_decoder.spice
+.include $ROOT/cells/wwl_shifter.spice
 .include $ROOT/cells/gc_core.spice
 
 * supplies ramp up together through a 0.5 ohm source with 100 pF of decoupling
@@ -50,37 +53,69 @@ ra2 a2_source a2 100
 va3 a3_source 0 pwl(0.000n 0 69.500n 0 69.600n {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n
 + {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd})
 ra3 a3_source a3 100
-vd0 d0_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd0 d0_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd0 d0_source d0 100
-vd1 d1_source 0 pwl(0.000n 0)
+vd1 d1_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd1 d1_source d1 100
-vd2 d2_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd2 d2_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd2 d2_source d2 100
-vd3 d3_source 0 pwl(0.000n 0)
+vd3 d3_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd3 d3_source d3 100
-vd4 d4_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd4 d4_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd4 d4_source d4 100
-vd5 d5_source 0 pwl(0.000n 0)
+vd5 d5_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd5 d5_source d5 100
-vd6 d6_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd6 d6_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd6 d6_source d6 100
-vd7 d7_source 0 pwl(0.000n 0)
+vd7 d7_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd7 d7_source d7 100
-vd8 d8_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd8 d8_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n {vdd}
++ 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0 169.600n
++ {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd8 d8_source d8 100
-vd9 d9_source 0 pwl(0.000n 0)
+vd9 d9_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n {vdd}
++ 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0 149.600n
++ {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd9 d9_source d9 100
-vd10 d10_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd10 d10_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd10 d10_source d10 100
-vd11 d11_source 0 pwl(0.000n 0)
+vd11 d11_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd11 d11_source d11 100
-vd12 d12_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd12 d12_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd12 d12_source d12 100
-vd13 d13_source 0 pwl(0.000n 0)
+vd13 d13_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd13 d13_source d13 100
-vd14 d14_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd})
+vd14 d14_source 0 pwl(0.000n 0 49.500n 0 49.600n {vdd} 69.500n {vdd} 69.600n 0 89.500n 0 89.600n
++ {vdd} 109.500n {vdd} 109.600n 0 129.500n 0 129.600n {vdd} 149.500n {vdd} 149.600n 0 169.500n 0
++ 169.600n {vdd} 189.500n {vdd} 189.600n 0 209.500n 0 209.600n {vdd})
 rd14 d14_source d14 100
-vd15 d15_source 0 pwl(0.000n 0)
+vd15 d15_source 0 pwl(0.000n 0 29.500n 0 29.600n {vdd} 49.500n {vdd} 49.600n 0 69.500n 0 69.600n
++ {vdd} 89.500n {vdd} 89.600n 0 109.500n 0 109.600n {vdd} 129.500n {vdd} 129.600n 0 149.500n 0
++ 149.600n {vdd} 169.500n {vdd} 169.600n 0 189.500n 0 189.600n {vdd} 209.500n {vdd} 209.600n 0)
 rd15 d15_source d15 100
 
 * Hold the calibration outputs from kit buffers on a supply of their own, because the
@@ -217,67 +252,67 @@ let right = 0
 let sample0 = -1
 meas tran sample0 find v(q0) at=49.000n
 let missing = missing + (sample0 lt -0.5)
-let right = right + (sample0 gt half)
+let right = right + (sample0 lt half)
 let sample1 = -1
 meas tran sample1 find v(q1) at=49.000n
 let missing = missing + (sample1 lt -0.5)
-let right = right + (sample1 lt half)
+let right = right + (sample1 gt half)
 let sample2 = -1
 meas tran sample2 find v(q2) at=49.000n
 let missing = missing + (sample2 lt -0.5)
-let right = right + (sample2 gt half)
+let right = right + (sample2 lt half)
 let sample3 = -1
 meas tran sample3 find v(q3) at=49.000n
 let missing = missing + (sample3 lt -0.5)
-let right = right + (sample3 lt half)
+let right = right + (sample3 gt half)
 let sample4 = -1
 meas tran sample4 find v(q4) at=49.000n
 let missing = missing + (sample4 lt -0.5)
-let right = right + (sample4 gt half)
+let right = right + (sample4 lt half)
 let sample5 = -1
 meas tran sample5 find v(q5) at=49.000n
 let missing = missing + (sample5 lt -0.5)
-let right = right + (sample5 lt half)
+let right = right + (sample5 gt half)
 let sample6 = -1
 meas tran sample6 find v(q6) at=49.000n
 let missing = missing + (sample6 lt -0.5)
-let right = right + (sample6 gt half)
+let right = right + (sample6 lt half)
 let sample7 = -1
 meas tran sample7 find v(q7) at=49.000n
 let missing = missing + (sample7 lt -0.5)
-let right = right + (sample7 lt half)
+let right = right + (sample7 gt half)
 let sample8 = -1
 meas tran sample8 find v(q8) at=49.000n
 let missing = missing + (sample8 lt -0.5)
-let right = right + (sample8 gt half)
+let right = right + (sample8 lt half)
 let sample9 = -1
 meas tran sample9 find v(q9) at=49.000n
 let missing = missing + (sample9 lt -0.5)
-let right = right + (sample9 lt half)
+let right = right + (sample9 gt half)
 let sample10 = -1
 meas tran sample10 find v(q10) at=49.000n
 let missing = missing + (sample10 lt -0.5)
-let right = right + (sample10 gt half)
+let right = right + (sample10 lt half)
 let sample11 = -1
 meas tran sample11 find v(q11) at=49.000n
 let missing = missing + (sample11 lt -0.5)
-let right = right + (sample11 lt half)
+let right = right + (sample11 gt half)
 let sample12 = -1
 meas tran sample12 find v(q12) at=49.000n
 let missing = missing + (sample12 lt -0.5)
-let right = right + (sample12 gt half)
+let right = right + (sample12 lt half)
 let sample13 = -1
 meas tran sample13 find v(q13) at=49.000n
 let missing = missing + (sample13 lt -0.5)
-let right = right + (sample13 lt half)
+let right = right + (sample13 gt half)
 let sample14 = -1
 meas tran sample14 find v(q14) at=49.000n
 let missing = missing + (sample14 lt -0.5)
-let right = right + (sample14 gt half)
+let right = right + (sample14 lt half)
 let sample15 = -1
 meas tran sample15 find v(q15) at=49.000n
 let missing = missing + (sample15 lt -0.5)
-let right = right + (sample15 lt half)
+let right = right + (sample15 gt half)
 let sample16 = -1
 meas tran sample16 find v(q0) at=69.000n
 let missing = missing + (sample16 lt -0.5)
@@ -345,67 +380,67 @@ let right = right + (sample31 lt half)
 let sample32 = -1
 meas tran sample32 find v(q0) at=89.000n
 let missing = missing + (sample32 lt -0.5)
-let right = right + (sample32 gt half)
+let right = right + (sample32 lt half)
 let sample33 = -1
 meas tran sample33 find v(q1) at=89.000n
 let missing = missing + (sample33 lt -0.5)
-let right = right + (sample33 lt half)
+let right = right + (sample33 gt half)
 let sample34 = -1
 meas tran sample34 find v(q2) at=89.000n
 let missing = missing + (sample34 lt -0.5)
-let right = right + (sample34 gt half)
+let right = right + (sample34 lt half)
 let sample35 = -1
 meas tran sample35 find v(q3) at=89.000n
 let missing = missing + (sample35 lt -0.5)
-let right = right + (sample35 lt half)
+let right = right + (sample35 gt half)
 let sample36 = -1
 meas tran sample36 find v(q4) at=89.000n
 let missing = missing + (sample36 lt -0.5)
-let right = right + (sample36 gt half)
+let right = right + (sample36 lt half)
 let sample37 = -1
 meas tran sample37 find v(q5) at=89.000n
 let missing = missing + (sample37 lt -0.5)
-let right = right + (sample37 lt half)
+let right = right + (sample37 gt half)
 let sample38 = -1
 meas tran sample38 find v(q6) at=89.000n
 let missing = missing + (sample38 lt -0.5)
-let right = right + (sample38 gt half)
+let right = right + (sample38 lt half)
 let sample39 = -1
 meas tran sample39 find v(q7) at=89.000n
 let missing = missing + (sample39 lt -0.5)
-let right = right + (sample39 lt half)
+let right = right + (sample39 gt half)
 let sample40 = -1
 meas tran sample40 find v(q8) at=89.000n
 let missing = missing + (sample40 lt -0.5)
-let right = right + (sample40 gt half)
+let right = right + (sample40 lt half)
 let sample41 = -1
 meas tran sample41 find v(q9) at=89.000n
 let missing = missing + (sample41 lt -0.5)
-let right = right + (sample41 lt half)
+let right = right + (sample41 gt half)
 let sample42 = -1
 meas tran sample42 find v(q10) at=89.000n
 let missing = missing + (sample42 lt -0.5)
-let right = right + (sample42 gt half)
+let right = right + (sample42 lt half)
 let sample43 = -1
 meas tran sample43 find v(q11) at=89.000n
 let missing = missing + (sample43 lt -0.5)
-let right = right + (sample43 lt half)
+let right = right + (sample43 gt half)
 let sample44 = -1
 meas tran sample44 find v(q12) at=89.000n
 let missing = missing + (sample44 lt -0.5)
-let right = right + (sample44 gt half)
+let right = right + (sample44 lt half)
 let sample45 = -1
 meas tran sample45 find v(q13) at=89.000n
 let missing = missing + (sample45 lt -0.5)
-let right = right + (sample45 lt half)
+let right = right + (sample45 gt half)
 let sample46 = -1
 meas tran sample46 find v(q14) at=89.000n
 let missing = missing + (sample46 lt -0.5)
-let right = right + (sample46 gt half)
+let right = right + (sample46 lt half)
 let sample47 = -1
 meas tran sample47 find v(q15) at=89.000n
 let missing = missing + (sample47 lt -0.5)
-let right = right + (sample47 lt half)
+let right = right + (sample47 gt half)
 let sample48 = -1
 meas tran sample48 find v(q0) at=109.000n
 let missing = missing + (sample48 lt -0.5)
@@ -473,67 +508,67 @@ let right = right + (sample63 lt half)
 let sample64 = -1
 meas tran sample64 find v(q0) at=129.000n
 let missing = missing + (sample64 lt -0.5)
-let right = right + (sample64 gt half)
+let right = right + (sample64 lt half)
 let sample65 = -1
 meas tran sample65 find v(q1) at=129.000n
 let missing = missing + (sample65 lt -0.5)
-let right = right + (sample65 lt half)
+let right = right + (sample65 gt half)
 let sample66 = -1
 meas tran sample66 find v(q2) at=129.000n
 let missing = missing + (sample66 lt -0.5)
-let right = right + (sample66 gt half)
+let right = right + (sample66 lt half)
 let sample67 = -1
 meas tran sample67 find v(q3) at=129.000n
 let missing = missing + (sample67 lt -0.5)
-let right = right + (sample67 lt half)
+let right = right + (sample67 gt half)
 let sample68 = -1
 meas tran sample68 find v(q4) at=129.000n
 let missing = missing + (sample68 lt -0.5)
-let right = right + (sample68 gt half)
+let right = right + (sample68 lt half)
 let sample69 = -1
 meas tran sample69 find v(q5) at=129.000n
 let missing = missing + (sample69 lt -0.5)
-let right = right + (sample69 lt half)
+let right = right + (sample69 gt half)
 let sample70 = -1
 meas tran sample70 find v(q6) at=129.000n
 let missing = missing + (sample70 lt -0.5)
-let right = right + (sample70 gt half)
+let right = right + (sample70 lt half)
 let sample71 = -1
 meas tran sample71 find v(q7) at=129.000n
 let missing = missing + (sample71 lt -0.5)
-let right = right + (sample71 lt half)
+let right = right + (sample71 gt half)
 let sample72 = -1
 meas tran sample72 find v(q8) at=129.000n
 let missing = missing + (sample72 lt -0.5)
-let right = right + (sample72 gt half)
+let right = right + (sample72 lt half)
 let sample73 = -1
 meas tran sample73 find v(q9) at=129.000n
 let missing = missing + (sample73 lt -0.5)
-let right = right + (sample73 lt half)
+let right = right + (sample73 gt half)
 let sample74 = -1
 meas tran sample74 find v(q10) at=129.000n
 let missing = missing + (sample74 lt -0.5)
-let right = right + (sample74 gt half)
+let right = right + (sample74 lt half)
 let sample75 = -1
 meas tran sample75 find v(q11) at=129.000n
 let missing = missing + (sample75 lt -0.5)
-let right = right + (sample75 lt half)
+let right = right + (sample75 gt half)
 let sample76 = -1
 meas tran sample76 find v(q12) at=129.000n
 let missing = missing + (sample76 lt -0.5)
-let right = right + (sample76 gt half)
+let right = right + (sample76 lt half)
 let sample77 = -1
 meas tran sample77 find v(q13) at=129.000n
 let missing = missing + (sample77 lt -0.5)
-let right = right + (sample77 lt half)
+let right = right + (sample77 gt half)
 let sample78 = -1
 meas tran sample78 find v(q14) at=129.000n
 let missing = missing + (sample78 lt -0.5)
-let right = right + (sample78 gt half)
+let right = right + (sample78 lt half)
 let sample79 = -1
 meas tran sample79 find v(q15) at=129.000n
 let missing = missing + (sample79 lt -0.5)
-let right = right + (sample79 lt half)
+let right = right + (sample79 gt half)
 let sample80 = -1
 meas tran sample80 find v(q0) at=149.000n
 let missing = missing + (sample80 lt -0.5)
@@ -601,67 +636,67 @@ let right = right + (sample95 lt half)
 let sample96 = -1
 meas tran sample96 find v(q0) at=169.000n
 let missing = missing + (sample96 lt -0.5)
-let right = right + (sample96 gt half)
+let right = right + (sample96 lt half)
 let sample97 = -1
 meas tran sample97 find v(q1) at=169.000n
 let missing = missing + (sample97 lt -0.5)
-let right = right + (sample97 lt half)
+let right = right + (sample97 gt half)
 let sample98 = -1
 meas tran sample98 find v(q2) at=169.000n
 let missing = missing + (sample98 lt -0.5)
-let right = right + (sample98 gt half)
+let right = right + (sample98 lt half)
 let sample99 = -1
 meas tran sample99 find v(q3) at=169.000n
 let missing = missing + (sample99 lt -0.5)
-let right = right + (sample99 lt half)
+let right = right + (sample99 gt half)
 let sample100 = -1
 meas tran sample100 find v(q4) at=169.000n
 let missing = missing + (sample100 lt -0.5)
-let right = right + (sample100 gt half)
+let right = right + (sample100 lt half)
 let sample101 = -1
 meas tran sample101 find v(q5) at=169.000n
 let missing = missing + (sample101 lt -0.5)
-let right = right + (sample101 lt half)
+let right = right + (sample101 gt half)
 let sample102 = -1
 meas tran sample102 find v(q6) at=169.000n
 let missing = missing + (sample102 lt -0.5)
-let right = right + (sample102 gt half)
+let right = right + (sample102 lt half)
 let sample103 = -1
 meas tran sample103 find v(q7) at=169.000n
 let missing = missing + (sample103 lt -0.5)
-let right = right + (sample103 lt half)
+let right = right + (sample103 gt half)
 let sample104 = -1
 meas tran sample104 find v(q8) at=169.000n
 let missing = missing + (sample104 lt -0.5)
-let right = right + (sample104 gt half)
+let right = right + (sample104 lt half)
 let sample105 = -1
 meas tran sample105 find v(q9) at=169.000n
 let missing = missing + (sample105 lt -0.5)
-let right = right + (sample105 lt half)
+let right = right + (sample105 gt half)
 let sample106 = -1
 meas tran sample106 find v(q10) at=169.000n
 let missing = missing + (sample106 lt -0.5)
-let right = right + (sample106 gt half)
+let right = right + (sample106 lt half)
 let sample107 = -1
 meas tran sample107 find v(q11) at=169.000n
 let missing = missing + (sample107 lt -0.5)
-let right = right + (sample107 lt half)
+let right = right + (sample107 gt half)
 let sample108 = -1
 meas tran sample108 find v(q12) at=169.000n
 let missing = missing + (sample108 lt -0.5)
-let right = right + (sample108 gt half)
+let right = right + (sample108 lt half)
 let sample109 = -1
 meas tran sample109 find v(q13) at=169.000n
 let missing = missing + (sample109 lt -0.5)
-let right = right + (sample109 lt half)
+let right = right + (sample109 gt half)
 let sample110 = -1
 meas tran sample110 find v(q14) at=169.000n
 let missing = missing + (sample110 lt -0.5)
-let right = right + (sample110 gt half)
+let right = right + (sample110 lt half)
 let sample111 = -1
 meas tran sample111 find v(q15) at=169.000n
 let missing = missing + (sample111 lt -0.5)
-let right = right + (sample111 lt half)
+let right = right + (sample111 gt half)
 let sample112 = -1
 meas tran sample112 find v(q0) at=189.000n
 let missing = missing + (sample112 lt -0.5)
@@ -729,67 +764,67 @@ let right = right + (sample127 lt half)
 let sample128 = -1
 meas tran sample128 find v(q0) at=209.000n
 let missing = missing + (sample128 lt -0.5)
-let right = right + (sample128 gt half)
+let right = right + (sample128 lt half)
 let sample129 = -1
 meas tran sample129 find v(q1) at=209.000n
 let missing = missing + (sample129 lt -0.5)
-let right = right + (sample129 lt half)
+let right = right + (sample129 gt half)
 let sample130 = -1
 meas tran sample130 find v(q2) at=209.000n
 let missing = missing + (sample130 lt -0.5)
-let right = right + (sample130 gt half)
+let right = right + (sample130 lt half)
 let sample131 = -1
 meas tran sample131 find v(q3) at=209.000n
 let missing = missing + (sample131 lt -0.5)
-let right = right + (sample131 lt half)
+let right = right + (sample131 gt half)
 let sample132 = -1
 meas tran sample132 find v(q4) at=209.000n
 let missing = missing + (sample132 lt -0.5)
-let right = right + (sample132 gt half)
+let right = right + (sample132 lt half)
 let sample133 = -1
 meas tran sample133 find v(q5) at=209.000n
 let missing = missing + (sample133 lt -0.5)
-let right = right + (sample133 lt half)
+let right = right + (sample133 gt half)
 let sample134 = -1
 meas tran sample134 find v(q6) at=209.000n
 let missing = missing + (sample134 lt -0.5)
-let right = right + (sample134 gt half)
+let right = right + (sample134 lt half)
 let sample135 = -1
 meas tran sample135 find v(q7) at=209.000n
 let missing = missing + (sample135 lt -0.5)
-let right = right + (sample135 lt half)
+let right = right + (sample135 gt half)
 let sample136 = -1
 meas tran sample136 find v(q8) at=209.000n
 let missing = missing + (sample136 lt -0.5)
-let right = right + (sample136 gt half)
+let right = right + (sample136 lt half)
 let sample137 = -1
 meas tran sample137 find v(q9) at=209.000n
 let missing = missing + (sample137 lt -0.5)
-let right = right + (sample137 lt half)
+let right = right + (sample137 gt half)
 let sample138 = -1
 meas tran sample138 find v(q10) at=209.000n
 let missing = missing + (sample138 lt -0.5)
-let right = right + (sample138 gt half)
+let right = right + (sample138 lt half)
 let sample139 = -1
 meas tran sample139 find v(q11) at=209.000n
 let missing = missing + (sample139 lt -0.5)
-let right = right + (sample139 lt half)
+let right = right + (sample139 gt half)
 let sample140 = -1
 meas tran sample140 find v(q12) at=209.000n
 let missing = missing + (sample140 lt -0.5)
-let right = right + (sample140 gt half)
+let right = right + (sample140 lt half)
 let sample141 = -1
 meas tran sample141 find v(q13) at=209.000n
 let missing = missing + (sample141 lt -0.5)
-let right = right + (sample141 lt half)
+let right = right + (sample141 gt half)
 let sample142 = -1
 meas tran sample142 find v(q14) at=209.000n
 let missing = missing + (sample142 lt -0.5)
-let right = right + (sample142 gt half)
+let right = right + (sample142 lt half)
 let sample143 = -1
 meas tran sample143 find v(q15) at=209.000n
 let missing = missing + (sample143 lt -0.5)
-let right = right + (sample143 lt half)
+let right = right + (sample143 gt half)
 let sample144 = -1
 meas tran sample144 find v(q0) at=229.000n
 let missing = missing + (sample144 lt -0.5)
