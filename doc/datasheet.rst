@@ -485,9 +485,10 @@ strips one by one, and the decoder and the shifters from their schematics.
      - 0
      - tt
      - extracted column in the macro
-   * - Average power, alternating reads and writes at 100 MHz
+   * - Average power, alternating reads and writes at 100 MHz, 0xAAAA and 0x5555 written and
+       read back by turns, one sg13g2_buf_1 input on each Q
      - 1.0 mW at most
-     - 1.034 mW (pending)
+     - 1.094 mW (pending)
      - tt
      - extracted column in the core, synthesised sequencer on transistors
    * - Stored one 20 ns after a write, VDD 1.32 V, VDDH 2.97 V, -40 C
