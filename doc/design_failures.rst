@@ -827,3 +827,31 @@ twice the longest runs. The offset_sequence and offset_core benches read once be
 instead of twice and start their host cycles 10 ns after BUSY falls, and the offset bench finds the
 untrimmed offset to 1 mV. CI ran commit 069a69e, with these changes, in 6573 s, 5901 s of it in
 the macro's sign-off, inside its 120 minutes but not inside the budget.
+
+Power with changing outputs
+---------------------------
+
+The power deck wrote and read 0x5555 at every address, so no Q changed between reads and the write
+data never changed, and it took the merged column, whose merged fingers carry less drain charge. With
+0xAAAA and 0x5555 written and read back by turns on the column as extracted, the power bench gives
+1.094 mW at tt against 1.0 mW, where the old deck gave 1.034 mW. A read takes 17.1 pJ, 12.4 pJ of it
+in the columns, and a write 4.7 pJ. The attempts below were run outside CI at tt on the extraction
+with the changed devices edited into it, not drawn, and none was kept.
+
+- Centring leg at half length, eight strips of 0.15 by 0.96 um with eight switches and strobe
+  switches in place of sixteen of 1.92 um. The core drew 1.046 mW. The trim bench put the flip point
+  at code 16 at +22.9 mV at ss_cold and +77.3 mV at ff_hot, against +1.0 and +3.0 mV, because the
+  shorter strips do not carry the current of the long units at every corner, and the trim range at
+  tt fell below zero.
+- Latch without its integration capacitors on drain_p and drain_n. The core drew 1.032 mW. The trim
+  range was 40.2 mV or more at every corner and the offset bench gave a worst trimmed offset of 2.08
+  mV at sf_cold and 1.81 mV at ff_hot over 40 samples.
+- The same with every strobe switch of the legs at the unit width of 0.15 um. The core drew 1.013
+  mW, 1.015 mW with the idle sequencer. The trim range was 40.2 mV or more at every corner, the worst
+  trimmed offset 1.99 mV at ff_hot over 40 samples, and stress_thin_oxide 3.28 V at ff_hot against
+  3.12 V. The row stays missed by 0.3 pJ a pair of cycles, and the redrawn latch was not run through
+  the other rows, so it was not drawn.
+- The same with the read word line ended once the strobe has fired, by a NAND pair in the decoder
+  that remembers the strobe until RE falls. The core drew 1.018 mW, more than without it, and a bit
+  line holding a one still fell to VSS. Whether the word line fell before the bit line had
+  discharged was not looked at.

@@ -454,3 +454,8 @@ are not built yet say so.
      - medium
      - The README's table of CPU time from the whole run is the budget.
      - README, Bench CPU time
+   * - P6
+     - The power deck never changed a Q or the write data, and took the merged column.
+     - medium
+     - A checkerboard by word on the column as extracted gives 1.094 mW. Open, on the pending list.
+     - power at tt
