@@ -33,7 +33,7 @@ GMIN_FACTOR = 10
 POWER_START_NS = 30.0
 POWER_CYCLES = 20
 # Take the column as Magic extracts it, not signoff's merged netlist, whose merged fingers carry less
-# junction charge (benches/power.py holds the two to one layout).
+# drain charge in the kit's model (benches/power.py holds the two to one layout).
 POWER_CELLS = [
     ".include $ROOT/build/extracted/gc_column.spice",
     ".include $ROOT/cells/gc_decoder.spice",
