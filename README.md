@@ -67,7 +67,7 @@ The power row fails. The latches and the strobe driver take most of a read, and 
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time: CI's 120 minutes are met by about 11 minutes and the budget is not met (Bench CPU time). The three offset_core runs of up to 45 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
+- CI time: CI ran commit 7a8a30f in 7186 s, 14 s inside its 120 minutes, and the budget is not met (Bench CPU time). The three offset_core runs of up to 45 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
 - model_retention, 14.0% against 15% at tt in the whole CI run of 149227b: at tt the model's retention lies furthest from the transistors' of the five corners.
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
