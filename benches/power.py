@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_run  # noqa: E402
 import spice_run  # noqa: E402
 import make_column_benches as column  # noqa: E402
-from offset_reads import same_layout  # noqa: E402
-import make_offset_reads as reads  # noqa: E402
+# the column as extracted, held against signoff's merged netlist, as the offset_sequence bench takes it
+from offset_reads import deck as extracted_deck  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -24,19 +24,10 @@ def total(core, sequencer):
 NEEDED = {"power": ("core_power_mw", "read_errors"), "power_sequencer": ("sequencer_idle_mw", "busy_fall_ns")}
 
 
-def core_deck(lines, environ=os.environ):
-    """The core deck as the bench runs it: signoff's header, the kit's standard cells and the deck's own cells,
-    with the column as extracted. signoff's netlist, the merged column, is only held against the extraction."""
-    same_layout(Path(environ["SIGNOFF_NETLIST"]).read_text(), reads.EXTRACTED_FILE.read_text())
-    header, pdk_root = environ["SIGNOFF_HEADER"], environ["PDK_ROOT"]
-    title, *rest = [line.replace("$ROOT", str(macro_run.ROOT)) for line in lines if line.strip().lower() != ".end"]
-    return [title, f".include {header}", f".include {Path(pdk_root) / macro_run.KIT_CELLS}", *rest, ".end"]
-
-
 def energy():
     """The energy deck alone, for `make energy`: every figure that it prints."""
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    log = spice_run.run(core_deck((HERE / "energy.sp").read_text().splitlines()), run_dir, "energy")
+    log = spice_run.run(extracted_deck((HERE / "energy.sp").read_text().splitlines(), run_dir), run_dir, "energy")
     found = column.figures(log)
     if not any(name.startswith("read_") for name in found):
         raise RuntimeError("no energy figures in energy.log")
@@ -46,7 +37,7 @@ def energy():
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    decks = {"power": core_deck((HERE / "power.sp").read_text().splitlines()),
+    decks = {"power": extracted_deck((HERE / "power.sp").read_text().splitlines(), run_dir),
              "power_sequencer": macro_run.deck((HERE / "power_sequencer.sp").read_text().splitlines(), run_dir)}
     # Run the two decks at once, one thread each, so that the bench takes the time of the longer alone.
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
