@@ -834,9 +834,12 @@ Power with changing outputs
 The power deck wrote and read 0x5555 at every address, so no Q changed between reads and the write
 data never changed, and it took the merged column, whose merged fingers carry less drain charge. With
 0xAAAA and 0x5555 written and read back by turns on the column as extracted, the power bench gives
-1.094 mW at tt against 1.0 mW, where the old deck gave 1.034 mW. A read takes 17.1 pJ, 12.4 pJ of it
-in the columns, and a write 4.7 pJ. The attempts below were run outside CI at tt on the extraction
-with the changed devices edited into it, not drawn, and none was kept.
+1.094 mW at tt against 1.0 mW (``signoff sim signoff/gaincell.toml power --corner tt`` on commit
+7dc1fc9), where the old deck gave 1.034 mW. A read takes 17.1 pJ, 12.4 pJ of it in the columns, and a
+write 4.7 pJ (``make energy`` on commit 07cebd5). The attempts below were run outside CI on the cells and layout
+of commit 07cebd5 with the changed devices edited into the extraction, not drawn: the trim, offset and
+stress benches by ``signoff sim`` (the offset bench with ``--samples 40 --seed 0``), and the power
+deck alone in ngspice at tt. None was kept.
 
 - Centring leg at half length, eight strips of 0.15 by 0.96 um with eight switches and strobe
   switches in place of sixteen of 1.92 um. The core drew 1.046 mW. The trim bench put the flip point

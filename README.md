@@ -114,27 +114,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 149227b outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 114 minutes, and the macro's sign-off 103 minutes by the clock and about 769 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). CI ran commit 069a69e, with the same benches, in 6573 s, 5901 s of it in the macro's sign-off, and its run folders are not at hand.
+The time of each run in the whole CI run of 2096be9 outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 127 minutes, and the macro's sign-off 125 minutes by the clock, 114 of them in its specification rows and 11 in its planted faults, and about 874 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). Most benches took 10 to 26% longer than in the whole CI run of 149227b, which had the same benches but for the power bench, the short flow and trim benches up to two thirds longer, offset_core 6% longer and offset_sequence no longer. CI ran commit 7a8a30f in 7186 s, and its run folders are not at hand.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 2235 s | 2269 s | 2228 s | 2234 s | 1983 s | 5 |
-| offset, 40 samples | 2822 s | 3425 s | 3135 s | 3281 s | 2681 s | 200, at most 108 s each |
-| offset_core, 3 samples | | 7940 s | | | | 3, at most 2700 s each |
-| offset_sequence, 2 samples | 864 s | 775 s | | | | 4, at most 446 s each |
-| model | 612 s | 760 s | 571 s | 620 s | 600 s | 5 |
-| access | 346 s | 385 s | 335 s | 364 s | 331 s | 5 |
-| power, two decks at once | 1088 s | | | | | 1 |
-| retention | | | 935 s | | 319 s | 2 |
-| calibration | 384 s | 425 s | 400 s | | | 3, and 1 for each of its two faults |
-| standby | 222 s | | 266 s | | | 2 |
-| flow | 206 s | | | | | 1 |
-| stress | | | 125 s | | | 1 |
-| model_array | 71 s | 89 s | 64 s | 72 s | 68 s | 5 |
-| trim | 53 s | 53 s | 38 s | 60 s | 30 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 27 to 33 s at each corner | | | | | 10 |
-| wordline_powerup | 31 s | | 27 s | | | 2 |
-| noise | 5 s | 5 s | 5 s | 4 s | 6 s | 5 |
-| sequencer, sequencer_reset | 3 s and 1 s | | | | | 2 |
+| pattern | 2562 s | 2607 s | 2540 s | 2574 s | 2272 s | 5 |
+| offset, 40 samples | 3470 s | 3824 s | 3658 s | 3926 s | 3081 s | 200, at most 137 s each |
+| offset_core, 3 samples | | 8383 s | | | | 3, at most 2871 s each |
+| offset_sequence, 2 samples | 771 s | 837 s | | | | 4, at most 423 s each |
+| model | 768 s | 881 s | 699 s | 791 s | 698 s | 5 |
+| access | 423 s | 463 s | 421 s | 443 s | 369 s | 5 |
+| power, two decks at once | 1195 s, the core deck 1118 s of it | | | | | 1 |
+| retention | | | 1114 s | | 370 s | 2 |
+| calibration | 374 s | 409 s | 366 s | | | 3, and 1 for each of its two faults |
+| standby | 229 s | | 286 s | | | 2 |
+| flow | 287 s | | | | | 1 |
+| stress | | | 147 s | | | 1 |
+| model_array | 75 s | 92 s | 79 s | 69 s | 71 s | 5 |
+| trim | 81 s | 79 s | 59 s | 97 s | 50 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 27 to 40 s at each corner | | | | | 10 |
+| wordline_powerup | 33 s | | 33 s | | | 2 |
+| noise | 6 s | 6 s | 6 s | 8 s | 7 s | 5 |
+| sequencer, sequencer_reset | 4 s and 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 256 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
+The offset bench is the largest item, about 299 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core and in the power bench's core deck (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
