@@ -20,7 +20,8 @@ import make_column_benches as column  # noqa: E402
 import model_decks as decks  # noqa: E402
 import retention  # noqa: E402
 import spice_run  # noqa: E402
-from host import CYCLE_NS, PULSE_NS  # noqa: E402
+from host import CYCLE_NS, PULSE_NS, WORDS  # noqa: E402
+from stress import subcircuits  # noqa: E402
 
 # trimmed latch offset taken from the swing of every cell in the worst-of-256 figure, the bound of the
 # specification's trimmed offset
@@ -44,6 +45,12 @@ SAMPLE_READ_SPAN_V = 0.2
 GMIN = 1e-17
 ABSTOL = 1e-16
 GMIN_FACTOR = column.GMIN_FACTOR
+# Take the series resistor of each kit MIM capacitor as 1 kOhm in the transistor passes, not 55 mOhm.
+# Through 55 mOhm, double precision resolves the current of a node near 0.6 V only to about 2 fA, against
+# tens of fA of leakage at the cold corners, so the decay followed each pass's time steps by up to 3 mV at
+# ss_cold. With the storage node's 10 fF, 1 kOhm is 10 ps.
+STORAGE_SERIES_OHM = 1e3
+STORAGE_CAPACITOR = "cap_cmim"
 STORAGE = f"v(xcolumn.xcell{decks.WORD}.sn)"
 FALLBACK = "source stepping failed"
 MODES = ("transistors", "array")
@@ -241,9 +248,41 @@ def transistor_deck(holds_us, gmin, abstol, decay_file=None, held_code=None):
     return lines + [""] + control + [".end"], write_end_ns
 
 
+def instances(lines, library, model, path):
+    """ngspice paths of every instance of model below the given lines."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        kind = [word for word in words[1:] if "=" not in word][-1].lower()
+        name = path + words[0].lower()
+        if kind == model:
+            found.append(name)
+        elif kind in library:
+            found += instances(library[kind][1], library, model, name + ".")
+    return found
+
+
+def with_storage_resistance(deck, netlist):
+    """The deck with the series resistor of each storage capacitor of the column set before the run."""
+    library = subcircuits(netlist)
+    if "gc_column" not in library:
+        raise RuntimeError("the netlist has no gc_column")
+    paths = instances(library["gc_column"][1], library, STORAGE_CAPACITOR, "xcolumn.")
+    if len(paths) != WORDS:
+        raise RuntimeError(f"{len(paths)} {STORAGE_CAPACITOR} instances in gc_column, not {WORDS}")
+    runs = [k for k, line in enumerate(deck) if line.startswith("tran ")]
+    if len(runs) != 1:
+        raise RuntimeError(f"the deck has {len(runs)} tran lines, not one")
+    alters = [f"alter @r.{path}.r1[resistance] = {STORAGE_SERIES_OHM:g}" for path in paths]
+    return deck[:runs[0]] + alters + deck[runs[0]:]
+
+
 def transistor_pass(folder, timer, account, name, holds_us, gmin, abstol, decay_file=None, held_code=None):
     lines, write_end_ns = transistor_deck(holds_us, gmin, abstol, decay_file, held_code)
-    found = column.figures(timer.run(account, macro_run.deck(lines, folder), folder, name))
+    deck = with_storage_resistance(macro_run.deck(lines, folder), Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    found = column.figures(timer.run(account, deck, folder, name))
     needed = retention.NEEDED if held_code is None else ("t_retention_us", "right_reads", "trim_code", "sn_written_v")
     for figure in needed:
         if figure not in found:

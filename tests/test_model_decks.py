@@ -263,6 +263,27 @@ def test_held_deck_stops_the_clock_and_writes_early():
         decks.without_clock(["vdd vdd 0 1"])
 
 
+def column_of(cells):
+    return ".subckt gc_column VSS\n" + "".join(cells) + ".ends\n"
+
+
+def test_each_storage_capacitor_takes_its_series_resistor_before_the_run():
+    run = ["title", "option klu reltol=1e-3", "tran 20p 1n", ".endc"]
+    schematic = BITCELL + column_of(f"xcell{k} WWL{k} WBL RWL{k} RBL VSS gc_bitcell\n" for k in range(16))
+    deck = bench.with_storage_resistance(run, schematic)
+    assert deck[:3] == ["title", "option klu reltol=1e-3", "alter @r.xcolumn.xcell0.xcs.r1[resistance] = 1000"]
+    assert deck[17:] == ["alter @r.xcolumn.xcell15.xcs.r1[resistance] = 1000", "tran 20p 1n", ".endc"]
+    extracted = column_of(f"X{40 + k} xcell{k}_sn VSS cap_cmim l=1.95u w=1.95u\n" for k in range(16))
+    assert "alter @r.xcolumn.x55.r1[resistance] = 1000" in bench.with_storage_resistance(run, extracted)
+    fifteen = column_of(f"X{40 + k} xcell{k}_sn VSS cap_cmim l=1.95u w=1.95u\n" for k in range(15))
+    with pytest.raises(RuntimeError, match="15 cap_cmim instances"):
+        bench.with_storage_resistance(run, fifteen)
+    with pytest.raises(RuntimeError, match="0 tran lines"):
+        bench.with_storage_resistance(run[:2], extracted)
+    with pytest.raises(RuntimeError, match="no gc_column"):
+        bench.with_storage_resistance(run, BITCELL)
+
+
 def test_hold_marks_are_the_retention_benchs_at_its_ratio_and_sparser_at_their_own():
     column = decks.column
     assert decks.hold_marks(255.0, 65536265.0, 1.05) == column.step_mark_lines(255.0, 65536265.0)
