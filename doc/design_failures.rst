@@ -858,3 +858,27 @@ deck alone in ngspice at tt. None was kept.
   that remembers the strobe until RE falls. The core drew 1.018 mW, more than without it, and a bit
   line holding a one still fell to VSS. Whether the word line fell before the bit line had
   discharged was not looked at.
+
+Model check at the cold corners
+-------------------------------
+
+In the whole CI run of aacdfcc the model bench gave no retention error at ss_cold and sf_cold,
+because its pass at ten times gmin and abstol read both reads of the bracket wrong. The tolerances
+were not the cause. On that commit at ss_cold, the same two-read pass at the bench's own gmin and
+abstol also read both wrong, while the fine pass whose last right read it repeated had read it
+right. Before either pass had read, the check pass's storage node stood 0.9 mV lower at 36.5 ms,
+about half the fall across the bracket, and the two passes differed only in their time steps.
+
+One cell alone in ngspice at ss_cold reached 0.6062 to 0.6091 V at 36.5 ms with largest steps from
+5 to 744 us, in no order. The kit's MIM capacitor has a series resistor of 55 mOhm. The tens of fA
+that leave the storage node drop about 2e-15 V across it, and the rounding of a node at 0.6 V is
+about 1e-16 V, so each step's current into the capacitor was wrong by a few percent. With that resistor at 1 kOhm the
+cell gave the same level within 0.02 mV for largest steps of 5 to 200 us. The failure came with the
+tail reset only because the tail reset moved the read threshold within the bracket.
+
+The transistor passes of the model bench now set the resistor of each storage capacitor to 1 kOhm,
+10 ps with the storage node's 10 fF. With ``signoff sim signoff/gaincell.toml model`` at each corner
+on commit 292b998 the check moves the last right read by at most 0.006% of its droop, against 0.22%
+at ss_cold before. The same change on commit aacdfcc gives 11.3% at ss_cold and 10.4% at sf_cold
+with the check passing. The retention bench keeps the kit's value. It runs at ff_hot and fs_hot,
+where the model bench gives 2.8 to 4.4 pA of leakage at the readable level.
