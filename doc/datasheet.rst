@@ -379,11 +379,12 @@ Energy
 ------
 
 The energy of a read and of a write by block comes from ``make energy``, a run outside CI at tt of
-the power bench's alternating reads and writes with the decoder, the shifters and the columns each
+the power bench's alternating reads and writes, with 0xAAAA and 0x5555 written and read back by
+turns and one sg13g2_buf_1 input on each Q, and with the decoder, the shifters and the columns each
 on a supply of its own. The strobe driver is part of the decoder, and the latches, precharges and
 write drivers are part of the columns.
 
-.. list-table:: Energy a cycle, ``make energy`` on commit b64e9db at tt, extracted column
+.. list-table:: Energy a cycle, ``make energy`` on commit 95ee0d4 at tt, column as extracted, 0xAAAA and 0x5555 by turns, one sg13g2_buf_1 input on each Q
    :header-rows: 1
    :widths: 40 20 20
 
@@ -391,7 +392,7 @@ write drivers are part of the columns.
      - Read
      - Write
    * - Decoder and strobe driver, VDD
-     - 4.26 pJ
+     - 4.72 pJ
      - 0.44 pJ
    * - Shifters, VDD
      - 0.00 pJ
@@ -400,16 +401,16 @@ write drivers are part of the columns.
      - 0.00 pJ
      - 3.14 pJ
    * - Columns, VDD
-     - 10.77 pJ
-     - 0.93 pJ
+     - 12.41 pJ
+     - 1.02 pJ
    * - VREF pin
      - 0.00 pJ
      - 0.00 pJ
    * - Total
-     - 15.03 pJ
-     - 4.56 pJ
+     - 17.14 pJ
+     - 4.65 pJ
 
-Alternating reads and writes at 100 MHz therefore take 0.98 mW in this run.
+Alternating reads and writes at 100 MHz therefore take 1.09 mW in this run.
 
 The latches take most of a read. Each strobe discharges both drain nodes of every latch, and each
 drain node carries the channels of its trim, centring and dummy legs, 32 units of 1.92 um. In a

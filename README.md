@@ -73,7 +73,7 @@ Rows met by less than a tenth of their limit, which are not called done:
 
 signoff/column.toml, the configuration of the drawn column, ended in SIGNOFF PASS in that run: zero DRC errors, an LVS match, the planted fault with no substrate tie caught, and the trim range on the unmerged extraction met at every corner. The column is 7187.5 um2.
 
-The energy of a read is 15.0 pJ and of a write 4.6 pJ at tt (`make energy` on commit b64e9db), 0.98 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
+With 0xAAAA and 0x5555 written and read back by turns and one sg13g2_buf_1 input on each Q, a read takes 17.1 pJ and a write 4.6 pJ at tt (`make energy` on commit 95ee0d4), 1.09 mW at 100 MHz against the plan's goal of 0.6 mW. The datasheet breaks both down by block. signoff/pending says why each open row is open.
 
 ## Tools
 
