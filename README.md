@@ -67,7 +67,7 @@ The power row fails. The latches and the strobe driver take most of a read, and 
 
 Rows met by less than a tenth of their limit, which are not called done:
 - read_access_stretch, 2.385 ns against 2.5 ns at ss_cold: Q now rises two gates after the latch resolves, through the inverters that keep Q's state off the latch nodes.
-- CI time: CI ran commit 7a8a30f in 7186 s, 14 s inside its 120 minutes, and the budget is not met (Bench CPU time). The three offset_core runs of up to 45 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
+- CI time: CI ran commit 7a8a30f in 7186 s, 14 s inside its 120 minutes, and commit bc10e41, with the power bench's core deck on the column as extracted, in 6552 s. The budget is not met (Bench CPU time). The three offset_core runs of up to 45 minutes start after the specification's runs and end the sign-off (signoff/pending, ci_time).
 - model_retention, 14.0% against 15% at tt: at tt the model's retention lies furthest from the transistors' of the five corners.
 - stress_thick_oxide, 3.70 V against 3.73 V at ff_hot: a word line falls to about -0.08 V as the row's RWL falls in sixteen columns, under a driver held at VDDH (signoff/pending, thick_oxide_margin).
 
@@ -114,7 +114,7 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 2096be9 outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 127 minutes, and the macro's sign-off 125 minutes by the clock, 114 of them in its specification rows and 11 in its planted faults, and about 874 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). Most benches took 10 to 26% longer than in the whole CI run of 149227b, which had the same benches but for the power bench, the short flow and trim benches up to two thirds longer, offset_core 6% longer and offset_sequence no longer. CI ran commit 7a8a30f in 7186 s, and its run folders are not at hand.
+The time of each run in the whole CI run of 2096be9 outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 127 minutes, and the macro's sign-off 125 minutes by the clock, 114 of them in its specification rows and 11 in its planted faults, and about 874 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). Most benches took 10 to 26% longer than in the whole CI run of 149227b, which had the same benches but for the power bench, the short flow and trim benches up to two thirds longer, offset_core 6% longer and offset_sequence no longer. CI ran commit 7a8a30f in 7186 s and commit bc10e41 in 6552 s, and their run folders are not at hand.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
