@@ -285,16 +285,16 @@ it, taken as log-normal.
      - 934 us
      - 9.0
 
-The table's transistor figures come from the earlier search, whose reads lay 2.5% apart around
-the model's figure. The gmin and abstol of the transistor run are 1e-17 S and 1e-16 A. It takes
-the series resistor of each storage capacitor as 1 kOhm instead of the kit's 55 mOhm, 10 ps with
-the storage node's capacitance, because through 55 mOhm double precision resolves the current
-into the storage node only to about 2 fA, against tens of fA of leakage at the cold corners. With the present search a
-tenfold rise of gmin and abstol moves the level of the last right read by at most 0.006% of its
-droop at the five corners (``signoff sim signoff/gaincell.toml model`` at each corner on commit
-292b998). ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol more
-than gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which
-both the model and the transistors hold.
+The table's transistor figures come from the earlier search, whose reads lay 2.5% apart around the
+model's figure. The gmin and abstol of the transistor run are 1e-17 S and 1e-16 A. It takes the
+series resistor of each storage capacitor as 1 kOhm instead of the kit's 55 mOhm, 10 ps with the
+storage node's capacitance, because through 55 mOhm double precision resolves the current into the
+storage node only to about 2 fA, against tens of fA of leakage at the cold corners. With the present
+search a tenfold rise of gmin and abstol moves the level of the last right read by at most 0.006% of
+its droop at the five corners (``signoff sim signoff/gaincell.toml model`` at each corner on commit
+292b998). ngspice's gmin does not reach the kit's MOS devices, so that check tests abstol more than
+gmin. At -40 C the kit's write device shows a floor of about 1 fS of its own, which both the model
+and the transistors hold.
 
 .. image:: sn_decay.png
 

@@ -869,12 +869,13 @@ abstol also read both wrong, while the fine pass whose last right read it repeat
 right. Before either pass had read, the check pass's storage node stood 0.9 mV lower at 36.5 ms,
 about half the fall across the bracket, and the two passes differed only in their time steps.
 
-One cell alone in ngspice at ss_cold reached 0.6062 to 0.6091 V at 36.5 ms with largest steps from
-5 to 744 us, in no order. The kit's MIM capacitor has a series resistor of 55 mOhm. The tens of fA
+One cell alone in ngspice at ss_cold reached 0.6062 to 0.6091 V at 36.5 ms with largest steps from 5
+to 744 us, in no order. The kit's MIM capacitor has a series resistor of 55 mOhm. The tens of fA
 that leave the storage node drop about 2e-15 V across it, and the rounding of a node at 0.6 V is
-about 1e-16 V, so each step's current into the capacitor was wrong by a few percent. With that resistor at 1 kOhm the
-cell gave the same level within 0.02 mV for largest steps of 5 to 200 us. The failure came with the
-tail reset only because the tail reset moved the read threshold within the bracket.
+about 1e-16 V, so each step's current into the capacitor was wrong by a few percent. With that
+resistor at 1 kOhm the cell gave the same level within 0.02 mV for largest steps of 5 to 200 us. The
+same capacitor was in the column before the tail reset, so whether a check pass read otherwise
+depended on where the read threshold lay within the bracket.
 
 The transistor passes of the model bench now set the resistor of each storage capacitor to 1 kOhm,
 10 ps with the storage node's 10 fF. With ``signoff sim signoff/gaincell.toml model`` at each corner

@@ -438,8 +438,9 @@ are not built yet say so.
      - A warm-up strobe whose decision is dropped, and an INP dummy of 0.35 um.
      - offset_in_core at ss_cold
    * - V29
-     - The model bench's check at ten times gmin read otherwise at the cold corners, because the
-       kit capacitor's 55 mOhm resistor made the storage node's decay follow the time step.
+     - The model bench's check at ten times gmin read the bracket wrong at the cold corners,
+       because the kit capacitor's 55 mOhm resistor made the storage node's decay follow the time
+       step.
      - medium
      - The transistor passes set that resistor to 1 kOhm.
      - model_retention at ss_cold and sf_cold
