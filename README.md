@@ -114,27 +114,27 @@ Both `make pattern` and `make test` do the whole set-up on a fresh machine. The 
 
 ## Bench CPU time
 
-The time of each run in the whole CI run of 2096be9 outside CI, from its run folder (first log written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 127 minutes, and the macro's sign-off 125 minutes by the clock, 114 of them in its specification rows and 11 in its planted faults, and about 874 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). Most benches took 10 to 26% longer than in the whole CI run of 149227b, which had the same benches but for the power bench, the short flow and trim benches up to two thirds longer, offset_core 6% longer and offset_sequence no longer. CI ran commit 7a8a30f in 7186 s and commit bc10e41 in 6552 s, and their run folders are not at hand.
+The time of each run in the whole CI run of 551d25d outside CI, from its run folder (first file written to last file written), with nine sign-off runs at once on 8 cores and nothing else running. Each run is one ngspice process on one thread, except the power bench, which runs its core deck and its sequencer deck at once. The whole of `bash .ci/run` took 63 minutes, and the macro's sign-off 61 minutes by the clock, 57 of them in its specification rows and 4 in its planted faults, and about 435 CPU minutes by the run folders, against the budget of 200 CPU minutes, 40 minutes on 8 cores and 20 minutes a run (signoff/pending, ci_time). Every bench took 38 to 55% of its time in the whole CI run of 2096be9 outside CI, which had the same benches but for the model bench's storage capacitors and took 127 minutes. The machines of the two runs were not compared. CI ran commit 7a8a30f in 7186 s and commit bc10e41 in 6552 s, and their run folders are not at hand.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs in CI |
 |---|---|---|---|---|---|---|
-| pattern | 2562 s | 2607 s | 2540 s | 2574 s | 2272 s | 5 |
-| offset, 40 samples | 3470 s | 3824 s | 3658 s | 3926 s | 3081 s | 200, at most 137 s each |
-| offset_core, 3 samples | | 8383 s | | | | 3, at most 2871 s each |
-| offset_sequence, 2 samples | 771 s | 837 s | | | | 4, at most 423 s each |
-| model | 768 s | 881 s | 699 s | 791 s | 698 s | 5 |
-| access | 423 s | 463 s | 421 s | 443 s | 369 s | 5 |
-| power, two decks at once | 1195 s, the core deck 1118 s of it | | | | | 1 |
-| retention | | | 1114 s | | 370 s | 2 |
-| calibration | 374 s | 409 s | 366 s | | | 3, and 1 for each of its two faults |
-| standby | 229 s | | 286 s | | | 2 |
-| flow | 287 s | | | | | 1 |
-| stress | | | 147 s | | | 1 |
-| model_array | 75 s | 92 s | 79 s | 69 s | 71 s | 5 |
-| trim | 81 s | 79 s | 59 s | 97 s | 50 s | 5, and the trim_beside_inn fault with its layout |
-| write_hold, two supply points | 27 to 40 s at each corner | | | | | 10 |
-| wordline_powerup | 33 s | | 33 s | | | 2 |
-| noise | 6 s | 6 s | 6 s | 8 s | 7 s | 5 |
-| sequencer, sequencer_reset | 4 s and 1 s | | | | | 2 |
+| pattern | 1371 s | 1395 s | 1366 s | 1372 s | 1220 s | 5 |
+| offset, 40 samples | 1402 s | 1570 s | 1458 s | 1468 s | 1488 s | 200, at most 57 s each |
+| offset_core, 3 samples | | 4378 s | | | | 3, at most 1475 s each |
+| offset_sequence, 2 samples | 362 s | 389 s | | | | 4, at most 196 s each |
+| model | 378 s | 446 s | 352 s | 392 s | 340 s | 5 |
+| access | 213 s | 238 s | 217 s | 223 s | 206 s | 5 |
+| power, two decks at once | 643 s, the core deck 557 s of it | | | | | 1 |
+| retention | | | 554 s | | 194 s | 2 |
+| calibration | 190 s | 227 s | 197 s | | | 3, and 1 for each of its two faults |
+| standby | 117 s | | 138 s | | | 2 |
+| flow | 141 s | | | | | 1 |
+| stress | | | 74 s | | | 1 |
+| model_array | 36 s | 43 s | 43 s | 35 s | 34 s | 5 |
+| trim | 37 s | 37 s | 25 s | 43 s | 19 s | 5, and the trim_beside_inn fault with its layout |
+| write_hold, two supply points | 27 to 30 s at each corner | | | | | 10 |
+| wordline_powerup | 13 s | | 14 s | | | 2 |
+| noise | 3 s | 4 s | 4 s | 3 s | 3 s | 5 |
+| sequencer, sequencer_reset | 2 s and 1 s | | | | | 2 |
 
-The offset bench is the largest item, about 299 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core and in the power bench's core deck (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
+The offset bench is the largest item, about 123 CPU minutes for its 200 runs in this run, and the offset_core and pattern benches the longest runs. Device evaluation takes almost all of it, for the 3379 devices of the macro with merged fingers and the unmerged strips of the sixteen columns in offset_core and in the power bench's core deck (design notes, Pattern bench past its time limit with the repaired blocks, and Sign-off past the time of CI).
